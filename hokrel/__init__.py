@@ -1,0 +1,1 @@
+"""Hokrel SRAM macro: stimulus, measurements and model fitting."""

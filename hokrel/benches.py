@@ -1,0 +1,244 @@
+# ==============================================================================
+# benches.py - writes the slice benches and the pattern schedule
+# ==============================================================================
+"""Run as `python3 -m hokrel.benches` from the project root."""
+
+import json
+from pathlib import Path
+
+from .stimulus import Cycle, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LEVELS = ["hokrel_dout", "hokrel_row_driver", "hokrel_predecode", "hokrel_column",
+          "hokrel_column_load", "hokrel_replica", "hokrel_sense_timing", "hokrel_control",
+          "hokrel_header", "hokrel_slice"]
+CRITICAL_ROW = 15
+CRITICAL_COLUMN = 15
+T_WS_NS = 12.0
+RELEASE_NS = 2.0
+
+
+def checkerboard(row):
+    return sum(((row + column) & 1) << column for column in range(16))
+
+
+def simulated_cells():
+    """(row, column, node) of every cell with storage in the slice."""
+    cells = [(row, CRITICAL_COLUMN, f"xdut.xcol{CRITICAL_COLUMN}.xc{row}") for row in range(16)]
+    cells += [(CRITICAL_ROW, column, f"xdut.xcol{column}.xc{CRITICAL_ROW}") for column in range(15)]
+    return cells
+
+
+def head(title, purpose):
+    lines = [title, f"* {purpose}", "* Written by hokrel/benches.py; edit the generator, not this file.", ""]
+    lines += ["* levels above the leaf cells"] + [f".include spice/{name}.spice" for name in LEVELS]
+    pins = ("CLK CEN WEN " + " ".join(f"A{i}" for i in range(4)) + " " + " ".join(f"D{i}" for i in range(16))
+            + " " + " ".join(f"Q{i}" for i in range(16)) + " TM SLEEP VDD 0")
+    lines += ["", "* supplies, the bench's own drivers on VB", "VDDS   VDD 0 {vdd}", "VBENCH VB  0 {vdd}",
+              "", "* macro", f"XDUT {pins} hokrel_slice", "", "* Q loads, a kit flip-flop input and 10 fF"]
+    for bit in range(16):
+        lines += [f"XQL{bit} 0 Q{bit} 0 0 VB VB QFF{bit} sky130_fd_sc_hd__dfxtp_1", f"CQ{bit} Q{bit} 0 10f"]
+    return lines + [""]
+
+
+def deep_sleep(stored):
+    """Initial conditions of deep sleep: VVDD off, cells as stored, always-on latches set."""
+    conditions = ["v(xdut.vvdd)=0", "v(xdut.xhdr.slq)={vdd}", "v(xdut.xhdr.rdq)=0"]
+    for row, column, node in simulated_cells():
+        level = stored(row, column)
+        inverse = {"0": "{vdd}", "{vdd}": "0"}.get(level, level.replace("half", "(1-half)"))
+        conditions += [f"v({node}.q)={level}", f"v({node}.qb)={inverse}"]
+    lines = ["* deep sleep start"]
+    for start in range(0, len(conditions), 6):
+        lines.append((".ic " if start == 0 else "+ ") + " ".join(conditions[start:start + 6]))
+    return lines + [""]
+
+
+def level_of(word, row, column):
+    return "{vdd}" if word(row) >> column & 1 else "0"
+
+
+def control(lines):
+    return [".control", "set num_threads=1", *lines, ".endc", ".end"]
+
+
+def bit_checks(name, word, at_ns, counter="bad"):
+    """Control lines that count Q bits differing from word at a time."""
+    lines = [f".meas tran {name}_{bit} find v(Q{bit}) at={at_ns}n" for bit in range(16)]
+    checks = []
+    for bit in range(16):
+        relation = "<" if word >> bit & 1 else ">"
+        checks += [f"if {name}_{bit} {relation} vsup/2", f"  let {counter} = {counter} + 1", "end"]
+    return lines, checks
+
+
+# ------------------------------------------------------------------------------
+# read bench
+# ------------------------------------------------------------------------------
+def read_bench():
+    row = CRITICAL_ROW
+    first, second = 0x5555, 0xAAAA
+    cycles = [Cycle(16, 10, write=True, address=row, data=first, tm=True),
+              Cycle(26, 10, address=row),
+              Cycle(36, 10, write=True, address=row, data=second, tm=True),
+              Cycle(46, 20, address=row),
+              Cycle(66, 10, address=row, tm=True)]
+    lines = head("Hokrel read bench", "access, bitline split, screen ratio and energy of one word")
+    lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += deep_sleep(lambda r, c: "0")
+    lines += ["* measurements",
+              ".meas tran vsup find v(VDD) at=1n",
+              ".meas tran t_clk when v(CLK)='vdd/2' rise=1 td=45n",
+              ".meas tran split_prod find v(xdut.xcol15.bl,xdut.xcol15.blb) when v(xdut.sae)='vdd/2' rise=1 td=46n",
+              ".meas tran split_screen find v(xdut.xcol15.bl,xdut.xcol15.blb) when v(xdut.sae)='vdd/2' rise=1 td=66n",
+              ".meas tran charge integ i(VDDS) from=46n to=66n"]
+    lines += [f".meas tran t_q{bit} when v(Q{bit})='vdd/2' cross=1 td=46n" for bit in range(16)]
+    meas1, check1 = bit_checks("qa", first, 35.5)
+    meas3, check3 = bit_checks("qb", second, 65.5)
+    meas4, check4 = bit_checks("qc", second, 71.5)
+    lines += meas1 + meas3 + meas4 + ["", ".tran 10p 72n", ""]
+    body = ["run", "let bad = 0", *check1, *check3, *check4, "let worst = t_q0"]
+    for bit in range(1, 16):
+        body += [f"if t_q{bit} > worst", f"  let worst = t_q{bit}", "end"]
+    body += ["if bad = 0",
+             "  let access_ns = (worst - t_clk) * 1e9",
+             "  let split_mv = split_prod * 1000",
+             "  let ratio_pct = 100 * split_screen / split_prod",
+             "  let energy_pj = -charge * vsup * 1e12",
+             "  print access_ns", "  print split_mv", "  print ratio_pct", "  print energy_pj",
+             "else",
+             "  echo read data wrong in $&bad bits",
+             "end"]
+    return lines + control(body)
+
+
+# ------------------------------------------------------------------------------
+# pattern bench
+# ------------------------------------------------------------------------------
+PATTERN_START_NS = 16.0
+PATTERN_PERIOD_NS = 10.0
+PATTERN_HIGH_NS = 2.5
+
+
+def pattern_bench():
+    def data_level(bit):
+        # inverted driver: a half-0 one is low at the source in half 0 only
+        return "{vdd*half}" if bit else "{vdd*(1-half)}"
+
+    cycles, schedule = [], []
+    for index in range(32):
+        start = PATTERN_START_NS + index * PATTERN_PERIOD_NS
+        row = index % 16
+        write = index < 16
+        word = checkerboard(row)
+        cycle = Cycle(start, PATTERN_PERIOD_NS, write=write, address=row, data=word)
+        cycle.extra = {f"D{bit}": data_level(word >> bit & 1) for bit in range(16)}
+        cycles.append(cycle)
+        schedule.append({"start_ns": start, "end_ns": start + PATTERN_PERIOD_NS,
+                         "kind": "write" if write else "read", "address": row, "data": word,
+                         "mask": 0xFFFF if row == CRITICAL_ROW else 1 << CRITICAL_COLUMN})
+    end_ns = cycles[-1].start_ns + PATTERN_PERIOD_NS
+
+    def stored(row, column):
+        # the inverse of what half 0 writes, so every cell flips in both halves
+        return "{vdd*half}" if checkerboard(row) >> column & 1 else "{vdd*(1-half)}"
+
+    lines = head("Hokrel pattern bench", "checkerboard over its inverse (half 0) or the inverse over it (half 1)")
+    lines += [".param half=0", ""]
+    lines += stimulus(cycles, clock_high_ns=PATTERN_HIGH_NS, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += deep_sleep(stored)
+    lines += [f".tran 50p {end_ns:g}n", ""]
+    traces = " ".join(f"v(Q{bit})" for bit in range(16)) + " " + " ".join(f"v(xdut.wl{row})" for row in range(16))
+    body = ["run", f"wrdata pattern.txt {traces}"]
+    return lines + control(body), {"period_ns": PATTERN_PERIOD_NS, "cycles": schedule}
+
+
+# ------------------------------------------------------------------------------
+# wake benches
+# ------------------------------------------------------------------------------
+def wake_bench(stopped_clock):
+    row = CRITICAL_ROW
+    word = checkerboard(row)
+    edge = RELEASE_NS + T_WS_NS
+    if stopped_clock:
+        cycles = [Cycle(edge, 8, address=row)]
+        title, purpose = "Hokrel wake bench, stopped clock", "CLK held low until t_WS after SLEEP falls"
+    else:
+        cycles = [Cycle(edge - 4 * step, 4, address=row) for step in range(4, 0, -1)] + [Cycle(edge, 4, address=row)]
+        cycles += [Cycle(edge + 4, 4, address=row)]
+        title, purpose = "Hokrel wake bench", "CLK runs with CEN low through sleep and the VVDD ramp"
+    end_ns = edge + 6
+    lines = head(title, purpose)
+    lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += deep_sleep(lambda r, c: level_of(checkerboard, r, c))
+    lines += ["* measurements", ".meas tran vsup find v(VDD) at=1n",
+              f".meas tran t_release when v(SLEEP)='vdd/2' fall=1"]
+    ones = [bit for bit in range(16) if word >> bit & 1]
+    lines += [f".meas tran t_q{bit} when v(Q{bit})='vdd/2' rise=1" for bit in ones]
+    meas, checks = bit_checks("qr", word, end_ns - 0.1)
+    lines += meas
+    cell_checks = []
+    for r, c, node in simulated_cells():
+        lines.append(f".meas tran cell_{r}_{c} find v({node}.q) at={end_ns - 0.1:g}n")
+        relation = "<" if checkerboard(r) >> c & 1 else ">"
+        cell_checks += [f"if cell_{r}_{c} {relation} vsup/2", "  let flipped = flipped + 1", "end"]
+    lines += [f".tran 20p {end_ns:g}n", ""]
+    body = ["run", "let bad = 0", "let flipped = 0", *checks, *cell_checks, f"let worst = t_q{ones[0]}"]
+    for bit in ones[1:]:
+        body += [f"if t_q{bit} > worst", f"  let worst = t_q{bit}", "end"]
+    body += ["let early = 0"]
+    for bit in range(16):
+        body += [f"meas tran qlow_{bit} max v(Q{bit}) from=0 to=$&worst", f"if qlow_{bit} > 0.1*vsup", "  let early = early + 1", "end"]
+    body += ["print flipped",
+             "if bad + early = 0",
+             "  let wake_ns = (worst - t_release) * 1e9",
+             "  print wake_ns",
+             "else",
+             "  echo first read wrong in $&bad bits, $&early bits high before it",
+             "end"]
+    return lines + control(body)
+
+
+# ------------------------------------------------------------------------------
+# sleep entry bench
+# ------------------------------------------------------------------------------
+def sleep_entry_bench():
+    row = CRITICAL_ROW
+    word = 0x5555
+    write_edge = 16.0
+    wake_edge = 46.0 + T_WS_NS
+    cycles = [Cycle(write_edge, 10, write=True, address=row, data=word),
+              Cycle(wake_edge, 10, address=row)]
+    sleep_steps = [(0.0, True), (RELEASE_NS, False), (write_edge + 0.3, True), (46.0, False)]
+    lines = head("Hokrel sleep entry bench", "SLEEP rises 0.3 ns after a write's clock edge")
+    lines += stimulus(cycles, sleep_steps=sleep_steps) + [""]
+    lines += deep_sleep(lambda r, c: "{vdd}" if c % 2 == 0 else "0")
+    end_ns = wake_edge + 6
+    lines += ["* measurements", ".meas tran vsup find v(VDD) at=1n",
+              ".meas tran vvdd_low min v(xdut.vvdd) from=30n to=46n"]
+    meas, checks = bit_checks("qr", word, end_ns - 0.1)
+    lines += meas + [f".tran 20p {end_ns:g}n", ""]
+    body = ["run", "let bad = 0", *checks,
+            "let errors = bad",
+            "if vvdd_low > 0.1*vsup",
+            "  echo VVDD stayed at $&vvdd_low V, sleep was never entered",
+            "else",
+            "  print errors",
+            "end"]
+    return lines + control(body)
+
+
+def main():
+    BENCHES.mkdir(exist_ok=True)
+    (BENCHES / "read.sp").write_text("\n".join(read_bench()) + "\n")
+    pattern, schedule = pattern_bench()
+    (BENCHES / "pattern.sp").write_text("\n".join(pattern) + "\n")
+    (BENCHES / "pattern_schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
+    (BENCHES / "wake.sp").write_text("\n".join(wake_bench(False)) + "\n")
+    (BENCHES / "wake_stopped.sp").write_text("\n".join(wake_bench(True)) + "\n")
+    (BENCHES / "sleep_entry.sp").write_text("\n".join(sleep_entry_bench()) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+* ==============================================================================
+* hokrel_control.spice - clock, input latches, wordline enable and column control
+* ==============================================================================
+* The input latches are open only while CLK is low and the last cycle has
+* fully ended (wordline, replica trip and both delay taps low), so a short CLK
+* high time can not change WEN under a running cycle. The ARMED latch allows
+* one WLEN pulse a cycle; WLEN is reset by SAE in reads and by DONE in writes.
+.subckt hokrel_control CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY TRIP TAP_W RST_N
++ A0Q A0N A1Q A1N A2Q A2N A3Q A3N DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
++ WLEN PRE_N WE WR_N READ WRITE IDLE VVDD VSS
+* clock buffer
+XCK0 CLK   CLKN  VVDD VSS hokrel_inv wn=0.84 wp=1.68
+XCK1 CLKN  CLKI  VVDD VSS hokrel_inv wn=0.84 wp=1.68
+
+* end of cycle
+XID0 WLEN_I TRIP  I1N   VVDD VSS hokrel_nor2
+XID1 I1     TAP_W IDLE  VVDD VSS hokrel_nor2
+XID2 I1N    I1    VVDD VSS hokrel_inv
+
+* latch enable, 22 latches and wire
+XLE0 CLKN  IDLE  LEN_N VVDD VSS hokrel_nand2 wn=1.50 wp=1.50
+XLE1 LEN_N LEN   VVDD VSS hokrel_inv wn=1.00 wp=2.00
+CWLE  LEN   VSS 15f
+CWLEN LEN_N VSS 15f
+
+* input latches
+XLCE CEN LEN LEN_N CENQ ENQ   VVDD VSS hokrel_latch
+XLWE WEN LEN LEN_N WENQ WRITE VVDD VSS hokrel_latch
+XLA0 A0 LEN LEN_N A0Q A0N VVDD VSS hokrel_latch
+XLA1 A1 LEN LEN_N A1Q A1N VVDD VSS hokrel_latch
+XLA2 A2 LEN LEN_N A2Q A2N VVDD VSS hokrel_latch
+XLA3 A3 LEN LEN_N A3Q A3N VVDD VSS hokrel_latch
+
+* data latches
+XLD0  D0  LEN LEN_N DQ0  DN0  VVDD VSS hokrel_latch
+XLD1  D1  LEN LEN_N DQ1  DN1  VVDD VSS hokrel_latch
+XLD2  D2  LEN LEN_N DQ2  DN2  VVDD VSS hokrel_latch
+XLD3  D3  LEN LEN_N DQ3  DN3  VVDD VSS hokrel_latch
+XLD4  D4  LEN LEN_N DQ4  DN4  VVDD VSS hokrel_latch
+XLD5  D5  LEN LEN_N DQ5  DN5  VVDD VSS hokrel_latch
+XLD6  D6  LEN LEN_N DQ6  DN6  VVDD VSS hokrel_latch
+XLD7  D7  LEN LEN_N DQ7  DN7  VVDD VSS hokrel_latch
+XLD8  D8  LEN LEN_N DQ8  DN8  VVDD VSS hokrel_latch
+XLD9  D9  LEN LEN_N DQ9  DN9  VVDD VSS hokrel_latch
+XLD10 D10 LEN LEN_N DQ10 DN10 VVDD VSS hokrel_latch
+XLD11 D11 LEN LEN_N DQ11 DN11 VVDD VSS hokrel_latch
+XLD12 D12 LEN LEN_N DQ12 DN12 VVDD VSS hokrel_latch
+XLD13 D13 LEN LEN_N DQ13 DN13 VVDD VSS hokrel_latch
+XLD14 D14 LEN LEN_N DQ14 DN14 VVDD VSS hokrel_latch
+XLD15 D15 LEN LEN_N DQ15 DN15 VVDD VSS hokrel_latch
+
+* one start a cycle
+XAR0 LEN_N  ARMB  ARM   VVDD VSS hokrel_nand2
+XAR1 ARM    WLENB_I ARMB VVDD VSS hokrel_nand2
+XGO0 ENQ    READY G2    VVDD VSS hokrel_nand2
+XGO1 G2     GOEN  VVDD VSS hokrel_inv
+XGO2 CLKI   ARM   GOEN  GO_N VVDD VSS hokrel_nand3 wn=1.26 wp=0.84
+
+* WLEN set-reset latch, reset wins only after GO has fallen
+XWL0 GO_N   WLENB_I WLEN_I VVDD VSS hokrel_nand2
+XWL1 WLEN_I RST_N READY WLENB_I VVDD VSS hokrel_nand3 wn=0.84 wp=0.84
+
+* WLEN and precharge drivers, 17 row gates and 17 precharges
+XWB0 WLEN_I WLEN_D VVDD VSS hokrel_inv wn=1.50 wp=3.00
+XWB1 WLEN_D WLEN   VVDD VSS hokrel_inv wn=3.00 wp=6.00
+XPB1 WLEN_D PRE_N  VVDD VSS hokrel_inv wn=2.00 wp=4.00
+CWWLEN WLEN  VSS 10f
+CWPRE  PRE_N VSS 12f
+
+* write enable, 32 driver gates
+XWE0 WLEN   WRITE WE_N  VVDD VSS hokrel_nand2
+XWE1 WE_N   WE    VVDD VSS hokrel_inv wn=1.50 wp=3.00
+CWWE WE VSS 12f
+
+* read select, also the amplifier node hold
+XRD0 WRITE  READ  VVDD VSS hokrel_inv wn=1.00 wp=2.00
+XRD1 WRITE  WR_N  VVDD VSS hokrel_inv wn=1.00 wp=2.00
+CWWR WR_N VSS 12f
+.ends hokrel_control
