@@ -1,31 +1,43 @@
 # ==============================================================================
-# Makefile - Hokrel benches, tests and sign-off
+# Makefile - Hokrel setup, benches, tests and sign-off
 # ==============================================================================
-PYTHON  ?= python3
+SHELL   := /bin/bash
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
+RUNS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all benches read test signoff pending check clean
+.PHONY: setup benches read test signoff pending check clean
 
-all: benches
+# system and Python packages
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	DEBIAN_FRONTEND=noninteractive apt-get update -q
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends make git python3 python3-venv python3-pip
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@for tool in ngspice $(SIGNOFF); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	touch $@
 
 # generated decks
-benches:
+benches: setup
 	$(PYTHON) -m hokrel.benches
 
 # main job, read bench at typical
 read: benches
 	$(SIGNOFF) sim signoff/hokrel.toml read --corner tt
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
 signoff: benches
 	@mkdir -p build
 	@status=0; for config in $(RUNS); do \
-	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
 	done; exit $$status
 
 pending:

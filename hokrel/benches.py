@@ -44,7 +44,7 @@ def head(title, purpose):
 
 def deep_sleep(stored):
     """Initial conditions of deep sleep: VVDD off, cells as stored, always-on latches set."""
-    conditions = ["v(xdut.vvdd)=0", "v(xdut.xhdr.slq)={vdd}", "v(xdut.xhdr.rdq)=0"]
+    conditions = ["v(xdut.vvdd)=0", "v(xdut.xhdr.slqn)=0", "v(xdut.xhdr.rdqn)={vdd}"]
     for row, column, node in simulated_cells():
         level = stored(row, column)
         inverse = {"0": "{vdd}", "{vdd}": "0"}.get(level, level.replace("half", "(1-half)"))
@@ -60,22 +60,32 @@ def level_of(word, row, column):
 
 
 def control(lines):
-    return [".control", "set num_threads=1", *lines, ".endc", ".end"]
+    """Measurements run as control commands, since .meas results are not
+    vectors in the control block under the kit's compatibility mode. quit
+    keeps batch mode from running the transient a second time."""
+    return [".control", "set num_threads=1", "run", "meas tran vsup find v(VDD) at=1n", "let half = vsup/2",
+            *lines, "quit", ".endc", ".end"]
 
 
 def bit_checks(name, word, at_ns, counter="bad"):
     """Control lines that count Q bits differing from word at a time."""
-    lines = [f".meas tran {name}_{bit} find v(Q{bit}) at={at_ns}n" for bit in range(16)]
-    checks = []
+    checks = [f"meas tran {name}_{bit} find v(Q{bit}) at={at_ns}n" for bit in range(16)]
     for bit in range(16):
         relation = "<" if word >> bit & 1 else ">"
-        checks += [f"if {name}_{bit} {relation} vsup/2", f"  let {counter} = {counter} + 1", "end"]
-    return lines, checks
+        checks += [f"if {name}_{bit} {relation} half", f"  let {counter} = {counter} + 1", "end"]
+    return checks
 
 
 # ------------------------------------------------------------------------------
 # read bench
 # ------------------------------------------------------------------------------
+def worst_of(names, result="worst"):
+    lines = [f"let {result} = {names[0]}"]
+    for name in names[1:]:
+        lines += [f"if {name} > {result}", f"  let {result} = {name}", "end"]
+    return lines
+
+
 def read_bench():
     row = CRITICAL_ROW
     first, second = 0x5555, 0xAAAA
@@ -87,24 +97,21 @@ def read_bench():
     lines = head("Hokrel read bench", "access, bitline split, screen ratio and energy of one word")
     lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(lambda r, c: "0")
-    lines += ["* measurements",
-              ".meas tran vsup find v(VDD) at=1n",
-              ".meas tran t_clk when v(CLK)='vdd/2' rise=1 td=45n",
-              ".meas tran split_prod find v(xdut.xcol15.bl,xdut.xcol15.blb) when v(xdut.sae)='vdd/2' rise=1 td=46n",
-              ".meas tran split_screen find v(xdut.xcol15.bl,xdut.xcol15.blb) when v(xdut.sae)='vdd/2' rise=1 td=66n",
-              ".meas tran charge integ i(VDDS) from=46n to=66n"]
-    lines += [f".meas tran t_q{bit} when v(Q{bit})='vdd/2' cross=1 td=46n" for bit in range(16)]
-    meas1, check1 = bit_checks("qa", first, 35.5)
-    meas3, check3 = bit_checks("qb", second, 65.5)
-    meas4, check4 = bit_checks("qc", second, 71.5)
-    lines += meas1 + meas3 + meas4 + ["", ".tran 10p 72n", ""]
-    body = ["run", "let bad = 0", *check1, *check3, *check4, "let worst = t_q0"]
-    for bit in range(1, 16):
-        body += [f"if t_q{bit} > worst", f"  let worst = t_q{bit}", "end"]
+    lines += [".tran 20p 72n", ""]
+    body = ["let bad = 0",
+            *bit_checks("qa", first, 35.5), *bit_checks("qb", second, 65.5), *bit_checks("qc", second, 71.5),
+            "meas tran t_clk when v(CLK)=$&half rise=1 td=45n",
+            "meas tran bl_prod find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=46n",
+            "meas tran blb_prod find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=46n",
+            "meas tran bl_screen find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=66n",
+            "meas tran blb_screen find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=66n",
+            "meas tran charge integ i(VDDS) from=46n to=66n"]
+    body += [f"meas tran t_q{bit} when v(Q{bit})=$&half cross=1 td=46n" for bit in range(16)]
+    body += worst_of([f"t_q{bit}" for bit in range(16)])
     body += ["if bad = 0",
              "  let access_ns = (worst - t_clk) * 1e9",
-             "  let split_mv = split_prod * 1000",
-             "  let ratio_pct = 100 * split_screen / split_prod",
+             "  let split_mv = (bl_prod - blb_prod) * 1000",
+             "  let ratio_pct = 100 * (bl_screen - blb_screen) / (bl_prod - blb_prod)",
              "  let energy_pj = -charge * vsup * 1e12",
              "  print access_ns", "  print split_mv", "  print ratio_pct", "  print energy_pj",
              "else",
@@ -150,13 +157,21 @@ def pattern_bench():
     lines += deep_sleep(stored)
     lines += [f".tran 50p {end_ns:g}n", ""]
     traces = " ".join(f"v(Q{bit})" for bit in range(16)) + " " + " ".join(f"v(xdut.wl{row})" for row in range(16))
-    body = ["run", f"wrdata pattern.txt {traces}"]
-    return lines + control(body), {"period_ns": PATTERN_PERIOD_NS, "cycles": schedule}
+    return lines + control([f"wrdata pattern.txt {traces}"]), {"period_ns": PATTERN_PERIOD_NS, "cycles": schedule}
 
 
 # ------------------------------------------------------------------------------
 # wake benches
 # ------------------------------------------------------------------------------
+def cell_checks(at_ns, stored):
+    lines = []
+    for r, c, node in simulated_cells():
+        relation = "<" if stored(r, c) else ">"
+        lines += [f"meas tran cell_{r}_{c} find v({node}.q) at={at_ns:g}n",
+                  f"if cell_{r}_{c} {relation} half", "  let flipped = flipped + 1", "end"]
+    return lines
+
+
 def wake_bench(stopped_clock):
     row = CRITICAL_ROW
     word = checkerboard(row)
@@ -172,24 +187,18 @@ def wake_bench(stopped_clock):
     lines = head(title, purpose)
     lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(lambda r, c: level_of(checkerboard, r, c))
-    lines += ["* measurements", ".meas tran vsup find v(VDD) at=1n",
-              f".meas tran t_release when v(SLEEP)='vdd/2' fall=1"]
-    ones = [bit for bit in range(16) if word >> bit & 1]
-    lines += [f".meas tran t_q{bit} when v(Q{bit})='vdd/2' rise=1" for bit in ones]
-    meas, checks = bit_checks("qr", word, end_ns - 0.1)
-    lines += meas
-    cell_checks = []
-    for r, c, node in simulated_cells():
-        lines.append(f".meas tran cell_{r}_{c} find v({node}.q) at={end_ns - 0.1:g}n")
-        relation = "<" if checkerboard(r) >> c & 1 else ">"
-        cell_checks += [f"if cell_{r}_{c} {relation} vsup/2", "  let flipped = flipped + 1", "end"]
     lines += [f".tran 20p {end_ns:g}n", ""]
-    body = ["run", "let bad = 0", "let flipped = 0", *checks, *cell_checks, f"let worst = t_q{ones[0]}"]
-    for bit in ones[1:]:
-        body += [f"if t_q{bit} > worst", f"  let worst = t_q{bit}", "end"]
-    body += ["let early = 0"]
+    ones = [bit for bit in range(16) if word >> bit & 1]
+    body = ["let bad = 0", "let flipped = 0", "let early = 0",
+            *bit_checks("qr", word, end_ns - 0.1),
+            *cell_checks(end_ns - 0.1, lambda r, c: checkerboard(r) >> c & 1),
+            "meas tran t_release when v(SLEEP)=$&half fall=1"]
+    body += [f"meas tran t_q{bit} when v(Q{bit})=$&half rise=1" for bit in ones]
+    body += worst_of([f"t_q{bit}" for bit in ones])
+    body += ["let low = 0.1 * vsup", "let before = worst - 0.2e-9"]
     for bit in range(16):
-        body += [f"meas tran qlow_{bit} max v(Q{bit}) from=0 to=$&worst", f"if qlow_{bit} > 0.1*vsup", "  let early = early + 1", "end"]
+        body += [f"meas tran qlow_{bit} max v(Q{bit}) from=0 to=$&before",
+                 f"if qlow_{bit} > low", "  let early = early + 1", "end"]
     body += ["print flipped",
              "if bad + early = 0",
              "  let wake_ns = (worst - t_release) * 1e9",
@@ -215,13 +224,11 @@ def sleep_entry_bench():
     lines += stimulus(cycles, sleep_steps=sleep_steps) + [""]
     lines += deep_sleep(lambda r, c: "{vdd}" if c % 2 == 0 else "0")
     end_ns = wake_edge + 6
-    lines += ["* measurements", ".meas tran vsup find v(VDD) at=1n",
-              ".meas tran vvdd_low min v(xdut.vvdd) from=30n to=46n"]
-    meas, checks = bit_checks("qr", word, end_ns - 0.1)
-    lines += meas + [f".tran 20p {end_ns:g}n", ""]
-    body = ["run", "let bad = 0", *checks,
+    lines += [f".tran 20p {end_ns:g}n", ""]
+    body = ["let bad = 0", *bit_checks("qr", word, end_ns - 0.1),
+            "meas tran vvdd_low min v(xdut.vvdd) from=30n to=46n",
             "let errors = bad",
-            "if vvdd_low > 0.1*vsup",
+            "if vvdd_low > 0.1 * vsup",
             "  echo VVDD stayed at $&vvdd_low V, sleep was never entered",
             "else",
             "  print errors",

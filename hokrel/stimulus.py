@@ -11,6 +11,7 @@ half a period before their clock edge.
 from dataclasses import dataclass, field
 
 EDGE_NS = 0.1
+HOLD_NS = 0.5
 PINS = ["CEN", "WEN", "TM", "SLEEP"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(16)]
 
 
@@ -48,11 +49,22 @@ def pwl(points):
     return " ".join(text)
 
 
-def pin_steps(cycles, pin, initial):
-    """(time, bit) steps for one pin: each cycle's level is set half a period early."""
+def high_time(cycle, high_ns):
+    return high_ns or cycle.period_ns / 2
+
+
+def pin_steps(cycles, pin, initial, high_ns=None):
+    """(time, bit) steps for one pin. A cycle's inputs change HOLD_NS after the
+    previous clock falls, the first cycle's half a period before its edge."""
     steps = [(0.0, initial)]
+    previous = None
     for cycle in cycles:
-        steps.append((cycle.start_ns - cycle.period_ns / 2, cycle.levels()[pin]))
+        if previous is None:
+            change = cycle.start_ns - cycle.period_ns / 2
+        else:
+            change = previous.start_ns + high_time(previous, high_ns) + HOLD_NS
+        steps.append((change, cycle.levels()[pin]))
+        previous = cycle
     return steps
 
 
@@ -60,7 +72,7 @@ def clock_steps(cycles, high_ns=None):
     steps = [(0.0, False)]
     for cycle in cycles:
         steps.append((cycle.start_ns, True))
-        steps.append((cycle.start_ns + (high_ns or cycle.period_ns / 2), False))
+        steps.append((cycle.start_ns + high_time(cycle, high_ns), False))
     return steps
 
 
@@ -86,6 +98,6 @@ def stimulus(cycles, initial=None, clock_high_ns=None, sleep_steps=None):
         if pin == "SLEEP" and sleep_steps is not None:
             steps = sleep_steps
         else:
-            steps = pin_steps(cycles, pin, initial.get(pin, pin in ("CEN", "WEN")))
+            steps = pin_steps(cycles, pin, initial.get(pin, pin in ("CEN", "WEN")), clock_high_ns)
         lines += driver_lines(pin, steps)
     return lines

@@ -63,7 +63,7 @@ XWL1 WLEN_I RST_N READY WLENB_I VVDD VSS hokrel_nand3 wn=0.84 wp=0.84
 * WLEN and precharge drivers, 17 row gates and 17 precharges
 XWB0 WLEN_I WLEN_D VVDD VSS hokrel_inv wn=1.50 wp=3.00
 XWB1 WLEN_D WLEN   VVDD VSS hokrel_inv wn=3.00 wp=6.00
-XPB1 WLEN_D PRE_N  VVDD VSS hokrel_inv wn=2.00 wp=4.00
+XPB1 WLEN_D PRE_N  VVDD VSS hokrel_inv wn=1.50 wp=3.00
 CWWLEN WLEN  VSS 10f
 CWPRE  PRE_N VSS 12f
 

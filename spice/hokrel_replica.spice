@@ -42,23 +42,11 @@ XD14 R14 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=
 XA15 RBL RWL R15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
 XD15 R15 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
 
-* RWL gate load, the rest of a row
-XW0  RD0 RD1 RWL VDD VSS hokrel_bitcell_load
-XW1  RD0 RD1 RWL VDD VSS hokrel_bitcell_load
-XW2  RD0 RD1 RWL VDD VSS hokrel_bitcell_load
-XW3  RD0 RD1 RWL VDD VSS hokrel_bitcell_load
-XW4  RD0 RD1 RWL VDD VSS hokrel_bitcell_load
-XW5  RD0 RD1 RWL VDD VSS hokrel_bitcell_load
-XW6  RD0 RD1 RWL VDD VSS hokrel_bitcell_load
-XW7  RD0 RD1 RWL VDD VSS hokrel_bitcell_load
-XPD0 RD0 VSS VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD1 RD1 VSS VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * column periphery seen by RBL
 XPRE RBL RBLB PRE_N VVDD hokrel_precharge
 XWD  RBL RBLB VVDD VSS VVDD VSS hokrel_write_driver
 XSA  RBL RBLB VSS VSS VVDD RST RSC VVDD VSS hokrel_sense_amp
-XOL  RST VSS  ROL VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
+XOL  RST ROL  VVDD VSS hokrel_inv
 CWRBL  RBL  VSS 8f
 CWRBLB RBLB VSS 8f
 .ends hokrel_replica

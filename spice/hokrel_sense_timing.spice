@@ -28,14 +28,14 @@ XTM2 TMN   READ  PRD_N VVDD VSS hokrel_nand2
 XTM3 SCR_N SCR   VVDD VSS hokrel_inv
 XTM4 PRD_N PRD   VVDD VSS hokrel_inv
 
-* SAE, two gates from TRIP into 16 tails of 2 um and wire
+* SAE, two gates from TRIP into 16 tails of 1.5 um and wire
 XSE0 SCR   TRIP  SS_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE1 PRD   TAP_P SP_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
-XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=3.00 wp=4.00
+XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=2.50 wp=3.00
 CWSAE SAE VSS 12f
 
 * isolation, SAE or a write
-XIS0 SS_N  SP_N  READ  ISO VVDD VSS hokrel_nand3 wn=3.00 wp=3.00
+XIS0 SS_N  SP_N  READ  ISO VVDD VSS hokrel_nand3 wn=2.00 wp=2.00
 
 * DONE ends writes, SAE or DONE resets WLEN
 XDN0 TAP_W WRITE DONE_N VVDD VSS hokrel_nand2

@@ -55,20 +55,20 @@ XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE
 XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN15 WE SAE ISO WR_N ST15 SC15 VDD VVDD VSS hokrel_column
 
 * outputs
-XDO0  ST0 SC0 READY READY_N Q0 VVDD VDD VSS hokrel_dout
-XDO1  ST1 SC1 READY READY_N Q1 VVDD VDD VSS hokrel_dout
-XDO2  ST2 SC2 READY READY_N Q2 VVDD VDD VSS hokrel_dout
-XDO3  ST3 SC3 READY READY_N Q3 VVDD VDD VSS hokrel_dout
-XDO4  ST4 SC4 READY READY_N Q4 VVDD VDD VSS hokrel_dout
-XDO5  ST5 SC5 READY READY_N Q5 VVDD VDD VSS hokrel_dout
-XDO6  ST6 SC6 READY READY_N Q6 VVDD VDD VSS hokrel_dout
-XDO7  ST7 SC7 READY READY_N Q7 VVDD VDD VSS hokrel_dout
-XDO8  ST8 SC8 READY READY_N Q8 VVDD VDD VSS hokrel_dout
-XDO9  ST9 SC9 READY READY_N Q9 VVDD VDD VSS hokrel_dout
-XDO10 ST10 SC10 READY READY_N Q10 VVDD VDD VSS hokrel_dout
-XDO11 ST11 SC11 READY READY_N Q11 VVDD VDD VSS hokrel_dout
-XDO12 ST12 SC12 READY READY_N Q12 VVDD VDD VSS hokrel_dout
-XDO13 ST13 SC13 READY READY_N Q13 VVDD VDD VSS hokrel_dout
-XDO14 ST14 SC14 READY READY_N Q14 VVDD VDD VSS hokrel_dout
-XDO15 ST15 SC15 READY READY_N Q15 VVDD VDD VSS hokrel_dout
+XDO0  ST0 SC0 READY_N Q0 VVDD VSS hokrel_dout
+XDO1  ST1 SC1 READY_N Q1 VVDD VSS hokrel_dout
+XDO2  ST2 SC2 READY_N Q2 VVDD VSS hokrel_dout
+XDO3  ST3 SC3 READY_N Q3 VVDD VSS hokrel_dout
+XDO4  ST4 SC4 READY_N Q4 VVDD VSS hokrel_dout
+XDO5  ST5 SC5 READY_N Q5 VVDD VSS hokrel_dout
+XDO6  ST6 SC6 READY_N Q6 VVDD VSS hokrel_dout
+XDO7  ST7 SC7 READY_N Q7 VVDD VSS hokrel_dout
+XDO8  ST8 SC8 READY_N Q8 VVDD VSS hokrel_dout
+XDO9  ST9 SC9 READY_N Q9 VVDD VSS hokrel_dout
+XDO10 ST10 SC10 READY_N Q10 VVDD VSS hokrel_dout
+XDO11 ST11 SC11 READY_N Q11 VVDD VSS hokrel_dout
+XDO12 ST12 SC12 READY_N Q12 VVDD VSS hokrel_dout
+XDO13 ST13 SC13 READY_N Q13 VVDD VSS hokrel_dout
+XDO14 ST14 SC14 READY_N Q14 VVDD VSS hokrel_dout
+XDO15 ST15 SC15 READY_N Q15 VVDD VSS hokrel_dout
 .ends hokrel_slice
