@@ -1,0 +1,122 @@
+Hokrel sense amplifier offset
+* ==============================================================================
+* offset.sp - sense amplifier input offset by bisection
+* ==============================================================================
+.include spice/hokrel_dout.spice
+
+.param vdd=1.8
+.param dv=0
+.param prior=0.1
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+* A first read of data 1 or 0 sets the output latch, as a previous access would,
+* and the second read is the one judged. The rails change while the precharge
+* is off.
+VDD    VDD    0  {vdd}
+VBLS   BLS    0  PWL(0 {vdd + prior/2} 3n {vdd + prior/2} 3.05n {vdd + dv/2})
+VBLBS  BLBS   0  PWL(0 {vdd - prior/2} 3n {vdd - prior/2} 3.05n {vdd - dv/2})
+
+VPRE   PRE_IN 0  PWL(0 {vdd} 1.5n {vdd} 1.55n 0 3.2n 0 3.25n {vdd} 5.2n {vdd} 5.25n 0)
+VSAE   SAE_IN 0  PWL(0 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0 5.7n 0 5.75n {vdd})
+
+* ------------------------------------------------------------------------------
+* Column periphery
+* ------------------------------------------------------------------------------
+* Each bitline has a precharge cell of its own on a split rail, which sets the
+* differential. The equalize device goes to a spare node, so each line keeps
+* the junctions of exactly one column precharge.
+XPRDRV PRE_IN PRE_N VDD 0 hokrel_inv
+XPREA  BL  SPA PRE_N BLS  hokrel_precharge
+XPREB  BLB SPB PRE_N BLBS hokrel_precharge
+
+XWD    BL BLB 0 0 VDD 0 hokrel_write_driver
+
+* unselected cells, half of each orientation
+XL0    BL  BLB 0 VDD 0 hokrel_bitcell_load
+XL1    BL  BLB 0 VDD 0 hokrel_bitcell_load
+XL2    BL  BLB 0 VDD 0 hokrel_bitcell_load
+XL3    BL  BLB 0 VDD 0 hokrel_bitcell_load
+XL4    BL  BLB 0 VDD 0 hokrel_bitcell_load
+XL5    BL  BLB 0 VDD 0 hokrel_bitcell_load
+XL6    BL  BLB 0 VDD 0 hokrel_bitcell_load
+XL7    BL  BLB 0 VDD 0 hokrel_bitcell_load
+XL8    BLB BL  0 VDD 0 hokrel_bitcell_load
+XL9    BLB BL  0 VDD 0 hokrel_bitcell_load
+XL10   BLB BL  0 VDD 0 hokrel_bitcell_load
+XL11   BLB BL  0 VDD 0 hokrel_bitcell_load
+XL12   BLB BL  0 VDD 0 hokrel_bitcell_load
+XL13   BLB BL  0 VDD 0 hokrel_bitcell_load
+XL14   BLB BL  0 VDD 0 hokrel_bitcell_load
+XL15   BLB BL  0 VDD 0 hokrel_bitcell_load
+
+CWBL   BL  0 8f
+CWBLB  BLB 0 8f
+
+* ------------------------------------------------------------------------------
+* Sense enable and isolation
+* ------------------------------------------------------------------------------
+XSEDRV SAE_IN SAE_N VDD 0 hokrel_inv wn=1.00 wp=2.00
+XSE1   SAE_N  SAE   VDD 0 hokrel_inv wn=2.00 wp=4.00
+XIS0   SAE_N  VDD   ISO VDD 0 hokrel_nand2 wn=2.00 wp=2.00
+
+* gates of the other 15 tails and 30 isolation devices
+XTAILS 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.70 as=8.70 pd=60.58 ps=60.58
+XISOS  VDD ISO VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
+CWSAE  SAE 0 12f
+CWISO  ISO 0 12f
+
+* ------------------------------------------------------------------------------
+* Amplifier and output latch
+* ------------------------------------------------------------------------------
+XSA    BL BLB SAE ISO VDD ST SC VDD 0 hokrel_sense_amp
+XDO    ST SC VDD 0 Q VDD VDD 0 hokrel_dout
+
+* ------------------------------------------------------------------------------
+* Bisection
+* ------------------------------------------------------------------------------
+* ST high means the amplifier read BL as the higher line. After each search the
+* run at the flip point gives the bitline differential as SAE starts to rise.
+* The output latch loads ST and SC unequally, by the data it holds, and moves
+* the flip point about 12 mV toward the last data read. So both histories are
+* searched, offset_mv is their mean and history_mv half their difference.
+.control
+set num_threads=1
+let flip1 = 0
+let flip0 = 0
+foreach data 1 0
+  let level = 0.2 * $data - 0.1
+  alterparam prior = $&level
+  let low = -0.08
+  let high = 0.08
+  let step = 0
+  while step < 14
+    let middle = (low + high) / 2
+    alterparam dv = $&middle
+    reset
+    tran 5p 7.2n
+    if v(st)[length(time) - 1] > v(sc)[length(time) - 1]
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy
+    let step = step + 1
+  end
+
+  let middle = (low + high) / 2
+  alterparam dv = $&middle
+  reset
+  tran 5p 7.2n
+  let difference = v(BL) - v(BLB)
+  meas tran split_after_$data find difference at=5.7n
+  let flip$data = split_after_$data
+end
+
+let offset_mv = 500 * (flip1 + flip0)
+let history_mv = 500 * (flip0 - flip1)
+print offset_mv history_mv
+.endc
+
+.end

@@ -1,0 +1,135 @@
+Hokrel pattern bench
+* checkerboard over its inverse (half 0) or the inverse over it (half 1)
+* Written by hokrel/benches.py; edit the generator, not this file.
+
+* levels above the leaf cells
+.include spice/hokrel_dout.spice
+.include spice/hokrel_row_driver.spice
+.include spice/hokrel_predecode.spice
+.include spice/hokrel_column.spice
+.include spice/hokrel_column_load.spice
+.include spice/hokrel_replica.spice
+.include spice/hokrel_sense_timing.spice
+.include spice/hokrel_control.spice
+.include spice/hokrel_header.spice
+.include spice/hokrel_slice.spice
+
+* supplies, the bench's own drivers on VB
+VDDS   VDD 0 {vdd}
+VBENCH VB  0 {vdd}
+
+* macro
+XDUT CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 TM SLEEP VDD 0 hokrel_slice
+
+* Q loads, a kit flip-flop input and 10 fF
+XQL0 0 Q0 0 0 VB VB QFF0 sky130_fd_sc_hd__dfxtp_1
+CQ0 Q0 0 10f
+XQL1 0 Q1 0 0 VB VB QFF1 sky130_fd_sc_hd__dfxtp_1
+CQ1 Q1 0 10f
+XQL2 0 Q2 0 0 VB VB QFF2 sky130_fd_sc_hd__dfxtp_1
+CQ2 Q2 0 10f
+XQL3 0 Q3 0 0 VB VB QFF3 sky130_fd_sc_hd__dfxtp_1
+CQ3 Q3 0 10f
+XQL4 0 Q4 0 0 VB VB QFF4 sky130_fd_sc_hd__dfxtp_1
+CQ4 Q4 0 10f
+XQL5 0 Q5 0 0 VB VB QFF5 sky130_fd_sc_hd__dfxtp_1
+CQ5 Q5 0 10f
+XQL6 0 Q6 0 0 VB VB QFF6 sky130_fd_sc_hd__dfxtp_1
+CQ6 Q6 0 10f
+XQL7 0 Q7 0 0 VB VB QFF7 sky130_fd_sc_hd__dfxtp_1
+CQ7 Q7 0 10f
+XQL8 0 Q8 0 0 VB VB QFF8 sky130_fd_sc_hd__dfxtp_1
+CQ8 Q8 0 10f
+XQL9 0 Q9 0 0 VB VB QFF9 sky130_fd_sc_hd__dfxtp_1
+CQ9 Q9 0 10f
+XQL10 0 Q10 0 0 VB VB QFF10 sky130_fd_sc_hd__dfxtp_1
+CQ10 Q10 0 10f
+XQL11 0 Q11 0 0 VB VB QFF11 sky130_fd_sc_hd__dfxtp_1
+CQ11 Q11 0 10f
+XQL12 0 Q12 0 0 VB VB QFF12 sky130_fd_sc_hd__dfxtp_1
+CQ12 Q12 0 10f
+XQL13 0 Q13 0 0 VB VB QFF13 sky130_fd_sc_hd__dfxtp_1
+CQ13 Q13 0 10f
+XQL14 0 Q14 0 0 VB VB QFF14 sky130_fd_sc_hd__dfxtp_1
+CQ14 Q14 0 10f
+XQL15 0 Q15 0 0 VB VB QFF15 sky130_fd_sc_hd__dfxtp_1
+CQ15 Q15 0 10f
+
+.param half=0
+
+* pin drivers
+VS_CLK S_CLK 0 PWL(0 {vdd} 16.0000n {vdd} 16.1000n 0 18.5000n 0 18.6000n {vdd} 26.0000n {vdd} 26.1000n 0 28.5000n 0 28.6000n {vdd} 36.0000n {vdd} 36.1000n 0 38.5000n 0 38.6000n {vdd} 46.0000n {vdd} 46.1000n 0 48.5000n 0 48.6000n {vdd} 56.0000n {vdd} 56.1000n 0 58.5000n 0 58.6000n {vdd} 66.0000n {vdd} 66.1000n 0 68.5000n 0 68.6000n {vdd} 76.0000n {vdd} 76.1000n 0 78.5000n 0 78.6000n {vdd} 86.0000n {vdd} 86.1000n 0 88.5000n 0 88.6000n {vdd} 96.0000n {vdd} 96.1000n 0 98.5000n 0 98.6000n {vdd} 106.0000n {vdd} 106.1000n 0 108.5000n 0 108.6000n {vdd} 116.0000n {vdd} 116.1000n 0 118.5000n 0 118.6000n {vdd} 126.0000n {vdd} 126.1000n 0 128.5000n 0 128.6000n {vdd} 136.0000n {vdd} 136.1000n 0 138.5000n 0 138.6000n {vdd} 146.0000n {vdd} 146.1000n 0 148.5000n 0 148.6000n {vdd} 156.0000n {vdd} 156.1000n 0 158.5000n 0 158.6000n {vdd} 166.0000n {vdd} 166.1000n 0 168.5000n 0 168.6000n {vdd} 176.0000n {vdd} 176.1000n 0 178.5000n 0 178.6000n {vdd} 186.0000n {vdd} 186.1000n 0 188.5000n 0 188.6000n {vdd} 196.0000n {vdd} 196.1000n 0 198.5000n 0 198.6000n {vdd} 206.0000n {vdd} 206.1000n 0 208.5000n 0 208.6000n {vdd} 216.0000n {vdd} 216.1000n 0 218.5000n 0 218.6000n {vdd} 226.0000n {vdd} 226.1000n 0 228.5000n 0 228.6000n {vdd} 236.0000n {vdd} 236.1000n 0 238.5000n 0 238.6000n {vdd} 246.0000n {vdd} 246.1000n 0 248.5000n 0 248.6000n {vdd} 256.0000n {vdd} 256.1000n 0 258.5000n 0 258.6000n {vdd} 266.0000n {vdd} 266.1000n 0 268.5000n 0 268.6000n {vdd} 276.0000n {vdd} 276.1000n 0 278.5000n 0 278.6000n {vdd} 286.0000n {vdd} 286.1000n 0 288.5000n 0 288.6000n {vdd} 296.0000n {vdd} 296.1000n 0 298.5000n 0 298.6000n {vdd} 306.0000n {vdd} 306.1000n 0 308.5000n 0 308.6000n {vdd} 316.0000n {vdd} 316.1000n 0 318.5000n 0 318.6000n {vdd} 326.0000n {vdd} 326.1000n 0 328.5000n 0 328.6000n {vdd})
+XB_CLK S_CLK CLK VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_CEN S_CEN 0 PWL(0 0 11.0000n 0 11.1000n {vdd})
+XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_WEN S_WEN 0 PWL(0 0 11.0000n 0 11.1000n {vdd} 169.0000n {vdd} 169.1000n 0)
+XB_WEN S_WEN WEN VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_TM S_TM 0 PWL(0 {vdd})
+XB_TM S_TM TM VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_SLEEP S_SLEEP 0 PWL(0 0 2.0000n 0 2.1000n {vdd})
+XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A0 S_A0 0 PWL(0 {vdd} 19.0000n {vdd} 19.1000n 0 29.0000n 0 29.1000n {vdd} 39.0000n {vdd} 39.1000n 0 49.0000n 0 49.1000n {vdd} 59.0000n {vdd} 59.1000n 0 69.0000n 0 69.1000n {vdd} 79.0000n {vdd} 79.1000n 0 89.0000n 0 89.1000n {vdd} 99.0000n {vdd} 99.1000n 0 109.0000n 0 109.1000n {vdd} 119.0000n {vdd} 119.1000n 0 129.0000n 0 129.1000n {vdd} 139.0000n {vdd} 139.1000n 0 149.0000n 0 149.1000n {vdd} 159.0000n {vdd} 159.1000n 0 169.0000n 0 169.1000n {vdd} 179.0000n {vdd} 179.1000n 0 189.0000n 0 189.1000n {vdd} 199.0000n {vdd} 199.1000n 0 209.0000n 0 209.1000n {vdd} 219.0000n {vdd} 219.1000n 0 229.0000n 0 229.1000n {vdd} 239.0000n {vdd} 239.1000n 0 249.0000n 0 249.1000n {vdd} 259.0000n {vdd} 259.1000n 0 269.0000n 0 269.1000n {vdd} 279.0000n {vdd} 279.1000n 0 289.0000n 0 289.1000n {vdd} 299.0000n {vdd} 299.1000n 0 309.0000n 0 309.1000n {vdd} 319.0000n {vdd} 319.1000n 0)
+XB_A0 S_A0 A0 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A1 S_A1 0 PWL(0 {vdd} 29.0000n {vdd} 29.1000n 0 49.0000n 0 49.1000n {vdd} 69.0000n {vdd} 69.1000n 0 89.0000n 0 89.1000n {vdd} 109.0000n {vdd} 109.1000n 0 129.0000n 0 129.1000n {vdd} 149.0000n {vdd} 149.1000n 0 169.0000n 0 169.1000n {vdd} 189.0000n {vdd} 189.1000n 0 209.0000n 0 209.1000n {vdd} 229.0000n {vdd} 229.1000n 0 249.0000n 0 249.1000n {vdd} 269.0000n {vdd} 269.1000n 0 289.0000n 0 289.1000n {vdd} 309.0000n {vdd} 309.1000n 0)
+XB_A1 S_A1 A1 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A2 S_A2 0 PWL(0 {vdd} 49.0000n {vdd} 49.1000n 0 89.0000n 0 89.1000n {vdd} 129.0000n {vdd} 129.1000n 0 169.0000n 0 169.1000n {vdd} 209.0000n {vdd} 209.1000n 0 249.0000n 0 249.1000n {vdd} 289.0000n {vdd} 289.1000n 0)
+XB_A2 S_A2 A2 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A3 S_A3 0 PWL(0 {vdd} 89.0000n {vdd} 89.1000n 0 169.0000n 0 169.1000n {vdd} 249.0000n {vdd} 249.1000n 0)
+XB_A3 S_A3 A3 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D0 S_D0 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*(1-half)} 19.0000n {vdd*(1-half)} 19.1000n {vdd*half} 29.0000n {vdd*half} 29.1000n {vdd*(1-half)} 39.0000n {vdd*(1-half)} 39.1000n {vdd*half} 49.0000n {vdd*half} 49.1000n {vdd*(1-half)} 59.0000n {vdd*(1-half)} 59.1000n {vdd*half} 69.0000n {vdd*half} 69.1000n {vdd*(1-half)} 79.0000n {vdd*(1-half)} 79.1000n {vdd*half} 89.0000n {vdd*half} 89.1000n {vdd*(1-half)} 99.0000n {vdd*(1-half)} 99.1000n {vdd*half} 109.0000n {vdd*half} 109.1000n {vdd*(1-half)} 119.0000n {vdd*(1-half)} 119.1000n {vdd*half} 129.0000n {vdd*half} 129.1000n {vdd*(1-half)} 139.0000n {vdd*(1-half)} 139.1000n {vdd*half} 149.0000n {vdd*half} 149.1000n {vdd*(1-half)} 159.0000n {vdd*(1-half)} 159.1000n {vdd*half} 169.0000n {vdd*half} 169.1000n {vdd*(1-half)} 179.0000n {vdd*(1-half)} 179.1000n {vdd*half} 189.0000n {vdd*half} 189.1000n {vdd*(1-half)} 199.0000n {vdd*(1-half)} 199.1000n {vdd*half} 209.0000n {vdd*half} 209.1000n {vdd*(1-half)} 219.0000n {vdd*(1-half)} 219.1000n {vdd*half} 229.0000n {vdd*half} 229.1000n {vdd*(1-half)} 239.0000n {vdd*(1-half)} 239.1000n {vdd*half} 249.0000n {vdd*half} 249.1000n {vdd*(1-half)} 259.0000n {vdd*(1-half)} 259.1000n {vdd*half} 269.0000n {vdd*half} 269.1000n {vdd*(1-half)} 279.0000n {vdd*(1-half)} 279.1000n {vdd*half} 289.0000n {vdd*half} 289.1000n {vdd*(1-half)} 299.0000n {vdd*(1-half)} 299.1000n {vdd*half} 309.0000n {vdd*half} 309.1000n {vdd*(1-half)} 319.0000n {vdd*(1-half)} 319.1000n {vdd*half})
+XB_D0 S_D0 D0 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D1 S_D1 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*half} 19.0000n {vdd*half} 19.1000n {vdd*(1-half)} 29.0000n {vdd*(1-half)} 29.1000n {vdd*half} 39.0000n {vdd*half} 39.1000n {vdd*(1-half)} 49.0000n {vdd*(1-half)} 49.1000n {vdd*half} 59.0000n {vdd*half} 59.1000n {vdd*(1-half)} 69.0000n {vdd*(1-half)} 69.1000n {vdd*half} 79.0000n {vdd*half} 79.1000n {vdd*(1-half)} 89.0000n {vdd*(1-half)} 89.1000n {vdd*half} 99.0000n {vdd*half} 99.1000n {vdd*(1-half)} 109.0000n {vdd*(1-half)} 109.1000n {vdd*half} 119.0000n {vdd*half} 119.1000n {vdd*(1-half)} 129.0000n {vdd*(1-half)} 129.1000n {vdd*half} 139.0000n {vdd*half} 139.1000n {vdd*(1-half)} 149.0000n {vdd*(1-half)} 149.1000n {vdd*half} 159.0000n {vdd*half} 159.1000n {vdd*(1-half)} 169.0000n {vdd*(1-half)} 169.1000n {vdd*half} 179.0000n {vdd*half} 179.1000n {vdd*(1-half)} 189.0000n {vdd*(1-half)} 189.1000n {vdd*half} 199.0000n {vdd*half} 199.1000n {vdd*(1-half)} 209.0000n {vdd*(1-half)} 209.1000n {vdd*half} 219.0000n {vdd*half} 219.1000n {vdd*(1-half)} 229.0000n {vdd*(1-half)} 229.1000n {vdd*half} 239.0000n {vdd*half} 239.1000n {vdd*(1-half)} 249.0000n {vdd*(1-half)} 249.1000n {vdd*half} 259.0000n {vdd*half} 259.1000n {vdd*(1-half)} 269.0000n {vdd*(1-half)} 269.1000n {vdd*half} 279.0000n {vdd*half} 279.1000n {vdd*(1-half)} 289.0000n {vdd*(1-half)} 289.1000n {vdd*half} 299.0000n {vdd*half} 299.1000n {vdd*(1-half)} 309.0000n {vdd*(1-half)} 309.1000n {vdd*half} 319.0000n {vdd*half} 319.1000n {vdd*(1-half)})
+XB_D1 S_D1 D1 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D2 S_D2 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*(1-half)} 19.0000n {vdd*(1-half)} 19.1000n {vdd*half} 29.0000n {vdd*half} 29.1000n {vdd*(1-half)} 39.0000n {vdd*(1-half)} 39.1000n {vdd*half} 49.0000n {vdd*half} 49.1000n {vdd*(1-half)} 59.0000n {vdd*(1-half)} 59.1000n {vdd*half} 69.0000n {vdd*half} 69.1000n {vdd*(1-half)} 79.0000n {vdd*(1-half)} 79.1000n {vdd*half} 89.0000n {vdd*half} 89.1000n {vdd*(1-half)} 99.0000n {vdd*(1-half)} 99.1000n {vdd*half} 109.0000n {vdd*half} 109.1000n {vdd*(1-half)} 119.0000n {vdd*(1-half)} 119.1000n {vdd*half} 129.0000n {vdd*half} 129.1000n {vdd*(1-half)} 139.0000n {vdd*(1-half)} 139.1000n {vdd*half} 149.0000n {vdd*half} 149.1000n {vdd*(1-half)} 159.0000n {vdd*(1-half)} 159.1000n {vdd*half} 169.0000n {vdd*half} 169.1000n {vdd*(1-half)} 179.0000n {vdd*(1-half)} 179.1000n {vdd*half} 189.0000n {vdd*half} 189.1000n {vdd*(1-half)} 199.0000n {vdd*(1-half)} 199.1000n {vdd*half} 209.0000n {vdd*half} 209.1000n {vdd*(1-half)} 219.0000n {vdd*(1-half)} 219.1000n {vdd*half} 229.0000n {vdd*half} 229.1000n {vdd*(1-half)} 239.0000n {vdd*(1-half)} 239.1000n {vdd*half} 249.0000n {vdd*half} 249.1000n {vdd*(1-half)} 259.0000n {vdd*(1-half)} 259.1000n {vdd*half} 269.0000n {vdd*half} 269.1000n {vdd*(1-half)} 279.0000n {vdd*(1-half)} 279.1000n {vdd*half} 289.0000n {vdd*half} 289.1000n {vdd*(1-half)} 299.0000n {vdd*(1-half)} 299.1000n {vdd*half} 309.0000n {vdd*half} 309.1000n {vdd*(1-half)} 319.0000n {vdd*(1-half)} 319.1000n {vdd*half})
+XB_D2 S_D2 D2 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D3 S_D3 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*half} 19.0000n {vdd*half} 19.1000n {vdd*(1-half)} 29.0000n {vdd*(1-half)} 29.1000n {vdd*half} 39.0000n {vdd*half} 39.1000n {vdd*(1-half)} 49.0000n {vdd*(1-half)} 49.1000n {vdd*half} 59.0000n {vdd*half} 59.1000n {vdd*(1-half)} 69.0000n {vdd*(1-half)} 69.1000n {vdd*half} 79.0000n {vdd*half} 79.1000n {vdd*(1-half)} 89.0000n {vdd*(1-half)} 89.1000n {vdd*half} 99.0000n {vdd*half} 99.1000n {vdd*(1-half)} 109.0000n {vdd*(1-half)} 109.1000n {vdd*half} 119.0000n {vdd*half} 119.1000n {vdd*(1-half)} 129.0000n {vdd*(1-half)} 129.1000n {vdd*half} 139.0000n {vdd*half} 139.1000n {vdd*(1-half)} 149.0000n {vdd*(1-half)} 149.1000n {vdd*half} 159.0000n {vdd*half} 159.1000n {vdd*(1-half)} 169.0000n {vdd*(1-half)} 169.1000n {vdd*half} 179.0000n {vdd*half} 179.1000n {vdd*(1-half)} 189.0000n {vdd*(1-half)} 189.1000n {vdd*half} 199.0000n {vdd*half} 199.1000n {vdd*(1-half)} 209.0000n {vdd*(1-half)} 209.1000n {vdd*half} 219.0000n {vdd*half} 219.1000n {vdd*(1-half)} 229.0000n {vdd*(1-half)} 229.1000n {vdd*half} 239.0000n {vdd*half} 239.1000n {vdd*(1-half)} 249.0000n {vdd*(1-half)} 249.1000n {vdd*half} 259.0000n {vdd*half} 259.1000n {vdd*(1-half)} 269.0000n {vdd*(1-half)} 269.1000n {vdd*half} 279.0000n {vdd*half} 279.1000n {vdd*(1-half)} 289.0000n {vdd*(1-half)} 289.1000n {vdd*half} 299.0000n {vdd*half} 299.1000n {vdd*(1-half)} 309.0000n {vdd*(1-half)} 309.1000n {vdd*half} 319.0000n {vdd*half} 319.1000n {vdd*(1-half)})
+XB_D3 S_D3 D3 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D4 S_D4 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*(1-half)} 19.0000n {vdd*(1-half)} 19.1000n {vdd*half} 29.0000n {vdd*half} 29.1000n {vdd*(1-half)} 39.0000n {vdd*(1-half)} 39.1000n {vdd*half} 49.0000n {vdd*half} 49.1000n {vdd*(1-half)} 59.0000n {vdd*(1-half)} 59.1000n {vdd*half} 69.0000n {vdd*half} 69.1000n {vdd*(1-half)} 79.0000n {vdd*(1-half)} 79.1000n {vdd*half} 89.0000n {vdd*half} 89.1000n {vdd*(1-half)} 99.0000n {vdd*(1-half)} 99.1000n {vdd*half} 109.0000n {vdd*half} 109.1000n {vdd*(1-half)} 119.0000n {vdd*(1-half)} 119.1000n {vdd*half} 129.0000n {vdd*half} 129.1000n {vdd*(1-half)} 139.0000n {vdd*(1-half)} 139.1000n {vdd*half} 149.0000n {vdd*half} 149.1000n {vdd*(1-half)} 159.0000n {vdd*(1-half)} 159.1000n {vdd*half} 169.0000n {vdd*half} 169.1000n {vdd*(1-half)} 179.0000n {vdd*(1-half)} 179.1000n {vdd*half} 189.0000n {vdd*half} 189.1000n {vdd*(1-half)} 199.0000n {vdd*(1-half)} 199.1000n {vdd*half} 209.0000n {vdd*half} 209.1000n {vdd*(1-half)} 219.0000n {vdd*(1-half)} 219.1000n {vdd*half} 229.0000n {vdd*half} 229.1000n {vdd*(1-half)} 239.0000n {vdd*(1-half)} 239.1000n {vdd*half} 249.0000n {vdd*half} 249.1000n {vdd*(1-half)} 259.0000n {vdd*(1-half)} 259.1000n {vdd*half} 269.0000n {vdd*half} 269.1000n {vdd*(1-half)} 279.0000n {vdd*(1-half)} 279.1000n {vdd*half} 289.0000n {vdd*half} 289.1000n {vdd*(1-half)} 299.0000n {vdd*(1-half)} 299.1000n {vdd*half} 309.0000n {vdd*half} 309.1000n {vdd*(1-half)} 319.0000n {vdd*(1-half)} 319.1000n {vdd*half})
+XB_D4 S_D4 D4 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D5 S_D5 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*half} 19.0000n {vdd*half} 19.1000n {vdd*(1-half)} 29.0000n {vdd*(1-half)} 29.1000n {vdd*half} 39.0000n {vdd*half} 39.1000n {vdd*(1-half)} 49.0000n {vdd*(1-half)} 49.1000n {vdd*half} 59.0000n {vdd*half} 59.1000n {vdd*(1-half)} 69.0000n {vdd*(1-half)} 69.1000n {vdd*half} 79.0000n {vdd*half} 79.1000n {vdd*(1-half)} 89.0000n {vdd*(1-half)} 89.1000n {vdd*half} 99.0000n {vdd*half} 99.1000n {vdd*(1-half)} 109.0000n {vdd*(1-half)} 109.1000n {vdd*half} 119.0000n {vdd*half} 119.1000n {vdd*(1-half)} 129.0000n {vdd*(1-half)} 129.1000n {vdd*half} 139.0000n {vdd*half} 139.1000n {vdd*(1-half)} 149.0000n {vdd*(1-half)} 149.1000n {vdd*half} 159.0000n {vdd*half} 159.1000n {vdd*(1-half)} 169.0000n {vdd*(1-half)} 169.1000n {vdd*half} 179.0000n {vdd*half} 179.1000n {vdd*(1-half)} 189.0000n {vdd*(1-half)} 189.1000n {vdd*half} 199.0000n {vdd*half} 199.1000n {vdd*(1-half)} 209.0000n {vdd*(1-half)} 209.1000n {vdd*half} 219.0000n {vdd*half} 219.1000n {vdd*(1-half)} 229.0000n {vdd*(1-half)} 229.1000n {vdd*half} 239.0000n {vdd*half} 239.1000n {vdd*(1-half)} 249.0000n {vdd*(1-half)} 249.1000n {vdd*half} 259.0000n {vdd*half} 259.1000n {vdd*(1-half)} 269.0000n {vdd*(1-half)} 269.1000n {vdd*half} 279.0000n {vdd*half} 279.1000n {vdd*(1-half)} 289.0000n {vdd*(1-half)} 289.1000n {vdd*half} 299.0000n {vdd*half} 299.1000n {vdd*(1-half)} 309.0000n {vdd*(1-half)} 309.1000n {vdd*half} 319.0000n {vdd*half} 319.1000n {vdd*(1-half)})
+XB_D5 S_D5 D5 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D6 S_D6 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*(1-half)} 19.0000n {vdd*(1-half)} 19.1000n {vdd*half} 29.0000n {vdd*half} 29.1000n {vdd*(1-half)} 39.0000n {vdd*(1-half)} 39.1000n {vdd*half} 49.0000n {vdd*half} 49.1000n {vdd*(1-half)} 59.0000n {vdd*(1-half)} 59.1000n {vdd*half} 69.0000n {vdd*half} 69.1000n {vdd*(1-half)} 79.0000n {vdd*(1-half)} 79.1000n {vdd*half} 89.0000n {vdd*half} 89.1000n {vdd*(1-half)} 99.0000n {vdd*(1-half)} 99.1000n {vdd*half} 109.0000n {vdd*half} 109.1000n {vdd*(1-half)} 119.0000n {vdd*(1-half)} 119.1000n {vdd*half} 129.0000n {vdd*half} 129.1000n {vdd*(1-half)} 139.0000n {vdd*(1-half)} 139.1000n {vdd*half} 149.0000n {vdd*half} 149.1000n {vdd*(1-half)} 159.0000n {vdd*(1-half)} 159.1000n {vdd*half} 169.0000n {vdd*half} 169.1000n {vdd*(1-half)} 179.0000n {vdd*(1-half)} 179.1000n {vdd*half} 189.0000n {vdd*half} 189.1000n {vdd*(1-half)} 199.0000n {vdd*(1-half)} 199.1000n {vdd*half} 209.0000n {vdd*half} 209.1000n {vdd*(1-half)} 219.0000n {vdd*(1-half)} 219.1000n {vdd*half} 229.0000n {vdd*half} 229.1000n {vdd*(1-half)} 239.0000n {vdd*(1-half)} 239.1000n {vdd*half} 249.0000n {vdd*half} 249.1000n {vdd*(1-half)} 259.0000n {vdd*(1-half)} 259.1000n {vdd*half} 269.0000n {vdd*half} 269.1000n {vdd*(1-half)} 279.0000n {vdd*(1-half)} 279.1000n {vdd*half} 289.0000n {vdd*half} 289.1000n {vdd*(1-half)} 299.0000n {vdd*(1-half)} 299.1000n {vdd*half} 309.0000n {vdd*half} 309.1000n {vdd*(1-half)} 319.0000n {vdd*(1-half)} 319.1000n {vdd*half})
+XB_D6 S_D6 D6 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D7 S_D7 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*half} 19.0000n {vdd*half} 19.1000n {vdd*(1-half)} 29.0000n {vdd*(1-half)} 29.1000n {vdd*half} 39.0000n {vdd*half} 39.1000n {vdd*(1-half)} 49.0000n {vdd*(1-half)} 49.1000n {vdd*half} 59.0000n {vdd*half} 59.1000n {vdd*(1-half)} 69.0000n {vdd*(1-half)} 69.1000n {vdd*half} 79.0000n {vdd*half} 79.1000n {vdd*(1-half)} 89.0000n {vdd*(1-half)} 89.1000n {vdd*half} 99.0000n {vdd*half} 99.1000n {vdd*(1-half)} 109.0000n {vdd*(1-half)} 109.1000n {vdd*half} 119.0000n {vdd*half} 119.1000n {vdd*(1-half)} 129.0000n {vdd*(1-half)} 129.1000n {vdd*half} 139.0000n {vdd*half} 139.1000n {vdd*(1-half)} 149.0000n {vdd*(1-half)} 149.1000n {vdd*half} 159.0000n {vdd*half} 159.1000n {vdd*(1-half)} 169.0000n {vdd*(1-half)} 169.1000n {vdd*half} 179.0000n {vdd*half} 179.1000n {vdd*(1-half)} 189.0000n {vdd*(1-half)} 189.1000n {vdd*half} 199.0000n {vdd*half} 199.1000n {vdd*(1-half)} 209.0000n {vdd*(1-half)} 209.1000n {vdd*half} 219.0000n {vdd*half} 219.1000n {vdd*(1-half)} 229.0000n {vdd*(1-half)} 229.1000n {vdd*half} 239.0000n {vdd*half} 239.1000n {vdd*(1-half)} 249.0000n {vdd*(1-half)} 249.1000n {vdd*half} 259.0000n {vdd*half} 259.1000n {vdd*(1-half)} 269.0000n {vdd*(1-half)} 269.1000n {vdd*half} 279.0000n {vdd*half} 279.1000n {vdd*(1-half)} 289.0000n {vdd*(1-half)} 289.1000n {vdd*half} 299.0000n {vdd*half} 299.1000n {vdd*(1-half)} 309.0000n {vdd*(1-half)} 309.1000n {vdd*half} 319.0000n {vdd*half} 319.1000n {vdd*(1-half)})
+XB_D7 S_D7 D7 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D8 S_D8 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*(1-half)} 19.0000n {vdd*(1-half)} 19.1000n {vdd*half} 29.0000n {vdd*half} 29.1000n {vdd*(1-half)} 39.0000n {vdd*(1-half)} 39.1000n {vdd*half} 49.0000n {vdd*half} 49.1000n {vdd*(1-half)} 59.0000n {vdd*(1-half)} 59.1000n {vdd*half} 69.0000n {vdd*half} 69.1000n {vdd*(1-half)} 79.0000n {vdd*(1-half)} 79.1000n {vdd*half} 89.0000n {vdd*half} 89.1000n {vdd*(1-half)} 99.0000n {vdd*(1-half)} 99.1000n {vdd*half} 109.0000n {vdd*half} 109.1000n {vdd*(1-half)} 119.0000n {vdd*(1-half)} 119.1000n {vdd*half} 129.0000n {vdd*half} 129.1000n {vdd*(1-half)} 139.0000n {vdd*(1-half)} 139.1000n {vdd*half} 149.0000n {vdd*half} 149.1000n {vdd*(1-half)} 159.0000n {vdd*(1-half)} 159.1000n {vdd*half} 169.0000n {vdd*half} 169.1000n {vdd*(1-half)} 179.0000n {vdd*(1-half)} 179.1000n {vdd*half} 189.0000n {vdd*half} 189.1000n {vdd*(1-half)} 199.0000n {vdd*(1-half)} 199.1000n {vdd*half} 209.0000n {vdd*half} 209.1000n {vdd*(1-half)} 219.0000n {vdd*(1-half)} 219.1000n {vdd*half} 229.0000n {vdd*half} 229.1000n {vdd*(1-half)} 239.0000n {vdd*(1-half)} 239.1000n {vdd*half} 249.0000n {vdd*half} 249.1000n {vdd*(1-half)} 259.0000n {vdd*(1-half)} 259.1000n {vdd*half} 269.0000n {vdd*half} 269.1000n {vdd*(1-half)} 279.0000n {vdd*(1-half)} 279.1000n {vdd*half} 289.0000n {vdd*half} 289.1000n {vdd*(1-half)} 299.0000n {vdd*(1-half)} 299.1000n {vdd*half} 309.0000n {vdd*half} 309.1000n {vdd*(1-half)} 319.0000n {vdd*(1-half)} 319.1000n {vdd*half})
+XB_D8 S_D8 D8 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D9 S_D9 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*half} 19.0000n {vdd*half} 19.1000n {vdd*(1-half)} 29.0000n {vdd*(1-half)} 29.1000n {vdd*half} 39.0000n {vdd*half} 39.1000n {vdd*(1-half)} 49.0000n {vdd*(1-half)} 49.1000n {vdd*half} 59.0000n {vdd*half} 59.1000n {vdd*(1-half)} 69.0000n {vdd*(1-half)} 69.1000n {vdd*half} 79.0000n {vdd*half} 79.1000n {vdd*(1-half)} 89.0000n {vdd*(1-half)} 89.1000n {vdd*half} 99.0000n {vdd*half} 99.1000n {vdd*(1-half)} 109.0000n {vdd*(1-half)} 109.1000n {vdd*half} 119.0000n {vdd*half} 119.1000n {vdd*(1-half)} 129.0000n {vdd*(1-half)} 129.1000n {vdd*half} 139.0000n {vdd*half} 139.1000n {vdd*(1-half)} 149.0000n {vdd*(1-half)} 149.1000n {vdd*half} 159.0000n {vdd*half} 159.1000n {vdd*(1-half)} 169.0000n {vdd*(1-half)} 169.1000n {vdd*half} 179.0000n {vdd*half} 179.1000n {vdd*(1-half)} 189.0000n {vdd*(1-half)} 189.1000n {vdd*half} 199.0000n {vdd*half} 199.1000n {vdd*(1-half)} 209.0000n {vdd*(1-half)} 209.1000n {vdd*half} 219.0000n {vdd*half} 219.1000n {vdd*(1-half)} 229.0000n {vdd*(1-half)} 229.1000n {vdd*half} 239.0000n {vdd*half} 239.1000n {vdd*(1-half)} 249.0000n {vdd*(1-half)} 249.1000n {vdd*half} 259.0000n {vdd*half} 259.1000n {vdd*(1-half)} 269.0000n {vdd*(1-half)} 269.1000n {vdd*half} 279.0000n {vdd*half} 279.1000n {vdd*(1-half)} 289.0000n {vdd*(1-half)} 289.1000n {vdd*half} 299.0000n {vdd*half} 299.1000n {vdd*(1-half)} 309.0000n {vdd*(1-half)} 309.1000n {vdd*half} 319.0000n {vdd*half} 319.1000n {vdd*(1-half)})
+XB_D9 S_D9 D9 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D10 S_D10 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*(1-half)} 19.0000n {vdd*(1-half)} 19.1000n {vdd*half} 29.0000n {vdd*half} 29.1000n {vdd*(1-half)} 39.0000n {vdd*(1-half)} 39.1000n {vdd*half} 49.0000n {vdd*half} 49.1000n {vdd*(1-half)} 59.0000n {vdd*(1-half)} 59.1000n {vdd*half} 69.0000n {vdd*half} 69.1000n {vdd*(1-half)} 79.0000n {vdd*(1-half)} 79.1000n {vdd*half} 89.0000n {vdd*half} 89.1000n {vdd*(1-half)} 99.0000n {vdd*(1-half)} 99.1000n {vdd*half} 109.0000n {vdd*half} 109.1000n {vdd*(1-half)} 119.0000n {vdd*(1-half)} 119.1000n {vdd*half} 129.0000n {vdd*half} 129.1000n {vdd*(1-half)} 139.0000n {vdd*(1-half)} 139.1000n {vdd*half} 149.0000n {vdd*half} 149.1000n {vdd*(1-half)} 159.0000n {vdd*(1-half)} 159.1000n {vdd*half} 169.0000n {vdd*half} 169.1000n {vdd*(1-half)} 179.0000n {vdd*(1-half)} 179.1000n {vdd*half} 189.0000n {vdd*half} 189.1000n {vdd*(1-half)} 199.0000n {vdd*(1-half)} 199.1000n {vdd*half} 209.0000n {vdd*half} 209.1000n {vdd*(1-half)} 219.0000n {vdd*(1-half)} 219.1000n {vdd*half} 229.0000n {vdd*half} 229.1000n {vdd*(1-half)} 239.0000n {vdd*(1-half)} 239.1000n {vdd*half} 249.0000n {vdd*half} 249.1000n {vdd*(1-half)} 259.0000n {vdd*(1-half)} 259.1000n {vdd*half} 269.0000n {vdd*half} 269.1000n {vdd*(1-half)} 279.0000n {vdd*(1-half)} 279.1000n {vdd*half} 289.0000n {vdd*half} 289.1000n {vdd*(1-half)} 299.0000n {vdd*(1-half)} 299.1000n {vdd*half} 309.0000n {vdd*half} 309.1000n {vdd*(1-half)} 319.0000n {vdd*(1-half)} 319.1000n {vdd*half})
+XB_D10 S_D10 D10 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D11 S_D11 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*half} 19.0000n {vdd*half} 19.1000n {vdd*(1-half)} 29.0000n {vdd*(1-half)} 29.1000n {vdd*half} 39.0000n {vdd*half} 39.1000n {vdd*(1-half)} 49.0000n {vdd*(1-half)} 49.1000n {vdd*half} 59.0000n {vdd*half} 59.1000n {vdd*(1-half)} 69.0000n {vdd*(1-half)} 69.1000n {vdd*half} 79.0000n {vdd*half} 79.1000n {vdd*(1-half)} 89.0000n {vdd*(1-half)} 89.1000n {vdd*half} 99.0000n {vdd*half} 99.1000n {vdd*(1-half)} 109.0000n {vdd*(1-half)} 109.1000n {vdd*half} 119.0000n {vdd*half} 119.1000n {vdd*(1-half)} 129.0000n {vdd*(1-half)} 129.1000n {vdd*half} 139.0000n {vdd*half} 139.1000n {vdd*(1-half)} 149.0000n {vdd*(1-half)} 149.1000n {vdd*half} 159.0000n {vdd*half} 159.1000n {vdd*(1-half)} 169.0000n {vdd*(1-half)} 169.1000n {vdd*half} 179.0000n {vdd*half} 179.1000n {vdd*(1-half)} 189.0000n {vdd*(1-half)} 189.1000n {vdd*half} 199.0000n {vdd*half} 199.1000n {vdd*(1-half)} 209.0000n {vdd*(1-half)} 209.1000n {vdd*half} 219.0000n {vdd*half} 219.1000n {vdd*(1-half)} 229.0000n {vdd*(1-half)} 229.1000n {vdd*half} 239.0000n {vdd*half} 239.1000n {vdd*(1-half)} 249.0000n {vdd*(1-half)} 249.1000n {vdd*half} 259.0000n {vdd*half} 259.1000n {vdd*(1-half)} 269.0000n {vdd*(1-half)} 269.1000n {vdd*half} 279.0000n {vdd*half} 279.1000n {vdd*(1-half)} 289.0000n {vdd*(1-half)} 289.1000n {vdd*half} 299.0000n {vdd*half} 299.1000n {vdd*(1-half)} 309.0000n {vdd*(1-half)} 309.1000n {vdd*half} 319.0000n {vdd*half} 319.1000n {vdd*(1-half)})
+XB_D11 S_D11 D11 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D12 S_D12 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*(1-half)} 19.0000n {vdd*(1-half)} 19.1000n {vdd*half} 29.0000n {vdd*half} 29.1000n {vdd*(1-half)} 39.0000n {vdd*(1-half)} 39.1000n {vdd*half} 49.0000n {vdd*half} 49.1000n {vdd*(1-half)} 59.0000n {vdd*(1-half)} 59.1000n {vdd*half} 69.0000n {vdd*half} 69.1000n {vdd*(1-half)} 79.0000n {vdd*(1-half)} 79.1000n {vdd*half} 89.0000n {vdd*half} 89.1000n {vdd*(1-half)} 99.0000n {vdd*(1-half)} 99.1000n {vdd*half} 109.0000n {vdd*half} 109.1000n {vdd*(1-half)} 119.0000n {vdd*(1-half)} 119.1000n {vdd*half} 129.0000n {vdd*half} 129.1000n {vdd*(1-half)} 139.0000n {vdd*(1-half)} 139.1000n {vdd*half} 149.0000n {vdd*half} 149.1000n {vdd*(1-half)} 159.0000n {vdd*(1-half)} 159.1000n {vdd*half} 169.0000n {vdd*half} 169.1000n {vdd*(1-half)} 179.0000n {vdd*(1-half)} 179.1000n {vdd*half} 189.0000n {vdd*half} 189.1000n {vdd*(1-half)} 199.0000n {vdd*(1-half)} 199.1000n {vdd*half} 209.0000n {vdd*half} 209.1000n {vdd*(1-half)} 219.0000n {vdd*(1-half)} 219.1000n {vdd*half} 229.0000n {vdd*half} 229.1000n {vdd*(1-half)} 239.0000n {vdd*(1-half)} 239.1000n {vdd*half} 249.0000n {vdd*half} 249.1000n {vdd*(1-half)} 259.0000n {vdd*(1-half)} 259.1000n {vdd*half} 269.0000n {vdd*half} 269.1000n {vdd*(1-half)} 279.0000n {vdd*(1-half)} 279.1000n {vdd*half} 289.0000n {vdd*half} 289.1000n {vdd*(1-half)} 299.0000n {vdd*(1-half)} 299.1000n {vdd*half} 309.0000n {vdd*half} 309.1000n {vdd*(1-half)} 319.0000n {vdd*(1-half)} 319.1000n {vdd*half})
+XB_D12 S_D12 D12 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D13 S_D13 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*half} 19.0000n {vdd*half} 19.1000n {vdd*(1-half)} 29.0000n {vdd*(1-half)} 29.1000n {vdd*half} 39.0000n {vdd*half} 39.1000n {vdd*(1-half)} 49.0000n {vdd*(1-half)} 49.1000n {vdd*half} 59.0000n {vdd*half} 59.1000n {vdd*(1-half)} 69.0000n {vdd*(1-half)} 69.1000n {vdd*half} 79.0000n {vdd*half} 79.1000n {vdd*(1-half)} 89.0000n {vdd*(1-half)} 89.1000n {vdd*half} 99.0000n {vdd*half} 99.1000n {vdd*(1-half)} 109.0000n {vdd*(1-half)} 109.1000n {vdd*half} 119.0000n {vdd*half} 119.1000n {vdd*(1-half)} 129.0000n {vdd*(1-half)} 129.1000n {vdd*half} 139.0000n {vdd*half} 139.1000n {vdd*(1-half)} 149.0000n {vdd*(1-half)} 149.1000n {vdd*half} 159.0000n {vdd*half} 159.1000n {vdd*(1-half)} 169.0000n {vdd*(1-half)} 169.1000n {vdd*half} 179.0000n {vdd*half} 179.1000n {vdd*(1-half)} 189.0000n {vdd*(1-half)} 189.1000n {vdd*half} 199.0000n {vdd*half} 199.1000n {vdd*(1-half)} 209.0000n {vdd*(1-half)} 209.1000n {vdd*half} 219.0000n {vdd*half} 219.1000n {vdd*(1-half)} 229.0000n {vdd*(1-half)} 229.1000n {vdd*half} 239.0000n {vdd*half} 239.1000n {vdd*(1-half)} 249.0000n {vdd*(1-half)} 249.1000n {vdd*half} 259.0000n {vdd*half} 259.1000n {vdd*(1-half)} 269.0000n {vdd*(1-half)} 269.1000n {vdd*half} 279.0000n {vdd*half} 279.1000n {vdd*(1-half)} 289.0000n {vdd*(1-half)} 289.1000n {vdd*half} 299.0000n {vdd*half} 299.1000n {vdd*(1-half)} 309.0000n {vdd*(1-half)} 309.1000n {vdd*half} 319.0000n {vdd*half} 319.1000n {vdd*(1-half)})
+XB_D13 S_D13 D13 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D14 S_D14 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*(1-half)} 19.0000n {vdd*(1-half)} 19.1000n {vdd*half} 29.0000n {vdd*half} 29.1000n {vdd*(1-half)} 39.0000n {vdd*(1-half)} 39.1000n {vdd*half} 49.0000n {vdd*half} 49.1000n {vdd*(1-half)} 59.0000n {vdd*(1-half)} 59.1000n {vdd*half} 69.0000n {vdd*half} 69.1000n {vdd*(1-half)} 79.0000n {vdd*(1-half)} 79.1000n {vdd*half} 89.0000n {vdd*half} 89.1000n {vdd*(1-half)} 99.0000n {vdd*(1-half)} 99.1000n {vdd*half} 109.0000n {vdd*half} 109.1000n {vdd*(1-half)} 119.0000n {vdd*(1-half)} 119.1000n {vdd*half} 129.0000n {vdd*half} 129.1000n {vdd*(1-half)} 139.0000n {vdd*(1-half)} 139.1000n {vdd*half} 149.0000n {vdd*half} 149.1000n {vdd*(1-half)} 159.0000n {vdd*(1-half)} 159.1000n {vdd*half} 169.0000n {vdd*half} 169.1000n {vdd*(1-half)} 179.0000n {vdd*(1-half)} 179.1000n {vdd*half} 189.0000n {vdd*half} 189.1000n {vdd*(1-half)} 199.0000n {vdd*(1-half)} 199.1000n {vdd*half} 209.0000n {vdd*half} 209.1000n {vdd*(1-half)} 219.0000n {vdd*(1-half)} 219.1000n {vdd*half} 229.0000n {vdd*half} 229.1000n {vdd*(1-half)} 239.0000n {vdd*(1-half)} 239.1000n {vdd*half} 249.0000n {vdd*half} 249.1000n {vdd*(1-half)} 259.0000n {vdd*(1-half)} 259.1000n {vdd*half} 269.0000n {vdd*half} 269.1000n {vdd*(1-half)} 279.0000n {vdd*(1-half)} 279.1000n {vdd*half} 289.0000n {vdd*half} 289.1000n {vdd*(1-half)} 299.0000n {vdd*(1-half)} 299.1000n {vdd*half} 309.0000n {vdd*half} 309.1000n {vdd*(1-half)} 319.0000n {vdd*(1-half)} 319.1000n {vdd*half})
+XB_D14 S_D14 D14 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D15 S_D15 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*half} 19.0000n {vdd*half} 19.1000n {vdd*(1-half)} 29.0000n {vdd*(1-half)} 29.1000n {vdd*half} 39.0000n {vdd*half} 39.1000n {vdd*(1-half)} 49.0000n {vdd*(1-half)} 49.1000n {vdd*half} 59.0000n {vdd*half} 59.1000n {vdd*(1-half)} 69.0000n {vdd*(1-half)} 69.1000n {vdd*half} 79.0000n {vdd*half} 79.1000n {vdd*(1-half)} 89.0000n {vdd*(1-half)} 89.1000n {vdd*half} 99.0000n {vdd*half} 99.1000n {vdd*(1-half)} 109.0000n {vdd*(1-half)} 109.1000n {vdd*half} 119.0000n {vdd*half} 119.1000n {vdd*(1-half)} 129.0000n {vdd*(1-half)} 129.1000n {vdd*half} 139.0000n {vdd*half} 139.1000n {vdd*(1-half)} 149.0000n {vdd*(1-half)} 149.1000n {vdd*half} 159.0000n {vdd*half} 159.1000n {vdd*(1-half)} 169.0000n {vdd*(1-half)} 169.1000n {vdd*half} 179.0000n {vdd*half} 179.1000n {vdd*(1-half)} 189.0000n {vdd*(1-half)} 189.1000n {vdd*half} 199.0000n {vdd*half} 199.1000n {vdd*(1-half)} 209.0000n {vdd*(1-half)} 209.1000n {vdd*half} 219.0000n {vdd*half} 219.1000n {vdd*(1-half)} 229.0000n {vdd*(1-half)} 229.1000n {vdd*half} 239.0000n {vdd*half} 239.1000n {vdd*(1-half)} 249.0000n {vdd*(1-half)} 249.1000n {vdd*half} 259.0000n {vdd*half} 259.1000n {vdd*(1-half)} 269.0000n {vdd*(1-half)} 269.1000n {vdd*half} 279.0000n {vdd*half} 279.1000n {vdd*(1-half)} 289.0000n {vdd*(1-half)} 289.1000n {vdd*half} 299.0000n {vdd*half} 299.1000n {vdd*(1-half)} 309.0000n {vdd*(1-half)} 309.1000n {vdd*half} 319.0000n {vdd*half} 319.1000n {vdd*(1-half)})
+XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
+
+* deep sleep start
+.ic v(xdut.vvdd)=0 v(xdut.xhdr.slqn)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)={vdd*half} v(xdut.xcol15.xc0.qb)={vdd*(1-half)} v(xdut.xcol15.xc1.q)={vdd*(1-half)}
++ v(xdut.xcol15.xc1.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc2.q)={vdd*half} v(xdut.xcol15.xc2.qb)={vdd*(1-half)} v(xdut.xcol15.xc3.q)={vdd*(1-half)} v(xdut.xcol15.xc3.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc4.q)={vdd*half}
++ v(xdut.xcol15.xc4.qb)={vdd*(1-half)} v(xdut.xcol15.xc5.q)={vdd*(1-half)} v(xdut.xcol15.xc5.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc6.q)={vdd*half} v(xdut.xcol15.xc6.qb)={vdd*(1-half)} v(xdut.xcol15.xc7.q)={vdd*(1-half)}
++ v(xdut.xcol15.xc7.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc8.q)={vdd*half} v(xdut.xcol15.xc8.qb)={vdd*(1-half)} v(xdut.xcol15.xc9.q)={vdd*(1-half)} v(xdut.xcol15.xc9.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc10.q)={vdd*half}
++ v(xdut.xcol15.xc10.qb)={vdd*(1-half)} v(xdut.xcol15.xc11.q)={vdd*(1-half)} v(xdut.xcol15.xc11.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc12.q)={vdd*half} v(xdut.xcol15.xc12.qb)={vdd*(1-half)} v(xdut.xcol15.xc13.q)={vdd*(1-half)}
++ v(xdut.xcol15.xc13.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc14.q)={vdd*half} v(xdut.xcol15.xc14.qb)={vdd*(1-half)} v(xdut.xcol15.xc15.q)={vdd*(1-half)} v(xdut.xcol15.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol0.xc15.q)={vdd*half}
++ v(xdut.xcol0.xc15.qb)={vdd*(1-half)} v(xdut.xcol1.xc15.q)={vdd*(1-half)} v(xdut.xcol1.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol2.xc15.q)={vdd*half} v(xdut.xcol2.xc15.qb)={vdd*(1-half)} v(xdut.xcol3.xc15.q)={vdd*(1-half)}
++ v(xdut.xcol3.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol4.xc15.q)={vdd*half} v(xdut.xcol4.xc15.qb)={vdd*(1-half)} v(xdut.xcol5.xc15.q)={vdd*(1-half)} v(xdut.xcol5.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol6.xc15.q)={vdd*half}
++ v(xdut.xcol6.xc15.qb)={vdd*(1-half)} v(xdut.xcol7.xc15.q)={vdd*(1-half)} v(xdut.xcol7.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol8.xc15.q)={vdd*half} v(xdut.xcol8.xc15.qb)={vdd*(1-half)} v(xdut.xcol9.xc15.q)={vdd*(1-half)}
++ v(xdut.xcol9.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol10.xc15.q)={vdd*half} v(xdut.xcol10.xc15.qb)={vdd*(1-half)} v(xdut.xcol11.xc15.q)={vdd*(1-half)} v(xdut.xcol11.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol12.xc15.q)={vdd*half}
++ v(xdut.xcol12.xc15.qb)={vdd*(1-half)} v(xdut.xcol13.xc15.q)={vdd*(1-half)} v(xdut.xcol13.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol14.xc15.q)={vdd*half} v(xdut.xcol14.xc15.qb)={vdd*(1-half)}
+
+.tran 50p 336n
+
+.control
+set num_threads=1
+run
+meas tran vsup find v(VDD) at=1n
+let half = vsup/2
+wrdata pattern.txt v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+quit
+.endc
+.end

@@ -1,0 +1,405 @@
+Hokrel read bench
+* access, bitline split, screen ratio and energy of one word
+* Written by hokrel/benches.py; edit the generator, not this file.
+
+* levels above the leaf cells
+.include spice/hokrel_dout.spice
+.include spice/hokrel_row_driver.spice
+.include spice/hokrel_predecode.spice
+.include spice/hokrel_column.spice
+.include spice/hokrel_column_load.spice
+.include spice/hokrel_replica.spice
+.include spice/hokrel_sense_timing.spice
+.include spice/hokrel_control.spice
+.include spice/hokrel_header.spice
+.include spice/hokrel_slice.spice
+
+* supplies, the bench's own drivers on VB
+VDDS   VDD 0 {vdd}
+VBENCH VB  0 {vdd}
+
+* macro
+XDUT CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 TM SLEEP VDD 0 hokrel_slice
+
+* Q loads, a kit flip-flop input and 10 fF
+XQL0 0 Q0 0 0 VB VB QFF0 sky130_fd_sc_hd__dfxtp_1
+CQ0 Q0 0 10f
+XQL1 0 Q1 0 0 VB VB QFF1 sky130_fd_sc_hd__dfxtp_1
+CQ1 Q1 0 10f
+XQL2 0 Q2 0 0 VB VB QFF2 sky130_fd_sc_hd__dfxtp_1
+CQ2 Q2 0 10f
+XQL3 0 Q3 0 0 VB VB QFF3 sky130_fd_sc_hd__dfxtp_1
+CQ3 Q3 0 10f
+XQL4 0 Q4 0 0 VB VB QFF4 sky130_fd_sc_hd__dfxtp_1
+CQ4 Q4 0 10f
+XQL5 0 Q5 0 0 VB VB QFF5 sky130_fd_sc_hd__dfxtp_1
+CQ5 Q5 0 10f
+XQL6 0 Q6 0 0 VB VB QFF6 sky130_fd_sc_hd__dfxtp_1
+CQ6 Q6 0 10f
+XQL7 0 Q7 0 0 VB VB QFF7 sky130_fd_sc_hd__dfxtp_1
+CQ7 Q7 0 10f
+XQL8 0 Q8 0 0 VB VB QFF8 sky130_fd_sc_hd__dfxtp_1
+CQ8 Q8 0 10f
+XQL9 0 Q9 0 0 VB VB QFF9 sky130_fd_sc_hd__dfxtp_1
+CQ9 Q9 0 10f
+XQL10 0 Q10 0 0 VB VB QFF10 sky130_fd_sc_hd__dfxtp_1
+CQ10 Q10 0 10f
+XQL11 0 Q11 0 0 VB VB QFF11 sky130_fd_sc_hd__dfxtp_1
+CQ11 Q11 0 10f
+XQL12 0 Q12 0 0 VB VB QFF12 sky130_fd_sc_hd__dfxtp_1
+CQ12 Q12 0 10f
+XQL13 0 Q13 0 0 VB VB QFF13 sky130_fd_sc_hd__dfxtp_1
+CQ13 Q13 0 10f
+XQL14 0 Q14 0 0 VB VB QFF14 sky130_fd_sc_hd__dfxtp_1
+CQ14 Q14 0 10f
+XQL15 0 Q15 0 0 VB VB QFF15 sky130_fd_sc_hd__dfxtp_1
+CQ15 Q15 0 10f
+
+* pin drivers
+VS_CLK S_CLK 0 PWL(0 {vdd} 16.0000n {vdd} 16.1000n 0 21.0000n 0 21.1000n {vdd} 26.0000n {vdd} 26.1000n 0 31.0000n 0 31.1000n {vdd} 36.0000n {vdd} 36.1000n 0 41.0000n 0 41.1000n {vdd} 46.0000n {vdd} 46.1000n 0 56.0000n 0 56.1000n {vdd} 66.0000n {vdd} 66.1000n 0 71.0000n 0 71.1000n {vdd})
+XB_CLK S_CLK CLK VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_CEN S_CEN 0 PWL(0 0 11.0000n 0 11.1000n {vdd})
+XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_WEN S_WEN 0 PWL(0 0 11.0000n 0 11.1000n {vdd} 21.5000n {vdd} 21.6000n 0 31.5000n 0 31.6000n {vdd} 41.5000n {vdd} 41.6000n 0)
+XB_WEN S_WEN WEN VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_TM S_TM 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd} 56.5000n {vdd} 56.6000n 0)
+XB_TM S_TM TM VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_SLEEP S_SLEEP 0 PWL(0 0 2.0000n 0 2.1000n {vdd})
+XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A0 S_A0 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0)
+XB_A0 S_A0 A0 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A1 S_A1 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0)
+XB_A1 S_A1 A1 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A2 S_A2 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0)
+XB_A2 S_A2 A2 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A3 S_A3 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0)
+XB_A3 S_A3 A3 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D0 S_D0 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+XB_D0 S_D0 D0 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D1 S_D1 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
+XB_D1 S_D1 D1 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D2 S_D2 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+XB_D2 S_D2 D2 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D3 S_D3 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
+XB_D3 S_D3 D3 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D4 S_D4 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+XB_D4 S_D4 D4 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D5 S_D5 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
+XB_D5 S_D5 D5 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D6 S_D6 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+XB_D6 S_D6 D6 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D7 S_D7 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
+XB_D7 S_D7 D7 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D8 S_D8 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+XB_D8 S_D8 D8 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D9 S_D9 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
+XB_D9 S_D9 D9 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D10 S_D10 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+XB_D10 S_D10 D10 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D11 S_D11 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
+XB_D11 S_D11 D11 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D12 S_D12 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+XB_D12 S_D12 D12 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D13 S_D13 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
+XB_D13 S_D13 D13 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D14 S_D14 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+XB_D14 S_D14 D14 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D15 S_D15 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
+XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
+
+* deep sleep start
+.ic v(xdut.vvdd)=0 v(xdut.xhdr.slqn)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)=0 v(xdut.xcol15.xc0.qb)={vdd} v(xdut.xcol15.xc1.q)=0
++ v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)=0 v(xdut.xcol15.xc2.qb)={vdd} v(xdut.xcol15.xc3.q)=0 v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)=0
++ v(xdut.xcol15.xc4.qb)={vdd} v(xdut.xcol15.xc5.q)=0 v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)=0 v(xdut.xcol15.xc6.qb)={vdd} v(xdut.xcol15.xc7.q)=0
++ v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)=0 v(xdut.xcol15.xc8.qb)={vdd} v(xdut.xcol15.xc9.q)=0 v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)=0
++ v(xdut.xcol15.xc10.qb)={vdd} v(xdut.xcol15.xc11.q)=0 v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)=0 v(xdut.xcol15.xc12.qb)={vdd} v(xdut.xcol15.xc13.q)=0
++ v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)=0 v(xdut.xcol15.xc14.qb)={vdd} v(xdut.xcol15.xc15.q)=0 v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)=0
++ v(xdut.xcol0.xc15.qb)={vdd} v(xdut.xcol1.xc15.q)=0 v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)=0 v(xdut.xcol2.xc15.qb)={vdd} v(xdut.xcol3.xc15.q)=0
++ v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)=0 v(xdut.xcol4.xc15.qb)={vdd} v(xdut.xcol5.xc15.q)=0 v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)=0
++ v(xdut.xcol6.xc15.qb)={vdd} v(xdut.xcol7.xc15.q)=0 v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)=0 v(xdut.xcol8.xc15.qb)={vdd} v(xdut.xcol9.xc15.q)=0
++ v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)=0 v(xdut.xcol10.xc15.qb)={vdd} v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)=0
++ v(xdut.xcol12.xc15.qb)={vdd} v(xdut.xcol13.xc15.q)=0 v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)=0 v(xdut.xcol14.xc15.qb)={vdd}
+
+.tran 20p 72n
+
+.control
+set num_threads=1
+run
+meas tran vsup find v(VDD) at=1n
+let half = vsup/2
+let bad = 0
+meas tran qa_0 find v(Q0) at=35.5n
+meas tran qa_1 find v(Q1) at=35.5n
+meas tran qa_2 find v(Q2) at=35.5n
+meas tran qa_3 find v(Q3) at=35.5n
+meas tran qa_4 find v(Q4) at=35.5n
+meas tran qa_5 find v(Q5) at=35.5n
+meas tran qa_6 find v(Q6) at=35.5n
+meas tran qa_7 find v(Q7) at=35.5n
+meas tran qa_8 find v(Q8) at=35.5n
+meas tran qa_9 find v(Q9) at=35.5n
+meas tran qa_10 find v(Q10) at=35.5n
+meas tran qa_11 find v(Q11) at=35.5n
+meas tran qa_12 find v(Q12) at=35.5n
+meas tran qa_13 find v(Q13) at=35.5n
+meas tran qa_14 find v(Q14) at=35.5n
+meas tran qa_15 find v(Q15) at=35.5n
+if qa_0 < half
+  let bad = bad + 1
+end
+if qa_1 > half
+  let bad = bad + 1
+end
+if qa_2 < half
+  let bad = bad + 1
+end
+if qa_3 > half
+  let bad = bad + 1
+end
+if qa_4 < half
+  let bad = bad + 1
+end
+if qa_5 > half
+  let bad = bad + 1
+end
+if qa_6 < half
+  let bad = bad + 1
+end
+if qa_7 > half
+  let bad = bad + 1
+end
+if qa_8 < half
+  let bad = bad + 1
+end
+if qa_9 > half
+  let bad = bad + 1
+end
+if qa_10 < half
+  let bad = bad + 1
+end
+if qa_11 > half
+  let bad = bad + 1
+end
+if qa_12 < half
+  let bad = bad + 1
+end
+if qa_13 > half
+  let bad = bad + 1
+end
+if qa_14 < half
+  let bad = bad + 1
+end
+if qa_15 > half
+  let bad = bad + 1
+end
+meas tran qb_0 find v(Q0) at=65.5n
+meas tran qb_1 find v(Q1) at=65.5n
+meas tran qb_2 find v(Q2) at=65.5n
+meas tran qb_3 find v(Q3) at=65.5n
+meas tran qb_4 find v(Q4) at=65.5n
+meas tran qb_5 find v(Q5) at=65.5n
+meas tran qb_6 find v(Q6) at=65.5n
+meas tran qb_7 find v(Q7) at=65.5n
+meas tran qb_8 find v(Q8) at=65.5n
+meas tran qb_9 find v(Q9) at=65.5n
+meas tran qb_10 find v(Q10) at=65.5n
+meas tran qb_11 find v(Q11) at=65.5n
+meas tran qb_12 find v(Q12) at=65.5n
+meas tran qb_13 find v(Q13) at=65.5n
+meas tran qb_14 find v(Q14) at=65.5n
+meas tran qb_15 find v(Q15) at=65.5n
+if qb_0 > half
+  let bad = bad + 1
+end
+if qb_1 < half
+  let bad = bad + 1
+end
+if qb_2 > half
+  let bad = bad + 1
+end
+if qb_3 < half
+  let bad = bad + 1
+end
+if qb_4 > half
+  let bad = bad + 1
+end
+if qb_5 < half
+  let bad = bad + 1
+end
+if qb_6 > half
+  let bad = bad + 1
+end
+if qb_7 < half
+  let bad = bad + 1
+end
+if qb_8 > half
+  let bad = bad + 1
+end
+if qb_9 < half
+  let bad = bad + 1
+end
+if qb_10 > half
+  let bad = bad + 1
+end
+if qb_11 < half
+  let bad = bad + 1
+end
+if qb_12 > half
+  let bad = bad + 1
+end
+if qb_13 < half
+  let bad = bad + 1
+end
+if qb_14 > half
+  let bad = bad + 1
+end
+if qb_15 < half
+  let bad = bad + 1
+end
+meas tran qc_0 find v(Q0) at=71.5n
+meas tran qc_1 find v(Q1) at=71.5n
+meas tran qc_2 find v(Q2) at=71.5n
+meas tran qc_3 find v(Q3) at=71.5n
+meas tran qc_4 find v(Q4) at=71.5n
+meas tran qc_5 find v(Q5) at=71.5n
+meas tran qc_6 find v(Q6) at=71.5n
+meas tran qc_7 find v(Q7) at=71.5n
+meas tran qc_8 find v(Q8) at=71.5n
+meas tran qc_9 find v(Q9) at=71.5n
+meas tran qc_10 find v(Q10) at=71.5n
+meas tran qc_11 find v(Q11) at=71.5n
+meas tran qc_12 find v(Q12) at=71.5n
+meas tran qc_13 find v(Q13) at=71.5n
+meas tran qc_14 find v(Q14) at=71.5n
+meas tran qc_15 find v(Q15) at=71.5n
+if qc_0 > half
+  let bad = bad + 1
+end
+if qc_1 < half
+  let bad = bad + 1
+end
+if qc_2 > half
+  let bad = bad + 1
+end
+if qc_3 < half
+  let bad = bad + 1
+end
+if qc_4 > half
+  let bad = bad + 1
+end
+if qc_5 < half
+  let bad = bad + 1
+end
+if qc_6 > half
+  let bad = bad + 1
+end
+if qc_7 < half
+  let bad = bad + 1
+end
+if qc_8 > half
+  let bad = bad + 1
+end
+if qc_9 < half
+  let bad = bad + 1
+end
+if qc_10 > half
+  let bad = bad + 1
+end
+if qc_11 < half
+  let bad = bad + 1
+end
+if qc_12 > half
+  let bad = bad + 1
+end
+if qc_13 < half
+  let bad = bad + 1
+end
+if qc_14 > half
+  let bad = bad + 1
+end
+if qc_15 < half
+  let bad = bad + 1
+end
+meas tran t_clk when v(CLK)=$&half rise=1 td=45n
+meas tran bl_prod find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=46n
+meas tran blb_prod find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=46n
+meas tran bl_screen find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=66n
+meas tran blb_screen find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=66n
+meas tran charge integ i(VDDS) from=46n to=66n
+meas tran t_q0 when v(Q0)=$&half cross=1 td=46n
+meas tran t_q1 when v(Q1)=$&half cross=1 td=46n
+meas tran t_q2 when v(Q2)=$&half cross=1 td=46n
+meas tran t_q3 when v(Q3)=$&half cross=1 td=46n
+meas tran t_q4 when v(Q4)=$&half cross=1 td=46n
+meas tran t_q5 when v(Q5)=$&half cross=1 td=46n
+meas tran t_q6 when v(Q6)=$&half cross=1 td=46n
+meas tran t_q7 when v(Q7)=$&half cross=1 td=46n
+meas tran t_q8 when v(Q8)=$&half cross=1 td=46n
+meas tran t_q9 when v(Q9)=$&half cross=1 td=46n
+meas tran t_q10 when v(Q10)=$&half cross=1 td=46n
+meas tran t_q11 when v(Q11)=$&half cross=1 td=46n
+meas tran t_q12 when v(Q12)=$&half cross=1 td=46n
+meas tran t_q13 when v(Q13)=$&half cross=1 td=46n
+meas tran t_q14 when v(Q14)=$&half cross=1 td=46n
+meas tran t_q15 when v(Q15)=$&half cross=1 td=46n
+let worst = t_q0
+if t_q1 > worst
+  let worst = t_q1
+end
+if t_q2 > worst
+  let worst = t_q2
+end
+if t_q3 > worst
+  let worst = t_q3
+end
+if t_q4 > worst
+  let worst = t_q4
+end
+if t_q5 > worst
+  let worst = t_q5
+end
+if t_q6 > worst
+  let worst = t_q6
+end
+if t_q7 > worst
+  let worst = t_q7
+end
+if t_q8 > worst
+  let worst = t_q8
+end
+if t_q9 > worst
+  let worst = t_q9
+end
+if t_q10 > worst
+  let worst = t_q10
+end
+if t_q11 > worst
+  let worst = t_q11
+end
+if t_q12 > worst
+  let worst = t_q12
+end
+if t_q13 > worst
+  let worst = t_q13
+end
+if t_q14 > worst
+  let worst = t_q14
+end
+if t_q15 > worst
+  let worst = t_q15
+end
+if bad = 0
+  let access_ns = (worst - t_clk) * 1e9
+  let split_mv = (bl_prod - blb_prod) * 1000
+  let ratio_pct = 100 * (bl_screen - blb_screen) / (bl_prod - blb_prod)
+  let energy_pj = -charge * vsup * 1e12
+  print access_ns
+  print split_mv
+  print ratio_pct
+  print energy_pj
+else
+  echo read data wrong in $&bad bits
+end
+quit
+.endc
+.end

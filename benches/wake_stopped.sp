@@ -1,0 +1,427 @@
+Hokrel wake bench, stopped clock
+* CLK held low until t_WS after SLEEP falls
+* Written by hokrel/benches.py; edit the generator, not this file.
+
+* levels above the leaf cells
+.include spice/hokrel_dout.spice
+.include spice/hokrel_row_driver.spice
+.include spice/hokrel_predecode.spice
+.include spice/hokrel_column.spice
+.include spice/hokrel_column_load.spice
+.include spice/hokrel_replica.spice
+.include spice/hokrel_sense_timing.spice
+.include spice/hokrel_control.spice
+.include spice/hokrel_header.spice
+.include spice/hokrel_slice.spice
+
+* supplies, the bench's own drivers on VB
+VDDS   VDD 0 {vdd}
+VBENCH VB  0 {vdd}
+
+* macro
+XDUT CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 TM SLEEP VDD 0 hokrel_slice
+
+* Q loads, a kit flip-flop input and 10 fF
+XQL0 0 Q0 0 0 VB VB QFF0 sky130_fd_sc_hd__dfxtp_1
+CQ0 Q0 0 10f
+XQL1 0 Q1 0 0 VB VB QFF1 sky130_fd_sc_hd__dfxtp_1
+CQ1 Q1 0 10f
+XQL2 0 Q2 0 0 VB VB QFF2 sky130_fd_sc_hd__dfxtp_1
+CQ2 Q2 0 10f
+XQL3 0 Q3 0 0 VB VB QFF3 sky130_fd_sc_hd__dfxtp_1
+CQ3 Q3 0 10f
+XQL4 0 Q4 0 0 VB VB QFF4 sky130_fd_sc_hd__dfxtp_1
+CQ4 Q4 0 10f
+XQL5 0 Q5 0 0 VB VB QFF5 sky130_fd_sc_hd__dfxtp_1
+CQ5 Q5 0 10f
+XQL6 0 Q6 0 0 VB VB QFF6 sky130_fd_sc_hd__dfxtp_1
+CQ6 Q6 0 10f
+XQL7 0 Q7 0 0 VB VB QFF7 sky130_fd_sc_hd__dfxtp_1
+CQ7 Q7 0 10f
+XQL8 0 Q8 0 0 VB VB QFF8 sky130_fd_sc_hd__dfxtp_1
+CQ8 Q8 0 10f
+XQL9 0 Q9 0 0 VB VB QFF9 sky130_fd_sc_hd__dfxtp_1
+CQ9 Q9 0 10f
+XQL10 0 Q10 0 0 VB VB QFF10 sky130_fd_sc_hd__dfxtp_1
+CQ10 Q10 0 10f
+XQL11 0 Q11 0 0 VB VB QFF11 sky130_fd_sc_hd__dfxtp_1
+CQ11 Q11 0 10f
+XQL12 0 Q12 0 0 VB VB QFF12 sky130_fd_sc_hd__dfxtp_1
+CQ12 Q12 0 10f
+XQL13 0 Q13 0 0 VB VB QFF13 sky130_fd_sc_hd__dfxtp_1
+CQ13 Q13 0 10f
+XQL14 0 Q14 0 0 VB VB QFF14 sky130_fd_sc_hd__dfxtp_1
+CQ14 Q14 0 10f
+XQL15 0 Q15 0 0 VB VB QFF15 sky130_fd_sc_hd__dfxtp_1
+CQ15 Q15 0 10f
+
+* pin drivers
+VS_CLK S_CLK 0 PWL(0 {vdd} 14.0000n {vdd} 14.1000n 0 18.0000n 0 18.1000n {vdd})
+XB_CLK S_CLK CLK VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_CEN S_CEN 0 PWL(0 0 10.0000n 0 10.1000n {vdd})
+XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_WEN S_WEN 0 PWL(0 0)
+XB_WEN S_WEN WEN VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_TM S_TM 0 PWL(0 {vdd})
+XB_TM S_TM TM VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_SLEEP S_SLEEP 0 PWL(0 0 2.0000n 0 2.1000n {vdd})
+XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A0 S_A0 0 PWL(0 {vdd} 10.0000n {vdd} 10.1000n 0)
+XB_A0 S_A0 A0 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A1 S_A1 0 PWL(0 {vdd} 10.0000n {vdd} 10.1000n 0)
+XB_A1 S_A1 A1 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A2 S_A2 0 PWL(0 {vdd} 10.0000n {vdd} 10.1000n 0)
+XB_A2 S_A2 A2 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_A3 S_A3 0 PWL(0 {vdd} 10.0000n {vdd} 10.1000n 0)
+XB_A3 S_A3 A3 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D0 S_D0 0 PWL(0 {vdd})
+XB_D0 S_D0 D0 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D1 S_D1 0 PWL(0 {vdd})
+XB_D1 S_D1 D1 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D2 S_D2 0 PWL(0 {vdd})
+XB_D2 S_D2 D2 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D3 S_D3 0 PWL(0 {vdd})
+XB_D3 S_D3 D3 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D4 S_D4 0 PWL(0 {vdd})
+XB_D4 S_D4 D4 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D5 S_D5 0 PWL(0 {vdd})
+XB_D5 S_D5 D5 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D6 S_D6 0 PWL(0 {vdd})
+XB_D6 S_D6 D6 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D7 S_D7 0 PWL(0 {vdd})
+XB_D7 S_D7 D7 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D8 S_D8 0 PWL(0 {vdd})
+XB_D8 S_D8 D8 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D9 S_D9 0 PWL(0 {vdd})
+XB_D9 S_D9 D9 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D10 S_D10 0 PWL(0 {vdd})
+XB_D10 S_D10 D10 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D11 S_D11 0 PWL(0 {vdd})
+XB_D11 S_D11 D11 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D12 S_D12 0 PWL(0 {vdd})
+XB_D12 S_D12 D12 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D13 S_D13 0 PWL(0 {vdd})
+XB_D13 S_D13 D13 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D14 S_D14 0 PWL(0 {vdd})
+XB_D14 S_D14 D14 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_D15 S_D15 0 PWL(0 {vdd})
+XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
+
+* deep sleep start
+.ic v(xdut.vvdd)=0 v(xdut.xhdr.slqn)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)={vdd} v(xdut.xcol15.xc0.qb)=0 v(xdut.xcol15.xc1.q)=0
++ v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)={vdd} v(xdut.xcol15.xc2.qb)=0 v(xdut.xcol15.xc3.q)=0 v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)={vdd}
++ v(xdut.xcol15.xc4.qb)=0 v(xdut.xcol15.xc5.q)=0 v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)={vdd} v(xdut.xcol15.xc6.qb)=0 v(xdut.xcol15.xc7.q)=0
++ v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)={vdd} v(xdut.xcol15.xc8.qb)=0 v(xdut.xcol15.xc9.q)=0 v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)={vdd}
++ v(xdut.xcol15.xc10.qb)=0 v(xdut.xcol15.xc11.q)=0 v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)={vdd} v(xdut.xcol15.xc12.qb)=0 v(xdut.xcol15.xc13.q)=0
++ v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)={vdd} v(xdut.xcol15.xc14.qb)=0 v(xdut.xcol15.xc15.q)=0 v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)={vdd}
++ v(xdut.xcol0.xc15.qb)=0 v(xdut.xcol1.xc15.q)=0 v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)={vdd} v(xdut.xcol2.xc15.qb)=0 v(xdut.xcol3.xc15.q)=0
++ v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)={vdd} v(xdut.xcol4.xc15.qb)=0 v(xdut.xcol5.xc15.q)=0 v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)={vdd}
++ v(xdut.xcol6.xc15.qb)=0 v(xdut.xcol7.xc15.q)=0 v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)={vdd} v(xdut.xcol8.xc15.qb)=0 v(xdut.xcol9.xc15.q)=0
++ v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)={vdd} v(xdut.xcol10.xc15.qb)=0 v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)={vdd}
++ v(xdut.xcol12.xc15.qb)=0 v(xdut.xcol13.xc15.q)=0 v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)={vdd} v(xdut.xcol14.xc15.qb)=0
+
+.tran 20p 20n
+
+.control
+set num_threads=1
+run
+meas tran vsup find v(VDD) at=1n
+let half = vsup/2
+let bad = 0
+let flipped = 0
+let early = 0
+meas tran qr_0 find v(Q0) at=19.9n
+meas tran qr_1 find v(Q1) at=19.9n
+meas tran qr_2 find v(Q2) at=19.9n
+meas tran qr_3 find v(Q3) at=19.9n
+meas tran qr_4 find v(Q4) at=19.9n
+meas tran qr_5 find v(Q5) at=19.9n
+meas tran qr_6 find v(Q6) at=19.9n
+meas tran qr_7 find v(Q7) at=19.9n
+meas tran qr_8 find v(Q8) at=19.9n
+meas tran qr_9 find v(Q9) at=19.9n
+meas tran qr_10 find v(Q10) at=19.9n
+meas tran qr_11 find v(Q11) at=19.9n
+meas tran qr_12 find v(Q12) at=19.9n
+meas tran qr_13 find v(Q13) at=19.9n
+meas tran qr_14 find v(Q14) at=19.9n
+meas tran qr_15 find v(Q15) at=19.9n
+if qr_0 < half
+  let bad = bad + 1
+end
+if qr_1 > half
+  let bad = bad + 1
+end
+if qr_2 < half
+  let bad = bad + 1
+end
+if qr_3 > half
+  let bad = bad + 1
+end
+if qr_4 < half
+  let bad = bad + 1
+end
+if qr_5 > half
+  let bad = bad + 1
+end
+if qr_6 < half
+  let bad = bad + 1
+end
+if qr_7 > half
+  let bad = bad + 1
+end
+if qr_8 < half
+  let bad = bad + 1
+end
+if qr_9 > half
+  let bad = bad + 1
+end
+if qr_10 < half
+  let bad = bad + 1
+end
+if qr_11 > half
+  let bad = bad + 1
+end
+if qr_12 < half
+  let bad = bad + 1
+end
+if qr_13 > half
+  let bad = bad + 1
+end
+if qr_14 < half
+  let bad = bad + 1
+end
+if qr_15 > half
+  let bad = bad + 1
+end
+meas tran cell_0_15 find v(xdut.xcol15.xc0.q) at=19.9n
+if cell_0_15 < half
+  let flipped = flipped + 1
+end
+meas tran cell_1_15 find v(xdut.xcol15.xc1.q) at=19.9n
+if cell_1_15 > half
+  let flipped = flipped + 1
+end
+meas tran cell_2_15 find v(xdut.xcol15.xc2.q) at=19.9n
+if cell_2_15 < half
+  let flipped = flipped + 1
+end
+meas tran cell_3_15 find v(xdut.xcol15.xc3.q) at=19.9n
+if cell_3_15 > half
+  let flipped = flipped + 1
+end
+meas tran cell_4_15 find v(xdut.xcol15.xc4.q) at=19.9n
+if cell_4_15 < half
+  let flipped = flipped + 1
+end
+meas tran cell_5_15 find v(xdut.xcol15.xc5.q) at=19.9n
+if cell_5_15 > half
+  let flipped = flipped + 1
+end
+meas tran cell_6_15 find v(xdut.xcol15.xc6.q) at=19.9n
+if cell_6_15 < half
+  let flipped = flipped + 1
+end
+meas tran cell_7_15 find v(xdut.xcol15.xc7.q) at=19.9n
+if cell_7_15 > half
+  let flipped = flipped + 1
+end
+meas tran cell_8_15 find v(xdut.xcol15.xc8.q) at=19.9n
+if cell_8_15 < half
+  let flipped = flipped + 1
+end
+meas tran cell_9_15 find v(xdut.xcol15.xc9.q) at=19.9n
+if cell_9_15 > half
+  let flipped = flipped + 1
+end
+meas tran cell_10_15 find v(xdut.xcol15.xc10.q) at=19.9n
+if cell_10_15 < half
+  let flipped = flipped + 1
+end
+meas tran cell_11_15 find v(xdut.xcol15.xc11.q) at=19.9n
+if cell_11_15 > half
+  let flipped = flipped + 1
+end
+meas tran cell_12_15 find v(xdut.xcol15.xc12.q) at=19.9n
+if cell_12_15 < half
+  let flipped = flipped + 1
+end
+meas tran cell_13_15 find v(xdut.xcol15.xc13.q) at=19.9n
+if cell_13_15 > half
+  let flipped = flipped + 1
+end
+meas tran cell_14_15 find v(xdut.xcol15.xc14.q) at=19.9n
+if cell_14_15 < half
+  let flipped = flipped + 1
+end
+meas tran cell_15_15 find v(xdut.xcol15.xc15.q) at=19.9n
+if cell_15_15 > half
+  let flipped = flipped + 1
+end
+meas tran cell_15_0 find v(xdut.xcol0.xc15.q) at=19.9n
+if cell_15_0 < half
+  let flipped = flipped + 1
+end
+meas tran cell_15_1 find v(xdut.xcol1.xc15.q) at=19.9n
+if cell_15_1 > half
+  let flipped = flipped + 1
+end
+meas tran cell_15_2 find v(xdut.xcol2.xc15.q) at=19.9n
+if cell_15_2 < half
+  let flipped = flipped + 1
+end
+meas tran cell_15_3 find v(xdut.xcol3.xc15.q) at=19.9n
+if cell_15_3 > half
+  let flipped = flipped + 1
+end
+meas tran cell_15_4 find v(xdut.xcol4.xc15.q) at=19.9n
+if cell_15_4 < half
+  let flipped = flipped + 1
+end
+meas tran cell_15_5 find v(xdut.xcol5.xc15.q) at=19.9n
+if cell_15_5 > half
+  let flipped = flipped + 1
+end
+meas tran cell_15_6 find v(xdut.xcol6.xc15.q) at=19.9n
+if cell_15_6 < half
+  let flipped = flipped + 1
+end
+meas tran cell_15_7 find v(xdut.xcol7.xc15.q) at=19.9n
+if cell_15_7 > half
+  let flipped = flipped + 1
+end
+meas tran cell_15_8 find v(xdut.xcol8.xc15.q) at=19.9n
+if cell_15_8 < half
+  let flipped = flipped + 1
+end
+meas tran cell_15_9 find v(xdut.xcol9.xc15.q) at=19.9n
+if cell_15_9 > half
+  let flipped = flipped + 1
+end
+meas tran cell_15_10 find v(xdut.xcol10.xc15.q) at=19.9n
+if cell_15_10 < half
+  let flipped = flipped + 1
+end
+meas tran cell_15_11 find v(xdut.xcol11.xc15.q) at=19.9n
+if cell_15_11 > half
+  let flipped = flipped + 1
+end
+meas tran cell_15_12 find v(xdut.xcol12.xc15.q) at=19.9n
+if cell_15_12 < half
+  let flipped = flipped + 1
+end
+meas tran cell_15_13 find v(xdut.xcol13.xc15.q) at=19.9n
+if cell_15_13 > half
+  let flipped = flipped + 1
+end
+meas tran cell_15_14 find v(xdut.xcol14.xc15.q) at=19.9n
+if cell_15_14 < half
+  let flipped = flipped + 1
+end
+meas tran t_release when v(SLEEP)=$&half fall=1
+meas tran t_q0 when v(Q0)=$&half rise=1
+meas tran t_q2 when v(Q2)=$&half rise=1
+meas tran t_q4 when v(Q4)=$&half rise=1
+meas tran t_q6 when v(Q6)=$&half rise=1
+meas tran t_q8 when v(Q8)=$&half rise=1
+meas tran t_q10 when v(Q10)=$&half rise=1
+meas tran t_q12 when v(Q12)=$&half rise=1
+meas tran t_q14 when v(Q14)=$&half rise=1
+let worst = t_q0
+if t_q2 > worst
+  let worst = t_q2
+end
+if t_q4 > worst
+  let worst = t_q4
+end
+if t_q6 > worst
+  let worst = t_q6
+end
+if t_q8 > worst
+  let worst = t_q8
+end
+if t_q10 > worst
+  let worst = t_q10
+end
+if t_q12 > worst
+  let worst = t_q12
+end
+if t_q14 > worst
+  let worst = t_q14
+end
+let low = 0.1 * vsup
+let before = worst - 0.2e-9
+meas tran qlow_0 max v(Q0) from=0 to=$&before
+if qlow_0 > low
+  let early = early + 1
+end
+meas tran qlow_1 max v(Q1) from=0 to=$&before
+if qlow_1 > low
+  let early = early + 1
+end
+meas tran qlow_2 max v(Q2) from=0 to=$&before
+if qlow_2 > low
+  let early = early + 1
+end
+meas tran qlow_3 max v(Q3) from=0 to=$&before
+if qlow_3 > low
+  let early = early + 1
+end
+meas tran qlow_4 max v(Q4) from=0 to=$&before
+if qlow_4 > low
+  let early = early + 1
+end
+meas tran qlow_5 max v(Q5) from=0 to=$&before
+if qlow_5 > low
+  let early = early + 1
+end
+meas tran qlow_6 max v(Q6) from=0 to=$&before
+if qlow_6 > low
+  let early = early + 1
+end
+meas tran qlow_7 max v(Q7) from=0 to=$&before
+if qlow_7 > low
+  let early = early + 1
+end
+meas tran qlow_8 max v(Q8) from=0 to=$&before
+if qlow_8 > low
+  let early = early + 1
+end
+meas tran qlow_9 max v(Q9) from=0 to=$&before
+if qlow_9 > low
+  let early = early + 1
+end
+meas tran qlow_10 max v(Q10) from=0 to=$&before
+if qlow_10 > low
+  let early = early + 1
+end
+meas tran qlow_11 max v(Q11) from=0 to=$&before
+if qlow_11 > low
+  let early = early + 1
+end
+meas tran qlow_12 max v(Q12) from=0 to=$&before
+if qlow_12 > low
+  let early = early + 1
+end
+meas tran qlow_13 max v(Q13) from=0 to=$&before
+if qlow_13 > low
+  let early = early + 1
+end
+meas tran qlow_14 max v(Q14) from=0 to=$&before
+if qlow_14 > low
+  let early = early + 1
+end
+meas tran qlow_15 max v(Q15) from=0 to=$&before
+if qlow_15 > low
+  let early = early + 1
+end
+print flipped
+if bad + early = 0
+  let wake_ns = (worst - t_release) * 1e9
+  print wake_ns
+else
+  echo first read wrong in $&bad bits, $&early bits high before it
+end
+quit
+.endc
+.end
