@@ -1,0 +1,61 @@
+=====================
+Hokrel design notes
+=====================
+
+Each entry records a design failure met while building the macro, its cause
+and its fix. Figures name the run that produced them. All of them come from
+the schematic, with estimated wire loads, since no block is drawn yet.
+
+1. Bitline split far above the plan
+===================================
+
+The first slice run at tt (access device 0.42/1.0, eight replica drivers,
+four chain stages) read correctly but let the bitline fall to about 0.1 V
+before SAE, a split of more than 1.5 V. The cell gave about 50 uA, and the
+bitline with its amplifier input is about 25 fF rather than the 45 fF of the
+plan, so the bitline fell at about 2 mV/ps. The fixed part of the sense path
+alone (replica trip, chain start, SAE driver) took more than 0.8 ns.
+
+The access device was lengthened to 2.0 um (25.6 uA at tt, 12.8 uA at ss in a
+DC cell run), which also required a longer pull-up (1.0 um) so that the cell
+stays writable at sf. The replica now has sixteen drivers, its trip inverter
+is skewed high, the screen tap is the trip inverter itself, and SAE is two
+gates from the tap. In transient runs of the slice the production split is
+still 0.55 to 0.75 V across the five corners, with a screen ratio of 58 to
+62%. The split meets the specification's 100 mV by a wide margin but costs
+bitline energy and precharge time. A slower bitline (a longer access device
+or a longer array) would bring it toward the plan's 200 to 450 mV.
+
+2. Replica bitline overshoot
+============================
+
+With sixteen long access devices on RWL, the replica bitline rises to about
+2.4 V at tt as RWL rises, because the gate-to-channel charge of the devices
+couples into the floating line. The overshoot adds about 0.1 ns before the
+trip. It scales with the number of drivers exactly as their current does, so
+it was left in place and the trip inverter was skewed high instead.
+
+3. Slow sense enable
+====================
+
+In the first cut SAE came four gates after the screen tap (select, NAND
+select, SAE gate, driver), 0.4 ns at tt, which added the same large fixed
+time to both reads. The select now folds TM and READ into two static enables
+ahead of the cycle, so SAE is one NAND pair from TRIP or from the production
+tap. ISO is a NAND3 of the same pair, so isolation closes together with the
+tail.
+
+4. Read offset depends on the last read
+=======================================
+
+The offset bench found a lean of about 12 mV toward the last data read. Each
+amplifier node drove one input of the NAND set-reset output latch, whose input
+capacitance depends on the state it holds. Each node now drives its own
+inverter, and the latch is a NOR pair behind them.
+
+5. Parameter name clash in the gate cells
+=========================================
+
+Naming the gate length parameter ln broke every inverter, because ngspice
+reads ln as the natural logarithm inside an expression. The lengths are now
+lgn and lgp.
