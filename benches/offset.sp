@@ -4,7 +4,6 @@ Hokrel sense amplifier offset
 * ==============================================================================
 .include spice/hokrel_dout.spice
 
-.param vdd=1.8
 .param dv=0
 .param prior=0.1
 
@@ -57,13 +56,13 @@ CWBLB  BLB 0 8f
 * ------------------------------------------------------------------------------
 * Sense enable and isolation
 * ------------------------------------------------------------------------------
-XSEDRV SAE_IN SAE_N VDD 0 hokrel_inv wn=1.00 wp=2.00
-XSE1   SAE_N  SAE   VDD 0 hokrel_inv wn=2.00 wp=4.00
-XIS0   SAE_N  VDD   ISO VDD 0 hokrel_nand2 wn=2.00 wp=2.00
+XSEDRV SAE_IN SS_N  VDD 0 hokrel_inv wn=1.00 wp=1.00
+XSE2   SS_N   VDD   SAE VDD 0 hokrel_nand2 wn=2.50 wp=3.00
+XIS0   SS_N   VDD   VDD ISO VDD 0 hokrel_nand3 wn=2.00 wp=2.00
 
 * gates of the other 15 tails and 30 isolation devices
-XTAILS 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.70 as=8.70 pd=60.58 ps=60.58
-XISOS  VDD ISO VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
+XTAILS 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
+XISOS  VDD ISO VDD VDD sky130_fd_pr__pfet_01v8 w=18.0 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 CWSAE  SAE 0 12f
 CWISO  ISO 0 12f
 
@@ -71,16 +70,17 @@ CWISO  ISO 0 12f
 * Amplifier and output latch
 * ------------------------------------------------------------------------------
 XSA    BL BLB SAE ISO VDD ST SC VDD 0 hokrel_sense_amp
-XDO    ST SC VDD 0 Q VDD VDD 0 hokrel_dout
+XDO    ST SC 0 Q VDD 0 hokrel_dout
 
 * ------------------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------------------
 * ST high means the amplifier read BL as the higher line. After each search the
 * run at the flip point gives the bitline differential as SAE starts to rise.
-* The output latch loads ST and SC unequally, by the data it holds, and moves
-* the flip point about 12 mV toward the last data read. So both histories are
-* searched, offset_mv is their mean and history_mv half their difference.
+* Both histories of the output latch are searched, because a latch that loads
+* ST and SC by the data it holds leans every read toward the last one.
+* offset_mv is the mean of the two flip points and history_mv half their
+* difference.
 .control
 set num_threads=1
 let flip1 = 0

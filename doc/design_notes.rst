@@ -59,3 +59,45 @@ inverter, and the latch is a NOR pair behind them.
 Naming the gate length parameter ln broke every inverter, because ngspice
 reads ln as the natural logarithm inside an expression. The lengths are now
 lgn and lgp.
+
+6. Input pins powered the gated domain in sleep
+===============================================
+
+The sleep-entry bench at tt showed VVDD stuck at 0.69 V in sleep, although
+the header was off and the discharge device on. The input latches had a pass
+gate at the pin, and the drain of its PFET sits in the VVDD well. A pin held
+high forward-biased that junction and fed the gated domain from the pin
+driver, a few hundred microamperes. The latches now take D on the gates of a
+clocked inverter, so a pin reaches gates only. The sleep bench prints the
+current through the pins (pin_ua), which is now a few picoamperes.
+
+7. Q high during the VVDD ramp
+==============================
+
+The first wake run at tt found Q at 0.54 V while VVDD was still rising. Both
+amplifier nodes follow the discharged bitlines early in the ramp, so both
+buffered nodes were high and the output latch drove Q against the weak clamp.
+Q is now driven from the latch node that READY_N holds low, so it stays low
+until the first read.
+
+8. Read energy over the limit
+=============================
+
+The read bench gave 5.77 pJ at tt against the limit of 4 pJ. Separate VVDD
+probes on each block group of the slice (a copy of the netlist with 0 V
+sources, run at tt outside CI) gave, in pJ, columns 1.43, output latches 1.02,
+control 0.97, replica 0.68, sense timing 0.57 and row drivers 0.46. The
+changes below brought the same run to the figure in the results table.
+
+- The replica uses eight driver cells with 1.0 um access devices, which give
+  the current of sixteen cells at a quarter of the gate charge on RWL.
+- WLEN gates the high predecode group instead of all sixteen row gates.
+- Reads leave the sixteen data latches closed, because their enable follows
+  the write enable of the coming cycle.
+- Smaller isolation, tail and precharge devices, and one chain stage less to
+  the production tap, which also brought the split to 0.3 to 0.45 V.
+
+A slip during this work left three of the four gated predecode gates without
+WLEN, so one group's wordlines stayed high. The read still passed and only the
+energy (18 pJ) showed it. The pattern bench's wordline check would also have
+counted it.

@@ -11,23 +11,23 @@ XCTL CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D
 + WLEN PRE_N WE WR_N READ WRITE IDLE VVDD VSS hokrel_control
 
 * row decode
-XPD A0Q A0N A1Q A1N A2Q A2N A3Q A3N PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VVDD VSS hokrel_predecode
-XRD0  PL0 PH0 WLEN WL0  VVDD VDD VSS hokrel_row_driver
-XRD1  PL1 PH0 WLEN WL1  VVDD VDD VSS hokrel_row_driver
-XRD2  PL2 PH0 WLEN WL2  VVDD VDD VSS hokrel_row_driver
-XRD3  PL3 PH0 WLEN WL3  VVDD VDD VSS hokrel_row_driver
-XRD4  PL0 PH1 WLEN WL4  VVDD VDD VSS hokrel_row_driver
-XRD5  PL1 PH1 WLEN WL5  VVDD VDD VSS hokrel_row_driver
-XRD6  PL2 PH1 WLEN WL6  VVDD VDD VSS hokrel_row_driver
-XRD7  PL3 PH1 WLEN WL7  VVDD VDD VSS hokrel_row_driver
-XRD8  PL0 PH2 WLEN WL8  VVDD VDD VSS hokrel_row_driver
-XRD9  PL1 PH2 WLEN WL9  VVDD VDD VSS hokrel_row_driver
-XRD10 PL2 PH2 WLEN WL10 VVDD VDD VSS hokrel_row_driver
-XRD11 PL3 PH2 WLEN WL11 VVDD VDD VSS hokrel_row_driver
-XRD12 PL0 PH3 WLEN WL12 VVDD VDD VSS hokrel_row_driver
-XRD13 PL1 PH3 WLEN WL13 VVDD VDD VSS hokrel_row_driver
-XRD14 PL2 PH3 WLEN WL14 VVDD VDD VSS hokrel_row_driver
-XRD15 PL3 PH3 WLEN WL15 VVDD VDD VSS hokrel_row_driver
+XPD A0Q A0N A1Q A1N A2Q A2N A3Q A3N WLEN PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VVDD VSS hokrel_predecode
+XRD0  PL0 PH0 WL0  VVDD VDD VSS hokrel_row_driver
+XRD1  PL1 PH0 WL1  VVDD VDD VSS hokrel_row_driver
+XRD2  PL2 PH0 WL2  VVDD VDD VSS hokrel_row_driver
+XRD3  PL3 PH0 WL3  VVDD VDD VSS hokrel_row_driver
+XRD4  PL0 PH1 WL4  VVDD VDD VSS hokrel_row_driver
+XRD5  PL1 PH1 WL5  VVDD VDD VSS hokrel_row_driver
+XRD6  PL2 PH1 WL6  VVDD VDD VSS hokrel_row_driver
+XRD7  PL3 PH1 WL7  VVDD VDD VSS hokrel_row_driver
+XRD8  PL0 PH2 WL8  VVDD VDD VSS hokrel_row_driver
+XRD9  PL1 PH2 WL9  VVDD VDD VSS hokrel_row_driver
+XRD10 PL2 PH2 WL10 VVDD VDD VSS hokrel_row_driver
+XRD11 PL3 PH2 WL11 VVDD VDD VSS hokrel_row_driver
+XRD12 PL0 PH3 WL12 VVDD VDD VSS hokrel_row_driver
+XRD13 PL1 PH3 WL13 VVDD VDD VSS hokrel_row_driver
+XRD14 PL2 PH3 WL14 VVDD VDD VSS hokrel_row_driver
+XRD15 PL3 PH3 WL15 VVDD VDD VSS hokrel_row_driver
 
 * self-timing
 XREP WLEN PRE_N RBL VDD VVDD VSS hokrel_replica

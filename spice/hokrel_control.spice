@@ -17,11 +17,11 @@ XID0 WLEN_I TRIP  I1N   VVDD VSS hokrel_nor2
 XID1 I1     TAP_W IDLE  VVDD VSS hokrel_nor2
 XID2 I1N    I1    VVDD VSS hokrel_inv
 
-* latch enable, 22 latches and wire
-XLE0 CLKN  IDLE  LEN_N VVDD VSS hokrel_nand2 wn=1.50 wp=1.50
-XLE1 LEN_N LEN   VVDD VSS hokrel_inv wn=1.00 wp=2.00
-CWLE  LEN   VSS 15f
-CWLEN LEN_N VSS 15f
+* latch enable, 6 latches, the data latch gate and wire
+XLE0 CLKN  IDLE  LEN_N VVDD VSS hokrel_nand2 wn=0.84 wp=0.84
+XLE1 LEN_N LEN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
+CWLE  LEN   VSS 5f
+CWLEN LEN_N VSS 5f
 
 * input latches
 XLCE CEN LEN LEN_N CENQ ENQ   VVDD VSS hokrel_latch
@@ -31,23 +31,28 @@ XLA1 A1 LEN LEN_N A1Q A1N VVDD VSS hokrel_latch
 XLA2 A2 LEN LEN_N A2Q A2N VVDD VSS hokrel_latch
 XLA3 A3 LEN LEN_N A3Q A3N VVDD VSS hokrel_latch
 
-* data latches
-XLD0  D0  LEN LEN_N DQ0  DN0  VVDD VSS hokrel_latch
-XLD1  D1  LEN LEN_N DQ1  DN1  VVDD VSS hokrel_latch
-XLD2  D2  LEN LEN_N DQ2  DN2  VVDD VSS hokrel_latch
-XLD3  D3  LEN LEN_N DQ3  DN3  VVDD VSS hokrel_latch
-XLD4  D4  LEN LEN_N DQ4  DN4  VVDD VSS hokrel_latch
-XLD5  D5  LEN LEN_N DQ5  DN5  VVDD VSS hokrel_latch
-XLD6  D6  LEN LEN_N DQ6  DN6  VVDD VSS hokrel_latch
-XLD7  D7  LEN LEN_N DQ7  DN7  VVDD VSS hokrel_latch
-XLD8  D8  LEN LEN_N DQ8  DN8  VVDD VSS hokrel_latch
-XLD9  D9  LEN LEN_N DQ9  DN9  VVDD VSS hokrel_latch
-XLD10 D10 LEN LEN_N DQ10 DN10 VVDD VSS hokrel_latch
-XLD11 D11 LEN LEN_N DQ11 DN11 VVDD VSS hokrel_latch
-XLD12 D12 LEN LEN_N DQ12 DN12 VVDD VSS hokrel_latch
-XLD13 D13 LEN LEN_N DQ13 DN13 VVDD VSS hokrel_latch
-XLD14 D14 LEN LEN_N DQ14 DN14 VVDD VSS hokrel_latch
-XLD15 D15 LEN LEN_N DQ15 DN15 VVDD VSS hokrel_latch
+* data latches, opened only when the coming cycle is a write, so that reads
+* leave their sixteen clock loads still
+XLD0N LEN   WRITE LDN   VVDD VSS hokrel_nand2
+XLD0I LDN   LD    VVDD VSS hokrel_inv wn=0.84 wp=1.68
+CWLD  LD    VSS 8f
+CWLDN LDN   VSS 8f
+XLD0  D0  LD  LDN   DQ0  DN0  VVDD VSS hokrel_latch
+XLD1  D1  LD  LDN   DQ1  DN1  VVDD VSS hokrel_latch
+XLD2  D2  LD  LDN   DQ2  DN2  VVDD VSS hokrel_latch
+XLD3  D3  LD  LDN   DQ3  DN3  VVDD VSS hokrel_latch
+XLD4  D4  LD  LDN   DQ4  DN4  VVDD VSS hokrel_latch
+XLD5  D5  LD  LDN   DQ5  DN5  VVDD VSS hokrel_latch
+XLD6  D6  LD  LDN   DQ6  DN6  VVDD VSS hokrel_latch
+XLD7  D7  LD  LDN   DQ7  DN7  VVDD VSS hokrel_latch
+XLD8  D8  LD  LDN   DQ8  DN8  VVDD VSS hokrel_latch
+XLD9  D9  LD  LDN   DQ9  DN9  VVDD VSS hokrel_latch
+XLD10 D10 LD  LDN   DQ10 DN10 VVDD VSS hokrel_latch
+XLD11 D11 LD  LDN   DQ11 DN11 VVDD VSS hokrel_latch
+XLD12 D12 LD  LDN   DQ12 DN12 VVDD VSS hokrel_latch
+XLD13 D13 LD  LDN   DQ13 DN13 VVDD VSS hokrel_latch
+XLD14 D14 LD  LDN   DQ14 DN14 VVDD VSS hokrel_latch
+XLD15 D15 LD  LDN   DQ15 DN15 VVDD VSS hokrel_latch
 
 * one start a cycle
 XAR0 LEN_N  ARMB  ARM   VVDD VSS hokrel_nand2
@@ -60,11 +65,11 @@ XGO2 CLKI   ARM   GOEN  GO_N VVDD VSS hokrel_nand3 wn=1.26 wp=0.84
 XWL0 GO_N   WLENB_I WLEN_I VVDD VSS hokrel_nand2
 XWL1 WLEN_I RST_N READY WLENB_I VVDD VSS hokrel_nand3 wn=0.84 wp=0.84
 
-* WLEN and precharge drivers, 17 row gates and 17 precharges
+* WLEN and precharge drivers, 5 predecode gates and 17 precharges
 XWB0 WLEN_I WLEN_D VVDD VSS hokrel_inv wn=1.50 wp=3.00
-XWB1 WLEN_D WLEN   VVDD VSS hokrel_inv wn=3.00 wp=6.00
+XWB1 WLEN_D WLEN   VVDD VSS hokrel_inv wn=1.50 wp=3.00
 XPB1 WLEN_D PRE_N  VVDD VSS hokrel_inv wn=1.50 wp=3.00
-CWWLEN WLEN  VSS 10f
+CWWLEN WLEN  VSS 5f
 CWPRE  PRE_N VSS 12f
 
 * write enable, 32 driver gates

@@ -9,15 +9,16 @@
 * and the clamp holds Q while VVDD is off.
 .subckt hokrel_dout ST SC READY_N Q VVDD VSS
 * node buffers
-XBT  ST  STN  VVDD VSS hokrel_inv
-XBC  SC  SCN  VVDD VSS hokrel_inv
+XBT  ST  STN  VVDD VSS hokrel_inv wn=0.42 wp=0.42
+XBC  SC  SCN  VVDD VSS hokrel_inv wn=0.42 wp=0.42
 
 * latch, SCN high sets and STN high resets
-XR   STN READY_N QB QT VVDD VSS hokrel_nor3
+XR   STN READY_N QB QT VVDD VSS hokrel_nor3 wn=0.42 wp=0.84
 XS   SCN QT   QB   VVDD VSS hokrel_nor2 wn=0.42 wp=0.84
 
-* Q driver, for a flip-flop input and 12 fF, held low until READY
-XDRV QB  READY_N Q VVDD VSS hokrel_nor2 wn=0.84 wp=3.36
+* Q driver from QT, which READY_N holds low, for a flip-flop input and 12 fF
+XQB  QT  QD   VVDD VSS hokrel_inv wn=0.42 wp=0.42
+XDRV QD  Q    VVDD VSS hokrel_inv wn=0.42 wp=0.84
 
 * sleep clamp, always on
 XCL  Q   READY_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

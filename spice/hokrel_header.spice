@@ -20,7 +20,7 @@ XSL1 SLEEP_N SLEEP_I VDD VSS hokrel_inv wn=0.84 wp=1.68
 XSL2 SLEEP_I HDR_N  VDD VSS hokrel_inv wn=1.00 wp=2.00
 XSL3 HDR_N   HDR    VDD VSS hokrel_inv wn=4.00 wp=8.00
 
-* header, 160 um of hvt PFET, off-state about 0.2 uA at ff, 85 C
+* header, 160 um of hvt PFET for the wake ramp; off-state under 1 nA at ff, 85 C
 XH0  VVDD HDR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XH1  VVDD HDR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XH2  VVDD HDR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6

@@ -6,8 +6,8 @@
 * sleep. Q is driven, QN is the storage node.
 .subckt hokrel_latch D EN EN_N Q QN VP VN
 * input stage, on while EN is high
-XP0  X0  D    VP  VP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.118 pd=2.26 ps=1.12
-XP1  QN  EN_N X0  VP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.118 as=0.244 pd=1.12 ps=2.26
+XP0  X0  D    VP  VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=1.12
+XP1  QN  EN_N X0  VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
 XN1  QN  EN   X1  VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=1.12
 XN0  X1  D    VN  VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
 

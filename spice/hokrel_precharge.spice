@@ -3,8 +3,8 @@
 * ==============================================================================
 .subckt hokrel_precharge BL BLB PRE_N VVDD
 * restores a full swing on 25 fF within 1 ns at ss
-XP0  BL  PRE_N VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XP1  BLB PRE_N VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP0  BL  PRE_N VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1  BLB PRE_N VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * equalize
 XP2  BL  PRE_N BLB  VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.111 as=0.111 pd=1.37 ps=1.37
 .ends hokrel_precharge
