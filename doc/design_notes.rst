@@ -101,3 +101,19 @@ A slip during this work left three of the four gated predecode gates without
 WLEN, so one group's wordlines stayed high. The read still passed and only the
 energy (18 pJ) showed it. The pattern bench's wordline check would also have
 counted it.
+
+9. Departures from the plan
+===========================
+
+The plan put the production tap at least 0.7 of the fixed sense path after
+the trip. With the faster replica of section 8 that gave a screen ratio of
+44% at tt, so the production tap is one chain stage after the trip. The ratio
+then measured 62 to 63% at all five corners in the slice runs of section 8,
+because the fixed part and the chain scale together.
+
+The plan budgeted a 45 fF bitline. The bitline as built is about 25 fF
+(16 access junctions, precharge, write driver, amplifier input and 8 fF of
+wire), so the cell current was set lower than planned for the same split.
+
+The input latches, the data latch enable and the amplifier isolation were
+changed from the plan as described in sections 3, 6 and 8.

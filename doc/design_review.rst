@@ -23,9 +23,9 @@ that now covers it.
      - A short access device gives about 110 uA of read current, so both
        splits clip near the rail and the screen ratio reads 78 to 100%.
      - serious
-     - Access device 0.42/2.0 (about 25 uA at tt), sixteen replica driver
-       cells, trip inverter skewed high, screen tap at the trip inverter and
-       production tap three chain stages later.
+     - Access device 0.42/2.0 (about 25 uA at tt), eight replica driver
+       cells with 1.0 um access devices, trip inverter skewed high, screen tap
+       at the trip inverter and production tap one chain stage later.
      - read bench, split_mv and ratio_pct at every corner
    * - 2
      - Read energy over 4 pJ from bitline current and large amplifier nodes.
@@ -47,7 +47,7 @@ that now covers it.
    * - 5
      - TM shortens writes to the screen tap, too short for a slow cell.
      - serious
-     - TM picks the SAE tap for reads only. DONE comes from a write tap two
+     - TM picks the SAE tap for reads only. DONE comes from a write tap three
        stages after the production tap.
      - read bench writes its word with TM high
    * - 6
@@ -85,7 +85,8 @@ that now covers it.
    * - 11
      - Leakage per micron misread from one inverter size.
      - minor
-     - Sleep current budget rebuilt, VVDD pulled to VSS in sleep.
+     - VVDD pulled to VSS in sleep, array pull-ups 1.0 um long, header of
+       hvt devices.
      - sleep bench at ff
    * - 12
      - Q floats for about 10 ns after SLEEP falls while the output latches

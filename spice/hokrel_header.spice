@@ -30,8 +30,8 @@ XH5  VVDD HDR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=4
 XH6  VVDD HDR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XH7  VVDD HDR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* VVDD discharge in sleep
-XDIS VVDD SLEEP_I VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VVDD discharge in sleep, 9 pF below 10% within 10 ns at ss
+XDIS VVDD SLEEP_I VSS VSS sky130_fd_pr__nfet_01v8 w=8.00 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VVDD decoupling, about 9 pF of MIM
 XCD0 VVDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -44,11 +44,11 @@ XCD4 VVDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XDT0 VVDD  DET   VDD VSS hokrel_inv wn=0.42 wp=2.00 lgn=2.00
 XDT1 DET   OK    VDD VSS hokrel_inv
 
-* minimum ready delay, long devices
-XMD0 OK    M1    VDD VSS hokrel_inv wn=0.42 wp=0.42 lgn=2.00 lgp=2.00
-XMD1 M1    M2    VDD VSS hokrel_inv wn=0.42 wp=0.42 lgn=2.00 lgp=2.00
-XMD2 M2    M3    VDD VSS hokrel_inv wn=0.42 wp=0.42 lgn=2.00 lgp=2.00
-XMD3 M3    M4    VDD VSS hokrel_inv wn=0.42 wp=0.42 lgn=2.00 lgp=2.00
+* minimum ready delay, about 1 ns at ss, 85 C
+XMD0 OK    M1    VDD VSS hokrel_inv wn=0.42 wp=0.84 lgn=0.50 lgp=0.50
+XMD1 M1    M2    VDD VSS hokrel_inv wn=0.42 wp=0.84 lgn=0.50 lgp=0.50
+XMD2 M2    M3    VDD VSS hokrel_inv wn=0.42 wp=0.84 lgn=0.50 lgp=0.50
+XMD3 M3    M4    VDD VSS hokrel_inv wn=0.42 wp=0.84 lgn=0.50 lgp=0.50
 XRR0 OK    M4    SLEEP_N RRN VDD VSS hokrel_nand3 wn=0.42 wp=0.42
 XRR1 RRN   RR    VDD VSS hokrel_inv
 
