@@ -122,6 +122,12 @@ XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 + v(xdut.xcol9.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol10.xc15.q)={vdd*half} v(xdut.xcol10.xc15.qb)={vdd*(1-half)} v(xdut.xcol11.xc15.q)={vdd*(1-half)} v(xdut.xcol11.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol12.xc15.q)={vdd*half}
 + v(xdut.xcol12.xc15.qb)={vdd*(1-half)} v(xdut.xcol13.xc15.q)={vdd*(1-half)} v(xdut.xcol13.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol14.xc15.q)={vdd*half} v(xdut.xcol14.xc15.qb)={vdd*(1-half)}
 
+.save v(VDD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6)
+.save v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14)
+.save v(Q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
+.save v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14)
+.save v(xdut.wl15)
+
 .tran 50p 336n
 
 .control

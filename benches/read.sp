@@ -120,6 +120,10 @@ XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 + v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)=0 v(xdut.xcol10.xc15.qb)={vdd} v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)=0
 + v(xdut.xcol12.xc15.qb)={vdd} v(xdut.xcol13.xc15.q)=0 v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)=0 v(xdut.xcol14.xc15.qb)={vdd}
 
+.save v(VDD) v(CLK) v(xdut.sae) v(xdut.xcol15.bl) v(xdut.xcol15.blb) i(VDDS) v(Q0) v(Q1)
+.save v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9)
+.save v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
+
 .tran 20p 72n
 
 .control

@@ -120,6 +120,14 @@ XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 + v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)={vdd} v(xdut.xcol10.xc15.qb)=0 v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)={vdd}
 + v(xdut.xcol12.xc15.qb)=0 v(xdut.xcol13.xc15.q)=0 v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)={vdd} v(xdut.xcol14.xc15.qb)=0
 
+.save v(VDD) v(SLEEP) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5)
+.save v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
+.save v(Q14) v(Q15) v(xdut.xcol15.xc0.q) v(xdut.xcol15.xc1.q) v(xdut.xcol15.xc2.q) v(xdut.xcol15.xc3.q) v(xdut.xcol15.xc4.q) v(xdut.xcol15.xc5.q)
+.save v(xdut.xcol15.xc6.q) v(xdut.xcol15.xc7.q) v(xdut.xcol15.xc8.q) v(xdut.xcol15.xc9.q) v(xdut.xcol15.xc10.q) v(xdut.xcol15.xc11.q) v(xdut.xcol15.xc12.q) v(xdut.xcol15.xc13.q)
+.save v(xdut.xcol15.xc14.q) v(xdut.xcol15.xc15.q) v(xdut.xcol0.xc15.q) v(xdut.xcol1.xc15.q) v(xdut.xcol2.xc15.q) v(xdut.xcol3.xc15.q) v(xdut.xcol4.xc15.q) v(xdut.xcol5.xc15.q)
+.save v(xdut.xcol6.xc15.q) v(xdut.xcol7.xc15.q) v(xdut.xcol8.xc15.q) v(xdut.xcol9.xc15.q) v(xdut.xcol10.xc15.q) v(xdut.xcol11.xc15.q) v(xdut.xcol12.xc15.q) v(xdut.xcol13.xc15.q)
+.save v(xdut.xcol14.xc15.q)
+
 .tran 20p 20n
 
 .control

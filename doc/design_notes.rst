@@ -117,3 +117,18 @@ wire), so the cell current was set lower than planned for the same split.
 
 The input latches, the data latch enable and the amplifier isolation were
 changed from the plan as described in sections 3, 6 and 8.
+
+10. Late ready at ss, 85 C
+==========================
+
+The first whole sign-off run failed the wake rows at ss, 85 C only. Its
+minimum ready delay was four inverters of 0.42/2.0 devices, about 10 ns at
+that corner, so ready came after the first edge at t_WS. The stages now use
+0.5 um devices with a 0.84 um PFET, about 1 ns at the same corner.
+
+11. Sleep not reached at ss
+===========================
+
+In the same run the sleep-entry bench found VVDD still at 0.39 V 25 ns after
+sleep began at ss, because a 2 um discharge device drains the 9 pF of VVDD
+slowly at 1.6 V and 85 C. The device is now 8 um wide.

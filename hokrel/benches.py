@@ -59,6 +59,18 @@ def level_of(word, row, column):
     return "{vdd}" if word(row) >> column & 1 else "0"
 
 
+def saved(nodes):
+    """Only the traces that a bench measures are kept, which holds a slice run
+    near 100 MB instead of about 2 GB."""
+    lines = []
+    for start in range(0, len(nodes), 8):
+        lines.append(".save " + " ".join(nodes[start:start + 8]))
+    return lines + [""]
+
+
+Q_TRACES = [f"v(Q{bit})" for bit in range(16)]
+
+
 def control(lines):
     """Measurements run as control commands, since .meas results are not
     vectors in the control block under the kit's compatibility mode. quit
@@ -97,6 +109,7 @@ def read_bench():
     lines = head("Hokrel read bench", "access, bitline split, screen ratio and energy of one word")
     lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(lambda r, c: "0")
+    lines += saved(["v(VDD)", "v(CLK)", "v(xdut.sae)", "v(xdut.xcol15.bl)", "v(xdut.xcol15.blb)", "i(VDDS)"] + Q_TRACES)
     lines += [".tran 20p 72n", ""]
     body = ["let bad = 0",
             *bit_checks("qa", first, 35.5), *bit_checks("qb", second, 65.5), *bit_checks("qc", second, 71.5),
@@ -155,6 +168,7 @@ def pattern_bench():
     lines += [".param half=0", ""]
     lines += stimulus(cycles, clock_high_ns=PATTERN_HIGH_NS, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(stored)
+    lines += saved(["v(VDD)"] + Q_TRACES + [f"v(xdut.wl{row})" for row in range(16)])
     lines += [f".tran 50p {end_ns:g}n", ""]
     traces = " ".join(f"v(Q{bit})" for bit in range(16)) + " " + " ".join(f"v(xdut.wl{row})" for row in range(16))
     return lines + control([f"wrdata pattern.txt {traces}"]), {"period_ns": PATTERN_PERIOD_NS, "cycles": schedule}
@@ -187,6 +201,7 @@ def wake_bench(stopped_clock):
     lines = head(title, purpose)
     lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(lambda r, c: level_of(checkerboard, r, c))
+    lines += saved(["v(VDD)", "v(SLEEP)"] + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
     lines += [f".tran 20p {end_ns:g}n", ""]
     ones = [bit for bit in range(16) if word >> bit & 1]
     body = ["let bad = 0", "let flipped = 0", "let early = 0",
@@ -224,6 +239,7 @@ def sleep_entry_bench():
     lines += stimulus(cycles, sleep_steps=sleep_steps) + [""]
     lines += deep_sleep(lambda r, c: "{vdd}" if c % 2 == 0 else "0")
     end_ns = wake_edge + 6
+    lines += saved(["v(VDD)", "v(xdut.vvdd)"] + Q_TRACES)
     lines += [f".tran 20p {end_ns:g}n", ""]
     body = ["let bad = 0", *bit_checks("qr", word, end_ns - 0.1),
             "meas tran vvdd_low min v(xdut.vvdd) from=30n to=46n",

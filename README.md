@@ -1,0 +1,88 @@
+# Hokrel
+
+Hokrel is a 256-bit synchronous SRAM macro, 16 words of 16 bits, in SKY130 for
+a microcontroller that sleeps most of the time. Reads are self-timed: a replica
+bitline of sixteen dummy cells trips an inverter, and an inverter chain after it
+fires the sense amplifiers. A test-mode pin (TM) moves the sense enable to a
+shorter tap so that a production tester can reject parts with weak cells. A
+PFET header removes power from the periphery in sleep while the array keeps its
+data.
+
+Every block is a hand-written SPICE subcircuit in `spice/`, and every bench is
+a plain ngspice deck in `benches/`. The read column is not drawn yet, and the
+real-number model, the March C- self-test and the datasheet are not built yet
+(see the pending list below).
+
+## 1. Block diagram
+
+The macro is built and simulated as shown below. The periphery runs on the
+gated supply VVDD, and the array, the header logic and the clamps on VDD.
+
+```
+               VDD (always on) ----------------------------------------+
+                 |                                                      |
+ SLEEP, CLK --> sleep latch --> header PFETs --> VVDD (periphery)       |
+                 +--> VVDD detector, minimum delay --> READY latch      |
+                                                                        |
+ CLK --> clock buffer --> ARMED, WLEN set-reset latch                   |
+ CEN, WEN, A[3:0] --> input latches --> predecode --> row drivers       |
+ D[15:0] --> data latches --> write drivers       |  WL[15:0] + clamps  |
+                                  +------------+  +-v----------------+  |
+                        RWL ----->|  replica   |  | 16 x 16 6T array |<-+
+                                  |  column    |  | columns 0 to 15  |
+                                  +-----+------+  +--------+---------+
+                                        | RBL              | BL, BLB x 16
+                                  trip inverter     precharge, write driver,
+                                  delay chain       isolated latch amplifier
+                                  TM tap (reads)           |
+                                  SAE, ISO, DONE --------->+
+                                                           v
+                                            node buffers, set-reset latch --> Q[15:0]
+```
+
+## 2. Results
+
+The table below lists every row of the sign-off configuration with its limit
+and the worst figure at each corner. It was written by `hokrel/results.py` from
+the values file of the CI_RUN. Every figure comes from the schematic netlists
+with estimated wire loads, since no block is drawn yet. Wake rows hold at -40 C
+and 85 C at each corner, and the worst of the two is shown. Empty rows are
+parts not built yet, which stand on the pending list.
+
+RESULTS_TABLE
+
+The rows wake_stopped_clock and sleep_entry are the project's own. The first
+reads at the first CLK edge exactly t_WS (12 ns) after SLEEP falls, with the
+clock stopped low through the whole of sleep. The second raises SLEEP 0.3 ns
+after a write's clock edge and reads the word back after waking.
+
+## 3. Use
+
+The project needs ngspice and `signoff`, the sign-off command that runs every
+bench at every corner and holds each figure to the specification. Only its last
+line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
+the pending list, `signoff/pending`.
+
+On a fresh machine two commands do all the work. The first installs the
+packages and runs the read bench at the typical corner, and the second runs the
+tests and the whole sign-off:
+
+```
+make read
+make check
+```
+
+`make check` took COST minutes on 8 cores in the CI_RUN. `bash .ci/run` runs the same
+check and first confirms that the committed decks match their generator,
+`hokrel/benches.py`.
+
+## 4. Layout of the project
+
+| Folder | Content |
+|---|---|
+| spice/ | one subcircuit a file; the slice (`hokrel_slice`) and the full macro (`hokrel`) |
+| benches/ | ngspice decks; read, pattern, wake, wake_stopped and sleep_entry are generated |
+| hokrel/ | Python: bench generator, waveform reading, pattern post script |
+| signoff/ | configuration, the copy of the locked limits, pending list |
+| tests/ | pytest cases on synthetic waveforms |
+| doc/ | design review record and design notes |
