@@ -132,3 +132,98 @@ that corner, so ready came after the first edge at t_WS. The stages now use
 In the same run the sleep-entry bench found VVDD still at 0.39 V 25 ns after
 sleep began at ss, because a 2 um discharge device drains the 9 pF of VVDD
 slowly at 1.6 V and 85 C. The device is now 8 um wide.
+
+12. Simulation cost
+===================
+
+The slice holds 1618 MOSFETs, and each bench adds 384 in its sixteen kit
+flip-flop loads and two in each pin driver. The full macro holds 2518. The
+table below gives the CPU time of each bench in the `.ci/run` on a clean clone
+of commit b670e84, read from the start and end times of each run's files,
+with eight runs sharing the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run, minutes
+   * - pattern
+     - 10
+     - 90.5
+     - 9.8
+   * - read
+     - 5
+     - 23.3
+     - 5.0
+   * - offset
+     - 50
+     - 19.1
+     - 0.5
+   * - wake
+     - 10
+     - 17.3
+     - 1.9
+   * - wake_stopped
+     - 10
+     - 15.4
+     - 1.7
+   * - sleep_entry
+     - 5
+     - 13.9
+     - 3.0
+   * - sleep
+     - 1
+     - 1.7
+     - 1.7
+   * - snm
+     - 1
+     - 0.0
+     - 0.0
+
+The pattern bench runs 32 cycles of 10 ns, so a clock cycle of the slice cost
+about 18 s under that load (13 s with the machine otherwise idle, in a tt run
+of the same bench). The sign-off took 24 minutes for its rows and 4 minutes
+for the planted fault, and the whole `.ci/run` 28 minutes. Every slice run
+holds about 2 GB of memory, almost all of it ngspice's own device data rather
+than saved traces, so no more than about ten slice runs fit in the machine's
+24 GB at once.
+
+13. Runs outside CI at the crossings
+====================================
+
+The read bench, the offset bench (nominal, no mismatch) and the noise-margin
+bench were run once at three crossings of the specification's ranges, with
+the kit's models loaded directly and nominal passives. No block stopped
+working and no row was missed. The table below gives the read bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - access_ns
+     - split_mv
+     - ratio_pct
+     - energy_pj
+   * - ss, 1.6 V, -40 C
+     - 2.48
+     - 440
+     - 61.4
+     - 3.13
+   * - ff, 1.95 V, -40 C
+     - 1.15
+     - 516
+     - 63.9
+     - 4.76
+   * - ff, 1.6 V, 85 C
+     - 1.63
+     - 259
+     - 62.5
+     - 3.20
+
+The read noise margin was 554, 526 and 498 mV and the nominal offset under
+1 mV at the same crossings. The case of passives set against the transistors
+was not run. The only kit passive in the slice is the MIM decoupling on VVDD,
+so it bears on the wake benches, which have not yet been run that way. The
+pattern, wake and sleep benches were not run at the crossings.
