@@ -14,8 +14,9 @@ Hokrel pattern bench
 .include spice/hokrel_header.spice
 .include spice/hokrel_slice.spice
 
-* supplies, the bench's own drivers on VB
-VDDS   VDD 0 {vdd}
+* supplies, the macro's through bond wire and package, the bench's own drivers on VB
+VDDS   VDDP 0 {vdd}
+RPKG   VDDP VDD 0.5
 VBENCH VB  0 {vdd}
 
 * macro

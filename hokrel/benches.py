@@ -35,7 +35,8 @@ def head(title, purpose):
     lines += ["* levels above the leaf cells"] + [f".include spice/{name}.spice" for name in LEVELS]
     pins = ("CLK CEN WEN " + " ".join(f"A{i}" for i in range(4)) + " " + " ".join(f"D{i}" for i in range(16))
             + " " + " ".join(f"Q{i}" for i in range(16)) + " TM SLEEP VDD 0")
-    lines += ["", "* supplies, the bench's own drivers on VB", "VDDS   VDD 0 {vdd}", "VBENCH VB  0 {vdd}",
+    lines += ["", "* supplies, the macro's through bond wire and package, the bench's own drivers on VB",
+              "VDDS   VDDP 0 {vdd}", "RPKG   VDDP VDD 0.5", "VBENCH VB  0 {vdd}",
               "", "* macro", f"XDUT {pins} hokrel_slice", "", "* Q loads, a kit flip-flop input and 10 fF"]
     for bit in range(16):
         lines += [f"XQL{bit} 0 Q{bit} 0 0 VB VB QFF{bit} sky130_fd_sc_hd__dfxtp_1", f"CQ{bit} Q{bit} 0 10f"]

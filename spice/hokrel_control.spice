@@ -2,9 +2,9 @@
 * hokrel_control.spice - clock, input latches, wordline enable and column control
 * ==============================================================================
 * The input latches are open only while CLK is low and the last cycle has
-* fully ended (wordline, replica trip and both delay taps low), so a short CLK
-* high time can not change WEN under a running cycle. The ARMED latch allows
-* one WLEN pulse a cycle; WLEN is reset by SAE in reads and by DONE in writes.
+* fully ended (WLEN, the replica trip and the write tap low), so a short CLK
+* high time can not change WEN under a running cycle. The ARM latch allows one
+* WLEN pulse a cycle. WLEN is reset by SAE in reads and by DONE in writes.
 .subckt hokrel_control CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY TRIP TAP_W RST_N
 + A0Q A0N A1Q A1N A2Q A2N A3Q A3N DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
 + WLEN PRE_N WE WR_N READ WRITE IDLE VVDD VSS
@@ -77,7 +77,7 @@ XWE0 WLEN   WRITE WE_N  VVDD VSS hokrel_nand2
 XWE1 WE_N   WE    VVDD VSS hokrel_inv wn=1.50 wp=3.00
 CWWE WE VSS 12f
 
-* read select, also the amplifier node hold
+* read select, and the amplifier node hold for 32 PFETs
 XRD0 WRITE  READ  VVDD VSS hokrel_inv wn=1.00 wp=2.00
 XRD1 WRITE  WR_N  VVDD VSS hokrel_inv wn=1.00 wp=2.00
 CWWR WR_N VSS 12f
