@@ -139,8 +139,8 @@ slowly at 1.6 V and 85 C. The device is now 8 um wide.
 The slice holds 1618 MOSFETs, and each bench adds 384 in its sixteen kit
 flip-flop loads and two in each pin driver. The full macro holds 2518. The
 table below gives the CPU time of each bench in the `.ci/run` on a clean clone
-of commit b670e84, read from the start and end times of each run's files,
-with eight runs sharing the eight cores.
+of commit 27a2658, read from the start and end times of each run's files,
+with up to eight runs sharing the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -151,44 +151,43 @@ with eight runs sharing the eight cores.
      - Longest run, minutes
    * - pattern
      - 10
-     - 90.5
-     - 9.8
+     - 70.8
+     - 7.8
    * - read
      - 5
-     - 23.3
-     - 5.0
+     - 15.4
+     - 3.4
    * - offset
      - 50
-     - 19.1
-     - 0.5
+     - 16.5
+     - 0.4
    * - wake
      - 10
-     - 17.3
-     - 1.9
+     - 14.3
+     - 1.8
    * - wake_stopped
      - 10
-     - 15.4
-     - 1.7
+     - 12.7
+     - 1.5
    * - sleep_entry
      - 5
-     - 13.9
+     - 13.8
      - 3.0
    * - sleep
      - 1
-     - 1.7
-     - 1.7
+     - 1.4
+     - 1.4
    * - snm
      - 1
-     - 0.0
-     - 0.0
+     - under 0.1
+     - under 0.1
 
 The pattern bench runs 32 cycles of 10 ns, so a clock cycle of the slice cost
-about 18 s under that load (13 s with the machine otherwise idle, in a tt run
-of the same bench). The sign-off took 24 minutes for its rows and 4 minutes
-for the planted fault, and the whole `.ci/run` 28 minutes. Every slice run
-holds about 2 GB of memory, almost all of it ngspice's own device data rather
-than saved traces, so no more than about ten slice runs fit in the machine's
-24 GB at once.
+about 13 to 15 s in that run. The sign-off took 19 minutes for its rows and
+3 minutes for the planted fault, and the whole `.ci/run` 23 minutes with 158
+CPU-minutes. Every slice run holds about 2 GB of memory, almost all of it
+ngspice's own device data rather than saved traces, so no more than about ten
+slice runs fit in the machine's 24 GB at once.
 
 13. Runs outside CI at the crossings
 ====================================

@@ -44,7 +44,7 @@ gated supply VVDD, and the array, the header logic and the clamps on VDD.
 
 The table below lists every row of the sign-off configuration with its limit
 and the worst figure at each corner. It was written by `hokrel/results.py` from
-the values file of one `.ci/run` on a clean clone of commit b670e84, whose
+the values file of one `.ci/run` on a clean clone of commit 27a2658, whose
 sign-off verdict was OPEN. Every figure comes from the schematic netlists with
 estimated wire loads, since no block is drawn yet. The wake rows run at -40 C
 and 85 C at each corner, and the worse of the two is shown. Rows with no
@@ -54,15 +54,15 @@ figure belong to parts not built yet, which stand on the pending list.
 |---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | schematic |
 | function | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| read_access | at most 4.5 | ns | 1.556 | 2.352 | 1.213 | 1.969 | 1.923 | schematic |
+| read_access | at most 4.5 | ns | 1.556 | 2.353 | 1.214 | 1.97 | 1.924 | schematic |
 | bitline_split | at least 100 | mV | 350.8 | 262.4 | 317.6 | 291.9 | 370.8 | schematic |
 | offset_sigma | at most 10 | mV | 8.884 |  |  |  |  | schematic |
-| screen_ratio | at least 50, at most 70 | % | 62.22 | 61.86 | 62.47 | 62.41 | 62.84 | schematic |
-| wake_up | at most 20 | ns | 5.578 | 6.5 | 5.22 | 6.225 | 5.936 | schematic |
+| screen_ratio | at least 50, at most 70 | % | 62.23 | 61.86 | 62.47 | 62.41 | 62.84 | schematic |
+| wake_up | at most 20 | ns | 5.579 | 6.501 | 5.22 | 6.226 | 5.937 | schematic |
 | wake_retention | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
 | sleep_current | at most 1.2 | uA |  |  | 0.4224 |  |  | schematic |
 | read_energy | at most 4 | pJ | 3.924 |  |  |  |  | schematic |
-| read_access_stretch (stretch) | at most 3.5 | ns | 1.556 | 2.352 | 1.213 | 1.969 | 1.923 | schematic |
+| read_access_stretch (stretch) | at most 3.5 | ns | 1.556 | 2.353 | 1.214 | 1.97 | 1.924 | schematic |
 | read_snm_stretch (stretch) | at least 180 | mV |  | 490.7 |  |  |  | schematic |
 | model_access | at most 15 | % |  |  |  |  |  | not measured |
 | bist_bench | at most 0 |  |  |  |  |  |  | not measured |
@@ -71,7 +71,7 @@ figure belong to parts not built yet, which stand on the pending list.
 | flow_setup | at least 0 | ns |  |  |  |  |  | not measured |
 | flow_hold | at least 0 | ns |  |  |  |  |  | not measured |
 | flow_violations | at most 0 |  |  |  |  |  |  | not measured |
-| wake_stopped_clock | at most 20 | ns | 13.58 | 14.5 | 13.22 | 14.23 | 13.94 | schematic |
+| wake_stopped_clock | at most 20 | ns | 13.58 | 14.5 | 13.22 | 14.23 | 13.95 | schematic |
 | sleep_entry | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
 
 The rows wake_stopped_clock and sleep_entry are the project's own. The first
@@ -95,7 +95,7 @@ make read
 make check
 ```
 
-That `.ci/run` took 28 minutes on 8 cores, with 196 CPU-minutes, most of them in the pattern bench. `bash .ci/run` runs the same
+That `.ci/run` took 23 minutes on 8 cores, with 158 CPU-minutes, most of them in the pattern bench. `bash .ci/run` runs the same
 check and first confirms that the committed decks match their generator,
 `hokrel/benches.py`.
 
