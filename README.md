@@ -95,9 +95,10 @@ make read
 make check
 ```
 
-That `.ci/run` took 23 minutes on 8 cores, with 158 CPU-minutes, most of them in the pattern bench. `bash .ci/run` runs the same
-check and first confirms that the committed decks match their generator,
-`hokrel/benches.py`.
+`bash .ci/run` runs the same check and first confirms that the committed decks
+match their generator, `hokrel/benches.py`. The `.ci/run` named in section 2
+took 23 minutes on 8 cores and 158 CPU-minutes, most of them in the pattern
+bench.
 
 ## 4. Layout of the project
 
@@ -105,7 +106,7 @@ check and first confirms that the committed decks match their generator,
 |---|---|
 | spice/ | one subcircuit a file; the slice (`hokrel_slice`) and the full macro (`hokrel`) |
 | benches/ | ngspice decks; read, pattern, wake, wake_stopped and sleep_entry are generated |
-| hokrel/ | Python: bench generator, waveform reading, pattern post script |
+| hokrel/ | Python: bench generator, waveform reading, pattern post script, results table |
 | signoff/ | configuration, the copy of the locked limits, pending list |
-| tests/ | pytest cases on synthetic waveforms |
+| tests/ | pytest cases on synthetic inputs; tests/faults/ holds the planted faults |
 | doc/ | design review record and design notes |
