@@ -24,7 +24,7 @@ gated supply VVDD, and the array, the header logic and the clamps on VDD.
  SLEEP, CLK --> sleep latch --> header PFETs --> VVDD (periphery)       |
                  +--> VVDD detector, minimum delay --> READY latch      |
                                                                         |
- CLK --> clock buffer --> ARMED, WLEN set-reset latch                   |
+ CLK --> clock buffer --> ARM, WLEN set-reset latch                     |
  CEN, WEN, A[3:0] --> input latches --> predecode --> row drivers       |
  D[15:0] --> data latches --> write drivers       |  WL[15:0] + clamps  |
                                   +------------+  +-v----------------+  |
