@@ -2,7 +2,6 @@ Hokrel bitcell noise margins
 * ==============================================================================
 * snm.sp - bitcell read and hold noise margins, write margin
 * ==============================================================================
-.param vdd=1.8
 
 * ------------------------------------------------------------------------------
 * Supplies and sweep

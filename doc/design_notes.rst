@@ -226,3 +226,20 @@ The read noise margin was 554, 526 and 498 mV and the nominal offset under
 was not run. The only kit passive in the slice is the MIM decoupling on VVDD,
 so it bears on the wake benches, which have not yet been run that way. The
 pattern, wake and sleep benches were not run at the crossings.
+
+14. Replica driver below minimum width
+======================================
+
+Scaling the replica's row driver to a quarter gave its NAND a 0.25 um PFET,
+under the kit's minimum, and ngspice stopped on every slice deck with no
+model for that size. The row driver now clamps each scaled width at 0.42 um.
+
+15. Sleep bench operating point
+===============================
+
+A plain operating point of the full macro in sleep did not converge at sf
+even with nodesets on every bus. ngspice then fell back to gmin steps and left
+every cell metastable, drawing about 395 uA of crowbar current. The sleep
+bench therefore holds the stored state and the header latches by initial
+conditions and reads the current at the end of a 2 us transient, after
+checking that every cell and latch holds and that the current has settled.

@@ -7,6 +7,8 @@ Hokrel design review record
 
 The plan was reviewed before design work by readers who had only the
 specification and the plan. Each finding below was shown with a failing case.
+The figures in the failing cases are the reviewers' estimates from the plan
+and the kit's Liberty and model files, not simulation results.
 The table gives the case, its severity, the fix taken, and the run or test
 that now covers it.
 

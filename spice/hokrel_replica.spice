@@ -13,7 +13,7 @@ XRPI RPN  RPH  VVDD VSS hokrel_inv wn=0.84 wp=1.68
 XRWD VVDD RPH  RWL  VVDD VDD VSS hokrel_row_driver drive=0.25
 
 * driver cells, access L=1.0 for twice a cell's current at a quarter of its
-* gate charge; pull-down gate on VDD as a stored 0
+* gate charge, pull-down gate on VDD as a stored 0
 XA0  RBL RWL R0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
 XD0  R0  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
 XA1  RBL RWL R1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
