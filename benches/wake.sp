@@ -22,44 +22,60 @@ VBENCH VB  0 {vdd}
 * macro
 XDUT CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 TM SLEEP VDD 0 hokrel_slice
 
-* Q loads, a kit flip-flop input and 10 fF
-XQL0 0 Q0 0 0 VB VB QFF0 sky130_fd_sc_hd__dfxtp_1
+* Q loads, the D-input stage of a kit sky130_fd_sc_hd__dfxtp_1 and 10 fF of wire
+XQLP0 QX0 Q0 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN0 QX0 Q0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ0 Q0 0 10f
-XQL1 0 Q1 0 0 VB VB QFF1 sky130_fd_sc_hd__dfxtp_1
+XQLP1 QX1 Q1 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN1 QX1 Q1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ1 Q1 0 10f
-XQL2 0 Q2 0 0 VB VB QFF2 sky130_fd_sc_hd__dfxtp_1
+XQLP2 QX2 Q2 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN2 QX2 Q2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ2 Q2 0 10f
-XQL3 0 Q3 0 0 VB VB QFF3 sky130_fd_sc_hd__dfxtp_1
+XQLP3 QX3 Q3 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN3 QX3 Q3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ3 Q3 0 10f
-XQL4 0 Q4 0 0 VB VB QFF4 sky130_fd_sc_hd__dfxtp_1
+XQLP4 QX4 Q4 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN4 QX4 Q4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ4 Q4 0 10f
-XQL5 0 Q5 0 0 VB VB QFF5 sky130_fd_sc_hd__dfxtp_1
+XQLP5 QX5 Q5 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN5 QX5 Q5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ5 Q5 0 10f
-XQL6 0 Q6 0 0 VB VB QFF6 sky130_fd_sc_hd__dfxtp_1
+XQLP6 QX6 Q6 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN6 QX6 Q6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ6 Q6 0 10f
-XQL7 0 Q7 0 0 VB VB QFF7 sky130_fd_sc_hd__dfxtp_1
+XQLP7 QX7 Q7 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN7 QX7 Q7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ7 Q7 0 10f
-XQL8 0 Q8 0 0 VB VB QFF8 sky130_fd_sc_hd__dfxtp_1
+XQLP8 QX8 Q8 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN8 QX8 Q8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ8 Q8 0 10f
-XQL9 0 Q9 0 0 VB VB QFF9 sky130_fd_sc_hd__dfxtp_1
+XQLP9 QX9 Q9 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN9 QX9 Q9 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ9 Q9 0 10f
-XQL10 0 Q10 0 0 VB VB QFF10 sky130_fd_sc_hd__dfxtp_1
+XQLP10 QX10 Q10 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN10 QX10 Q10 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ10 Q10 0 10f
-XQL11 0 Q11 0 0 VB VB QFF11 sky130_fd_sc_hd__dfxtp_1
+XQLP11 QX11 Q11 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN11 QX11 Q11 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ11 Q11 0 10f
-XQL12 0 Q12 0 0 VB VB QFF12 sky130_fd_sc_hd__dfxtp_1
+XQLP12 QX12 Q12 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN12 QX12 Q12 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ12 Q12 0 10f
-XQL13 0 Q13 0 0 VB VB QFF13 sky130_fd_sc_hd__dfxtp_1
+XQLP13 QX13 Q13 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN13 QX13 Q13 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ13 Q13 0 10f
-XQL14 0 Q14 0 0 VB VB QFF14 sky130_fd_sc_hd__dfxtp_1
+XQLP14 QX14 Q14 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN14 QX14 Q14 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ14 Q14 0 10f
-XQL15 0 Q15 0 0 VB VB QFF15 sky130_fd_sc_hd__dfxtp_1
+XQLP15 QX15 Q15 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
+XQLN15 QX15 Q15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ15 Q15 0 10f
 
 * pin drivers
-VS_CLK S_CLK 0 PWL(0 {vdd} -2.0000n {vdd} -1.9000n 0 0.0000n 0 0.1000n {vdd} 2.0000n {vdd} 2.1000n 0 4.0000n 0 4.1000n {vdd} 6.0000n {vdd} 6.1000n 0 8.0000n 0 8.1000n {vdd} 10.0000n {vdd} 10.1000n 0 12.0000n 0 12.1000n {vdd} 14.0000n {vdd} 14.1000n 0 16.0000n 0 16.1000n {vdd} 18.0000n {vdd} 18.1000n 0 20.0000n 0 20.1000n {vdd})
+VS_CLK S_CLK 0 PWL(0 {vdd} 6.0000n {vdd} 6.1000n 0 8.0000n 0 8.1000n {vdd} 10.0000n {vdd} 10.1000n 0 12.0000n 0 12.1000n {vdd} 14.0000n {vdd} 14.1000n 0 16.0000n 0 16.1000n {vdd} 18.0000n {vdd} 18.1000n 0 20.0000n 0 20.1000n {vdd})
 XB_CLK S_CLK CLK VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_CEN S_CEN 0 PWL(0 0 -4.0000n 0 -3.9000n {vdd})
+VS_CEN S_CEN 0 PWL(0 0 4.0000n 0 4.1000n {vdd})
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_WEN S_WEN 0 PWL(0 0)
 XB_WEN S_WEN WEN VB 0 hokrel_inv wn=0.84 wp=1.68
@@ -67,13 +83,13 @@ VS_TM S_TM 0 PWL(0 {vdd})
 XB_TM S_TM TM VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_SLEEP S_SLEEP 0 PWL(0 0 2.0000n 0 2.1000n {vdd})
 XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A0 S_A0 0 PWL(0 {vdd} -4.0000n {vdd} -3.9000n 0)
+VS_A0 S_A0 0 PWL(0 {vdd} 4.0000n {vdd} 4.1000n 0)
 XB_A0 S_A0 A0 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A1 S_A1 0 PWL(0 {vdd} -4.0000n {vdd} -3.9000n 0)
+VS_A1 S_A1 0 PWL(0 {vdd} 4.0000n {vdd} 4.1000n 0)
 XB_A1 S_A1 A1 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A2 S_A2 0 PWL(0 {vdd} -4.0000n {vdd} -3.9000n 0)
+VS_A2 S_A2 0 PWL(0 {vdd} 4.0000n {vdd} 4.1000n 0)
 XB_A2 S_A2 A2 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A3 S_A3 0 PWL(0 {vdd} -4.0000n {vdd} -3.9000n 0)
+VS_A3 S_A3 0 PWL(0 {vdd} 4.0000n {vdd} 4.1000n 0)
 XB_A3 S_A3 A3 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D0 S_D0 0 PWL(0 {vdd})
 XB_D0 S_D0 D0 VB 0 hokrel_inv wn=0.84 wp=1.68

@@ -37,9 +37,12 @@ def head(title, purpose):
             + " " + " ".join(f"Q{i}" for i in range(16)) + " TM SLEEP VDD 0")
     lines += ["", "* supplies, the macro's through bond wire and package, the bench's own drivers on VB",
               "VDDS   VDDP 0 {vdd}", "RPKG   VDDP VDD 0.5", "VBENCH VB  0 {vdd}",
-              "", "* macro", f"XDUT {pins} hokrel_slice", "", "* Q loads, a kit flip-flop input and 10 fF"]
+              "", "* macro", f"XDUT {pins} hokrel_slice", "",
+              "* Q loads, the D-input stage of a kit sky130_fd_sc_hd__dfxtp_1 and 10 fF of wire"]
     for bit in range(16):
-        lines += [f"XQL{bit} 0 Q{bit} 0 0 VB VB QFF{bit} sky130_fd_sc_hd__dfxtp_1", f"CQ{bit} Q{bit} 0 10f"]
+        lines += [f"XQLP{bit} QX{bit} Q{bit} VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36",
+                  f"XQLN{bit} QX{bit} Q{bit} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36",
+                  f"CQ{bit} Q{bit} 0 10f"]
     return lines + [""]
 
 
@@ -195,7 +198,7 @@ def wake_bench(stopped_clock):
         cycles = [Cycle(edge, 8, address=row)]
         title, purpose = "Hokrel wake bench, stopped clock", "CLK held low until t_WS after SLEEP falls"
     else:
-        cycles = [Cycle(edge - 4 * step, 4, address=row) for step in range(4, 0, -1)] + [Cycle(edge, 4, address=row)]
+        cycles = [Cycle(edge - 4 * step, 4, address=row) for step in range(2, 0, -1)] + [Cycle(edge, 4, address=row)]
         cycles += [Cycle(edge + 4, 4, address=row)]
         title, purpose = "Hokrel wake bench", "CLK runs with CEN low through sleep and the VVDD ramp"
     end_ns = edge + 6

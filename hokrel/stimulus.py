@@ -37,15 +37,23 @@ class Cycle:
 
 
 def pwl(points):
-    """A PWL value list from (time_ns, level) steps with EDGE_NS edges."""
-    text, last = [], None
+    """A PWL value list from (time_ns, level) steps with EDGE_NS edges.
+
+    ngspice only warns about a negative or non-increasing time point and then
+    runs another waveform, so such steps are refused here."""
+    text, level_now, emitted = [], None, None
     for time_ns, level in points:
-        if last is None:
+        if time_ns < 0:
+            raise ValueError(f"PWL step at {time_ns} ns, before the start of the run")
+        if level_now is None:
             text.append(f"0 {level}")
-        elif level != last[1]:
-            text.append(f"{time_ns:.4f}n {last[1]}")
+            level_now, emitted = level, 0.0
+        elif level != level_now:
+            if time_ns <= emitted:
+                raise ValueError(f"PWL step at {time_ns} ns does not come after the point at {emitted} ns")
+            text.append(f"{time_ns:.4f}n {level_now}")
             text.append(f"{time_ns + EDGE_NS:.4f}n {level}")
-        last = (time_ns, level)
+            level_now, emitted = level, time_ns + EDGE_NS
     return " ".join(text)
 
 

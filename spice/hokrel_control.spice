@@ -5,9 +5,9 @@
 * fully ended (WLEN, the replica trip and the write tap low), so a short CLK
 * high time can not change WEN under a running cycle. The ARM latch allows one
 * WLEN pulse a cycle. WLEN is reset by SAE in reads and by DONE in writes.
-.subckt hokrel_control CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY TRIP TAP_W RST_N
+.subckt hokrel_control CLK CEN WEN TM A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY TRIP TAP_W RST_N
 + A0Q A0N A1Q A1N A2Q A2N A3Q A3N DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
-+ WLEN PRE_N WE WR_N READ WRITE IDLE VVDD VSS
++ WLEN PRE_N WE WR_N READ WRITE IDLE TMQ GOREQ GRANT_N VVDD VSS
 * clock buffer
 XCK0 CLK   CLKN  VVDD VSS hokrel_inv wn=0.84 wp=1.68
 XCK1 CLKN  CLKI  VVDD VSS hokrel_inv wn=0.84 wp=1.68
@@ -17,7 +17,7 @@ XID0 WLEN_I TRIP  I1N   VVDD VSS hokrel_nor2
 XID1 I1     TAP_W IDLE  VVDD VSS hokrel_nor2
 XID2 I1N    I1    VVDD VSS hokrel_inv
 
-* latch enable, 6 latches, the data latch gate and wire
+* latch enable, 7 latches, the data latch gate and wire
 XLE0 CLKN  IDLE  LEN_N VVDD VSS hokrel_nand2 wn=0.84 wp=0.84
 XLE1 LEN_N LEN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
 CWLE  LEN   VSS 5f
@@ -26,6 +26,7 @@ CWLEN LEN_N VSS 5f
 * input latches
 XLCE CEN LEN LEN_N CENQ ENQ   VVDD VSS hokrel_latch
 XLWE WEN LEN LEN_N WENQ WRITE VVDD VSS hokrel_latch
+XLTM TM  LEN LEN_N TMQ  TMN   VVDD VSS hokrel_latch
 XLA0 A0 LEN LEN_N A0Q A0N VVDD VSS hokrel_latch
 XLA1 A1 LEN LEN_N A1Q A1N VVDD VSS hokrel_latch
 XLA2 A2 LEN LEN_N A2Q A2N VVDD VSS hokrel_latch
@@ -60,9 +61,10 @@ XAR1 ARM    WLENB_I ARMB VVDD VSS hokrel_nand2
 XGO0 ENQ    READY G2    VVDD VSS hokrel_nand2
 XGO1 G2     GOEN  VVDD VSS hokrel_inv
 XGO2 CLKI   ARM   GOEN  GO_N VVDD VSS hokrel_nand3 wn=1.26 wp=0.84
+XGO3 GO_N   GOREQ VVDD VSS hokrel_inv
 
 * WLEN set-reset latch, reset wins only after GO has fallen
-XWL0 GO_N   WLENB_I WLEN_I VVDD VSS hokrel_nand2
+XWL0 GRANT_N WLENB_I WLEN_I VVDD VSS hokrel_nand2
 XWL1 WLEN_I RST_N READY WLENB_I VVDD VSS hokrel_nand3 wn=0.84 wp=0.84
 
 * WLEN and precharge drivers, 5 predecode gates and 17 precharges

@@ -5,7 +5,10 @@
 * low and the last cycle has ended, so entering sleep never cuts a cycle
 * short. Leaving sleep is immediate. VVDD is pulled to VSS in sleep, which keeps
 * gated nets out of mid-rail and off the always-on gates' inputs.
-.subckt hokrel_header SLEEP CLK IDLE READY READY_N VDD VVDD VSS
+.subckt hokrel_header SLEEP CLK IDLE GOREQ GRANT_N READY READY_N VDD VVDD VSS
+* cycle start grant
+XGR0 GOREQ GRANT_N VDD VSS hokrel_inv
+
 * clock, always on
 XCK0 CLK   CLKA_N VDD VSS hokrel_inv
 XCK1 CLKA_N CLKA  VDD VSS hokrel_inv

@@ -5,12 +5,12 @@
 * the row drivers. Columns 0 to 14 carry a real cell on row 15 only.
 .subckt hokrel_slice CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 TM SLEEP VDD VSS
 * sleep and ready
-XHDR SLEEP CLK IDLE READY READY_N VDD VVDD VSS hokrel_header
+XHDR SLEEP CLK IDLE GOREQ GRANT_N READY READY_N VDD VVDD VSS hokrel_header
 
 * control
-XCTL CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY TRIP TAP_W RST_N
+XCTL CLK CEN WEN TM A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY TRIP TAP_W RST_N
 + A0Q A0N A1Q A1N A2Q A2N A3Q A3N DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
-+ WLEN PRE_N WE WR_N READ WRITE IDLE VVDD VSS hokrel_control
++ WLEN PRE_N WE WR_N READ WRITE IDLE TMQ GOREQ GRANT_N VVDD VSS hokrel_control
 
 * row decode
 XPD A0Q A0N A1Q A1N A2Q A2N A3Q A3N WLEN PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VVDD VSS hokrel_predecode
@@ -33,7 +33,7 @@ XRD15 PL3 PH3 WL15 VVDD VDD VSS hokrel_row_driver
 
 * self-timing
 XREP WLEN PRE_N RBL VDD VVDD VSS hokrel_replica
-XTIM RBL TM READ WRITE SAE RST_N ISO TRIP TAP_W VVDD VSS hokrel_sense_timing
+XTIM RBL TMQ READ WRITE SAE RST_N ISO TRIP TAP_W VVDD VSS hokrel_sense_timing
 CWISO ISO VSS 12f
 
 * columns
