@@ -150,17 +150,23 @@ def pattern_bench():
         # inverted driver: a half-0 one is low at the source in half 0 only
         return "{vdd*half}" if bit else "{vdd*(1-half)}"
 
+    # Each checked read follows a read that left Q at the inverse of its
+    # checked bits, so a read that never fires is counted. The first read
+    # takes the inverse word from row 15 as stored, then every row is written,
+    # row 15 is read back, and rows 14 to 0 follow in falling order.
+    steps = [("read", CRITICAL_ROW, 0xFFFF)]
+    steps += [("write", row, None) for row in range(16)]
+    steps += [("read", row, None) for row in range(CRITICAL_ROW, -1, -1)]
     cycles, schedule = [], []
-    for index in range(32):
+    for index, (kind, row, inverse) in enumerate(steps):
         start = PATTERN_START_NS + index * PATTERN_PERIOD_NS
-        row = index % 16
-        write = index < 16
-        word = checkerboard(row)
-        cycle = Cycle(start, PATTERN_PERIOD_NS, write=write, address=row, data=word)
-        cycle.extra = {f"D{bit}": data_level(word >> bit & 1) for bit in range(16)}
+        word = checkerboard(row) ^ (inverse or 0)
+        cycle = Cycle(start, PATTERN_PERIOD_NS, write=kind == "write", address=row, data=word)
+        if kind == "write":
+            cycle.extra = {f"D{bit}": data_level(word >> bit & 1) for bit in range(16)}
         cycles.append(cycle)
-        schedule.append({"start_ns": start, "end_ns": start + PATTERN_PERIOD_NS,
-                         "kind": "write" if write else "read", "address": row, "data": word,
+        schedule.append({"start_ns": start, "end_ns": start + PATTERN_PERIOD_NS, "kind": kind,
+                         "address": row, "data": word,
                          "mask": 0xFFFF if row == CRITICAL_ROW else 1 << CRITICAL_COLUMN})
     end_ns = cycles[-1].start_ns + PATTERN_PERIOD_NS
 
@@ -173,7 +179,7 @@ def pattern_bench():
     lines += stimulus(cycles, clock_high_ns=PATTERN_HIGH_NS, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(stored)
     lines += saved(["v(VDD)"] + Q_TRACES + [f"v(xdut.wl{row})" for row in range(16)])
-    lines += [f".tran 50p {end_ns:g}n", ""]
+    lines += [f".tran 200p {end_ns:g}n", ""]
     traces = " ".join(f"v(Q{bit})" for bit in range(16)) + " " + " ".join(f"v(xdut.wl{row})" for row in range(16))
     return lines + control([f"wrdata pattern.txt {traces}"]), {"period_ns": PATTERN_PERIOD_NS, "cycles": schedule}
 

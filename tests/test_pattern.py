@@ -409,3 +409,10 @@ def test_module_failure_prints_no_figure(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_project_reads_follow_their_inverse():
+    reads = [cycle for cycle in pattern.load_schedule(ROOT / pattern.SCHEDULE) if cycle.kind == "read"]
+    assert len(reads) == 17
+    for before, after in zip(reads, reads[1:]):
+        assert (before.data ^ after.data) & after.mask == after.mask, f"read {after.index} can keep Q unchanged"
