@@ -9,7 +9,7 @@ RUNS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup benches read test signoff pending check clean
+.PHONY: setup benches read offset200 test signoff pending check clean
 
 # system and Python packages
 setup: $(VENV)/.done
@@ -28,6 +28,10 @@ benches: setup
 # main job, read bench at typical
 read: benches
 	$(SIGNOFF) sim signoff/hokrel.toml read --corner tt
+
+# amplifier offset over 200 seeded samples, outside CI
+offset200: setup
+	$(SIGNOFF) sim signoff/hokrel.toml offset --corner tt --samples 200 --out build/signoff/offset200
 
 test: setup
 	$(PYTHON) -m pytest -q tests

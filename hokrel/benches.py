@@ -103,34 +103,61 @@ def worst_of(names, result="worst"):
 
 
 def read_bench():
-    row = CRITICAL_ROW
-    first, second = 0x5555, 0xAAAA
-    cycles = [Cycle(16, 10, write=True, address=row, data=first, tm=True),
-              Cycle(26, 10, address=row),
-              Cycle(36, 10, write=True, address=row, data=second, tm=True),
-              Cycle(46, 20, address=row),
-              Cycle(66, 10, address=row, tm=True)]
-    lines = head("Hokrel read bench", "access, bitline split, screen ratio and energy of one word")
+    """Reads alternate between row 15 and row 0, so the address latches, both
+    predecode groups and two row gates switch in every measured read, and every
+    Q bit toggles. Row 0 reads 0 in every column (load cells in columns 0 to 14,
+    a stored 0 in column 15)."""
+    row, other = CRITICAL_ROW, 0
+    ones, zeros = 0xFFFF, 0x0000
+    cycles = [Cycle(16, 10, write=True, address=row, data=ones, tm=True),
+              Cycle(26, 10, address=other),
+              Cycle(36, 20, address=row),
+              Cycle(56, 20, address=other),
+              Cycle(76, 10, address=row, tm=True)]
+    production, screen = cycles[2], cycles[4]
+    end_ns = screen.start_ns + 5.5
+    column = f"xdut.xcol{CRITICAL_COLUMN}"
+    lines = head("Hokrel read bench", "access, bitline and amplifier split, screen ratio and energy")
     lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(lambda r, c: "0")
-    lines += saved(["v(VDD)", "v(CLK)", "v(xdut.sae)", "v(xdut.xcol15.bl)", "v(xdut.xcol15.blb)", "i(VDDS)"] + Q_TRACES)
-    lines += [".tran 20p 72n", ""]
-    body = ["let bad = 0",
-            *bit_checks("qa", first, 35.5), *bit_checks("qb", second, 65.5), *bit_checks("qc", second, 71.5),
-            "meas tran t_clk when v(CLK)=$&half rise=1 td=45n",
-            "meas tran bl_prod find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=46n",
-            "meas tran blb_prod find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=46n",
-            "meas tran bl_screen find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=66n",
-            "meas tran blb_screen find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=66n",
-            "meas tran charge integ i(VDDS) from=46n to=66n"]
-    body += [f"meas tran t_q{bit} when v(Q{bit})=$&half cross=1 td=46n" for bit in range(16)]
-    body += worst_of([f"t_q{bit}" for bit in range(16)])
+    lines += saved(["v(VDD)", "v(CLK)", "v(xdut.sae)", f"v({column}.bl)", f"v({column}.blb)",
+                    f"v(xdut.st{CRITICAL_COLUMN})", f"v(xdut.sc{CRITICAL_COLUMN})", "i(VDDS)"] + Q_TRACES)
+    lines += [f".tran 20p {end_ns:g}n", ""]
+
+    # data held to the next edge, the screen read to the end
+    body = ["let bad = 0"]
+    for name, word, at_ns in [("qa", zeros, cycles[2].start_ns - 0.5), ("qb", ones, cycles[3].start_ns - 0.5),
+                              ("qc", zeros, cycles[4].start_ns - 0.5), ("qd", ones, end_ns - 0.1)]:
+        body += bit_checks(name, word, at_ns)
+
+    # access over the rising read of row 15 and the falling read of row 0
+    delays = []
+    for index, cycle in [(1, cycles[2]), (2, cycles[3])]:
+        body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n")
+        for bit in range(16):
+            body.append(f"meas tran t_q{index}_{bit} when v(Q{bit})=$&half cross=1 td={cycle.start_ns:g}n")
+            body.append(f"let d_q{index}_{bit} = t_q{index}_{bit} - t_clk{index}")
+            delays.append(f"d_q{index}_{bit}")
+    body += worst_of(delays)
+
+    # split on the bitlines and at the amplifier nodes, sampled at SAE half
+    nodes = {"bl": f"{column}.bl", "blb": f"{column}.blb",
+             "st": f"xdut.st{CRITICAL_COLUMN}", "sc": f"xdut.sc{CRITICAL_COLUMN}"}
+    for label, cycle in [("prod", production), ("screen", screen)]:
+        for name, node in nodes.items():
+            body.append(f"meas tran {name}_{label} find v({node}) "
+                        f"when v(xdut.sae)=$&half rise=1 td={cycle.start_ns:g}n")
+
+    body.append(f"meas tran charge integ i(VDDS) from={production.start_ns:g}n to={screen.start_ns:g}n")
     body += ["if bad = 0",
-             "  let access_ns = (worst - t_clk) * 1e9",
+             "  let access_ns = worst * 1e9",
              "  let split_mv = (bl_prod - blb_prod) * 1000",
              "  let ratio_pct = 100 * (bl_screen - blb_screen) / (bl_prod - blb_prod)",
-             "  let energy_pj = -charge * vsup * 1e12",
-             "  print access_ns", "  print split_mv", "  print ratio_pct", "  print energy_pj",
+             "  let split_sa_mv = (st_prod - sc_prod) * 1000",
+             "  let ratio_sa_pct = 100 * (st_screen - sc_screen) / (st_prod - sc_prod)",
+             "  let energy_pj = -charge * vsup * 1e12 / 2",
+             "  print access_ns", "  print split_mv", "  print ratio_pct",
+             "  print split_sa_mv", "  print ratio_sa_pct", "  print energy_pj",
              "else",
              "  echo read data wrong in $&bad bits",
              "end"]
