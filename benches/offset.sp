@@ -3,6 +3,8 @@ Hokrel sense amplifier offset
 * offset.sp - sense amplifier input offset by bisection
 * ==============================================================================
 .include spice/hokrel_dout.spice
+.include spice/hokrel_replica.spice
+* the replica file holds the column wire estimates
 
 .param dv=0
 .param prior=0.1
@@ -12,13 +14,13 @@ Hokrel sense amplifier offset
 * ------------------------------------------------------------------------------
 * A first read of data 1 or 0 sets the output latch, as a previous access would,
 * and the second read is the one judged. The rails change while the precharge
-* is off.
+* is off. TAP_IN falls where the main replica trips.
 VDD    VDD    0  {vdd}
 VBLS   BLS    0  PWL(0 {vdd + prior/2} 3n {vdd + prior/2} 3.05n {vdd + dv/2})
 VBLBS  BLBS   0  PWL(0 {vdd - prior/2} 3n {vdd - prior/2} 3.05n {vdd - dv/2})
 
 VPRE   PRE_IN 0  PWL(0 {vdd} 1.5n {vdd} 1.55n 0 3.2n 0 3.25n {vdd} 5.2n {vdd} 5.25n 0)
-VSAE   SAE_IN 0  PWL(0 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0 5.7n 0 5.75n {vdd})
+VTAP   TAP_IN 0  PWL(0 {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 5.7n {vdd} 5.75n 0)
 
 * ------------------------------------------------------------------------------
 * Column periphery
@@ -50,21 +52,40 @@ XL13   BLB BL  0 VDD 0 hokrel_bitcell_load
 XL14   BLB BL  0 VDD 0 hokrel_bitcell_load
 XL15   BLB BL  0 VDD 0 hokrel_bitcell_load
 
-CWBL   BL  0 8f
-CWBLB  BLB 0 8f
+CWBL   BL  0 {wire_bitline}
+CWBLB  BLB 0 {wire_bitline}
+CWST   ST  0 {wire_amplifier}
+CWSC   SC  0 {wire_amplifier}
 
 * ------------------------------------------------------------------------------
 * Sense enable and isolation
 * ------------------------------------------------------------------------------
-XSEDRV SAE_IN SS_N  VDD 0 hokrel_inv wn=1.00 wp=1.00
-XSE2   SS_N   VDD   SAE VDD 0 hokrel_nand2 wn=2.50 wp=3.00
-XIS0   SS_N   VDD   VDD ISO VDD 0 hokrel_nand3 wn=2.00 wp=2.00
+* The final SAE, ISO and wordline end gates of the sense timing in a
+* production read, with their sizes and the loads of the slice. The production
+* tap comes from a bench inverter of the chain stage's size, and the screen
+* input SS_N stays high.
+XTPDRV TAP_IN TAP_P VDD 0 hokrel_inv wn=0.42 wp=0.84
+XC2N   TAP_P VDD  0    C2N  VDD 0 hokrel_nand3 wn=0.42 wp=0.42
+XSE1   VDD  TAP_P SP_N VDD 0 hokrel_nand2 wn=1.00 wp=1.00
+XSE2   VDD  SP_N  SAE  VDD 0 hokrel_nand2 wn=2.00 wp=2.50
+XIS0   VDD  SP_N  VDD  ISO VDD 0 hokrel_nand3 wn=1.50 wp=1.50
+XRS0   VDD  SP_N  VDD  RST VDD 0 hokrel_nand3 wn=0.84 wp=0.84
+XWO0   VDD  SP_N  WOFF VDD 0 hokrel_nand2 wn=2.00 wp=2.00
+CWSAE  SAE  0 12f
+CWISO  ISO  0 12f
+CWWOFF WOFF 0 5f
 
-* gates of the other 15 tails and 30 isolation devices
-XTAILS 0 SAE 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
-XISOS  VDD ISO VDD VDD sky130_fd_pr__pfet_01v8 w=18.0 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-CWSAE  SAE 0 12f
-CWISO  ISO 0 12f
+* wordline end gates on WOFF, four high predecode and one replica gate
+XWOL0  0 WOFF WOL0 VDD 0 hokrel_nor2 wn=1.26 wp=3.36
+XWOL1  0 WOFF WOL1 VDD 0 hokrel_nor2 wn=1.26 wp=3.36
+XWOL2  0 WOFF WOL2 VDD 0 hokrel_nor2 wn=1.26 wp=3.36
+XWOL3  0 WOFF WOL3 VDD 0 hokrel_nor2 wn=1.26 wp=3.36
+XWOL4  0 WOFF WOL4 VDD 0 hokrel_nor2 wn=0.84 wp=1.68
+
+* gates of the other 15 tails and 30 isolation devices, each as one device of
+* their total width
+XTAILS 0   SAE 0   0   sky130_fd_pr__nfet_01v8 w=15.0 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XISOS  VDD ISO VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
 
 * ------------------------------------------------------------------------------
 * Amplifier and output latch
@@ -76,9 +97,9 @@ XDO    ST SC 0 Q VDD 0 hokrel_dout
 * Bisection
 * ------------------------------------------------------------------------------
 * ST high means the amplifier read BL as the higher line. After each search the
-* run at the flip point gives the bitline differential as SAE starts to rise.
-* Both histories of the output latch are searched, because a latch that loads
-* ST and SC by the data it holds leans every read toward the last one.
+* run at the flip point gives the bitline differential as the production tap
+* rises. Both histories of the output latch are searched, because a latch that
+* loads ST and SC by the data it holds leans every read toward the last one.
 * offset_mv is the mean of the two flip points and history_mv half their
 * difference.
 .control

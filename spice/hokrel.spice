@@ -11,7 +11,7 @@ XCTL CLK CEN WEN TM A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D1
 + WLEN PRE_N WE WR_N READ WRITE IDLE TMQ GOREQ GRANT_N VVDD VSS hokrel_control
 
 * row decode
-XPD A0Q A0N A1Q A1N A2Q A2N A3Q A3N WLEN PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VVDD VSS hokrel_predecode
+XPD A0Q A0N A1Q A1N A2Q A2N A3Q A3N WLEN WOFF PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VVDD VSS hokrel_predecode
 XRD0  PL0 PH0 WL0  VVDD VDD VSS hokrel_row_driver
 XRD1  PL1 PH0 WL1  VVDD VDD VSS hokrel_row_driver
 XRD2  PL2 PH0 WL2  VVDD VDD VSS hokrel_row_driver
@@ -30,8 +30,8 @@ XRD14 PL2 PH3 WL14 VVDD VDD VSS hokrel_row_driver
 XRD15 PL3 PH3 WL15 VVDD VDD VSS hokrel_row_driver
 
 * self-timing
-XREP WLEN PRE_N RBL VDD VVDD VSS hokrel_replica
-XTIM RBL TMQ READ WRITE SAE RST_N ISO TRIP TAP_W VVDD VSS hokrel_sense_timing
+XREP WLEN WOFF PRE_N RBL VDD VVDD VSS hokrel_replica
+XTIM RBL TMQ READ WRITE SAE WOFF RST_N ISO TRIP TAP_W VVDD VSS hokrel_sense_timing
 CWISO ISO VSS 12f
 
 * columns

@@ -25,7 +25,9 @@ XC15 BL BLB WL15 VDD VSS hokrel_bitcell
 XPRE BL BLB PRE_N VVDD hokrel_precharge
 XWD  BL BLB DN WE VVDD VSS hokrel_write_driver
 XSA  BL BLB SAE ISO WR_N ST SC VVDD VSS hokrel_sense_amp
-* wire estimate, as the full column
-CWBL  BL  VSS 8f
-CWBLB BLB VSS 8f
+* wire estimates
+CWBL  BL  VSS {wire_bitline}
+CWBLB BLB VSS {wire_bitline}
+CWST  ST  VSS {wire_amplifier}
+CWSC  SC  VSS {wire_amplifier}
 .ends hokrel_column_load

@@ -5,11 +5,19 @@
 * the current of sixteen real cells. RBL carries the same cells' junctions,
 * precharge, write driver, amplifier input and wire as a real column. RWL
 * carries only the eight driver gates, so the replica starts a little ahead of
-* the selected wordline.
-.subckt hokrel_replica WLEN PRE_N RBL VDD VVDD VSS
+* the selected wordline. RWL ends with the real wordlines at WOFF.
+
+* Wire estimates of every read column and the replica column, the bitline
+* 45 um of metal 1 at 0.18 fF/um and each amplifier node 10 um to its output
+* latch. Once the read column is drawn, its extracted wiring sets both values,
+* so the fifteen load columns and the replica follow the drawn column.
+.param wire_bitline   = 8f
+.param wire_amplifier = 2f
+
+.subckt hokrel_replica WLEN WOFF PRE_N RBL VDD VVDD VSS
 * replica wordline path, the predecode gate and a quarter-size row driver
 XRPG VVDD VVDD WLEN RPN VVDD VSS hokrel_nand3
-XRPI RPN  RPH  VVDD VSS hokrel_inv wn=0.84 wp=1.68
+XRPI RPN  WOFF RPH  VVDD VSS hokrel_nor2 wn=0.84 wp=1.68
 XRWD VVDD RPH  RWL  VVDD VDD VSS hokrel_row_driver drive=0.25
 
 * driver cells, access L=1.0 for twice a cell's current at a quarter of its
@@ -46,6 +54,8 @@ XPRE RBL RBLB PRE_N VVDD hokrel_precharge
 XWD  RBL RBLB VVDD VSS VVDD VSS hokrel_write_driver
 XSA  RBL RBLB VSS VSS VVDD RST RSC VVDD VSS hokrel_sense_amp
 XOL  RST ROL  VVDD VSS hokrel_inv
-CWRBL  RBL  VSS 8f
-CWRBLB RBLB VSS 8f
+CWRBL  RBL  VSS {wire_bitline}
+CWRBLB RBLB VSS {wire_bitline}
+CWRST  RST  VSS {wire_amplifier}
+CWRSC  RSC  VSS {wire_amplifier}
 .ends hokrel_replica

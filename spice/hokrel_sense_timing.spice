@@ -4,7 +4,7 @@
 * Every chain stage is gated by TRIP, so the whole chain clears two gate delays
 * after the replica bitline is precharged again. The screen tap is TRIP itself.
 * TM picks the tap for reads only, and DONE always waits for the write tap.
-.subckt hokrel_sense_timing RBL TM READ WRITE SAE RST_N ISO TRIP TAP_W VVDD VSS
+.subckt hokrel_sense_timing RBL TM READ WRITE SAE WOFF RST_N ISO TRIP TAP_W VVDD VSS
 * trip inverter, skewed high to cut the replica swing
 XTR  RBL   TRIP  VVDD VSS hokrel_inv wn=0.84 wp=4.00
 
@@ -32,6 +32,12 @@ XSE0 SCR   TRIP  SS_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE1 PRD   TAP_P SP_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=2.00 wp=2.50
 CWSAE SAE VSS 12f
+
+* wordline end, a copy of SAE for the high predecode and the replica
+* wordline gate, so that a read's wordline falls three gates after SAE
+* rather than after the WLEN reset
+XWO0 SS_N  SP_N  WOFF  VVDD VSS hokrel_nand2 wn=2.00 wp=2.00
+CWWOFF WOFF VSS 5f
 
 * isolation, SAE or a write
 XIS0 SS_N  SP_N  READ  ISO VVDD VSS hokrel_nand3 wn=1.50 wp=1.50
