@@ -6,7 +6,7 @@
 import json
 from pathlib import Path
 
-from .stimulus import Cycle, stimulus
+from .stimulus import PINS, Cycle, launched_stimulus, pin_group, stimulus, timed_stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -99,6 +99,13 @@ def worst_of(names, result="worst"):
     lines = [f"let {result} = {names[0]}"]
     for name in names[1:]:
         lines += [f"if {name} > {result}", f"  let {result} = {name}", "end"]
+    return lines
+
+
+def least_of(names, result):
+    lines = [f"let {result} = {names[0]}"]
+    for name in names[1:]:
+        lines += [f"if {name} < {result}", f"  let {result} = {name}", "end"]
     return lines
 
 
@@ -256,6 +263,285 @@ def sleep_entry_bench():
     return lines + control(body)
 
 
+# ------------------------------------------------------------------------------
+# capture bench
+# ------------------------------------------------------------------------------
+CAPTURE_WORD = 0xAAAA
+CAPTURE_OTHER_ROW = 0
+CAPTURE_SPARE_ROW = 5
+
+
+def capture_cycles():
+    """Loading edge in sleep, a no-op, two writes, two reads and the levels
+    launched by the last read's edge. Every pin moves on most edges."""
+    word, inverse = CAPTURE_WORD, CAPTURE_WORD ^ 0xFFFF
+    row, other = CRITICAL_ROW, CAPTURE_OTHER_ROW
+    return [Cycle(1, 4, enable=False),
+            Cycle(10, 8, enable=False, write=True, address=CAPTURE_SPARE_ROW, data=word, tm=True),
+            Cycle(18, 8, write=True, address=row, data=word),
+            Cycle(26, 8, write=True, address=other, data=inverse, tm=True),
+            Cycle(34, 8, address=row, data=word),
+            Cycle(42, 8, address=other, data=inverse, tm=True),
+            Cycle(50, 8, enable=False, write=True, address=row, data=0xFFFF)]
+
+
+def capture_stored(row, column):
+    """Start state: every cell that a write should reach holds the inverse of
+    the new value, and the spare row's cell is clear so that a stray write of
+    the no-op's word to it shows."""
+    if row == CRITICAL_ROW:
+        return level_of(lambda r: CAPTURE_WORD ^ 0xFFFF, row, column)
+    if row == CAPTURE_OTHER_ROW:
+        return level_of(lambda r: CAPTURE_WORD, row, column)
+    return "0"
+
+
+def capture_expected(row, column):
+    if row == CRITICAL_ROW:
+        return CAPTURE_WORD >> column & 1
+    if row == CAPTURE_OTHER_ROW:
+        return (CAPTURE_WORD ^ 0xFFFF) >> column & 1
+    return 0
+
+
+def read_word(address):
+    """Q after a read of address: row 15 holds the word, other rows a real
+    cell in column 15 only, and load cells read 0."""
+    if address == CRITICAL_ROW:
+        return CAPTURE_WORD
+    return capture_expected(address, CRITICAL_COLUMN) << CRITICAL_COLUMN
+
+
+def capture_bench():
+    cycles = capture_cycles()
+    end_ns = cycles[-1].start_ns
+    reads = [(cycle, following.start_ns) for cycle, following in zip(cycles[1:-1], cycles[2:])
+             if cycle.enable and not cycle.write]
+    lines = head("Hokrel capture bench", "inputs launched by kit flip-flops on the macro's CLK net")
+    lines += launched_stimulus(cycles, [(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += deep_sleep(capture_stored)
+    lines += saved(["v(VDD)", "v(CLK)", "v(xdut.xctl.len)", "v(xdut.xctl.ld)"] + [f"v({pin})" for pin in PINS if pin != "SLEEP"]
+                   + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
+    lines += [f".tran 20p {end_ns:g}n", ""]
+
+    body = ["let bad = 0", "let flipped = 0"]
+    for index, (cycle, following_ns) in enumerate(reads):
+        body += bit_checks(f"q{index}", read_word(cycle.address), following_ns - 0.2)
+    body += cell_checks(end_ns - 0.1, capture_expected)
+
+    # launch times, the earliest being the worst for hold
+    launches = []
+    for index, (cycle, following) in enumerate(zip(cycles[1:-1], cycles[2:])):
+        body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n")
+        before, after = cycle.levels(), following.levels()
+        for pin in PINS:
+            if pin != "SLEEP" and before[pin] != after[pin]:
+                name = f"c2q_{pin.lower()}_{index}"
+                body += [f"meas tran t_{name} when v({pin})=$&half cross=1 td={cycle.start_ns:g}n",
+                         f"let {name} = t_{name} - t_clk{index}"]
+                launches.append(name)
+
+    # latch close: LEN and, ahead of writes, LD below 10% of VDD; the pin
+    # above 90% of VDD for its own PFET
+    closes = {"pin": [], "len": [], "ld": []}
+    for index, cycle in enumerate(cycles[1:-1]):
+        body += [f"meas tran t_pin{index} when v(CLK)=$&high rise=1 td={cycle.start_ns - 1:g}n",
+                 f"meas tran t_len{index} when v(xdut.xctl.len)=$&low fall=1 td={cycle.start_ns - 1:g}n",
+                 f"let close_pin{index} = t_pin{index} - t_clk{index}",
+                 f"let close_len{index} = t_len{index} - t_clk{index}"]
+        closes["pin"].append(f"close_pin{index}")
+        closes["len"].append(f"close_len{index}")
+        if cycle.write:
+            body += [f"meas tran t_ld{index} when v(xdut.xctl.ld)=$&low fall=1 td={cycle.start_ns - 1:g}n",
+                     f"let close_ld{index} = t_ld{index} - t_clk{index}"]
+            closes["ld"].append(f"close_ld{index}")
+    for kind, names in closes.items():
+        body += worst_of(names, f"close_{kind}")
+        body += [f"let close_{kind}_ns = close_{kind} * 1e9", f"print close_{kind}_ns"]
+    body += worst_of([f"close_{kind}" for kind in closes], "hold")
+    body += least_of(launches, "c2q")
+    body += ["let errors = bad + flipped",
+             "let c2q_ns = c2q * 1e9",
+             "let hold_ns = hold * 1e9",
+             "let hold_margin_ns = c2q_ns - hold_ns",
+             "print errors", "print c2q_ns", "print hold_ns", "print hold_margin_ns",
+             "if errors > 0",
+             "  echo wrong Q bits $&bad, wrong cells $&flipped",
+             "end"]
+    return lines + control(["let high = 0.9 * vsup", "let low = 0.1 * vsup", *body])
+
+
+# ------------------------------------------------------------------------------
+# setup bench
+# ------------------------------------------------------------------------------
+# Stated setup at the pins, the setup bench's worst path at ss rounded up
+# (schematic: 0.55 ns, WEN 1.48 ns with 1.5 ns applied). WEN is long because
+# it also opens the data latches ahead of a write.
+SETUP_NS = {"A": 0.60, "D": 0.60, "CEN": 0.60, "WEN": 1.60, "TM": 0.60}
+SETUP_GROUPS = ["A", "D", "CEN", "WEN", "TM"]
+
+
+def setup_cycles():
+    """No-ops that load the data latches with the inverse word and then move
+    D while they are closed, so that the first write's data waits for WEN;
+    then two writes, two reads and a no-op that opens the data latches."""
+    word, inverse = CAPTURE_WORD, CAPTURE_WORD ^ 0xFFFF
+    row, other, spare = CRITICAL_ROW, CAPTURE_OTHER_ROW, CAPTURE_SPARE_ROW
+    return [Cycle(10, 8, enable=False, write=True, address=spare, data=inverse, tm=True),
+            Cycle(18, 8, enable=False, address=spare, data=inverse, tm=True),
+            Cycle(26, 8, enable=False, address=other, data=word, tm=True),
+            Cycle(34, 8, write=True, address=row, data=word),
+            Cycle(42, 8, write=True, address=other, data=inverse, tm=True),
+            Cycle(50, 8, address=row, data=word),
+            Cycle(58, 8, address=other, data=inverse, tm=True),
+            Cycle(66, 8, enable=False, write=True, address=spare, data=word)]
+
+
+def setup_paths(previous, cycle, held):
+    """(pins, latch nodes, decode nodes, reference) of each pin group that
+    changes ahead of cycle. A node is (name, rising). The latch storage nodes
+    must settle before the CLK pin crosses VDD/2, the decode nodes before the
+    reference node rises, as many ns after the edge as it does. WEN also
+    opens the data latches ahead of a write, so the data waits for it."""
+    before, after = previous.levels(), cycle.levels()
+    paths = {}
+    for group in SETUP_GROUPS:
+        pins = [pin for pin in PINS if pin_group(pin) == group and before[pin] != after[pin]]
+        if not pins:
+            continue
+        latch, decode, reference = [], [], None
+        if group == "A":
+            latch = [(f"xdut.xctl.xl{pin.lower()}.s", not after[pin]) for pin in pins]
+            if cycle.enable:
+                old, new = previous.address & 3, cycle.address & 3
+                if old != new:
+                    decode += [(f"xdut.pl{old}", False), (f"xdut.pl{new}", True)]
+                for pin in pins:
+                    if pin in ("A2", "A3"):
+                        decode += [(f"xdut.{pin.lower()}q", after[pin]), (f"xdut.{pin.lower()}n", not after[pin])]
+                reference = "xdut.wlen"
+        elif group == "D":
+            if not (previous.write and cycle.write):
+                continue
+            latch = [(f"xdut.xctl.xl{pin.lower()}.s", not after[pin]) for pin in pins]
+            if cycle.enable:
+                decode = [(f"xdut.dn{pin[1:]}", not after[pin]) for pin in pins]
+                reference = "xdut.we"
+        elif group == "CEN":
+            latch = [("xdut.xctl.xlce.s", cycle.enable)]
+            decode = [("xdut.xctl.goen", cycle.enable)]
+            reference = "xdut.xctl.clki"
+        elif group == "WEN":
+            latch = [("xdut.xctl.xlwe.s", cycle.write)]
+            if cycle.enable:
+                decode = [("xdut.read", not cycle.write)]
+                reference = "xdut.wlen"
+                if cycle.write:
+                    changed = [bit for bit in range(16) if (held ^ cycle.data) >> bit & 1]
+                    latch += [(f"xdut.xctl.xld{bit}.s", not cycle.data >> bit & 1) for bit in changed]
+                    decode = [(f"xdut.dn{bit}", not cycle.data >> bit & 1) for bit in changed]
+                    reference = "xdut.we"
+        elif group == "TM":
+            latch = [("xdut.xctl.xltm.s", not cycle.tm)]
+            if cycle.enable and not cycle.write:
+                was_read = not previous.write
+                old = {"xdut.xtim.scr": previous.tm and was_read, "xdut.xtim.prd": not previous.tm and was_read}
+                new = {"xdut.xtim.scr": cycle.tm, "xdut.xtim.prd": not cycle.tm}
+                decode = [(node, new[node]) for node in old if old[node] != new[node]]
+                reference = "xdut.trip"
+        paths[group] = (pins, latch, decode, reference)
+    return paths
+
+
+def settle_lines(name, node, rising, td_ns):
+    level, edge = ("high", "rise") if rising else ("low", "fall")
+    return [f"meas tran {name} when v({node})=$&{level} {edge}=1 td={td_ns:g}n"]
+
+
+def setup_bench():
+    cycles = setup_cycles()
+    end_ns = cycles[-1].start_ns + 6
+    reads = [(cycle, following.start_ns) for cycle, following in zip(cycles, cycles[1:])
+             if cycle.enable and not cycle.write]
+    lines = head("Hokrel setup bench", "every input changes its stated setup time before the edge")
+    lines += timed_stimulus(cycles, SETUP_NS, [(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += deep_sleep(capture_stored)
+
+    body = ["let bad = 0", "let flipped = 0"]
+    for index, (cycle, following_ns) in enumerate(reads):
+        body += bit_checks(f"q{index}", read_word(cycle.address), following_ns - 0.2)
+    body += bit_checks("qend", read_word(CAPTURE_OTHER_ROW), end_ns - 0.1)
+    body += cell_checks(end_ns - 0.1, capture_expected)
+
+    traces = {"v(VDD)", "v(CLK)"} | {f"v({pin})" for pin in PINS if pin != "SLEEP"}
+    required = {group: [] for group in SETUP_GROUPS}
+    leads = {group: [] for group in SETUP_GROUPS}
+    held = cycles[0].data
+    for index, (previous, cycle) in enumerate(zip(cycles, cycles[1:]), start=1):
+        paths = setup_paths(previous, cycle, held)
+        if cycle.write:
+            held = cycle.data
+        if not paths:
+            continue
+        edge = cycle.start_ns
+        body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={edge - 1:g}n")
+        references = {}
+        for group, (pins, latch, decode, reference) in paths.items():
+            tag = f"{group.lower()}{index}"
+            start = edge - SETUP_NS[group] - 0.3
+            pin_times = []
+            for pin in pins:
+                body.append(f"meas tran t_{pin.lower()}_{index} when v({pin})=$&half cross=1 td={start:g}n")
+                pin_times.append(f"t_{pin.lower()}_{index}")
+            body += least_of(pin_times, f"t_in_{tag}")
+            body.append(f"let lead_{tag} = t_clk{index} - t_in_{tag}")
+            leads[group].append(f"lead_{tag}")
+
+            settled = []
+            for number, (node, rising) in enumerate(latch):
+                body += settle_lines(f"t_latch_{tag}_{number}", node, rising, start)
+                settled.append(f"t_latch_{tag}_{number}")
+                traces.add(f"v({node})")
+            body += worst_of(settled, f"t_held_{tag}")
+            body.append(f"let need_latch_{tag} = t_held_{tag} - t_in_{tag}")
+            required[group].append(f"need_latch_{tag}")
+
+            if decode:
+                if reference not in references:
+                    references[reference] = f"t_ref{index}_{len(references)}"
+                    body.append(f"meas tran {references[reference]} when v({reference})=$&half rise=1 td={edge:g}n")
+                    traces.add(f"v({reference})")
+                settled = []
+                for number, (node, rising) in enumerate(decode):
+                    body += settle_lines(f"t_decode_{tag}_{number}", node, rising, start)
+                    settled.append(f"t_decode_{tag}_{number}")
+                    traces.add(f"v({node})")
+                body += worst_of(settled, f"t_decoded_{tag}")
+                body.append(f"let need_decode_{tag} = (t_decoded_{tag} - t_in_{tag}) - ({references[reference]} - t_clk{index})")
+                required[group].append(f"need_decode_{tag}")
+
+    lines += saved(sorted(traces) + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
+    lines += [f".tran 20p {end_ns:g}n", ""]
+
+    margins = []
+    for group in SETUP_GROUPS:
+        name = group.lower()
+        body += worst_of(required[group], f"need_{name}")
+        body += least_of(leads[group], f"lead_{name}")
+        body += [f"let setup_{name}_ns = need_{name} * 1e9", f"let lead_{name}_ns = lead_{name} * 1e9",
+                 f"let margin_{name} = lead_{name} - need_{name}",
+                 f"print setup_{name}_ns", f"print lead_{name}_ns"]
+        margins.append(f"margin_{name}")
+    body += least_of(margins, "margin")
+    body += ["let errors = bad + flipped",
+             "let setup_margin_ns = margin * 1e9",
+             "print errors", "print setup_margin_ns",
+             "if errors > 0",
+             "  echo wrong Q bits $&bad, wrong cells $&flipped",
+             "end"]
+    return lines + control(["let high = 0.9 * vsup", "let low = 0.1 * vsup", *body])
+
+
 def main():
     BENCHES.mkdir(exist_ok=True)
     (BENCHES / "read.sp").write_text("\n".join(read_bench()) + "\n")
@@ -265,6 +551,8 @@ def main():
     (BENCHES / "wake.sp").write_text("\n".join(wake_bench(False)) + "\n")
     (BENCHES / "wake_stopped.sp").write_text("\n".join(wake_bench(True)) + "\n")
     (BENCHES / "sleep_entry.sp").write_text("\n".join(sleep_entry_bench()) + "\n")
+    (BENCHES / "capture.sp").write_text("\n".join(capture_bench()) + "\n")
+    (BENCHES / "setup.sp").write_text("\n".join(setup_bench()) + "\n")
 
 
 if __name__ == "__main__":

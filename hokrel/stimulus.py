@@ -91,11 +91,11 @@ def source_level(bit):
     return "0" if bit else "{vdd}"
 
 
-def driver_lines(name, steps):
+def driver_lines(name, steps, drive=1):
     """A PWL source and bench inverter for one pin; the source is inverted."""
     levels = [(t, source_level(bit)) for t, bit in steps]
     return [f"VS_{name} S_{name} 0 PWL({pwl(levels)})",
-            f"XB_{name} S_{name} {name} VB 0 hokrel_inv wn=0.84 wp=1.68"]
+            f"XB_{name} S_{name} {name} VB 0 hokrel_inv wn={0.84 * drive:.2f} wp={1.68 * drive:.2f}"]
 
 
 def stimulus(cycles, initial=None, clock_high_ns=None, sleep_steps=None):
@@ -109,3 +109,76 @@ def stimulus(cycles, initial=None, clock_high_ns=None, sleep_steps=None):
             steps = pin_steps(cycles, pin, initial.get(pin, pin in ("CEN", "WEN")), clock_high_ns)
         lines += driver_lines(pin, steps)
     return lines
+
+
+# ------------------------------------------------------------------------------
+# pins launched by flip-flops
+# ------------------------------------------------------------------------------
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+LAUNCH_LEAD_NS = 2.0
+CLOCK_DRIVE = 4
+
+
+def launch_steps(cycles, pin):
+    """(time, bit) steps at the D input of the flip-flop that drives pin.
+
+    The flop takes a cycle's level on the edge before that cycle, so the pin
+    changes one clock-to-Q after the edge that samples the previous level. The
+    first cycle's edge only loads the flops, and the last cycle's level is
+    launched by the last edge and never sampled."""
+    if len(cycles) < 3:
+        raise ValueError("a launched stimulus needs a loading edge, a cycle and a following level")
+    steps = [(0.0, cycles[1].levels()[pin])]
+    for current, following in zip(cycles[1:-1], cycles[2:]):
+        if following.start_ns - current.start_ns <= LAUNCH_LEAD_NS:
+            raise ValueError(f"cycles at {current.start_ns} and {following.start_ns} ns leave no time to load D")
+        steps.append((current.start_ns - LAUNCH_LEAD_NS, following.levels()[pin]))
+    return steps
+
+
+def launched_stimulus(cycles, sleep_steps):
+    """Every input but SLEEP comes from a kit flip-flop on the macro's CLK net.
+    The clock driver is sized for the macro and the flops' clock pins."""
+    lines = ["* clock, every cycle but the last, which only sets levels"]
+    lines += driver_lines("CLK", clock_steps(cycles[:-1]), drive=CLOCK_DRIVE)
+    lines += ["", "* sleep", *driver_lines("SLEEP", sleep_steps), "", "* flip-flops on CLK, Q straight to the pins"]
+    for pin in PINS:
+        if pin == "SLEEP":
+            continue
+        lines += driver_lines(f"{pin}_F", launch_steps(cycles, pin))
+        lines.append(f"XFF_{pin} CLK {pin}_F 0 0 VB VB {pin} {FLOP}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# pins that change a set time before each edge
+# ------------------------------------------------------------------------------
+def lead_steps(cycles, pin, lead_ns):
+    """(time, bit) steps for one pin that takes each cycle's level lead_ns
+    before its edge; the first cycle's level holds from the start."""
+    if lead_ns <= 0:
+        raise ValueError(f"lead of {lead_ns} ns on {pin} is not before the edge")
+    steps = [(0.0, cycles[0].levels()[pin])]
+    for previous, cycle in zip(cycles, cycles[1:]):
+        change = cycle.start_ns - lead_ns
+        if change <= previous.start_ns + high_time(previous, None):
+            raise ValueError(f"{pin} would change at {change} ns, while CLK is still high")
+        steps.append((change, cycle.levels()[pin]))
+    return steps
+
+
+def timed_stimulus(cycles, leads, sleep_steps):
+    """Each pin group changes its own lead before the edge. The clock driver
+    is sized for the macro's CLK load, so its pin edge lags its source about
+    as much as a data pin's does; the setup bench measures the lead applied."""
+    lines = ["* clock", *driver_lines("CLK", clock_steps(cycles), drive=CLOCK_DRIVE)]
+    lines += ["", "* sleep", *driver_lines("SLEEP", sleep_steps), "", "* inputs"]
+    for pin in PINS:
+        if pin != "SLEEP":
+            lines += driver_lines(pin, lead_steps(cycles, pin, leads[pin_group(pin)]))
+    return lines
+
+
+def pin_group(pin):
+    """A, D, CEN, WEN or TM."""
+    return pin.rstrip("0123456789")

@@ -3,8 +3,10 @@
 * ==============================================================================
 * The input latches are open only while CLK is low and the last cycle has
 * fully ended (WLEN, the replica trip and the write tap low), so a short CLK
-* high time can not change WEN under a running cycle. The ARM latch allows one
-* WLEN pulse a cycle. WLEN is reset by SAE in reads and by DONE in writes.
+* high time can not change WEN under a running cycle. They close on the CLK
+* pin itself, one gate from it, because the user's flip-flops change A, D and
+* WEN one clock-to-Q after the same edge. The ARM latch allows one WLEN pulse a
+* cycle. WLEN is reset by SAE in reads and by DONE in writes.
 .subckt hokrel_control CLK CEN WEN TM A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY TRIP TAP_W RST_N
 + A0Q A0N A1Q A1N A2Q A2N A3Q A3N DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
 + WLEN PRE_N WE WR_N READ WRITE IDLE TMQ GOREQ GRANT_N VVDD VSS
@@ -17,43 +19,45 @@ XID0 WLEN_I TRIP  I1N   VVDD VSS hokrel_nor2
 XID1 I1     TAP_W IDLE  VVDD VSS hokrel_nor2
 XID2 I1N    I1    VVDD VSS hokrel_inv
 
-* latch enable, 7 latches, the data latch gate and wire
-XLE0 CLKN  IDLE  LEN_N VVDD VSS hokrel_nand2 wn=0.84 wp=0.84
-XLE1 LEN_N LEN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
+* latch enable, one gate from the CLK pin into 7 latches and the ARM gate
+XLE0 IDLE  BUSY  VVDD VSS hokrel_inv
+XLE1 CLK   BUSY  LEN   VVDD VSS hokrel_nor2 wn=1.00 wp=1.26
+XLE2 LEN   LEN_N VVDD VSS hokrel_inv
 CWLE  LEN   VSS 5f
 CWLEN LEN_N VSS 5f
 
 * input latches
-XLCE CEN LEN LEN_N CENQ ENQ   VVDD VSS hokrel_latch
-XLWE WEN LEN LEN_N WENQ WRITE VVDD VSS hokrel_latch
-XLTM TM  LEN LEN_N TMQ  TMN   VVDD VSS hokrel_latch
-XLA0 A0 LEN LEN_N A0Q A0N VVDD VSS hokrel_latch
-XLA1 A1 LEN LEN_N A1Q A1N VVDD VSS hokrel_latch
-XLA2 A2 LEN LEN_N A2Q A2N VVDD VSS hokrel_latch
-XLA3 A3 LEN LEN_N A3Q A3N VVDD VSS hokrel_latch
+XLCE CEN CLK LEN LEN_N CENQ ENQ   VVDD VSS hokrel_input_latch
+XLWE WEN CLK LEN LEN_N WENQ WRITE VVDD VSS hokrel_input_latch
+XLTM TM  CLK LEN LEN_N TMQ  TMN   VVDD VSS hokrel_input_latch
+XLA0 A0  CLK LEN LEN_N A0Q  A0N   VVDD VSS hokrel_input_latch
+XLA1 A1  CLK LEN LEN_N A1Q  A1N   VVDD VSS hokrel_input_latch
+XLA2 A2  CLK LEN LEN_N A2Q  A2N   VVDD VSS hokrel_input_latch
+XLA3 A3  CLK LEN LEN_N A3Q  A3N   VVDD VSS hokrel_input_latch
 
 * data latches, opened only when the coming cycle is a write, so that reads
-* leave their sixteen clock loads still
-XLD0N LEN   WRITE LDN   VVDD VSS hokrel_nand2
-XLD0I LDN   LD    VVDD VSS hokrel_inv wn=0.84 wp=1.68
+* leave their sixteen clock loads still; LD is one gate from the CLK pin
+XLD0N IDLE  WRITE LDX   VVDD VSS hokrel_nand2
+XLD0E CLK   LDX   LD    VVDD VSS hokrel_nor2 wn=2.00 wp=4.00
+XLD0I LD    LDN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
 CWLD  LD    VSS 8f
 CWLDN LDN   VSS 8f
-XLD0  D0  LD  LDN   DQ0  DN0  VVDD VSS hokrel_latch
-XLD1  D1  LD  LDN   DQ1  DN1  VVDD VSS hokrel_latch
-XLD2  D2  LD  LDN   DQ2  DN2  VVDD VSS hokrel_latch
-XLD3  D3  LD  LDN   DQ3  DN3  VVDD VSS hokrel_latch
-XLD4  D4  LD  LDN   DQ4  DN4  VVDD VSS hokrel_latch
-XLD5  D5  LD  LDN   DQ5  DN5  VVDD VSS hokrel_latch
-XLD6  D6  LD  LDN   DQ6  DN6  VVDD VSS hokrel_latch
-XLD7  D7  LD  LDN   DQ7  DN7  VVDD VSS hokrel_latch
-XLD8  D8  LD  LDN   DQ8  DN8  VVDD VSS hokrel_latch
-XLD9  D9  LD  LDN   DQ9  DN9  VVDD VSS hokrel_latch
-XLD10 D10 LD  LDN   DQ10 DN10 VVDD VSS hokrel_latch
-XLD11 D11 LD  LDN   DQ11 DN11 VVDD VSS hokrel_latch
-XLD12 D12 LD  LDN   DQ12 DN12 VVDD VSS hokrel_latch
-XLD13 D13 LD  LDN   DQ13 DN13 VVDD VSS hokrel_latch
-XLD14 D14 LD  LDN   DQ14 DN14 VVDD VSS hokrel_latch
-XLD15 D15 LD  LDN   DQ15 DN15 VVDD VSS hokrel_latch
+XLD0  D0  CLK LD LDN DQ0  DN0  VVDD VSS hokrel_input_latch
+XLD1  D1  CLK LD LDN DQ1  DN1  VVDD VSS hokrel_input_latch
+XLD2  D2  CLK LD LDN DQ2  DN2  VVDD VSS hokrel_input_latch
+XLD3  D3  CLK LD LDN DQ3  DN3  VVDD VSS hokrel_input_latch
+XLD4  D4  CLK LD LDN DQ4  DN4  VVDD VSS hokrel_input_latch
+XLD5  D5  CLK LD LDN DQ5  DN5  VVDD VSS hokrel_input_latch
+XLD6  D6  CLK LD LDN DQ6  DN6  VVDD VSS hokrel_input_latch
+XLD7  D7  CLK LD LDN DQ7  DN7  VVDD VSS hokrel_input_latch
+XLD8  D8  CLK LD LDN DQ8  DN8  VVDD VSS hokrel_input_latch
+XLD9  D9  CLK LD LDN DQ9  DN9  VVDD VSS hokrel_input_latch
+XLD10 D10 CLK LD LDN DQ10 DN10 VVDD VSS hokrel_input_latch
+XLD11 D11 CLK LD LDN DQ11 DN11 VVDD VSS hokrel_input_latch
+XLD12 D12 CLK LD LDN DQ12 DN12 VVDD VSS hokrel_input_latch
+XLD13 D13 CLK LD LDN DQ13 DN13 VVDD VSS hokrel_input_latch
+XLD14 D14 CLK LD LDN DQ14 DN14 VVDD VSS hokrel_input_latch
+XLD15 D15 CLK LD LDN DQ15 DN15 VVDD VSS hokrel_input_latch
 
 * one start a cycle
 XAR0 LEN_N  ARMB  ARM   VVDD VSS hokrel_nand2

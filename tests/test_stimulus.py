@@ -1,0 +1,167 @@
+# ==============================================================================
+# test_stimulus.py - launched and timed pin steps, capture and setup decks
+# ==============================================================================
+
+import pytest
+
+from hokrel import benches
+from hokrel.stimulus import (LAUNCH_LEAD_NS, PINS, Cycle, driver_lines, launch_steps,
+                             launched_stimulus, lead_steps, pin_group, timed_stimulus)
+
+# ------------------------------------------------------------------------------
+# Flip-flop launched pins
+# ------------------------------------------------------------------------------
+CYCLES = [Cycle(1, 4, enable=False),
+          Cycle(10, 8, enable=False, address=5),
+          Cycle(18, 8, address=15),
+          Cycle(26, 8, address=0),
+          Cycle(34, 8, enable=False, address=15)]
+
+
+def test_launch_steps_known_answer():
+    assert launch_steps(CYCLES, "CEN") == [(0.0, True), (10 - LAUNCH_LEAD_NS, False),
+                                            (18 - LAUNCH_LEAD_NS, False), (26 - LAUNCH_LEAD_NS, True)]
+    assert launch_steps(CYCLES, "A1") == [(0.0, False), (8.0, True), (16.0, False), (24.0, True)]
+
+
+def test_launch_steps_load_one_edge_early():
+    # the level sampled at an edge is the one of the cycle after it, never its own
+    steps = launch_steps(CYCLES, "A0")
+    for (time_ns, level), following in zip(steps[1:], CYCLES[2:]):
+        assert level == following.levels()["A0"]
+        assert following.start_ns - time_ns > 8 - LAUNCH_LEAD_NS
+
+
+def test_launch_steps_refuse_short_lists_and_crowded_edges():
+    with pytest.raises(ValueError):
+        launch_steps(CYCLES[:2], "CEN")
+    crowded = [Cycle(1, 4), Cycle(10, 2), Cycle(11, 2), Cycle(20, 8)]
+    with pytest.raises(ValueError):
+        launch_steps(crowded, "CEN")
+
+
+def test_launched_stimulus_has_a_flop_on_every_pin_but_sleep():
+    lines = launched_stimulus(CYCLES, [(0.0, True), (2.0, False)])
+    flops = [line for line in lines if line.startswith("XFF_")]
+    assert len(flops) == len(PINS) - 1
+    assert "XFF_A0 CLK A0_F 0 0 VB VB A0 sky130_fd_sc_hd__dfxtp_1" in flops
+    assert not any(line.startswith("XFF_SLEEP") for line in lines)
+    clock = next(line for line in lines if line.startswith("VS_CLK"))
+    assert "34.0000n" not in clock and "26.0000n" in clock
+
+
+def test_driver_size():
+    assert driver_lines("CLK", [(0.0, False)])[1].endswith("hokrel_inv wn=0.84 wp=1.68")
+    assert driver_lines("CLK", [(0.0, False)], drive=4)[1].endswith("hokrel_inv wn=3.36 wp=6.72")
+
+
+# ------------------------------------------------------------------------------
+# Pins that change a set time before the edge
+# ------------------------------------------------------------------------------
+def test_lead_steps_known_answer():
+    assert lead_steps(CYCLES, "CEN", 0.4) == [(0.0, True), (9.6, True), (17.6, False), (25.6, False), (33.6, True)]
+
+
+def test_lead_steps_refuse_bad_leads():
+    with pytest.raises(ValueError):
+        lead_steps(CYCLES, "CEN", 0.0)
+    with pytest.raises(ValueError):
+        lead_steps(CYCLES, "CEN", -0.3)
+    with pytest.raises(ValueError):
+        lead_steps(CYCLES, "CEN", 5.0)
+
+
+def test_timed_stimulus_uses_each_group_lead():
+    leads = {"A": 0.3, "D": 0.2, "CEN": 0.4, "WEN": 0.7, "TM": 0.1}
+    lines = timed_stimulus(CYCLES, leads, [(0.0, True), (2.0, False)])
+    cen = next(line for line in lines if line.startswith("VS_CEN "))
+    a1 = next(line for line in lines if line.startswith("VS_A1 "))
+    assert "17.6000n" in cen and "17.7000n" in a1
+    with pytest.raises(KeyError):
+        timed_stimulus(CYCLES, {"A": 0.3}, [(0.0, True)])
+
+
+def test_pin_group():
+    assert [pin_group(pin) for pin in ("A3", "D15", "D0", "CEN", "WEN", "TM")] == ["A", "D", "D", "CEN", "WEN", "TM"]
+
+
+# ------------------------------------------------------------------------------
+# Setup paths
+# ------------------------------------------------------------------------------
+def test_setup_paths_first_write_waits_for_wen():
+    previous = Cycle(26, 8, enable=False, address=0, data=0xAAAA, tm=True)
+    cycle = Cycle(34, 8, write=True, address=15, data=0xAAAA)
+    paths = benches.setup_paths(previous, cycle, held=0x5555)
+    assert "D" not in paths
+    pins, latch, decode, reference = paths["WEN"]
+    assert pins == ["WEN"] and reference == "xdut.we"
+    assert ("xdut.xctl.xlwe.s", True) in latch
+    assert ("xdut.xctl.xld0.s", True) in latch and ("xdut.xctl.xld1.s", False) in latch
+    assert len(latch) == 17
+    assert ("xdut.dn0", True) in decode and ("xdut.dn15", False) in decode and len(decode) == 16
+    pins, latch, decode, reference = paths["A"]
+    assert set(pins) == {"A0", "A1", "A2", "A3"} and reference == "xdut.wlen"
+    assert ("xdut.xctl.xla0.s", False) in latch
+    assert ("xdut.pl0", False) in decode and ("xdut.pl3", True) in decode
+    assert ("xdut.a3q", True) in decode and ("xdut.a3n", False) in decode
+    assert paths["CEN"][1:] == ([("xdut.xctl.xlce.s", True)], [("xdut.xctl.goen", True)], "xdut.xctl.clki")
+
+
+def test_setup_paths_data_after_a_write():
+    previous = Cycle(34, 8, write=True, address=15, data=0xAAAA)
+    cycle = Cycle(42, 8, write=True, address=0, data=0x5555, tm=True)
+    paths = benches.setup_paths(previous, cycle, held=0xAAAA)
+    assert "WEN" not in paths
+    pins, latch, decode, reference = paths["D"]
+    assert len(pins) == 16 and reference == "xdut.we"
+    assert ("xdut.xctl.xld0.s", False) in latch and ("xdut.dn1", True) in decode
+
+
+def test_setup_paths_read_tap_select():
+    previous = Cycle(50, 8, address=15, data=0xAAAA)
+    cycle = Cycle(58, 8, address=0, data=0x5555, tm=True)
+    paths = benches.setup_paths(previous, cycle, held=0x5555)
+    assert "D" not in paths and "WEN" not in paths
+    assert paths["TM"][1] == [("xdut.xctl.xltm.s", False)]
+    assert sorted(paths["TM"][2]) == [("xdut.xtim.prd", False), ("xdut.xtim.scr", True)]
+    assert paths["TM"][3] == "xdut.trip"
+
+
+def test_setup_paths_noop_has_no_decode():
+    previous = Cycle(58, 8, address=0, data=0x5555, tm=True)
+    cycle = Cycle(66, 8, enable=False, write=True, address=5, data=0xAAAA)
+    paths = benches.setup_paths(previous, cycle, held=0x5555)
+    assert paths["A"][2] == [] and paths["A"][3] is None
+    assert paths["WEN"][1] == [("xdut.xctl.xlwe.s", True)] and paths["WEN"][2] == []
+    assert paths["CEN"][2] == [("xdut.xctl.goen", False)]
+
+
+# ------------------------------------------------------------------------------
+# Generated decks
+# ------------------------------------------------------------------------------
+def test_capture_deck_checks_both_words():
+    deck = "\n".join(benches.capture_bench())
+    assert deck.startswith("Hokrel capture bench\n")
+    assert "meas tran q0_1 find v(Q1) at=41.8n" in deck
+    assert "if q0_1 < half" in deck and "if q0_0 > half" in deck
+    assert "if q1_15 > half" in deck and "if q1_1 > half" in deck
+    assert "let hold_margin_ns = c2q_ns - hold_ns" in deck
+    assert ".lib" not in deck and ".temp" not in deck and "setseed" not in deck
+
+
+def test_capture_start_state_is_the_inverse_of_the_writes():
+    for row, column, _ in benches.simulated_cells():
+        stored = benches.capture_stored(row, column)
+        expected = benches.capture_expected(row, column)
+        if row in (benches.CRITICAL_ROW, benches.CAPTURE_OTHER_ROW):
+            assert stored == ("0" if expected else "{vdd}")
+        else:
+            assert stored == "0" and expected == 0
+
+
+def test_setup_deck_applies_stated_leads():
+    deck = "\n".join(benches.setup_bench())
+    cen = next(line for line in deck.splitlines() if line.startswith("VS_CEN "))
+    lead = benches.SETUP_NS["CEN"]
+    assert f"{34 - lead:.4f}n" in cen
+    assert "print setup_margin_ns" in deck and "print errors" in deck
