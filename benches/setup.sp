@@ -83,7 +83,7 @@ XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
 * inputs
 VS_CEN S_CEN 0 PWL(0 0 33.4000n 0 33.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_WEN S_WEN 0 PWL(0 {vdd} 16.4000n {vdd} 16.5000n 0 32.4000n 0 32.5000n {vdd} 48.4000n {vdd} 48.5000n 0 64.4000n 0 64.5000n {vdd})
+VS_WEN S_WEN 0 PWL(0 {vdd} 16.9000n {vdd} 17.0000n 0 32.9000n 0 33.0000n {vdd} 48.9000n {vdd} 49.0000n 0 64.9000n 0 65.0000n {vdd})
 XB_WEN S_WEN WEN VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_TM S_TM 0 PWL(0 0 33.4000n 0 33.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
 XB_TM S_TM TM VB 0 hokrel_inv wn=0.84 wp=1.68
@@ -486,10 +486,10 @@ if cell_15_14 > half
   let flipped = flipped + 1
 end
 meas tran t_clk1 when v(CLK)=$&half rise=1 td=17n
-meas tran t_wen_1 when v(WEN)=$&half cross=1 td=16.1n
+meas tran t_wen_1 when v(WEN)=$&half cross=1 td=16.6n
 let t_in_wen1 = t_wen_1
 let lead_wen1 = t_clk1 - t_in_wen1
-meas tran t_latch_wen1_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=16.1n
+meas tran t_latch_wen1_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=16.6n
 let t_held_wen1 = t_latch_wen1_0
 let need_latch_wen1 = t_held_wen1 - t_in_wen1
 meas tran t_clk2 when v(CLK)=$&half rise=1 td=25n
@@ -572,26 +572,26 @@ meas tran t_ref3_1 when v(xdut.xctl.clki)=$&half rise=1 td=34n
 meas tran t_decode_cen3_0 when v(xdut.xctl.goen)=$&high rise=1 td=33.1n
 let t_decoded_cen3 = t_decode_cen3_0
 let need_decode_cen3 = (t_decoded_cen3 - t_in_cen3) - (t_ref3_1 - t_clk3)
-meas tran t_wen_3 when v(WEN)=$&half cross=1 td=32.1n
+meas tran t_wen_3 when v(WEN)=$&half cross=1 td=32.6n
 let t_in_wen3 = t_wen_3
 let lead_wen3 = t_clk3 - t_in_wen3
-meas tran t_latch_wen3_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=32.1n
-meas tran t_latch_wen3_1 when v(xdut.xctl.xld0.s)=$&high rise=1 td=32.1n
-meas tran t_latch_wen3_2 when v(xdut.xctl.xld1.s)=$&low fall=1 td=32.1n
-meas tran t_latch_wen3_3 when v(xdut.xctl.xld2.s)=$&high rise=1 td=32.1n
-meas tran t_latch_wen3_4 when v(xdut.xctl.xld3.s)=$&low fall=1 td=32.1n
-meas tran t_latch_wen3_5 when v(xdut.xctl.xld4.s)=$&high rise=1 td=32.1n
-meas tran t_latch_wen3_6 when v(xdut.xctl.xld5.s)=$&low fall=1 td=32.1n
-meas tran t_latch_wen3_7 when v(xdut.xctl.xld6.s)=$&high rise=1 td=32.1n
-meas tran t_latch_wen3_8 when v(xdut.xctl.xld7.s)=$&low fall=1 td=32.1n
-meas tran t_latch_wen3_9 when v(xdut.xctl.xld8.s)=$&high rise=1 td=32.1n
-meas tran t_latch_wen3_10 when v(xdut.xctl.xld9.s)=$&low fall=1 td=32.1n
-meas tran t_latch_wen3_11 when v(xdut.xctl.xld10.s)=$&high rise=1 td=32.1n
-meas tran t_latch_wen3_12 when v(xdut.xctl.xld11.s)=$&low fall=1 td=32.1n
-meas tran t_latch_wen3_13 when v(xdut.xctl.xld12.s)=$&high rise=1 td=32.1n
-meas tran t_latch_wen3_14 when v(xdut.xctl.xld13.s)=$&low fall=1 td=32.1n
-meas tran t_latch_wen3_15 when v(xdut.xctl.xld14.s)=$&high rise=1 td=32.1n
-meas tran t_latch_wen3_16 when v(xdut.xctl.xld15.s)=$&low fall=1 td=32.1n
+meas tran t_latch_wen3_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=32.6n
+meas tran t_latch_wen3_1 when v(xdut.xctl.xld0.s)=$&high rise=1 td=32.6n
+meas tran t_latch_wen3_2 when v(xdut.xctl.xld1.s)=$&low fall=1 td=32.6n
+meas tran t_latch_wen3_3 when v(xdut.xctl.xld2.s)=$&high rise=1 td=32.6n
+meas tran t_latch_wen3_4 when v(xdut.xctl.xld3.s)=$&low fall=1 td=32.6n
+meas tran t_latch_wen3_5 when v(xdut.xctl.xld4.s)=$&high rise=1 td=32.6n
+meas tran t_latch_wen3_6 when v(xdut.xctl.xld5.s)=$&low fall=1 td=32.6n
+meas tran t_latch_wen3_7 when v(xdut.xctl.xld6.s)=$&high rise=1 td=32.6n
+meas tran t_latch_wen3_8 when v(xdut.xctl.xld7.s)=$&low fall=1 td=32.6n
+meas tran t_latch_wen3_9 when v(xdut.xctl.xld8.s)=$&high rise=1 td=32.6n
+meas tran t_latch_wen3_10 when v(xdut.xctl.xld9.s)=$&low fall=1 td=32.6n
+meas tran t_latch_wen3_11 when v(xdut.xctl.xld10.s)=$&high rise=1 td=32.6n
+meas tran t_latch_wen3_12 when v(xdut.xctl.xld11.s)=$&low fall=1 td=32.6n
+meas tran t_latch_wen3_13 when v(xdut.xctl.xld12.s)=$&high rise=1 td=32.6n
+meas tran t_latch_wen3_14 when v(xdut.xctl.xld13.s)=$&low fall=1 td=32.6n
+meas tran t_latch_wen3_15 when v(xdut.xctl.xld14.s)=$&high rise=1 td=32.6n
+meas tran t_latch_wen3_16 when v(xdut.xctl.xld15.s)=$&low fall=1 td=32.6n
 let t_held_wen3 = t_latch_wen3_0
 if t_latch_wen3_1 > t_held_wen3
   let t_held_wen3 = t_latch_wen3_1
@@ -643,22 +643,22 @@ if t_latch_wen3_16 > t_held_wen3
 end
 let need_latch_wen3 = t_held_wen3 - t_in_wen3
 meas tran t_ref3_2 when v(xdut.we)=$&half rise=1 td=34n
-meas tran t_decode_wen3_0 when v(xdut.dn0)=$&high rise=1 td=32.1n
-meas tran t_decode_wen3_1 when v(xdut.dn1)=$&low fall=1 td=32.1n
-meas tran t_decode_wen3_2 when v(xdut.dn2)=$&high rise=1 td=32.1n
-meas tran t_decode_wen3_3 when v(xdut.dn3)=$&low fall=1 td=32.1n
-meas tran t_decode_wen3_4 when v(xdut.dn4)=$&high rise=1 td=32.1n
-meas tran t_decode_wen3_5 when v(xdut.dn5)=$&low fall=1 td=32.1n
-meas tran t_decode_wen3_6 when v(xdut.dn6)=$&high rise=1 td=32.1n
-meas tran t_decode_wen3_7 when v(xdut.dn7)=$&low fall=1 td=32.1n
-meas tran t_decode_wen3_8 when v(xdut.dn8)=$&high rise=1 td=32.1n
-meas tran t_decode_wen3_9 when v(xdut.dn9)=$&low fall=1 td=32.1n
-meas tran t_decode_wen3_10 when v(xdut.dn10)=$&high rise=1 td=32.1n
-meas tran t_decode_wen3_11 when v(xdut.dn11)=$&low fall=1 td=32.1n
-meas tran t_decode_wen3_12 when v(xdut.dn12)=$&high rise=1 td=32.1n
-meas tran t_decode_wen3_13 when v(xdut.dn13)=$&low fall=1 td=32.1n
-meas tran t_decode_wen3_14 when v(xdut.dn14)=$&high rise=1 td=32.1n
-meas tran t_decode_wen3_15 when v(xdut.dn15)=$&low fall=1 td=32.1n
+meas tran t_decode_wen3_0 when v(xdut.dn0)=$&high rise=1 td=32.6n
+meas tran t_decode_wen3_1 when v(xdut.dn1)=$&low fall=1 td=32.6n
+meas tran t_decode_wen3_2 when v(xdut.dn2)=$&high rise=1 td=32.6n
+meas tran t_decode_wen3_3 when v(xdut.dn3)=$&low fall=1 td=32.6n
+meas tran t_decode_wen3_4 when v(xdut.dn4)=$&high rise=1 td=32.6n
+meas tran t_decode_wen3_5 when v(xdut.dn5)=$&low fall=1 td=32.6n
+meas tran t_decode_wen3_6 when v(xdut.dn6)=$&high rise=1 td=32.6n
+meas tran t_decode_wen3_7 when v(xdut.dn7)=$&low fall=1 td=32.6n
+meas tran t_decode_wen3_8 when v(xdut.dn8)=$&high rise=1 td=32.6n
+meas tran t_decode_wen3_9 when v(xdut.dn9)=$&low fall=1 td=32.6n
+meas tran t_decode_wen3_10 when v(xdut.dn10)=$&high rise=1 td=32.6n
+meas tran t_decode_wen3_11 when v(xdut.dn11)=$&low fall=1 td=32.6n
+meas tran t_decode_wen3_12 when v(xdut.dn12)=$&high rise=1 td=32.6n
+meas tran t_decode_wen3_13 when v(xdut.dn13)=$&low fall=1 td=32.6n
+meas tran t_decode_wen3_14 when v(xdut.dn14)=$&high rise=1 td=32.6n
+meas tran t_decode_wen3_15 when v(xdut.dn15)=$&low fall=1 td=32.6n
 let t_decoded_wen3 = t_decode_wen3_0
 if t_decode_wen3_1 > t_decoded_wen3
   let t_decoded_wen3 = t_decode_wen3_1
@@ -1018,13 +1018,13 @@ if t_decode_a5_5 > t_decoded_a5
   let t_decoded_a5 = t_decode_a5_5
 end
 let need_decode_a5 = (t_decoded_a5 - t_in_a5) - (t_ref5_0 - t_clk5)
-meas tran t_wen_5 when v(WEN)=$&half cross=1 td=48.1n
+meas tran t_wen_5 when v(WEN)=$&half cross=1 td=48.6n
 let t_in_wen5 = t_wen_5
 let lead_wen5 = t_clk5 - t_in_wen5
-meas tran t_latch_wen5_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=48.1n
+meas tran t_latch_wen5_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=48.6n
 let t_held_wen5 = t_latch_wen5_0
 let need_latch_wen5 = t_held_wen5 - t_in_wen5
-meas tran t_decode_wen5_0 when v(xdut.read)=$&high rise=1 td=48.1n
+meas tran t_decode_wen5_0 when v(xdut.read)=$&high rise=1 td=48.6n
 let t_decoded_wen5 = t_decode_wen5_0
 let need_decode_wen5 = (t_decoded_wen5 - t_in_wen5) - (t_ref5_0 - t_clk5)
 meas tran t_tm_5 when v(TM)=$&half cross=1 td=49.1n
@@ -1131,10 +1131,10 @@ meas tran t_ref7_0 when v(xdut.xctl.clki)=$&half rise=1 td=66n
 meas tran t_decode_cen7_0 when v(xdut.xctl.goen)=$&low fall=1 td=65.1n
 let t_decoded_cen7 = t_decode_cen7_0
 let need_decode_cen7 = (t_decoded_cen7 - t_in_cen7) - (t_ref7_0 - t_clk7)
-meas tran t_wen_7 when v(WEN)=$&half cross=1 td=64.1n
+meas tran t_wen_7 when v(WEN)=$&half cross=1 td=64.6n
 let t_in_wen7 = t_wen_7
 let lead_wen7 = t_clk7 - t_in_wen7
-meas tran t_latch_wen7_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=64.1n
+meas tran t_latch_wen7_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=64.6n
 let t_held_wen7 = t_latch_wen7_0
 let need_latch_wen7 = t_held_wen7 - t_in_wen7
 meas tran t_tm_7 when v(TM)=$&half cross=1 td=65.1n

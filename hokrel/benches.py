@@ -375,9 +375,9 @@ def capture_bench():
 # setup bench
 # ------------------------------------------------------------------------------
 # Stated setup at the pins, the setup bench's worst path at ss rounded up
-# (schematic: 0.55 ns, WEN 1.48 ns with 1.5 ns applied). WEN is long because
-# it also opens the data latches ahead of a write.
-SETUP_NS = {"A": 0.60, "D": 0.60, "CEN": 0.60, "WEN": 1.60, "TM": 0.60}
+# (schematic: 0.55 ns, WEN 1.03 ns). WEN is long because it also opens the
+# data latches ahead of a write.
+SETUP_NS = {"A": 0.60, "D": 0.60, "CEN": 0.60, "WEN": 1.10, "TM": 0.60}
 SETUP_GROUPS = ["A", "D", "CEN", "WEN", "TM"]
 
 

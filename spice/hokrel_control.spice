@@ -37,7 +37,10 @@ XLA3 A3  CLK LEN LEN_N A3Q  A3N   VVDD VSS hokrel_input_latch
 
 * data latches, opened only when the coming cycle is a write, so that reads
 * leave their sixteen clock loads still; LD is one gate from the CLK pin
-XLD0N IDLE  WRITE LDX   VVDD VSS hokrel_nand2
+* WEN is taken at the pin here rather than behind its latch, which is the same
+* level whenever LD can open, and saves three gates of write setup.
+XLD0W WEN   WENP  VVDD VSS hokrel_inv
+XLD0N IDLE  WENP  LDX   VVDD VSS hokrel_nand2
 XLD0E CLK   LDX   LD    VVDD VSS hokrel_nor2 wn=2.00 wp=4.00
 XLD0I LD    LDN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
 CWLD  LD    VSS 8f
