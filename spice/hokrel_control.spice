@@ -13,6 +13,8 @@
 * clock buffer
 XCK0 CLK   CLKN  VVDD VSS hokrel_inv wn=0.84 wp=1.68
 XCK1 CLKN  CLKI  VVDD VSS hokrel_inv wn=0.84 wp=1.68
+* CLK pin wire along the 23 input latches
+CWCK CLK   VSS   10f
 
 * end of cycle
 XID0 WLEN_I TRIP  I1N   VVDD VSS hokrel_nor2
