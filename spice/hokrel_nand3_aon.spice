@@ -1,0 +1,12 @@
+* ==============================================================================
+* hokrel_nand3_aon.spice - always-on three-input NAND, hvt pull-ups
+* ==============================================================================
+.subckt hokrel_nand3_aon A B C Y VP VN wn=1.26 wp=0.84
+XP0  Y  A  VP VP sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XP1  Y  B  VP VP sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XP2  Y  C  VP VP sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+* A next to the output
+XN0  Y  A  X0 VN sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.14*wn} pd={2*wn+0.58} ps={2*wn+0.28}
+XN1  X0 B  X1 VN sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.14*wn} as={0.14*wn} pd={2*wn+0.28} ps={2*wn+0.28}
+XN2  X1 C  VN VN sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.14*wn} as={0.29*wn} pd={2*wn+0.28} ps={2*wn+0.58}
+.ends hokrel_nand3_aon
