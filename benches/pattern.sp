@@ -127,17 +127,18 @@ VS_D15 S_D15 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n {vdd*half} 19.0000n {vdd*half
 XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 
 * deep sleep start
-.ic v(xdut.vvdd)=0 v(xdut.xhdr.slqn)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)={vdd*half} v(xdut.xcol15.xc0.qb)={vdd*(1-half)} v(xdut.xcol15.xc1.q)={vdd*(1-half)}
-+ v(xdut.xcol15.xc1.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc2.q)={vdd*half} v(xdut.xcol15.xc2.qb)={vdd*(1-half)} v(xdut.xcol15.xc3.q)={vdd*(1-half)} v(xdut.xcol15.xc3.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc4.q)={vdd*half}
-+ v(xdut.xcol15.xc4.qb)={vdd*(1-half)} v(xdut.xcol15.xc5.q)={vdd*(1-half)} v(xdut.xcol15.xc5.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc6.q)={vdd*half} v(xdut.xcol15.xc6.qb)={vdd*(1-half)} v(xdut.xcol15.xc7.q)={vdd*(1-half)}
-+ v(xdut.xcol15.xc7.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc8.q)={vdd*half} v(xdut.xcol15.xc8.qb)={vdd*(1-half)} v(xdut.xcol15.xc9.q)={vdd*(1-half)} v(xdut.xcol15.xc9.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc10.q)={vdd*half}
-+ v(xdut.xcol15.xc10.qb)={vdd*(1-half)} v(xdut.xcol15.xc11.q)={vdd*(1-half)} v(xdut.xcol15.xc11.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc12.q)={vdd*half} v(xdut.xcol15.xc12.qb)={vdd*(1-half)} v(xdut.xcol15.xc13.q)={vdd*(1-half)}
-+ v(xdut.xcol15.xc13.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc14.q)={vdd*half} v(xdut.xcol15.xc14.qb)={vdd*(1-half)} v(xdut.xcol15.xc15.q)={vdd*(1-half)} v(xdut.xcol15.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol0.xc15.q)={vdd*half}
-+ v(xdut.xcol0.xc15.qb)={vdd*(1-half)} v(xdut.xcol1.xc15.q)={vdd*(1-half)} v(xdut.xcol1.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol2.xc15.q)={vdd*half} v(xdut.xcol2.xc15.qb)={vdd*(1-half)} v(xdut.xcol3.xc15.q)={vdd*(1-half)}
-+ v(xdut.xcol3.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol4.xc15.q)={vdd*half} v(xdut.xcol4.xc15.qb)={vdd*(1-half)} v(xdut.xcol5.xc15.q)={vdd*(1-half)} v(xdut.xcol5.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol6.xc15.q)={vdd*half}
-+ v(xdut.xcol6.xc15.qb)={vdd*(1-half)} v(xdut.xcol7.xc15.q)={vdd*(1-half)} v(xdut.xcol7.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol8.xc15.q)={vdd*half} v(xdut.xcol8.xc15.qb)={vdd*(1-half)} v(xdut.xcol9.xc15.q)={vdd*(1-half)}
-+ v(xdut.xcol9.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol10.xc15.q)={vdd*half} v(xdut.xcol10.xc15.qb)={vdd*(1-half)} v(xdut.xcol11.xc15.q)={vdd*(1-half)} v(xdut.xcol11.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol12.xc15.q)={vdd*half}
-+ v(xdut.xcol12.xc15.qb)={vdd*(1-half)} v(xdut.xcol13.xc15.q)={vdd*(1-half)} v(xdut.xcol13.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol14.xc15.q)={vdd*half} v(xdut.xcol14.xc15.qb)={vdd*(1-half)}
+.ic v(xdut.vvdd)=0 v(xdut.xhdr.slq)={vdd} v(xdut.xhdr.slqb)=0 v(xdut.xhdr.rdq)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)={vdd*half}
++ v(xdut.xcol15.xc0.qb)={vdd*(1-half)} v(xdut.xcol15.xc1.q)={vdd*(1-half)} v(xdut.xcol15.xc1.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc2.q)={vdd*half} v(xdut.xcol15.xc2.qb)={vdd*(1-half)} v(xdut.xcol15.xc3.q)={vdd*(1-half)}
++ v(xdut.xcol15.xc3.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc4.q)={vdd*half} v(xdut.xcol15.xc4.qb)={vdd*(1-half)} v(xdut.xcol15.xc5.q)={vdd*(1-half)} v(xdut.xcol15.xc5.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc6.q)={vdd*half}
++ v(xdut.xcol15.xc6.qb)={vdd*(1-half)} v(xdut.xcol15.xc7.q)={vdd*(1-half)} v(xdut.xcol15.xc7.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc8.q)={vdd*half} v(xdut.xcol15.xc8.qb)={vdd*(1-half)} v(xdut.xcol15.xc9.q)={vdd*(1-half)}
++ v(xdut.xcol15.xc9.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc10.q)={vdd*half} v(xdut.xcol15.xc10.qb)={vdd*(1-half)} v(xdut.xcol15.xc11.q)={vdd*(1-half)} v(xdut.xcol15.xc11.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc12.q)={vdd*half}
++ v(xdut.xcol15.xc12.qb)={vdd*(1-half)} v(xdut.xcol15.xc13.q)={vdd*(1-half)} v(xdut.xcol15.xc13.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc14.q)={vdd*half} v(xdut.xcol15.xc14.qb)={vdd*(1-half)} v(xdut.xcol15.xc15.q)={vdd*(1-half)}
++ v(xdut.xcol15.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol0.xc15.q)={vdd*half} v(xdut.xcol0.xc15.qb)={vdd*(1-half)} v(xdut.xcol1.xc15.q)={vdd*(1-half)} v(xdut.xcol1.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol2.xc15.q)={vdd*half}
++ v(xdut.xcol2.xc15.qb)={vdd*(1-half)} v(xdut.xcol3.xc15.q)={vdd*(1-half)} v(xdut.xcol3.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol4.xc15.q)={vdd*half} v(xdut.xcol4.xc15.qb)={vdd*(1-half)} v(xdut.xcol5.xc15.q)={vdd*(1-half)}
++ v(xdut.xcol5.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol6.xc15.q)={vdd*half} v(xdut.xcol6.xc15.qb)={vdd*(1-half)} v(xdut.xcol7.xc15.q)={vdd*(1-half)} v(xdut.xcol7.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol8.xc15.q)={vdd*half}
++ v(xdut.xcol8.xc15.qb)={vdd*(1-half)} v(xdut.xcol9.xc15.q)={vdd*(1-half)} v(xdut.xcol9.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol10.xc15.q)={vdd*half} v(xdut.xcol10.xc15.qb)={vdd*(1-half)} v(xdut.xcol11.xc15.q)={vdd*(1-half)}
++ v(xdut.xcol11.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol12.xc15.q)={vdd*half} v(xdut.xcol12.xc15.qb)={vdd*(1-half)} v(xdut.xcol13.xc15.q)={vdd*(1-half)} v(xdut.xcol13.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol14.xc15.q)={vdd*half}
++ v(xdut.xcol14.xc15.qb)={vdd*(1-half)}
 
 .save v(VDD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6)
 .save v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14)

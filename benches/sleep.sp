@@ -11,6 +11,9 @@
 .include spice/hokrel_header.spice
 .include spice/hokrel.spice
 
+* CLK is held low, or high with clk_high = 1
+.param clk_high=0
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
@@ -23,7 +26,7 @@ VBENCH VB  0 {vdd}
 * ------------------------------------------------------------------------------
 * sources, at the inverted pin level
 VS_SLEEP S_SLEEP 0 0
-VS_CLK   S_CLK   0 {vdd}
+VS_CLK   S_CLK   0 {vdd*(1-clk_high)}
 VS_CEN   S_CEN   0 0
 VS_WEN   S_WEN   0 0
 VS_TM    S_TM    0 {vdd}
@@ -375,9 +378,10 @@ XDUT CLK CEN WEN A0 A1 A2 A3
 .ic v(xdut.xcol15.xc14.q)=0          v(xdut.xcol15.xc14.qb)={vdd}
 .ic v(xdut.xcol15.xc15.q)={vdd}      v(xdut.xcol15.xc15.qb)=0
 
-* header latches, asleep with CLK low
-.ic v(xdut.xhdr.slq)={vdd} v(xdut.xhdr.slqn)=0
-.ic v(xdut.xhdr.rdq)=0     v(xdut.xhdr.rdqn)={vdd}
+* header latches, asleep
+.ic v(xdut.xhdr.slq)={vdd}  v(xdut.xhdr.slqb)=0
+.ic v(xdut.xhdr.rdq)=0      v(xdut.xhdr.rdqn)={vdd}
+.ic v(xdut.xhdr.ms_n)=0     v(xdut.xhdr.mc_n)={vdd}
 
 * ------------------------------------------------------------------------------
 * Settling and figures
@@ -413,17 +417,20 @@ end
 let high = 0.9 * v(vdd)[last]
 let low = 0.1 * v(vdd)[last]
 let wrong = 0
-foreach node slq rdqn hdr
+foreach node slq rdqn hdr mc_n sgr
   if v(xdut.xhdr.$node)[last] < high
     let wrong = wrong + 1
   end
 end
-foreach node slqn rdq
+foreach node slqb rdq ms_n cgr
   if v(xdut.xhdr.$node)[last] > low
     let wrong = wrong + 1
   end
 end
 if v(xdut.ready)[last] > low
+  let wrong = wrong + 1
+end
+if v(xdut.grant_n)[last] < high
   let wrong = wrong + 1
 end
 
@@ -444,6 +451,25 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
+* always-on logic
+* The share of the header's own gates is the sum of the drain feeds of every
+* PFET whose source is on VDD, since the NFETs only return to VSS. The two
+* filter PFETs sit between the pair's outputs and add only their junctions
+* (a few pA), so they are left out.
+let aon = 0
+foreach gate xck0 xsd0 xsd1 xsd2 xsd3 xsd4 xsd5 xsl2 xdt1 xrr1 xrd1
+  let aon = aon + @m.xdut.xhdr.{$gate}.xp0.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xhdr.{$gate}.xp0.msky130_fd_pr__pfet_01v8_hvt[ibd] + @m.xdut.xhdr.{$gate}.xp0.msky130_fd_pr__pfet_01v8_hvt[igidl]
+end
+foreach gate xmx0 xmx1 xss0 xss1 xss2 xsl0 xrl0 xrl1 xrl2 xrd0 xrr0
+  foreach p 0 1
+    let aon = aon + @m.xdut.xhdr.{$gate}.xp{$p}.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xhdr.{$gate}.xp{$p}.msky130_fd_pr__pfet_01v8_hvt[ibd] + @m.xdut.xhdr.{$gate}.xp{$p}.msky130_fd_pr__pfet_01v8_hvt[igidl]
+  end
+end
+let aon = aon + @m.xdut.xhdr.xrr0.xp2.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xhdr.xrr0.xp2.msky130_fd_pr__pfet_01v8_hvt[ibd] + @m.xdut.xhdr.xrr0.xp2.msky130_fd_pr__pfet_01v8_hvt[igidl]
+foreach gate xgr0 xsl1 xsl3 xdt0 xmd0 xmd1 xmd2 xmd3 xrd2
+  let aon = aon + @m.xdut.xhdr.{$gate}.xp0.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xhdr.{$gate}.xp0.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xhdr.{$gate}.xp0.msky130_fd_pr__pfet_01v8[igidl]
+end
+
 * pins
 * A pin must reach gates only, so any current here feeds the gated domain.
 let pins = 0
@@ -456,9 +482,10 @@ if lost + wrong eq 0 & drift < 1e-3
   let current_ua = supply * 1e6
   let header_ua = header * 1e6
   let array_ua = array * 1e6
+  let aon_ua = aon * 1e6
   let vvdd_v = v(xdut.vvdd)[last]
   let pin_ua = pins * 1e6
-  print current_ua header_ua array_ua vvdd_v pin_ua
+  print current_ua header_ua array_ua aon_ua vvdd_v pin_ua
 else
   let drift_pct = drift * 100
   echo "sleep state not held: $&lost cells and $&wrong header nodes off, supply drift $&drift_pct %"

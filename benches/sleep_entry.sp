@@ -1,5 +1,5 @@
 Hokrel sleep entry bench
-* SLEEP rises 0.3 ns after a write's clock edge
+* SLEEP rises at offset ns from a write's clock edge, inverse word stored
 * Written by hokrel/benches.py; edit the generator, not this file.
 
 * levels above the leaf cells
@@ -72,153 +72,417 @@ XQLP15 QX15 Q15 VB VB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.109 as=0.10
 XQLN15 QX15 Q15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1.36 ps=1.36
 CQ15 Q15 0 10f
 
+.param offset=0.3
+
+* the offset as a node, to check the SLEEP step against it
+VOFFSET OFFSET 0 {offset}
+
 * pin drivers
-VS_CLK S_CLK 0 PWL(0 {vdd} 16.0000n {vdd} 16.1000n 0 21.0000n 0 21.1000n {vdd} 58.0000n {vdd} 58.1000n 0 63.0000n 0 63.1000n {vdd})
+VS_CLK S_CLK 0 PWL(0 {vdd} 14.0000n {vdd} 14.1000n 0 19.0000n 0 19.1000n {vdd})
 XB_CLK S_CLK CLK VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_CEN S_CEN 0 PWL(0 0 11.0000n 0 11.1000n {vdd})
+VS_CEN S_CEN 0 PWL(0 0 9.0000n 0 9.1000n {vdd})
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_WEN S_WEN 0 PWL(0 0 11.0000n 0 11.1000n {vdd} 21.5000n {vdd} 21.6000n 0)
+VS_WEN S_WEN 0 PWL(0 0 9.0000n 0 9.1000n {vdd})
 XB_WEN S_WEN WEN VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_TM S_TM 0 PWL(0 {vdd})
 XB_TM S_TM TM VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_SLEEP S_SLEEP 0 PWL(0 0 2.0000n 0 2.1000n {vdd} 16.3000n {vdd} 16.4000n 0 46.0000n 0 46.1000n {vdd})
-XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A0 S_A0 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0)
+VS_A0 S_A0 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_A0 S_A0 A0 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A1 S_A1 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0)
+VS_A1 S_A1 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_A1 S_A1 A1 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A2 S_A2 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0)
+VS_A2 S_A2 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_A2 S_A2 A2 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A3 S_A3 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0)
+VS_A3 S_A3 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_A3 S_A3 A3 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D0 S_D0 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+VS_D0 S_D0 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_D0 S_D0 D0 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D1 S_D1 0 PWL(0 {vdd})
 XB_D1 S_D1 D1 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D2 S_D2 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+VS_D2 S_D2 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_D2 S_D2 D2 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D3 S_D3 0 PWL(0 {vdd})
 XB_D3 S_D3 D3 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D4 S_D4 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+VS_D4 S_D4 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_D4 S_D4 D4 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D5 S_D5 0 PWL(0 {vdd})
 XB_D5 S_D5 D5 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D6 S_D6 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+VS_D6 S_D6 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_D6 S_D6 D6 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D7 S_D7 0 PWL(0 {vdd})
 XB_D7 S_D7 D7 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D8 S_D8 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+VS_D8 S_D8 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_D8 S_D8 D8 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D9 S_D9 0 PWL(0 {vdd})
 XB_D9 S_D9 D9 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D10 S_D10 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+VS_D10 S_D10 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_D10 S_D10 D10 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D11 S_D11 0 PWL(0 {vdd})
 XB_D11 S_D11 D11 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D12 S_D12 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+VS_D12 S_D12 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_D12 S_D12 D12 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D13 S_D13 0 PWL(0 {vdd})
 XB_D13 S_D13 D13 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D14 S_D14 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
+VS_D14 S_D14 0 PWL(0 {vdd} 9.0000n {vdd} 9.1000n 0)
 XB_D14 S_D14 D14 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D15 S_D15 0 PWL(0 {vdd})
 XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
+VS_SLEEP S_SLEEP 0 PWL(0 0 2.0000n 0 2.1000n {vdd} {(14+offset)*1e-9} {vdd} {(14.1+offset)*1e-9} 0)
+XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
 
 * deep sleep start
-.ic v(xdut.vvdd)=0 v(xdut.xhdr.slqn)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)=0 v(xdut.xcol15.xc0.qb)={vdd} v(xdut.xcol15.xc1.q)=0
-+ v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)=0 v(xdut.xcol15.xc2.qb)={vdd} v(xdut.xcol15.xc3.q)=0 v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)=0
-+ v(xdut.xcol15.xc4.qb)={vdd} v(xdut.xcol15.xc5.q)=0 v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)=0 v(xdut.xcol15.xc6.qb)={vdd} v(xdut.xcol15.xc7.q)=0
-+ v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)=0 v(xdut.xcol15.xc8.qb)={vdd} v(xdut.xcol15.xc9.q)=0 v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)=0
-+ v(xdut.xcol15.xc10.qb)={vdd} v(xdut.xcol15.xc11.q)=0 v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)=0 v(xdut.xcol15.xc12.qb)={vdd} v(xdut.xcol15.xc13.q)=0
-+ v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)=0 v(xdut.xcol15.xc14.qb)={vdd} v(xdut.xcol15.xc15.q)=0 v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)={vdd}
-+ v(xdut.xcol0.xc15.qb)=0 v(xdut.xcol1.xc15.q)=0 v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)={vdd} v(xdut.xcol2.xc15.qb)=0 v(xdut.xcol3.xc15.q)=0
-+ v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)={vdd} v(xdut.xcol4.xc15.qb)=0 v(xdut.xcol5.xc15.q)=0 v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)={vdd}
-+ v(xdut.xcol6.xc15.qb)=0 v(xdut.xcol7.xc15.q)=0 v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)={vdd} v(xdut.xcol8.xc15.qb)=0 v(xdut.xcol9.xc15.q)=0
-+ v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)={vdd} v(xdut.xcol10.xc15.qb)=0 v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)={vdd}
-+ v(xdut.xcol12.xc15.qb)=0 v(xdut.xcol13.xc15.q)=0 v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)={vdd} v(xdut.xcol14.xc15.qb)=0
+.ic v(xdut.vvdd)=0 v(xdut.xhdr.slq)={vdd} v(xdut.xhdr.slqb)=0 v(xdut.xhdr.rdq)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)={vdd}
++ v(xdut.xcol15.xc0.qb)=0 v(xdut.xcol15.xc1.q)=0 v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)={vdd} v(xdut.xcol15.xc2.qb)=0 v(xdut.xcol15.xc3.q)=0
++ v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)={vdd} v(xdut.xcol15.xc4.qb)=0 v(xdut.xcol15.xc5.q)=0 v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)={vdd}
++ v(xdut.xcol15.xc6.qb)=0 v(xdut.xcol15.xc7.q)=0 v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)={vdd} v(xdut.xcol15.xc8.qb)=0 v(xdut.xcol15.xc9.q)=0
++ v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)={vdd} v(xdut.xcol15.xc10.qb)=0 v(xdut.xcol15.xc11.q)=0 v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)={vdd}
++ v(xdut.xcol15.xc12.qb)=0 v(xdut.xcol15.xc13.q)=0 v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)={vdd} v(xdut.xcol15.xc14.qb)=0 v(xdut.xcol15.xc15.q)={vdd}
++ v(xdut.xcol15.xc15.qb)=0 v(xdut.xcol0.xc15.q)=0 v(xdut.xcol0.xc15.qb)={vdd} v(xdut.xcol1.xc15.q)={vdd} v(xdut.xcol1.xc15.qb)=0 v(xdut.xcol2.xc15.q)=0
++ v(xdut.xcol2.xc15.qb)={vdd} v(xdut.xcol3.xc15.q)={vdd} v(xdut.xcol3.xc15.qb)=0 v(xdut.xcol4.xc15.q)=0 v(xdut.xcol4.xc15.qb)={vdd} v(xdut.xcol5.xc15.q)={vdd}
++ v(xdut.xcol5.xc15.qb)=0 v(xdut.xcol6.xc15.q)=0 v(xdut.xcol6.xc15.qb)={vdd} v(xdut.xcol7.xc15.q)={vdd} v(xdut.xcol7.xc15.qb)=0 v(xdut.xcol8.xc15.q)=0
++ v(xdut.xcol8.xc15.qb)={vdd} v(xdut.xcol9.xc15.q)={vdd} v(xdut.xcol9.xc15.qb)=0 v(xdut.xcol10.xc15.q)=0 v(xdut.xcol10.xc15.qb)={vdd} v(xdut.xcol11.xc15.q)={vdd}
++ v(xdut.xcol11.xc15.qb)=0 v(xdut.xcol12.xc15.q)=0 v(xdut.xcol12.xc15.qb)={vdd} v(xdut.xcol13.xc15.q)={vdd} v(xdut.xcol13.xc15.qb)=0 v(xdut.xcol14.xc15.q)=0
++ v(xdut.xcol14.xc15.qb)={vdd}
 
-.save v(VDD) v(xdut.vvdd) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5)
-.save v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
-.save v(Q14) v(Q15)
+.save v(VDD) v(CLK) v(SLEEP) v(OFFSET) v(xdut.vvdd) v(xdut.wl15) v(xdut.xcol15.xc0.q) v(xdut.xcol15.xc0.qb)
+.save v(xdut.xcol15.xc1.q) v(xdut.xcol15.xc1.qb) v(xdut.xcol15.xc2.q) v(xdut.xcol15.xc2.qb) v(xdut.xcol15.xc3.q) v(xdut.xcol15.xc3.qb) v(xdut.xcol15.xc4.q) v(xdut.xcol15.xc4.qb)
+.save v(xdut.xcol15.xc5.q) v(xdut.xcol15.xc5.qb) v(xdut.xcol15.xc6.q) v(xdut.xcol15.xc6.qb) v(xdut.xcol15.xc7.q) v(xdut.xcol15.xc7.qb) v(xdut.xcol15.xc8.q) v(xdut.xcol15.xc8.qb)
+.save v(xdut.xcol15.xc9.q) v(xdut.xcol15.xc9.qb) v(xdut.xcol15.xc10.q) v(xdut.xcol15.xc10.qb) v(xdut.xcol15.xc11.q) v(xdut.xcol15.xc11.qb) v(xdut.xcol15.xc12.q) v(xdut.xcol15.xc12.qb)
+.save v(xdut.xcol15.xc13.q) v(xdut.xcol15.xc13.qb) v(xdut.xcol15.xc14.q) v(xdut.xcol15.xc14.qb) v(xdut.xcol15.xc15.q) v(xdut.xcol15.xc15.qb) v(xdut.xcol0.xc15.q) v(xdut.xcol0.xc15.qb)
+.save v(xdut.xcol1.xc15.q) v(xdut.xcol1.xc15.qb) v(xdut.xcol2.xc15.q) v(xdut.xcol2.xc15.qb) v(xdut.xcol3.xc15.q) v(xdut.xcol3.xc15.qb) v(xdut.xcol4.xc15.q) v(xdut.xcol4.xc15.qb)
+.save v(xdut.xcol5.xc15.q) v(xdut.xcol5.xc15.qb) v(xdut.xcol6.xc15.q) v(xdut.xcol6.xc15.qb) v(xdut.xcol7.xc15.q) v(xdut.xcol7.xc15.qb) v(xdut.xcol8.xc15.q) v(xdut.xcol8.xc15.qb)
+.save v(xdut.xcol9.xc15.q) v(xdut.xcol9.xc15.qb) v(xdut.xcol10.xc15.q) v(xdut.xcol10.xc15.qb) v(xdut.xcol11.xc15.q) v(xdut.xcol11.xc15.qb) v(xdut.xcol12.xc15.q) v(xdut.xcol12.xc15.qb)
+.save v(xdut.xcol13.xc15.q) v(xdut.xcol13.xc15.qb) v(xdut.xcol14.xc15.q) v(xdut.xcol14.xc15.qb)
 
-.tran 20p 64n
+.tran 20p 24.5n
 
 .control
 set num_threads=1
 run
 meas tran vsup find v(VDD) at=1n
 let half = vsup/2
-let bad = 0
-meas tran qr_0 find v(Q0) at=63.9n
-meas tran qr_1 find v(Q1) at=63.9n
-meas tran qr_2 find v(Q2) at=63.9n
-meas tran qr_3 find v(Q3) at=63.9n
-meas tran qr_4 find v(Q4) at=63.9n
-meas tran qr_5 find v(Q5) at=63.9n
-meas tran qr_6 find v(Q6) at=63.9n
-meas tran qr_7 find v(Q7) at=63.9n
-meas tran qr_8 find v(Q8) at=63.9n
-meas tran qr_9 find v(Q9) at=63.9n
-meas tran qr_10 find v(Q10) at=63.9n
-meas tran qr_11 find v(Q11) at=63.9n
-meas tran qr_12 find v(Q12) at=63.9n
-meas tran qr_13 find v(Q13) at=63.9n
-meas tran qr_14 find v(Q14) at=63.9n
-meas tran qr_15 find v(Q15) at=63.9n
-if qr_0 < half
-  let bad = bad + 1
+let other = 0
+let unsettled = 0
+let new_bits = 0
+let solid = 0.8 * vsup
+let low = 0.1 * vsup
+meas tran t_clk when v(CLK)=$&half rise=1 td=11n
+meas tran t_sleep when v(SLEEP)=$&half rise=1
+meas tran offset_set find v(OFFSET) at=1n
+meas tran vvdd_end find v(xdut.vvdd) at=24.4n
+meas tran t_off when v(xdut.vvdd)=$&low fall=1 td=14n
+meas tran wordline_v max v(xdut.wl15) from=13n to=24.5n
+meas tran q_0_15 find v(xdut.xcol15.xc0.q) at=24.4n
+meas tran qb_0_15 find v(xdut.xcol15.xc0.qb) at=24.4n
+let held_0_15 = q_0_15 - qb_0_15
+if abs(held_0_15) < solid
+  let unsettled = unsettled + 1
 end
-if qr_1 > half
-  let bad = bad + 1
+if held_0_15 < 0
+  let other = other + 1
 end
-if qr_2 < half
-  let bad = bad + 1
+meas tran q_1_15 find v(xdut.xcol15.xc1.q) at=24.4n
+meas tran qb_1_15 find v(xdut.xcol15.xc1.qb) at=24.4n
+let held_1_15 = q_1_15 - qb_1_15
+if abs(held_1_15) < solid
+  let unsettled = unsettled + 1
 end
-if qr_3 > half
-  let bad = bad + 1
+if held_1_15 > 0
+  let other = other + 1
 end
-if qr_4 < half
-  let bad = bad + 1
+meas tran q_2_15 find v(xdut.xcol15.xc2.q) at=24.4n
+meas tran qb_2_15 find v(xdut.xcol15.xc2.qb) at=24.4n
+let held_2_15 = q_2_15 - qb_2_15
+if abs(held_2_15) < solid
+  let unsettled = unsettled + 1
 end
-if qr_5 > half
-  let bad = bad + 1
+if held_2_15 < 0
+  let other = other + 1
 end
-if qr_6 < half
-  let bad = bad + 1
+meas tran q_3_15 find v(xdut.xcol15.xc3.q) at=24.4n
+meas tran qb_3_15 find v(xdut.xcol15.xc3.qb) at=24.4n
+let held_3_15 = q_3_15 - qb_3_15
+if abs(held_3_15) < solid
+  let unsettled = unsettled + 1
 end
-if qr_7 > half
-  let bad = bad + 1
+if held_3_15 > 0
+  let other = other + 1
 end
-if qr_8 < half
-  let bad = bad + 1
+meas tran q_4_15 find v(xdut.xcol15.xc4.q) at=24.4n
+meas tran qb_4_15 find v(xdut.xcol15.xc4.qb) at=24.4n
+let held_4_15 = q_4_15 - qb_4_15
+if abs(held_4_15) < solid
+  let unsettled = unsettled + 1
 end
-if qr_9 > half
-  let bad = bad + 1
+if held_4_15 < 0
+  let other = other + 1
 end
-if qr_10 < half
-  let bad = bad + 1
+meas tran q_5_15 find v(xdut.xcol15.xc5.q) at=24.4n
+meas tran qb_5_15 find v(xdut.xcol15.xc5.qb) at=24.4n
+let held_5_15 = q_5_15 - qb_5_15
+if abs(held_5_15) < solid
+  let unsettled = unsettled + 1
 end
-if qr_11 > half
-  let bad = bad + 1
+if held_5_15 > 0
+  let other = other + 1
 end
-if qr_12 < half
-  let bad = bad + 1
+meas tran q_6_15 find v(xdut.xcol15.xc6.q) at=24.4n
+meas tran qb_6_15 find v(xdut.xcol15.xc6.qb) at=24.4n
+let held_6_15 = q_6_15 - qb_6_15
+if abs(held_6_15) < solid
+  let unsettled = unsettled + 1
 end
-if qr_13 > half
-  let bad = bad + 1
+if held_6_15 < 0
+  let other = other + 1
 end
-if qr_14 < half
-  let bad = bad + 1
+meas tran q_7_15 find v(xdut.xcol15.xc7.q) at=24.4n
+meas tran qb_7_15 find v(xdut.xcol15.xc7.qb) at=24.4n
+let held_7_15 = q_7_15 - qb_7_15
+if abs(held_7_15) < solid
+  let unsettled = unsettled + 1
 end
-if qr_15 > half
-  let bad = bad + 1
+if held_7_15 > 0
+  let other = other + 1
 end
-meas tran vvdd_low min v(xdut.vvdd) from=30n to=46n
-let errors = bad
-if vvdd_low > 0.1 * vsup
-  echo VVDD stayed at $&vvdd_low V, sleep was never entered
+meas tran q_8_15 find v(xdut.xcol15.xc8.q) at=24.4n
+meas tran qb_8_15 find v(xdut.xcol15.xc8.qb) at=24.4n
+let held_8_15 = q_8_15 - qb_8_15
+if abs(held_8_15) < solid
+  let unsettled = unsettled + 1
+end
+if held_8_15 < 0
+  let other = other + 1
+end
+meas tran q_9_15 find v(xdut.xcol15.xc9.q) at=24.4n
+meas tran qb_9_15 find v(xdut.xcol15.xc9.qb) at=24.4n
+let held_9_15 = q_9_15 - qb_9_15
+if abs(held_9_15) < solid
+  let unsettled = unsettled + 1
+end
+if held_9_15 > 0
+  let other = other + 1
+end
+meas tran q_10_15 find v(xdut.xcol15.xc10.q) at=24.4n
+meas tran qb_10_15 find v(xdut.xcol15.xc10.qb) at=24.4n
+let held_10_15 = q_10_15 - qb_10_15
+if abs(held_10_15) < solid
+  let unsettled = unsettled + 1
+end
+if held_10_15 < 0
+  let other = other + 1
+end
+meas tran q_11_15 find v(xdut.xcol15.xc11.q) at=24.4n
+meas tran qb_11_15 find v(xdut.xcol15.xc11.qb) at=24.4n
+let held_11_15 = q_11_15 - qb_11_15
+if abs(held_11_15) < solid
+  let unsettled = unsettled + 1
+end
+if held_11_15 > 0
+  let other = other + 1
+end
+meas tran q_12_15 find v(xdut.xcol15.xc12.q) at=24.4n
+meas tran qb_12_15 find v(xdut.xcol15.xc12.qb) at=24.4n
+let held_12_15 = q_12_15 - qb_12_15
+if abs(held_12_15) < solid
+  let unsettled = unsettled + 1
+end
+if held_12_15 < 0
+  let other = other + 1
+end
+meas tran q_13_15 find v(xdut.xcol15.xc13.q) at=24.4n
+meas tran qb_13_15 find v(xdut.xcol15.xc13.qb) at=24.4n
+let held_13_15 = q_13_15 - qb_13_15
+if abs(held_13_15) < solid
+  let unsettled = unsettled + 1
+end
+if held_13_15 > 0
+  let other = other + 1
+end
+meas tran q_14_15 find v(xdut.xcol15.xc14.q) at=24.4n
+meas tran qb_14_15 find v(xdut.xcol15.xc14.qb) at=24.4n
+let held_14_15 = q_14_15 - qb_14_15
+if abs(held_14_15) < solid
+  let unsettled = unsettled + 1
+end
+if held_14_15 < 0
+  let other = other + 1
+end
+meas tran q_15_15 find v(xdut.xcol15.xc15.q) at=24.4n
+meas tran qb_15_15 find v(xdut.xcol15.xc15.qb) at=24.4n
+let held_15_15 = q_15_15 - qb_15_15
+if abs(held_15_15) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_15 < 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_0 find v(xdut.xcol0.xc15.q) at=24.4n
+meas tran qb_15_0 find v(xdut.xcol0.xc15.qb) at=24.4n
+let held_15_0 = q_15_0 - qb_15_0
+if abs(held_15_0) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_0 > 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_1 find v(xdut.xcol1.xc15.q) at=24.4n
+meas tran qb_15_1 find v(xdut.xcol1.xc15.qb) at=24.4n
+let held_15_1 = q_15_1 - qb_15_1
+if abs(held_15_1) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_1 < 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_2 find v(xdut.xcol2.xc15.q) at=24.4n
+meas tran qb_15_2 find v(xdut.xcol2.xc15.qb) at=24.4n
+let held_15_2 = q_15_2 - qb_15_2
+if abs(held_15_2) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_2 > 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_3 find v(xdut.xcol3.xc15.q) at=24.4n
+meas tran qb_15_3 find v(xdut.xcol3.xc15.qb) at=24.4n
+let held_15_3 = q_15_3 - qb_15_3
+if abs(held_15_3) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_3 < 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_4 find v(xdut.xcol4.xc15.q) at=24.4n
+meas tran qb_15_4 find v(xdut.xcol4.xc15.qb) at=24.4n
+let held_15_4 = q_15_4 - qb_15_4
+if abs(held_15_4) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_4 > 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_5 find v(xdut.xcol5.xc15.q) at=24.4n
+meas tran qb_15_5 find v(xdut.xcol5.xc15.qb) at=24.4n
+let held_15_5 = q_15_5 - qb_15_5
+if abs(held_15_5) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_5 < 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_6 find v(xdut.xcol6.xc15.q) at=24.4n
+meas tran qb_15_6 find v(xdut.xcol6.xc15.qb) at=24.4n
+let held_15_6 = q_15_6 - qb_15_6
+if abs(held_15_6) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_6 > 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_7 find v(xdut.xcol7.xc15.q) at=24.4n
+meas tran qb_15_7 find v(xdut.xcol7.xc15.qb) at=24.4n
+let held_15_7 = q_15_7 - qb_15_7
+if abs(held_15_7) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_7 < 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_8 find v(xdut.xcol8.xc15.q) at=24.4n
+meas tran qb_15_8 find v(xdut.xcol8.xc15.qb) at=24.4n
+let held_15_8 = q_15_8 - qb_15_8
+if abs(held_15_8) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_8 > 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_9 find v(xdut.xcol9.xc15.q) at=24.4n
+meas tran qb_15_9 find v(xdut.xcol9.xc15.qb) at=24.4n
+let held_15_9 = q_15_9 - qb_15_9
+if abs(held_15_9) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_9 < 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_10 find v(xdut.xcol10.xc15.q) at=24.4n
+meas tran qb_15_10 find v(xdut.xcol10.xc15.qb) at=24.4n
+let held_15_10 = q_15_10 - qb_15_10
+if abs(held_15_10) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_10 > 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_11 find v(xdut.xcol11.xc15.q) at=24.4n
+meas tran qb_15_11 find v(xdut.xcol11.xc15.qb) at=24.4n
+let held_15_11 = q_15_11 - qb_15_11
+if abs(held_15_11) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_11 < 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_12 find v(xdut.xcol12.xc15.q) at=24.4n
+meas tran qb_15_12 find v(xdut.xcol12.xc15.qb) at=24.4n
+let held_15_12 = q_15_12 - qb_15_12
+if abs(held_15_12) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_12 > 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_13 find v(xdut.xcol13.xc15.q) at=24.4n
+meas tran qb_15_13 find v(xdut.xcol13.xc15.qb) at=24.4n
+let held_15_13 = q_15_13 - qb_15_13
+if abs(held_15_13) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_13 < 0
+  let new_bits = new_bits + 1
+end
+meas tran q_15_14 find v(xdut.xcol14.xc15.q) at=24.4n
+meas tran qb_15_14 find v(xdut.xcol14.xc15.qb) at=24.4n
+let held_15_14 = q_15_14 - qb_15_14
+if abs(held_15_14) < solid
+  let unsettled = unsettled + 1
+end
+if held_15_14 > 0
+  let new_bits = new_bits + 1
+end
+let offset_ns = (t_sleep - t_clk) * 1e9
+let old_bits = 16 - new_bits
+let mixed = old_bits
+if new_bits < old_bits
+  let mixed = new_bits
+end
+if offset_ns <= -0.4
+  let mixed = new_bits
+end
+if offset_ns >= 0
+  let mixed = old_bits
+end
+let errors = mixed + other + unsettled
+if abs(offset_ns - offset_set) > 0.1
+  echo SLEEP rose $&offset_ns ns from CLK, not at the offset $&offset_set ns
 else
-  print errors
+  if vvdd_end > low
+    echo VVDD stayed at $&vvdd_end V, sleep was never entered
+  else
+    let entry_ns = (t_off - t_clk) * 1e9
+    print offset_ns
+    print entry_ns
+    print wordline_v
+    print errors
+    if new_bits = 16
+      let written = 1
+      print written
+    end
+    if old_bits = 16
+      let written = 0
+      print written
+    end
+  end
 end
 quit
 .endc

@@ -125,25 +125,28 @@ VS_D15 S_D15 0 PWL(0 {vdd})
 XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 
 * deep sleep start
-.ic v(xdut.vvdd)=0 v(xdut.xhdr.slqn)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)={vdd} v(xdut.xcol15.xc0.qb)=0 v(xdut.xcol15.xc1.q)=0
-+ v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)={vdd} v(xdut.xcol15.xc2.qb)=0 v(xdut.xcol15.xc3.q)=0 v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)={vdd}
-+ v(xdut.xcol15.xc4.qb)=0 v(xdut.xcol15.xc5.q)=0 v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)={vdd} v(xdut.xcol15.xc6.qb)=0 v(xdut.xcol15.xc7.q)=0
-+ v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)={vdd} v(xdut.xcol15.xc8.qb)=0 v(xdut.xcol15.xc9.q)=0 v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)={vdd}
-+ v(xdut.xcol15.xc10.qb)=0 v(xdut.xcol15.xc11.q)=0 v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)={vdd} v(xdut.xcol15.xc12.qb)=0 v(xdut.xcol15.xc13.q)=0
-+ v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)={vdd} v(xdut.xcol15.xc14.qb)=0 v(xdut.xcol15.xc15.q)=0 v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)={vdd}
-+ v(xdut.xcol0.xc15.qb)=0 v(xdut.xcol1.xc15.q)=0 v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)={vdd} v(xdut.xcol2.xc15.qb)=0 v(xdut.xcol3.xc15.q)=0
-+ v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)={vdd} v(xdut.xcol4.xc15.qb)=0 v(xdut.xcol5.xc15.q)=0 v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)={vdd}
-+ v(xdut.xcol6.xc15.qb)=0 v(xdut.xcol7.xc15.q)=0 v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)={vdd} v(xdut.xcol8.xc15.qb)=0 v(xdut.xcol9.xc15.q)=0
-+ v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)={vdd} v(xdut.xcol10.xc15.qb)=0 v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)={vdd}
-+ v(xdut.xcol12.xc15.qb)=0 v(xdut.xcol13.xc15.q)=0 v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)={vdd} v(xdut.xcol14.xc15.qb)=0
+.ic v(xdut.vvdd)=0 v(xdut.xhdr.slq)={vdd} v(xdut.xhdr.slqb)=0 v(xdut.xhdr.rdq)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)={vdd}
++ v(xdut.xcol15.xc0.qb)=0 v(xdut.xcol15.xc1.q)=0 v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)={vdd} v(xdut.xcol15.xc2.qb)=0 v(xdut.xcol15.xc3.q)=0
++ v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)={vdd} v(xdut.xcol15.xc4.qb)=0 v(xdut.xcol15.xc5.q)=0 v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)={vdd}
++ v(xdut.xcol15.xc6.qb)=0 v(xdut.xcol15.xc7.q)=0 v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)={vdd} v(xdut.xcol15.xc8.qb)=0 v(xdut.xcol15.xc9.q)=0
++ v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)={vdd} v(xdut.xcol15.xc10.qb)=0 v(xdut.xcol15.xc11.q)=0 v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)={vdd}
++ v(xdut.xcol15.xc12.qb)=0 v(xdut.xcol15.xc13.q)=0 v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)={vdd} v(xdut.xcol15.xc14.qb)=0 v(xdut.xcol15.xc15.q)=0
++ v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)={vdd} v(xdut.xcol0.xc15.qb)=0 v(xdut.xcol1.xc15.q)=0 v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)={vdd}
++ v(xdut.xcol2.xc15.qb)=0 v(xdut.xcol3.xc15.q)=0 v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)={vdd} v(xdut.xcol4.xc15.qb)=0 v(xdut.xcol5.xc15.q)=0
++ v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)={vdd} v(xdut.xcol6.xc15.qb)=0 v(xdut.xcol7.xc15.q)=0 v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)={vdd}
++ v(xdut.xcol8.xc15.qb)=0 v(xdut.xcol9.xc15.q)=0 v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)={vdd} v(xdut.xcol10.xc15.qb)=0 v(xdut.xcol11.xc15.q)=0
++ v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)={vdd} v(xdut.xcol12.xc15.qb)=0 v(xdut.xcol13.xc15.q)=0 v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)={vdd}
++ v(xdut.xcol14.xc15.qb)=0
 
-.save v(VDD) v(SLEEP) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5)
-.save v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
-.save v(Q14) v(Q15) v(xdut.xcol15.xc0.q) v(xdut.xcol15.xc1.q) v(xdut.xcol15.xc2.q) v(xdut.xcol15.xc3.q) v(xdut.xcol15.xc4.q) v(xdut.xcol15.xc5.q)
-.save v(xdut.xcol15.xc6.q) v(xdut.xcol15.xc7.q) v(xdut.xcol15.xc8.q) v(xdut.xcol15.xc9.q) v(xdut.xcol15.xc10.q) v(xdut.xcol15.xc11.q) v(xdut.xcol15.xc12.q) v(xdut.xcol15.xc13.q)
-.save v(xdut.xcol15.xc14.q) v(xdut.xcol15.xc15.q) v(xdut.xcol0.xc15.q) v(xdut.xcol1.xc15.q) v(xdut.xcol2.xc15.q) v(xdut.xcol3.xc15.q) v(xdut.xcol4.xc15.q) v(xdut.xcol5.xc15.q)
-.save v(xdut.xcol6.xc15.q) v(xdut.xcol7.xc15.q) v(xdut.xcol8.xc15.q) v(xdut.xcol9.xc15.q) v(xdut.xcol10.xc15.q) v(xdut.xcol11.xc15.q) v(xdut.xcol12.xc15.q) v(xdut.xcol13.xc15.q)
-.save v(xdut.xcol14.xc15.q)
+.save v(VDD) v(SLEEP) v(CLK) v(xdut.ready) v(xdut.vvdd) v(Q0) v(Q1) v(Q2)
+.save v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10)
+.save v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2)
+.save v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10)
+.save v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xcol15.xc0.q) v(xdut.xcol15.xc1.q) v(xdut.xcol15.xc2.q)
+.save v(xdut.xcol15.xc3.q) v(xdut.xcol15.xc4.q) v(xdut.xcol15.xc5.q) v(xdut.xcol15.xc6.q) v(xdut.xcol15.xc7.q) v(xdut.xcol15.xc8.q) v(xdut.xcol15.xc9.q) v(xdut.xcol15.xc10.q)
+.save v(xdut.xcol15.xc11.q) v(xdut.xcol15.xc12.q) v(xdut.xcol15.xc13.q) v(xdut.xcol15.xc14.q) v(xdut.xcol15.xc15.q) v(xdut.xcol0.xc15.q) v(xdut.xcol1.xc15.q) v(xdut.xcol2.xc15.q)
+.save v(xdut.xcol3.xc15.q) v(xdut.xcol4.xc15.q) v(xdut.xcol5.xc15.q) v(xdut.xcol6.xc15.q) v(xdut.xcol7.xc15.q) v(xdut.xcol8.xc15.q) v(xdut.xcol9.xc15.q) v(xdut.xcol10.xc15.q)
+.save v(xdut.xcol11.xc15.q) v(xdut.xcol12.xc15.q) v(xdut.xcol13.xc15.q) v(xdut.xcol14.xc15.q)
 
 .tran 20p 20n
 
@@ -155,6 +158,7 @@ let half = vsup/2
 let bad = 0
 let flipped = 0
 let early = 0
+let low = 0.1 * vsup
 meas tran qr_0 find v(Q0) at=19.9n
 meas tran qr_1 find v(Q1) at=19.9n
 meas tran qr_2 find v(Q2) at=19.9n
@@ -344,14 +348,16 @@ if cell_15_14 < half
   let flipped = flipped + 1
 end
 meas tran t_release when v(SLEEP)=$&half fall=1
-meas tran t_q0 when v(Q0)=$&half rise=1
-meas tran t_q2 when v(Q2)=$&half rise=1
-meas tran t_q4 when v(Q4)=$&half rise=1
-meas tran t_q6 when v(Q6)=$&half rise=1
-meas tran t_q8 when v(Q8)=$&half rise=1
-meas tran t_q10 when v(Q10)=$&half rise=1
-meas tran t_q12 when v(Q12)=$&half rise=1
-meas tran t_q14 when v(Q14)=$&half rise=1
+meas tran t_edge when v(CLK)=$&half rise=1 td=13n
+meas tran t_ready when v(xdut.ready)=$&half rise=1
+meas tran t_q0 when v(Q0)=$&half rise=1 td=13n
+meas tran t_q2 when v(Q2)=$&half rise=1 td=13n
+meas tran t_q4 when v(Q4)=$&half rise=1 td=13n
+meas tran t_q6 when v(Q6)=$&half rise=1 td=13n
+meas tran t_q8 when v(Q8)=$&half rise=1 td=13n
+meas tran t_q10 when v(Q10)=$&half rise=1 td=13n
+meas tran t_q12 when v(Q12)=$&half rise=1 td=13n
+meas tran t_q14 when v(Q14)=$&half rise=1 td=13n
 let worst = t_q0
 if t_q2 > worst
   let worst = t_q2
@@ -374,8 +380,7 @@ end
 if t_q14 > worst
   let worst = t_q14
 end
-let low = 0.1 * vsup
-let before = worst - 0.2e-9
+let before = t_edge - 0.1e-9
 meas tran qlow_0 max v(Q0) from=0 to=$&before
 if qlow_0 > low
   let early = early + 1
@@ -440,12 +445,79 @@ meas tran qlow_15 max v(Q15) from=0 to=$&before
 if qlow_15 > low
   let early = early + 1
 end
+meas tran wl_0 max v(xdut.wl0) from=0 to=13.9n
+if wl_0 > low
+  let early = early + 1
+end
+meas tran wl_1 max v(xdut.wl1) from=0 to=13.9n
+if wl_1 > low
+  let early = early + 1
+end
+meas tran wl_2 max v(xdut.wl2) from=0 to=13.9n
+if wl_2 > low
+  let early = early + 1
+end
+meas tran wl_3 max v(xdut.wl3) from=0 to=13.9n
+if wl_3 > low
+  let early = early + 1
+end
+meas tran wl_4 max v(xdut.wl4) from=0 to=13.9n
+if wl_4 > low
+  let early = early + 1
+end
+meas tran wl_5 max v(xdut.wl5) from=0 to=13.9n
+if wl_5 > low
+  let early = early + 1
+end
+meas tran wl_6 max v(xdut.wl6) from=0 to=13.9n
+if wl_6 > low
+  let early = early + 1
+end
+meas tran wl_7 max v(xdut.wl7) from=0 to=13.9n
+if wl_7 > low
+  let early = early + 1
+end
+meas tran wl_8 max v(xdut.wl8) from=0 to=13.9n
+if wl_8 > low
+  let early = early + 1
+end
+meas tran wl_9 max v(xdut.wl9) from=0 to=13.9n
+if wl_9 > low
+  let early = early + 1
+end
+meas tran wl_10 max v(xdut.wl10) from=0 to=13.9n
+if wl_10 > low
+  let early = early + 1
+end
+meas tran wl_11 max v(xdut.wl11) from=0 to=13.9n
+if wl_11 > low
+  let early = early + 1
+end
+meas tran wl_12 max v(xdut.wl12) from=0 to=13.9n
+if wl_12 > low
+  let early = early + 1
+end
+meas tran wl_13 max v(xdut.wl13) from=0 to=13.9n
+if wl_13 > low
+  let early = early + 1
+end
+meas tran wl_14 max v(xdut.wl14) from=0 to=13.9n
+if wl_14 > low
+  let early = early + 1
+end
+meas tran wl_15 max v(xdut.wl15) from=0 to=13.9n
+if wl_15 > low
+  let early = early + 1
+end
+let late = 0
 print flipped
-if bad + early = 0
+if bad + early + late = 0
   let wake_ns = (worst - t_release) * 1e9
+  let ready_ns = (t_ready - t_release) * 1e9
   print wake_ns
+  print ready_ns
 else
-  echo first read wrong in $&bad bits, $&early bits high before it
+  echo first read wrong in $&bad bits, $&early bits or wordlines high before it, $&late forbidden edges after READY
 end
 quit
 .endc

@@ -6,7 +6,7 @@
 import json
 from pathlib import Path
 
-from .stimulus import Cycle, stimulus
+from .stimulus import EDGE_NS, Cycle, pwl, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -48,7 +48,8 @@ def head(title, purpose):
 
 def deep_sleep(stored):
     """Initial conditions of deep sleep: VVDD off, cells as stored, always-on latches set."""
-    conditions = ["v(xdut.vvdd)=0", "v(xdut.xhdr.slqn)=0", "v(xdut.xhdr.rdqn)={vdd}"]
+    conditions = ["v(xdut.vvdd)=0", "v(xdut.xhdr.slq)={vdd}", "v(xdut.xhdr.slqb)=0",
+                  "v(xdut.xhdr.rdq)=0", "v(xdut.xhdr.rdqn)={vdd}"]
     for row, column, node in simulated_cells():
         level = stored(row, column)
         inverse = {"0": "{vdd}", "{vdd}": "0"}.get(level, level.replace("half", "(1-half)"))
@@ -181,6 +182,14 @@ def pattern_bench():
 # ------------------------------------------------------------------------------
 # wake benches
 # ------------------------------------------------------------------------------
+# Forbidden edges (rise, high time), CEN and WEN low with the inverse word on
+# D: one in deep sleep, one with the release and two on the VVDD ramp. Each
+# must be ignored. The ramp edges bracket its middle from ff to ss at -40 C,
+# and the last one stays high over the earliest READY (ff, -40 C), which then
+# waits for CLK low, so no edge meets READY high.
+FORBIDDEN_EDGES_NS = [(0.8, 0.6), (RELEASE_NS, 0.6), (RELEASE_NS + 0.8, 0.35), (RELEASE_NS + 1.5, 0.7)]
+
+
 def cell_checks(at_ns, stored):
     lines = []
     for r, c, node in simulated_cells():
@@ -190,40 +199,63 @@ def cell_checks(at_ns, stored):
     return lines
 
 
+def wordline_checks(to_ns, counter="early"):
+    """Control lines that count wordlines above 10% of VDD before a time."""
+    lines = []
+    for row in range(16):
+        lines += [f"meas tran wl_{row} max v(xdut.wl{row}) from=0 to={to_ns:g}n",
+                  f"if wl_{row} > low", f"  let {counter} = {counter} + 1", "end"]
+    return lines
+
+
 def wake_bench(stopped_clock):
     row = CRITICAL_ROW
     word = checkerboard(row)
     edge = RELEASE_NS + T_WS_NS
     if stopped_clock:
+        forbidden = []
         cycles = [Cycle(edge, 8, address=row)]
         title, purpose = "Hokrel wake bench, stopped clock", "CLK held low until t_WS after SLEEP falls"
     else:
-        cycles = [Cycle(edge - 4 * step, 4, address=row) for step in range(2, 0, -1)] + [Cycle(edge, 4, address=row)]
-        cycles += [Cycle(edge + 4, 4, address=row)]
-        title, purpose = "Hokrel wake bench", "CLK runs with CEN low through sleep and the VVDD ramp"
+        forbidden = FORBIDDEN_EDGES_NS
+        cycles = [Cycle(start, 2 * high, write=True, address=row, data=word ^ 0xFFFF) for start, high in forbidden]
+        cycles += [Cycle(edge - 4, 4, enable=False, address=row), Cycle(edge, 4, address=row)]
+        title, purpose = "Hokrel wake bench", "forbidden writes in sleep and on the ramp, then a read at t_WS"
     end_ns = edge + 6
     lines = head(title, purpose)
     lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(lambda r, c: level_of(checkerboard, r, c))
-    lines += saved(["v(VDD)", "v(SLEEP)"] + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
+    lines += saved(["v(VDD)", "v(SLEEP)", "v(CLK)", "v(xdut.ready)", "v(xdut.vvdd)"] + Q_TRACES
+                   + [f"v(xdut.wl{r})" for r in range(16)] + [f"v({node}.q)" for _, _, node in simulated_cells()])
     lines += [f".tran 20p {end_ns:g}n", ""]
     ones = [bit for bit in range(16) if word >> bit & 1]
-    body = ["let bad = 0", "let flipped = 0", "let early = 0",
+    body = ["let bad = 0", "let flipped = 0", "let early = 0", "let low = 0.1 * vsup",
             *bit_checks("qr", word, end_ns - 0.1),
             *cell_checks(end_ns - 0.1, lambda r, c: checkerboard(r) >> c & 1),
-            "meas tran t_release when v(SLEEP)=$&half fall=1"]
-    body += [f"meas tran t_q{bit} when v(Q{bit})=$&half rise=1" for bit in ones]
+            "meas tran t_release when v(SLEEP)=$&half fall=1",
+            f"meas tran t_edge when v(CLK)=$&half rise=1 td={edge - 1:g}n",
+            "meas tran t_ready when v(xdut.ready)=$&half rise=1"]
+    body += [f"meas tran t_q{bit} when v(Q{bit})=$&half rise=1 td={edge - 1:g}n" for bit in ones]
     body += worst_of([f"t_q{bit}" for bit in ones])
-    body += ["let low = 0.1 * vsup", "let before = worst - 0.2e-9"]
+    body += ["let before = t_edge - 0.1e-9"]
     for bit in range(16):
         body += [f"meas tran qlow_{bit} max v(Q{bit}) from=0 to=$&before",
                  f"if qlow_{bit} > low", "  let early = early + 1", "end"]
+    body += wordline_checks(edge - 0.1)
+    body += ["let late = 0"]
+    for index, (start, high) in enumerate(forbidden):
+        # an edge after READY rose would be a real write, not a test of one ignored
+        body += [f"meas tran vvdd_{index} find v(xdut.vvdd) at={start:g}n",
+                 f"if t_ready < {start + high:g}e-9", "  let late = late + 1", "end",
+                 f"let ramp_{index}_pct = 100 * vvdd_{index} / vsup", f"print ramp_{index}_pct"]
     body += ["print flipped",
-             "if bad + early = 0",
+             "if bad + early + late = 0",
              "  let wake_ns = (worst - t_release) * 1e9",
-             "  print wake_ns",
+             "  let ready_ns = (t_ready - t_release) * 1e9",
+             "  print wake_ns", "  print ready_ns",
              "else",
-             "  echo first read wrong in $&bad bits, $&early bits high before it",
+             "  echo first read wrong in $&bad bits, $&early bits or wordlines high before it, "
+             "$&late forbidden edges after READY",
              "end"]
     return lines + control(body)
 
@@ -231,28 +263,103 @@ def wake_bench(stopped_clock):
 # ------------------------------------------------------------------------------
 # sleep entry bench
 # ------------------------------------------------------------------------------
+# SLEEP timing to the rising CLK edge, at the pins. SLEEP high at least
+# SLEEP_SETUP_NS before the edge cancels its cycle, SLEEP rising no earlier
+# than SLEEP_HOLD_NS after the edge lets it complete, and in between either
+# may happen, but never part of a write.
+SLEEP_SETUP_NS = 0.4
+SLEEP_HOLD_NS = 0.0
+SLEEP_ENTRY_NS = 10.5
+EARLIEST_OFFSET_NS = -2.0
+
+
+def offset_sleep_driver(release_ns, rise_ns):
+    """SLEEP released at release_ns and raised again at rise_ns plus the deck
+    parameter offset, which must not be earlier than EARLIEST_OFFSET_NS."""
+    if rise_ns + EARLIEST_OFFSET_NS <= release_ns + EDGE_NS:
+        raise ValueError("SLEEP would rise before its release has ended")
+    steps = pwl([(0.0, "0"), (release_ns, "{vdd}")])
+    rise = f"{{({rise_ns:g}+offset)*1e-9}} {{vdd}} {{({rise_ns + EDGE_NS:g}+offset)*1e-9}} 0"
+    return ["VS_SLEEP S_SLEEP 0 PWL(" + steps + " " + rise + ")",
+            "XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68"]
+
+
 def sleep_entry_bench():
     row = CRITICAL_ROW
     word = 0x5555
-    write_edge = 16.0
-    wake_edge = 46.0 + T_WS_NS
-    cycles = [Cycle(write_edge, 10, write=True, address=row, data=word),
-              Cycle(wake_edge, 10, address=row)]
-    sleep_steps = [(0.0, True), (RELEASE_NS, False), (write_edge + 0.3, True), (46.0, False)]
-    lines = head("Hokrel sleep entry bench", "SLEEP rises 0.3 ns after a write's clock edge")
-    lines += stimulus(cycles, sleep_steps=sleep_steps) + [""]
-    lines += deep_sleep(lambda r, c: "{vdd}" if c % 2 == 0 else "0")
-    end_ns = wake_edge + 6
-    lines += saved(["v(VDD)", "v(xdut.vvdd)"] + Q_TRACES)
+    old = word ^ 0xFFFF
+    edge = RELEASE_NS + T_WS_NS
+    end_ns = edge + SLEEP_ENTRY_NS
+    cycles = [Cycle(edge, 10, write=True, address=row, data=word)]
+
+    def stored_word(r):
+        return old if r == row else checkerboard(r)
+
+    lines = head("Hokrel sleep entry bench", "SLEEP rises at offset ns from a write's clock edge, inverse word stored")
+    lines += [".param offset=0.3", "", "* the offset as a node, to check the SLEEP step against it",
+              "VOFFSET OFFSET 0 {offset}", ""]
+    drivers = stimulus(cycles, sleep_steps=[(0.0, True)])
+    lines += [line for line in drivers if not line.startswith(("VS_SLEEP", "XB_SLEEP"))]
+    lines += offset_sleep_driver(RELEASE_NS, edge) + [""]
+    lines += deep_sleep(lambda r, c: level_of(stored_word, r, c))
+    cells = simulated_cells()
+    lines += saved(["v(VDD)", "v(CLK)", "v(SLEEP)", "v(OFFSET)", "v(xdut.vvdd)", f"v(xdut.wl{row})"]
+                   + [f"v({node}.{side})" for _, _, node in cells for side in ("q", "qb")])
     lines += [f".tran 20p {end_ns:g}n", ""]
-    body = ["let bad = 0", *bit_checks("qr", word, end_ns - 0.1),
-            "meas tran vvdd_low min v(xdut.vvdd) from=30n to=46n",
-            "let errors = bad",
-            "if vvdd_low > 0.1 * vsup",
-            "  echo VVDD stayed at $&vvdd_low V, sleep was never entered",
-            "else",
-            "  print errors",
-            "end"]
+    at = end_ns - 0.1
+    body = ["let other = 0", "let unsettled = 0", "let new_bits = 0", "let solid = 0.8 * vsup", "let low = 0.1 * vsup",
+            f"meas tran t_clk when v(CLK)=$&half rise=1 td={edge - 3:g}n",
+            "meas tran t_sleep when v(SLEEP)=$&half rise=1",
+            "meas tran offset_set find v(OFFSET) at=1n",
+            f"meas tran vvdd_end find v(xdut.vvdd) at={at:g}n",
+            f"meas tran t_off when v(xdut.vvdd)=$&low fall=1 td={edge:g}n",
+            f"meas tran wordline_v max v(xdut.wl{row}) from={edge - 1:g}n to={end_ns:g}n"]
+    for r, c, node in cells:
+        name = f"{r}_{c}"
+        body += [f"meas tran q_{name} find v({node}.q) at={at:g}n",
+                 f"meas tran qb_{name} find v({node}.qb) at={at:g}n",
+                 f"let held_{name} = q_{name} - qb_{name}",
+                 f"if abs(held_{name}) < solid", "  let unsettled = unsettled + 1", "end"]
+        if r == row:
+            relation = ">" if word >> c & 1 else "<"
+            body += [f"if held_{name} {relation} 0", "  let new_bits = new_bits + 1", "end"]
+        else:
+            relation = "<" if stored_word(r) >> c & 1 else ">"
+            body += [f"if held_{name} {relation} 0", "  let other = other + 1", "end"]
+    body += ["let offset_ns = (t_sleep - t_clk) * 1e9",
+             "let old_bits = 16 - new_bits",
+             "let mixed = old_bits",
+             "if new_bits < old_bits",
+             "  let mixed = new_bits",
+             "end",
+             f"if offset_ns <= -{SLEEP_SETUP_NS:g}",
+             "  let mixed = new_bits",
+             "end",
+             f"if offset_ns >= {SLEEP_HOLD_NS:g}",
+             "  let mixed = old_bits",
+             "end",
+             "let errors = mixed + other + unsettled",
+             "if abs(offset_ns - offset_set) > 0.1",
+             "  echo SLEEP rose $&offset_ns ns from CLK, not at the offset $&offset_set ns",
+             "else",
+             "  if vvdd_end > low",
+             "    echo VVDD stayed at $&vvdd_end V, sleep was never entered",
+             "  else",
+             "    let entry_ns = (t_off - t_clk) * 1e9",
+             "    print offset_ns",
+             "    print entry_ns",
+             "    print wordline_v",
+             "    print errors",
+             "    if new_bits = 16",
+             "      let written = 1",
+             "      print written",
+             "    end",
+             "    if old_bits = 16",
+             "      let written = 0",
+             "      print written",
+             "    end",
+             "  end",
+             "end"]
     return lines + control(body)
 
 

@@ -62,8 +62,8 @@ XH5  VVDD HDR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=4
 XH6  VVDD HDR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XH7  VVDD HDR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* VVDD discharge in sleep, 16 um to bring 9 pF below 10% of VDD within 5 ns
-* of READY falling at ss
+* VVDD discharge in sleep, 16 um to bring 9 pF below 10% of VDD about 3.3 ns
+* after READY falls at ss in the sleep-entry bench
 XDIS VVDD SLEEP_I VSS VSS sky130_fd_pr__nfet_01v8 w=16.00 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * VVDD decoupling, about 9 pF of MIM
