@@ -456,10 +456,10 @@ let mixed = old_bits
 if new_bits < old_bits
   let mixed = new_bits
 end
-if offset_ns <= -0.4
+if offset_set <= -0.4
   let mixed = new_bits
 end
-if offset_ns >= 0
+if offset_set >= 0
   let mixed = old_bits
 end
 let errors = mixed + other + unsettled

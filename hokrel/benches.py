@@ -326,16 +326,19 @@ def sleep_entry_bench():
         else:
             relation = "<" if stored_word(r) >> c & 1 else ">"
             body += [f"if held_{name} {relation} 0", "  let other = other + 1", "end"]
+    # The rule is applied at the set offset. The pins differ from it by the
+    # bench drivers' skew, a few ps, which would otherwise let offset 0 pass
+    # with the write dropped.
     body += ["let offset_ns = (t_sleep - t_clk) * 1e9",
              "let old_bits = 16 - new_bits",
              "let mixed = old_bits",
              "if new_bits < old_bits",
              "  let mixed = new_bits",
              "end",
-             f"if offset_ns <= -{SLEEP_SETUP_NS:g}",
+             f"if offset_set <= -{SLEEP_SETUP_NS:g}",
              "  let mixed = new_bits",
              "end",
-             f"if offset_ns >= {SLEEP_HOLD_NS:g}",
+             f"if offset_set >= {SLEEP_HOLD_NS:g}",
              "  let mixed = old_bits",
              "end",
              "let errors = mixed + other + unsettled",

@@ -1,13 +1,11 @@
 * ==============================================================================
 * hokrel_header.spice - sleep header, cycle-start arbiter, VVDD detector, ready
 * ==============================================================================
-* Everything here is on the always-on VDD. A cycle starts only when the
-* arbiter grants its request, and sleep is entered only when the arbiter has
-* granted SLEEP and the macro is idle. Whichever request came first wins, so a
-* started cycle always completes and an edge that SLEEP beats does nothing.
-* Leaving sleep is immediate. VVDD is pulled to VSS in sleep, which keeps gated
-* nets out of mid-rail and off the always-on gates' inputs. Gates whose output
-* is low in sleep are the hvt cells, to keep their off pull-ups from leaking.
+* Everything here is on the always-on VDD. A cycle starts only on the
+* arbiter's grant, and sleep only on its grant to SLEEP while the macro is
+* idle, so a started cycle always ends before the header turns off. Gates whose
+* output is low in sleep are hvt cells. VVDD is pulled to VSS in sleep, which
+* keeps gated nets out of mid-rail and off the always-on gates' inputs.
 .subckt hokrel_header SLEEP CLK IDLE GOREQ GRANT_N READY READY_N VDD VVDD VSS
 * clock
 XCK0 CLK   CLKA_N VDD VSS hokrel_inv_aon
@@ -21,14 +19,16 @@ XSD3 SD3   SD4    VDD VSS hokrel_inv_aon wn=0.42 wp=0.42
 XSD4 SD4   SD5    VDD VSS hokrel_inv_aon wn=0.42 wp=0.42
 XSD5 SD5   SLEEP_D VDD VSS hokrel_inv_aon wn=0.42 wp=0.42
 
-* arbiter, cross-coupled pair
+* arbiter, cross-coupled pair, 0.84 um NFETs for a quick grant
 XMX0 SLEEP_D MC_N MS_N VDD VSS hokrel_nand2_aon wn=0.84 wp=0.84
 XMX1 GOREQ   MS_N MC_N VDD VSS hokrel_nand2_aon wn=0.84 wp=0.84
 CWMS MS_N  VSS 1f
 CWMC MC_N  VSS 1f
 
 * Metastability filter. A grant rises only once the pair has split by a PFET
-* threshold, so both grants stay low while the pair resolves.
+* threshold, so both grants stay low while the pair resolves. The PFETs are
+* regular-Vt for speed and draw nothing in sleep, where each has its source and
+* drain at one level.
 XFS0 SGR   MS_N  MC_N VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XFS1 SGR   MS_N  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFC0 CGR   MC_N  MS_N VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
