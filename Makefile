@@ -9,7 +9,7 @@ RUNS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup benches read offset200 test signoff pending check clean
+.PHONY: setup benches read offset200 crossings test signoff pending check clean
 
 # system and Python packages
 setup: $(VENV)/.done
@@ -32,6 +32,11 @@ read: benches
 # amplifier offset over 200 seeded samples, outside CI
 offset200: setup
 	$(SIGNOFF) sim signoff/hokrel.toml offset --corner tt --samples 200 --out build/signoff/offset200
+
+# each bench's shortest run at the crossings of the supply and temperature
+# ranges, and with the passives set against the transistors, outside CI
+crossings: benches
+	bash sweeps/crossings.sh
 
 test: setup
 	$(PYTHON) -m pytest -q tests
