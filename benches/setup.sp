@@ -81,51 +81,51 @@ VS_SLEEP S_SLEEP 0 PWL(0 0 2.0000n 0 2.1000n {vdd})
 XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
 
 * inputs
-VS_CEN S_CEN 0 PWL(0 0 33.4000n 0 33.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_CEN S_CEN 0 PWL(0 0 33.4300n 0 33.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_WEN S_WEN 0 PWL(0 {vdd} 16.9000n {vdd} 17.0000n 0 32.9000n 0 33.0000n {vdd} 48.9000n {vdd} 49.0000n 0 64.9000n 0 65.0000n {vdd})
+VS_WEN S_WEN 0 PWL(0 {vdd} 16.9300n {vdd} 17.0300n 0 32.9300n 0 33.0300n {vdd} 48.9300n {vdd} 49.0300n 0 64.9300n 0 65.0300n {vdd})
 XB_WEN S_WEN WEN VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_TM S_TM 0 PWL(0 0 33.4000n 0 33.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
+VS_TM S_TM 0 PWL(0 0 33.4300n 0 33.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
 XB_TM S_TM TM VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A0 S_A0 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 33.4000n {vdd} 33.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_A0 S_A0 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 33.4300n {vdd} 33.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_A0 S_A0 A0 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A1 S_A1 0 PWL(0 {vdd} 33.4000n {vdd} 33.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd})
+VS_A1 S_A1 0 PWL(0 {vdd} 33.4300n {vdd} 33.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd})
 XB_A1 S_A1 A1 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A2 S_A2 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 33.4000n {vdd} 33.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_A2 S_A2 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 33.4300n {vdd} 33.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_A2 S_A2 A2 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A3 S_A3 0 PWL(0 {vdd} 33.4000n {vdd} 33.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd})
+VS_A3 S_A3 0 PWL(0 {vdd} 33.4300n {vdd} 33.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd})
 XB_A3 S_A3 A3 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D0 S_D0 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
+VS_D0 S_D0 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
 XB_D0 S_D0 D0 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D1 S_D1 0 PWL(0 {vdd} 25.4000n {vdd} 25.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_D1 S_D1 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_D1 S_D1 D1 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D2 S_D2 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
+VS_D2 S_D2 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
 XB_D2 S_D2 D2 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D3 S_D3 0 PWL(0 {vdd} 25.4000n {vdd} 25.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_D3 S_D3 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_D3 S_D3 D3 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D4 S_D4 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
+VS_D4 S_D4 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
 XB_D4 S_D4 D4 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D5 S_D5 0 PWL(0 {vdd} 25.4000n {vdd} 25.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_D5 S_D5 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_D5 S_D5 D5 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D6 S_D6 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
+VS_D6 S_D6 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
 XB_D6 S_D6 D6 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D7 S_D7 0 PWL(0 {vdd} 25.4000n {vdd} 25.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_D7 S_D7 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_D7 S_D7 D7 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D8 S_D8 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
+VS_D8 S_D8 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
 XB_D8 S_D8 D8 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D9 S_D9 0 PWL(0 {vdd} 25.4000n {vdd} 25.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_D9 S_D9 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_D9 S_D9 D9 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D10 S_D10 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
+VS_D10 S_D10 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
 XB_D10 S_D10 D10 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D11 S_D11 0 PWL(0 {vdd} 25.4000n {vdd} 25.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_D11 S_D11 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_D11 S_D11 D11 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D12 S_D12 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
+VS_D12 S_D12 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
 XB_D12 S_D12 D12 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D13 S_D13 0 PWL(0 {vdd} 25.4000n {vdd} 25.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_D13 S_D13 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_D13 S_D13 D13 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D14 S_D14 0 PWL(0 0 25.4000n 0 25.5000n {vdd} 41.4000n {vdd} 41.5000n 0 49.4000n 0 49.5000n {vdd} 57.4000n {vdd} 57.5000n 0 65.4000n 0 65.5000n {vdd})
+VS_D14 S_D14 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
 XB_D14 S_D14 D14 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D15 S_D15 0 PWL(0 {vdd} 25.4000n {vdd} 25.5000n 0 41.4000n 0 41.5000n {vdd} 49.4000n {vdd} 49.5000n 0 57.4000n 0 57.5000n {vdd} 65.4000n {vdd} 65.5000n 0)
+VS_D15 S_D15 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
 XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 
 * deep sleep start

@@ -117,6 +117,8 @@ def stimulus(cycles, initial=None, clock_high_ns=None, sleep_steps=None):
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 LAUNCH_LEAD_NS = 2.0
 CLOCK_DRIVE = 4
+# setup bench, every corner, schematic: 0.025 to 0.048 ns
+CLOCK_LAG_NS = 0.03
 
 
 def launch_steps(cycles, pin):
@@ -168,14 +170,14 @@ def lead_steps(cycles, pin, lead_ns):
 
 
 def timed_stimulus(cycles, leads, sleep_steps):
-    """Each pin group changes its own lead before the edge. The clock driver
-    is sized for the macro's CLK load, so its pin edge lags its source about
-    as much as a data pin's does; the setup bench measures the lead applied."""
+    """Each pin group changes its own lead before the edge, as seen at the
+    pins. The CLK pin lags its source by CLOCK_LAG_NS more than a data pin, so
+    the sources move that much later; the setup bench measures the lead."""
     lines = ["* clock", *driver_lines("CLK", clock_steps(cycles), drive=CLOCK_DRIVE)]
     lines += ["", "* sleep", *driver_lines("SLEEP", sleep_steps), "", "* inputs"]
     for pin in PINS:
         if pin != "SLEEP":
-            lines += driver_lines(pin, lead_steps(cycles, pin, leads[pin_group(pin)]))
+            lines += driver_lines(pin, lead_steps(cycles, pin, leads[pin_group(pin)] - CLOCK_LAG_NS))
     return lines
 
 

@@ -5,7 +5,7 @@
 import pytest
 
 from hokrel import benches
-from hokrel.stimulus import (LAUNCH_LEAD_NS, PINS, Cycle, driver_lines, launch_steps,
+from hokrel.stimulus import (CLOCK_LAG_NS, LAUNCH_LEAD_NS, PINS, Cycle, driver_lines, launch_steps,
                              launched_stimulus, lead_steps, pin_group, timed_stimulus)
 
 # ------------------------------------------------------------------------------
@@ -72,7 +72,7 @@ def test_lead_steps_refuse_bad_leads():
 
 
 def test_timed_stimulus_uses_each_group_lead():
-    leads = {"A": 0.3, "D": 0.2, "CEN": 0.4, "WEN": 0.7, "TM": 0.1}
+    leads = {"A": 0.3 + CLOCK_LAG_NS, "D": 0.2, "CEN": 0.4 + CLOCK_LAG_NS, "WEN": 0.7, "TM": 0.1}
     lines = timed_stimulus(CYCLES, leads, [(0.0, True), (2.0, False)])
     cen = next(line for line in lines if line.startswith("VS_CEN "))
     a1 = next(line for line in lines if line.startswith("VS_A1 "))
@@ -162,6 +162,6 @@ def test_capture_start_state_is_the_inverse_of_the_writes():
 def test_setup_deck_applies_stated_leads():
     deck = "\n".join(benches.setup_bench())
     cen = next(line for line in deck.splitlines() if line.startswith("VS_CEN "))
-    lead = benches.SETUP_NS["CEN"]
+    lead = benches.SETUP_NS["CEN"] - CLOCK_LAG_NS
     assert f"{34 - lead:.4f}n" in cen
     assert "print setup_margin_ns" in deck and "print errors" in deck
