@@ -76,7 +76,7 @@ CQ15 Q15 0 10f
 
 * pin drivers
 VS_CLK S_CLK 0 PWL(0 {vdd} 16.0000n {vdd} 16.1000n 0 18.5000n 0 18.6000n {vdd} 26.0000n {vdd} 26.1000n 0 28.5000n 0 28.6000n {vdd} 36.0000n {vdd} 36.1000n 0 38.5000n 0 38.6000n {vdd} 46.0000n {vdd} 46.1000n 0 48.5000n 0 48.6000n {vdd} 56.0000n {vdd} 56.1000n 0 58.5000n 0 58.6000n {vdd} 66.0000n {vdd} 66.1000n 0 68.5000n 0 68.6000n {vdd} 76.0000n {vdd} 76.1000n 0 78.5000n 0 78.6000n {vdd} 86.0000n {vdd} 86.1000n 0 88.5000n 0 88.6000n {vdd} 96.0000n {vdd} 96.1000n 0 98.5000n 0 98.6000n {vdd} 106.0000n {vdd} 106.1000n 0 108.5000n 0 108.6000n {vdd} 116.0000n {vdd} 116.1000n 0 118.5000n 0 118.6000n {vdd} 126.0000n {vdd} 126.1000n 0 128.5000n 0 128.6000n {vdd} 136.0000n {vdd} 136.1000n 0 138.5000n 0 138.6000n {vdd} 146.0000n {vdd} 146.1000n 0 148.5000n 0 148.6000n {vdd} 156.0000n {vdd} 156.1000n 0 158.5000n 0 158.6000n {vdd} 166.0000n {vdd} 166.1000n 0 168.5000n 0 168.6000n {vdd} 176.0000n {vdd} 176.1000n 0 178.5000n 0 178.6000n {vdd} 186.0000n {vdd} 186.1000n 0 188.5000n 0 188.6000n {vdd} 196.0000n {vdd} 196.1000n 0 198.5000n 0 198.6000n {vdd} 206.0000n {vdd} 206.1000n 0 208.5000n 0 208.6000n {vdd} 216.0000n {vdd} 216.1000n 0 218.5000n 0 218.6000n {vdd} 226.0000n {vdd} 226.1000n 0 228.5000n 0 228.6000n {vdd} 236.0000n {vdd} 236.1000n 0 238.5000n 0 238.6000n {vdd} 246.0000n {vdd} 246.1000n 0 248.5000n 0 248.6000n {vdd} 256.0000n {vdd} 256.1000n 0 258.5000n 0 258.6000n {vdd} 266.0000n {vdd} 266.1000n 0 268.5000n 0 268.6000n {vdd} 276.0000n {vdd} 276.1000n 0 278.5000n 0 278.6000n {vdd} 286.0000n {vdd} 286.1000n 0 288.5000n 0 288.6000n {vdd} 296.0000n {vdd} 296.1000n 0 298.5000n 0 298.6000n {vdd} 306.0000n {vdd} 306.1000n 0 308.5000n 0 308.6000n {vdd} 316.0000n {vdd} 316.1000n 0 318.5000n 0 318.6000n {vdd} 326.0000n {vdd} 326.1000n 0 328.5000n 0 328.6000n {vdd} 336.0000n {vdd} 336.1000n 0 338.5000n 0 338.6000n {vdd})
-XB_CLK S_CLK CLK VB 0 hokrel_inv wn=0.84 wp=1.68
+XB_CLK S_CLK CLK VB 0 hokrel_inv wn=3.36 wp=6.72
 VS_CEN S_CEN 0 PWL(0 0 11.0000n 0 11.1000n {vdd})
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_WEN S_WEN 0 PWL(0 0 19.0000n 0 19.1000n {vdd} 179.0000n {vdd} 179.1000n 0)

@@ -74,7 +74,7 @@ CQ15 Q15 0 10f
 
 * pin drivers
 VS_CLK S_CLK 0 PWL(0 {vdd} 16.0000n {vdd} 16.1000n 0 21.0000n 0 21.1000n {vdd} 26.0000n {vdd} 26.1000n 0 31.0000n 0 31.1000n {vdd} 36.0000n {vdd} 36.1000n 0 46.0000n 0 46.1000n {vdd} 56.0000n {vdd} 56.1000n 0 66.0000n 0 66.1000n {vdd} 76.0000n {vdd} 76.1000n 0 81.0000n 0 81.1000n {vdd})
-XB_CLK S_CLK CLK VB 0 hokrel_inv wn=0.84 wp=1.68
+XB_CLK S_CLK CLK VB 0 hokrel_inv wn=3.36 wp=6.72
 VS_CEN S_CEN 0 PWL(0 0 11.0000n 0 11.1000n {vdd})
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_WEN S_WEN 0 PWL(0 0 11.0000n 0 11.1000n {vdd} 21.5000n {vdd} 21.6000n 0)

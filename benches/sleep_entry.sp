@@ -79,7 +79,7 @@ VOFFSET OFFSET 0 {offset}
 
 * pin drivers
 VS_CLK S_CLK 0 PWL(0 {vdd} 14.0000n {vdd} 14.1000n 0 19.0000n 0 19.1000n {vdd})
-XB_CLK S_CLK CLK VB 0 hokrel_inv wn=0.84 wp=1.68
+XB_CLK S_CLK CLK VB 0 hokrel_inv wn=3.36 wp=6.72
 VS_CEN S_CEN 0 PWL(0 0 9.0000n 0 9.1000n {vdd})
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_WEN S_WEN 0 PWL(0 0 9.0000n 0 9.1000n {vdd})

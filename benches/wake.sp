@@ -74,7 +74,7 @@ CQ15 Q15 0 10f
 
 * pin drivers
 VS_CLK S_CLK 0 PWL(0 {vdd} 0.8000n {vdd} 0.9000n 0 1.4000n 0 1.5000n {vdd} 2.0000n {vdd} 2.1000n 0 2.6000n 0 2.7000n {vdd} 2.8000n {vdd} 2.9000n 0 3.1500n 0 3.2500n {vdd} 3.5000n {vdd} 3.6000n 0 4.2000n 0 4.3000n {vdd} 10.0000n {vdd} 10.1000n 0 12.0000n 0 12.1000n {vdd} 14.0000n {vdd} 14.1000n 0 16.0000n 0 16.1000n {vdd})
-XB_CLK S_CLK CLK VB 0 hokrel_inv wn=0.84 wp=1.68
+XB_CLK S_CLK CLK VB 0 hokrel_inv wn=3.36 wp=6.72
 VS_CEN S_CEN 0 PWL(0 0 0.2000n 0 0.3000n {vdd} 4.7000n {vdd} 4.8000n 0 12.5000n 0 12.6000n {vdd})
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_WEN S_WEN 0 PWL(0 0 0.2000n 0 0.3000n {vdd} 4.7000n {vdd} 4.8000n 0)

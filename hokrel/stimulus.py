@@ -91,6 +91,10 @@ def source_level(bit):
     return "0" if bit else "{vdd}"
 
 
+# a clock buffer for the CLK pin's 45 fF of latch clock devices and wire
+CLOCK_DRIVE = 4
+
+
 def driver_lines(name, steps, drive=1):
     """A PWL source and bench inverter for one pin; the source is inverted."""
     levels = [(t, source_level(bit)) for t, bit in steps]
@@ -101,7 +105,7 @@ def driver_lines(name, steps, drive=1):
 def stimulus(cycles, initial=None, clock_high_ns=None, sleep_steps=None):
     initial = initial or {}
     lines = ["* pin drivers"]
-    lines += driver_lines("CLK", clock_steps(cycles, clock_high_ns))
+    lines += driver_lines("CLK", clock_steps(cycles, clock_high_ns), drive=CLOCK_DRIVE)
     for pin in PINS:
         if pin == "SLEEP" and sleep_steps is not None:
             steps = sleep_steps
@@ -116,7 +120,6 @@ def stimulus(cycles, initial=None, clock_high_ns=None, sleep_steps=None):
 # ------------------------------------------------------------------------------
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 LAUNCH_LEAD_NS = 2.0
-CLOCK_DRIVE = 4
 # setup bench, every corner, schematic: 0.025 to 0.048 ns
 CLOCK_LAG_NS = 0.03
 
