@@ -60,27 +60,26 @@ CWSC   SC  0 {wire_amplifier}
 * ------------------------------------------------------------------------------
 * Sense enable and isolation
 * ------------------------------------------------------------------------------
-* The final SAE, ISO and wordline end gates of the sense timing in a
-* production read, with their sizes and the loads of the slice. The production
-* tap comes from a bench inverter of the chain stage's size, and the screen
-* input SS_N stays high.
-XTPDRV TAP_IN TAP_P VDD 0 hokrel_inv wn=0.42 wp=0.84
-XC2N   TAP_P VDD  0    C2N  VDD 0 hokrel_nand3 wn=0.42 wp=0.42
+* The final SAE, ISO and reset gates of the sense timing in a production
+* read, with their sizes and the loads of the slice. The production tap comes
+* from a NOR2 of the production trip's size with WRITE low, and it also ends
+* the wordline, so it carries the wordline end gates. The screen input SS_N
+* stays high.
+XTPDRV TAP_IN 0   TAP_P VDD 0 hokrel_nor2 wn=2.00 wp=1.68
 XSE1   VDD  TAP_P SP_N VDD 0 hokrel_nand2 wn=1.00 wp=1.00
 XSE2   VDD  SP_N  SAE  VDD 0 hokrel_nand2 wn=2.00 wp=2.50
 XIS0   VDD  SP_N  VDD  ISO VDD 0 hokrel_nand3 wn=1.50 wp=1.50
 XRS0   VDD  SP_N  VDD  RST VDD 0 hokrel_nand3 wn=0.84 wp=0.84
-XWO0   VDD  SP_N  WOFF VDD 0 hokrel_nand2 wn=2.00 wp=2.00
-CWSAE  SAE  0 12f
-CWISO  ISO  0 12f
-CWWOFF WOFF 0 5f
+CWSAE  SAE   0 12f
+CWISO  ISO   0 12f
+CWWOFF TAP_P 0 5f
 
-* wordline end gates on WOFF, four high predecode and one replica gate
-XWOL0  0 WOFF WOL0 VDD 0 hokrel_nor2 wn=1.26 wp=3.36
-XWOL1  0 WOFF WOL1 VDD 0 hokrel_nor2 wn=1.26 wp=3.36
-XWOL2  0 WOFF WOL2 VDD 0 hokrel_nor2 wn=1.26 wp=3.36
-XWOL3  0 WOFF WOL3 VDD 0 hokrel_nor2 wn=1.26 wp=3.36
-XWOL4  0 WOFF WOL4 VDD 0 hokrel_nor2 wn=0.84 wp=1.68
+* wordline end gates on TAP_P, four high predecode and one replica gate
+XWOL0  0 TAP_P WOL0 VDD 0 hokrel_nor2 wn=0.84 wp=2.00
+XWOL1  0 TAP_P WOL1 VDD 0 hokrel_nor2 wn=0.84 wp=2.00
+XWOL2  0 TAP_P WOL2 VDD 0 hokrel_nor2 wn=0.84 wp=2.00
+XWOL3  0 TAP_P WOL3 VDD 0 hokrel_nor2 wn=0.84 wp=2.00
+XWOL4  0 TAP_P WOL4 VDD 0 hokrel_nor2 wn=0.84 wp=1.68
 
 * gates of the other 15 tails and 30 isolation devices, each as one device of
 * their total width

@@ -20,10 +20,10 @@ XH0  A3N A2N WLEN NH0 VVDD VSS hokrel_nand3
 XH1  A3N A2  WLEN NH1 VVDD VSS hokrel_nand3
 XH2  A3  A2N WLEN NH2 VVDD VSS hokrel_nand3
 XH3  A3  A2  WLEN NH3 VVDD VSS hokrel_nand3
-XIH0 NH0 WOFF PH0 VVDD VSS hokrel_nor2 wn=1.26 wp=3.36
-XIH1 NH1 WOFF PH1 VVDD VSS hokrel_nor2 wn=1.26 wp=3.36
-XIH2 NH2 WOFF PH2 VVDD VSS hokrel_nor2 wn=1.26 wp=3.36
-XIH3 NH3 WOFF PH3 VVDD VSS hokrel_nor2 wn=1.26 wp=3.36
+XIH0 NH0 WOFF PH0 VVDD VSS hokrel_nor2 wn=0.84 wp=2.00
+XIH1 NH1 WOFF PH1 VVDD VSS hokrel_nor2 wn=0.84 wp=2.00
+XIH2 NH2 WOFF PH2 VVDD VSS hokrel_nor2 wn=0.84 wp=2.00
+XIH3 NH3 WOFF PH3 VVDD VSS hokrel_nor2 wn=0.84 wp=2.00
 * wire estimate, predecode lines along the drivers
 CWL0 PL0 VSS 5f
 CWL1 PL1 VSS 5f

@@ -13,6 +13,7 @@
 * so the fifteen load columns and the replica follow the drawn column.
 .param wire_bitline   = 8f
 .param wire_amplifier = 2f
+.param wire_replica   = 2f
 
 .subckt hokrel_replica WLEN WOFF PRE_N RBL VDD VVDD VSS
 * replica wordline path, the predecode gate and a quarter-size row driver
@@ -53,9 +54,11 @@ XL15 RBL RBLB VSS VDD VSS hokrel_bitcell_load
 XPRE RBL RBLB PRE_N VVDD hokrel_precharge
 XWD  RBL RBLB VVDD VSS VVDD VSS hokrel_write_driver
 XSA  RBL RBLB VSS VSS VVDD RST RSC VVDD VSS hokrel_sense_amp
-XOL  RST ROL  VVDD VSS hokrel_inv
+XOL  RST ROL  VSS  VSS hokrel_inv
 CWRBL  RBL  VSS {wire_bitline}
 CWRBLB RBLB VSS {wire_bitline}
 CWRST  RST  VSS {wire_amplifier}
 CWRSC  RSC  VSS {wire_amplifier}
+* RBL on to the trip gates of the sense timing
+CWTRIP RBL  VSS {wire_replica}
 .ends hokrel_replica

@@ -1,19 +1,26 @@
 * ==============================================================================
-* hokrel_sense_timing.spice - replica trip, delay chain, SAE and DONE
+* hokrel_sense_timing.spice - replica trips, write chain, SAE and DONE
 * ==============================================================================
-* Every chain stage is gated by TRIP, so the whole chain clears two gate delays
-* after the replica bitline is precharged again. The screen tap is TRIP itself.
-* TM picks the tap for reads only, and DONE always waits for the write tap.
-.subckt hokrel_sense_timing RBL TM READ WRITE SAE WOFF RST_N ISO TRIP TAP_W VVDD VSS
-* trip inverter, skewed high to cut the replica swing
-XTR  RBL   TRIP  VVDD VSS hokrel_inv wn=0.84 wp=4.00
+* Two gates trip on the replica bitline at different levels. The screen tap
+* TRIP trips early and the production tap TAP_P late, so the screen time is a
+* fixed share of the replica delay rather than the replica delay less one
+* chain stage. TAP_P is also WOFF, which ends a read's wordline and the
+* replica wordline. TM picks the tap for reads only, and DONE always waits for
+* the write tap.
+.subckt hokrel_sense_timing RBL TM READ WRITE SAE TAP_P RST_N ISO TRIP TAP_W VVDD VSS
+* screen trip, long pull-down so that it trips high on RBL
+XTR  RBL   TRIP  VVDD VSS hokrel_inv wn=0.42 wp=3.00 lgn=0.80
 
-* delay chain
-* production tap after one stage
+* production trip, reads only, into its SAE gate, four predecode gates and
+* the replica wordline gate
+XTP  RBL   WRITE TAP_P VVDD VSS hokrel_nor2 wn=1.00 wp=4.00
+CWWOFF TAP_P VSS 5f
+
+* write chain, four stages from TRIP, each gated by TRIP so that the chain
+* clears two gate delays after RBL is precharged again
 XC1N TRIP  TRIP  C1N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
-XC1I C1N  TAP_P VVDD VSS hokrel_inv wn=0.42 wp=0.84
-* on to the write tap, four stages from TRIP, idle in reads
-XC2N TAP_P TRIP  WRITE C2N VVDD VSS hokrel_nand3 wn=0.42 wp=0.42
+XC1I C1N  C1    VVDD VSS hokrel_inv wn=0.42 wp=0.84
+XC2N C1    TRIP  WRITE C2N VVDD VSS hokrel_nand3 wn=0.42 wp=0.42
 XC2I C2N  C2    VVDD VSS hokrel_inv wn=0.42 wp=0.84
 XC3N C2    TRIP  C3N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC3I C3N  C3    VVDD VSS hokrel_inv wn=0.42 wp=0.84
@@ -32,12 +39,6 @@ XSE0 SCR   TRIP  SS_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE1 PRD   TAP_P SP_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=2.00 wp=2.50
 CWSAE SAE VSS 12f
-
-* wordline end, a copy of SAE for the high predecode and the replica
-* wordline gate, so that a read's wordline falls three gates after SAE
-* rather than after the WLEN reset
-XWO0 SS_N  SP_N  WOFF  VVDD VSS hokrel_nand2 wn=2.00 wp=2.00
-CWWOFF WOFF VSS 5f
 
 * isolation, SAE or a write
 XIS0 SS_N  SP_N  READ  ISO VVDD VSS hokrel_nand3 wn=1.50 wp=1.50
