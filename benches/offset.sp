@@ -65,7 +65,7 @@ CWSC   SC  0 {wire_amplifier}
 * from a NOR2 of the production trip's size with WRITE low, and it also ends
 * the wordline, so it carries the wordline end gates. The screen input SS_N
 * stays high.
-XTPDRV TAP_IN 0   TAP_P VDD 0 hokrel_nor2 wn=2.00 wp=1.68
+XTPDRV TAP_IN 0   TAP_P VDD 0 hokrel_nor2 wn=1.00 wp=4.00
 XSE1   VDD  TAP_P SP_N VDD 0 hokrel_nand2 wn=1.00 wp=1.00
 XSE2   VDD  SP_N  SAE  VDD 0 hokrel_nand2 wn=2.00 wp=2.50
 XIS0   VDD  SP_N  VDD  ISO VDD 0 hokrel_nand3 wn=1.50 wp=1.50

@@ -5,12 +5,15 @@
 * the current of sixteen real cells. RBL carries the same cells' junctions,
 * precharge, write driver, amplifier input and wire as a real column. RWL
 * carries only the eight driver gates, so the replica starts a little ahead of
-* the selected wordline. RWL ends with the real wordlines at WOFF.
+* the selected wordline. RWL ends with the real wordlines at WOFF, which is
+* the production trip.
 
 * Wire estimates of every read column and the replica column, the bitline
 * 45 um of metal 1 at 0.18 fF/um and each amplifier node 10 um to its output
 * latch. Once the read column is drawn, its extracted wiring sets both values,
 * so the fifteen load columns and the replica follow the drawn column.
+* wire_replica is RBL on to the trip gates. Totals from a charge run at tt
+* (schematic): bitline 13.9 fF, amplifier node 6.7 fF, RBL 36.6 fF.
 .param wire_bitline   = 8f
 .param wire_amplifier = 2f
 .param wire_replica   = 2f

@@ -1,12 +1,10 @@
 * ==============================================================================
 * hokrel_sense_timing.spice - replica trips, write chain, SAE and DONE
 * ==============================================================================
-* Two gates trip on the replica bitline at different levels. The screen tap
-* TRIP trips early and the production tap TAP_P late, so the screen time is a
-* fixed share of the replica delay rather than the replica delay less one
-* chain stage. TAP_P is also WOFF, which ends a read's wordline and the
-* replica wordline. TM picks the tap for reads only, and DONE always waits for
-* the write tap.
+* Two gates trip on the replica bitline, the screen tap TRIP early and the
+* production tap TAP_P later. TAP_P is also WOFF, which ends a read's wordline
+* and the replica wordline, and it stays low in writes. TM picks the tap for
+* reads only, and DONE always waits for the write tap.
 .subckt hokrel_sense_timing RBL TM READ WRITE SAE TAP_P RST_N ISO TRIP TAP_W VVDD VSS
 * screen trip, long pull-down so that it trips high on RBL
 XTR  RBL   TRIP  VVDD VSS hokrel_inv wn=0.42 wp=3.00 lgn=0.80
