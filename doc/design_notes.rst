@@ -131,16 +131,17 @@ that corner, so ready came after the first edge at t_WS. The stages now use
 
 In the same run the sleep-entry bench found VVDD still at 0.39 V 25 ns after
 sleep began at ss, because a 2 um discharge device drains the 9 pF of VVDD
-slowly at 1.6 V and 85 C. The device is now 8 um wide.
+slowly at 1.6 V and 85 C. The device was widened to 8 um, and later to
+16 um (section 21).
 
 12. Simulation cost
 ===================
 
-The slice holds 1618 MOSFETs, and each bench adds 384 in its sixteen kit
-flip-flop loads and two in each pin driver. The full macro holds 2518. The
-table below gives the CPU time of each bench in the `.ci/run` on a clean clone
-of commit 27a2658, read from the start and end times of each run's files,
-with up to eight runs sharing the eight cores.
+The slice holds about 1,950 MOSFETs, and each bench adds two in each pin
+driver and two in each Q load (the D-input stage of a kit flip-flop). The
+table below gives the CPU time of each bench in the `.ci/run` on a clean
+clone of commit 04250f0, read from the start and end times of each run's
+files, with up to eight runs sharing the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -151,43 +152,53 @@ with up to eight runs sharing the eight cores.
      - Longest run, minutes
    * - pattern
      - 10
-     - 70.8
-     - 7.8
-   * - read
-     - 5
-     - 15.4
-     - 3.4
+     - 46.6
+     - 5.1
+   * - read (5 corners, 8 mismatch samples)
+     - 13
+     - 41.0
+     - 4.5
    * - offset
      - 50
-     - 16.5
-     - 0.4
-   * - wake
-     - 10
-     - 14.3
-     - 1.8
+     - 33.1
+     - 1.0
+   * - sleep_entry (4 offsets)
+     - 20
+     - 30.5
+     - 1.9
    * - wake_stopped
      - 10
-     - 12.7
-     - 1.5
-   * - sleep_entry
+     - 17.8
+     - 1.9
+   * - wake
+     - 10
+     - 12.9
+     - 1.6
+   * - setup
      - 5
-     - 13.8
-     - 3.0
-   * - sleep
-     - 1
-     - 1.4
-     - 1.4
+     - 12.2
+     - 2.6
+   * - capture
+     - 5
+     - 11.4
+     - 2.6
+   * - sleep (both clock levels)
+     - 3
+     - 7.0
+     - 3.3
    * - snm
      - 1
      - under 0.1
      - under 0.1
 
-The pattern bench runs 32 cycles of 10 ns, so a clock cycle of the slice cost
-about 13 to 15 s in that run. The sign-off took 19 minutes for its rows and
-3 minutes for the planted fault, and the whole `.ci/run` 23 minutes with 158
-CPU-minutes. Every slice run holds about 2 GB of memory, almost all of it
-ngspice's own device data rather than saved traces, so no more than about ten
-slice runs fit in the machine's 24 GB at once.
+The sign-off took 27.5 minutes for its rows and 2.9 minutes for the planted
+fault, and the whole `.ci/run` 30.5 minutes with 210 CPU-minutes, just over
+the aim of 30 minutes. KLU for every run took the read bench at tt from 3.2
+to 2.7 minutes with identical figures, and a 200 ps print step in the pattern
+bench took half 0 at tt from 6.3 to 4.5 minutes with the same error counts
+(both outside CI, on the first cut). A machine half as fast would need about
+an hour, so the benches still need to get cheaper before the model and
+the drawn column add their runs.
 
 13. Runs outside CI at the crossings
 ====================================
@@ -227,6 +238,16 @@ was not run. The only kit passive in the slice is the MIM decoupling on VVDD,
 so it bears on the wake benches, which have not yet been run that way. The
 pattern, wake and sleep benches were not run at the crossings.
 
+Those runs were made on the first cut. The circuit has since changed in its
+input latches, sleep entry and sense timing, and the crossing runs have not
+been repeated on it. `make crossings` runs the whole set (read, pattern half
+0, wake, wake_stopped, sleep_entry, sleep, capture, setup, offset with one
+sample, and snm at ss and sf at -40 C, ff at -40 C, ff at 1.6 V and 85 C, and
+fs at 1.95 V and 85 C; read and wake with the passives set against the
+transistors) with the corners of sweeps/crossings.toml, and collects every
+figure in build/crossings/figures.txt. Until it has been run and recorded here,
+the corners are not closed at the crossings.
+
 14. Replica driver below minimum width
 ======================================
 
@@ -243,3 +264,135 @@ every cell metastable, drawing about 395 uA of crowbar current. The sleep
 bench therefore holds the stored state and the header latches by initial
 conditions and reads the current at the end of a 2 us transient, after
 checking that every cell and latch holds and that the current has settled.
+
+16. SLEEP ignored with the clock stopped high
+=============================================
+
+The sleep latch was enabled only while CLK was low, so with CLK held high the
+header stayed on and the sleep bench at ff drew 7.84 uA. The latch is
+replaced by an arbiter between SLEEP and the cycle request, and sleep is
+entered on SLEEP's grant whenever the macro is idle. The sleep bench at ff
+now gives 8.6 nA with CLK high.
+
+17. SLEEP just after a write edge lost the write
+================================================
+
+The sleep latch closed about three gates after CLK rose, after WLEN had been
+set, so READY fell and the header turned off under the write (ss, SLEEP
+0.04 ns after the edge). A cycle now starts only on the arbiter's grant, and
+the sleep state is set only on SLEEP's grant while IDLE is high, so a started
+cycle ends before READY falls. SLEEP reaches the arbiter through six hvt
+inverters. Without them SLEEP won races up to 0.1 to 0.2 ns after the edge,
+so a SLEEP launched by a flip-flop on the same edge could drop that edge's
+write. A deck of the header and control alone placed the race 0.06 to
+0.24 ns before the edge at the pins over the corners and both temperature
+ends.
+
+18. Slow cycle grant
+====================
+
+The first arbiter, with 0.42 um pair PFETs and 0.84 um filter PFETs, delayed
+the grant by 0.174 ns against 0.030 ns for the inverter it replaced, and read
+access rose 0.145 ns at tt. Wider pair and filter devices, a 0.84/0.84 grant
+inverter and a short grant wire (the arbiter beside the control) brought the
+delay to 0.139 ns.
+
+19. Always-on leakage
+=====================
+
+A DC run of single off devices at ff, 1.95 V, 85 C gave 49 nA/um for
+pfet_01v8 at L 0.15, 0.07 nA/um for pfet_01v8_hvt and 3.8 pA/um for
+pfet_01v8 at L 0.5. The always-on gates whose output is low in sleep now use
+the hvt cells (hokrel_inv_aon, hokrel_nand2_aon, hokrel_nand3_aon). Sleep
+current at ff fell from 0.422 to 0.0086 uA.
+
+20. Ready latch kept its state through a sleep with CLK high
+============================================================
+
+With sleep entered while CLK is high, the transparent-low ready latch could
+keep a high state through the sleep and let READY rise again with CLK still
+high. READY is now a set-reset latch of NAND gates, set only while CLK is low
+and cleared at once when the VVDD detector's output falls.
+
+21. Slow sleep entry at ss
+==========================
+
+A write at ss keeps IDLE low until about 4 ns after the edge, because the
+replica recharges slowly. READY then fell 4.9 ns after the edge, and the 8 um
+discharge needed about 7 ns more to bring VVDD below 10% of VDD. The device
+is now 16 um and takes about 3.3 ns.
+
+22. Wake bench edge missed the ramp
+===================================
+
+A forbidden edge 0.8 ns after the release met VVDD at 6% at ss, -40 C, while
+at ff, -40 C READY already rises 1.74 ns after the release. A second ramp
+edge 1.5 ns after the release is held high for 0.7 ns, and meets VVDD at 47
+to 95% across the corners.
+
+23. Input latch storage node too slow
+=====================================
+
+The first latch closed by the CLK pin kept the old cell's outputs, so its
+storage node was also the QN port that drives the predecode, WRITE and DN,
+behind a pull-up stack three devices high. In the setup bench at ss, with the
+inputs 0.3 ns ahead of the edge, A0N had not risen when the CLK device cut
+the stack, and the keeper restored the old address. The storage node now
+drives only the Q inverter, and QN comes from a second inverter. The node
+settles in about 0.55 ns at ss.
+
+24. A write after a read stored the old data
+============================================
+
+The data latches open only ahead of a write, so a write that follows a read
+waits for WEN to open them. Through the WEN latch that path took 1.48 ns at
+ss, and with WEN 0.7 ns ahead row 15 kept its old word. LD now takes WEN from
+the pin through one inverter, which is the same level whenever LD can open
+(CLK low and the macro idle). The path takes 1.04 ns at ss, and WEN's setup
+is 1.1 ns.
+
+25. Read energy with a switching address
+========================================
+
+Alternating the measured reads between rows 15 and 0 raised the read bench's
+energy at tt from 3.969 to 4.165 pJ on the unchanged circuit. VVDD probes per
+block group in a copy of the slice gave, in pJ: columns 1.21, output latches
+0.84, control 0.68, row drivers 0.43, sense timing 0.40, replica 0.36,
+predecode 0.19. A wordline end taken from a copy of SAE saved little,
+because the extra gates cost about what the shorter bitline swing saved. The
+production trip on the replica bitline now ends the wordline directly, and
+the read bench gives 3.98 pJ at tt. The 3.5 pJ wanted ahead of the drawn
+column is not reached. A 2.0/0.5 latch pair would add 0.19 pJ, so the pair is
+still 1.5/0.4.
+
+26. Screen delay from a second replica
+======================================
+
+A second replica bitline with proportionally more drivers, used only in
+screen reads, gave screen ratios of 27 to 83% at tt depending on the driver
+count, because the fixed part of the path (replica wordline rise, gates after
+the trip, the late start of the bitline behind the 250 fF wordline) was as
+long as the replica delay. It was dropped for two trip points on the one
+replica bitline.
+
+27. Clock pin load on the bench driver
+======================================
+
+The input latches put about 45 fF on the CLK pin. The bench's minimum clock
+driver then lagged the data drivers by 25 to 48 ps, which moved the SLEEP
+offsets of the sleep-entry bench by up to 0.11 ns at ff. Every slice bench now
+drives CLK through a bench inverter four times the size of the data drivers.
+
+28. Screen trip on the replica bitline
+======================================
+
+An inverter made PMOS-heavy (3.0 um against a 0.42/2.0 NMOS) to trip high on
+RBL tripped later, not earlier, because the long NMOS loaded RBL and at
+9 mV/ps the gate delay sets the trip point more than the switching threshold
+does. The screen trip is a 0.42/0.80 NMOS against 3.0 um, and the production
+trip a NOR2 of RBL and WRITE. The trip-to-SAE paths (190 and 215 ps at tt)
+and the bitline's start about 150 ps after the wordline's half point make a
+fixed part as long as the replica delay, so with 40% more column and replica
+capacitance the screen ratio moved from 64.8% to 68.8% at tt and 67.3% at sf
+(copies of the read bench with raised wire estimates, schematic). A replica
+wordline started two gates earlier gave a 45% ratio and was not kept.

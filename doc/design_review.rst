@@ -115,7 +115,65 @@ that now covers it.
 ================
 
 A second reading of the plan found the cases below. Each was checked against
-the circuit as built.
+the circuit as built. They are numbered S1 to S5, apart from the plan review
+and the review of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - SLEEP raised just after a write edge cuts the write short, either by
+       dropping ready or by removing VVDD under the wordline.
+     - serious
+     - First fixed by a sleep latch open only while CLK was low and the cycle
+       had ended. That latch is now replaced by the cycle-start arbiter of
+       finding 17.
+     - sleep_entry bench at four offsets, own row sleep_entry
+   * - S2
+     - A flip-flop release of ready swallows the first edge after t_WS when
+       CLK was stopped in sleep.
+     - serious
+     - The ready latch is transparent while CLK is low, so a stopped clock
+       passes ready as soon as VVDD is good.
+     - wake_stopped bench, own row wake_stopped_clock
+   * - S3
+     - A write pulls an amplifier node to about one PFET threshold through the
+       open isolation, near the output latch's switching point.
+     - serious
+     - ISO is high for the whole of a write and WR_N holds both amplifier
+       nodes high.
+     - pattern bench counts any change of Q during a write
+   * - S4
+     - With a 3 ns CLK high time the input latches reopen while the delay
+       taps are still high, so WEN of the next read enables SAE after a
+       write.
+     - serious
+     - Input latches stay closed until WLEN, TRIP and the write tap are low,
+       and the delay chain clears within two gates of TRIP falling.
+     - pattern bench, CLK high for 2.5 ns in every cycle
+   * - S5
+     - A model fitted at one supply a corner leaves its supply law free, and
+       a comparison at that same supply cannot see it.
+     - serious
+     - The model is not built yet. Its fit must use block runs at 1.6, 1.8 and
+       1.95 V for each process corner, and access_error_pct must include a
+       transistor read at a supply outside the fit.
+     - listed in signoff/pending under model
+
+3. Review of the first cut
+==========================
+
+The first cut, with every row met at the five corners on the schematic, was
+reviewed with short simulations of the slice and calculations from the
+netlists and the kit's models. The failing cases below are those of the
+review. The fixes were checked by the runs named in the last column, all on
+the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -127,40 +185,137 @@ the circuit as built.
      - Fix, or reason for none
      - Covered by
    * - 15
-     - SLEEP raised just after a write edge cuts the write short, either by
-       dropping ready or by removing VVDD under the wordline.
+     - The data latches closed 0.88 ns after CLK at ss, so inputs launched by
+       the user's flip-flops on the same edge (clock-to-Q 0.31 to 0.36 ns)
+       were written instead of the old ones. Row 15 read 0xFFFF after a write
+       of 0x5555.
      - serious
-     - SLEEP passes a latch that is open only while CLK is low and the cycle
-       has ended (wordline, trip and write tap low). Leaving sleep is not
-       delayed.
-     - sleep_entry bench, own row sleep_entry
+     - Every input latch (CEN, WEN, TM, A, D) has a PFET driven by the CLK pin
+       next to its storage node and an enable one NOR gate from the pin. TM is
+       latched too. Setup and hold are stated in the README.
+     - capture bench (kit flip-flops on every input), own rows capture_errors
+       and capture_hold_margin; setup bench, own rows setup_errors and
+       setup_margin; every corner
    * - 16
-     - A flip-flop release of ready swallows the first edge after t_WS when
-       CLK was stopped in sleep.
+     - SLEEP was ignored while CLK stopped high: 7.84 uA at ff.
      - serious
-     - The ready latch is transparent while CLK is low, so a stopped clock
-       passes ready as soon as VVDD is good.
-     - wake_stopped bench, own row wake_stopped_clock
+     - SLEEP and the cycle request meet in an arbiter on VDD. Sleep is entered
+       on SLEEP's grant whenever the macro is idle, at either clock level.
+       Gates whose output is low in sleep are hvt cells.
+     - sleep bench with CLK high, own row sleep_current_clock_high
    * - 17
-     - A write pulls an amplifier node to about one PFET threshold through the
-       open isolation, near the output latch's switching point.
+     - SLEEP 0.04 ns after a write's edge at ss dropped READY during the
+       write, and no bit was written.
      - serious
-     - ISO is high for the whole of a write and WR_N holds both amplifier
-       nodes high.
-     - pattern bench counts any change of Q during a write
+     - A cycle starts only on the arbiter's grant, and the sleep state is set
+       only on SLEEP's grant while the macro is idle. SLEEP reaches the
+       arbiter through six hvt inverters, so SLEEP at or after an edge never
+       cancels that edge.
+     - sleep_entry bench at -0.5, 0, +0.05 and +0.3 ns, every corner
    * - 18
-     - With a 3 ns CLK high time the input latches reopen while the delay
-       taps are still high, so WEN of the next read enables SAE after a
-       write.
-     - serious
-     - Input latches stay closed until WLEN, TRIP and the write tap are low,
-       and the delay chain clears within two gates of TRIP falling.
-     - pattern bench, CLK high for 2.5 ns in every cycle
+     - sleep_entry wrote the word it had stored, so a lost write read back
+       correctly.
+     - serious (bench)
+     - Row 15 holds the inverse of the word written. A case ends with the old
+       or the new word as the SLEEP rule of its offset states, never a mix.
+     - sleep_entry bench
    * - 19
-     - A model fitted at one supply a corner leaves its supply law free, and
-       a comparison at that same supply cannot see it.
+     - The wake bench wrote negative PWL times, gave CLK a runt pulse and
+       placed no edge in deep sleep or on the ramp.
+     - serious (bench)
+     - pwl() refuses negative and non-increasing times. The wake bench applies
+       write edges with CEN low in deep sleep, at the release and twice on the
+       ramp, checks that each is ignored, and counts wake-up to the first read
+       the timing rules allow (t_WS after release).
+     - wake bench at both temperature ends, every corner; pytest cases on
+       pwl()
+   * - 20
+     - WL15 stayed on 0.70 ns after SAE at tt, because the reset ran through
+       the WLEN latch and the whole decode, so each bitline moved about
+       24 fC where the split needs 7 fC.
      - serious
-     - The model is not built yet. Its fit must use block runs at 1.6, 1.8 and
-       1.95 V for each process corner, and access_error_pct must include a
-       transistor read at a supply outside the fit.
-     - listed in signoff/pending under model
+     - A second, later trip on the replica bitline (TAP_P, a NOR2 that is idle
+       in writes) fires the production SAE and also ends the read's wordline
+       and the replica wordline through a NOR output stage of the high
+       predecode and of the replica wordline gate. Writes still end by DONE
+       through WLEN. The read energy at tt is 3.98 pJ with the switching
+       address of finding 27. The target of 3.5 pJ ahead of the drawn column
+       is not reached.
+     - read bench, read_energy at tt; still open against the 3.5 pJ target
+   * - 21
+     - With the screen at TRIP and production one stage later, a replica 40%
+       heavier gave 69.3% at tt and 70.0% at sf.
+     - serious
+     - Screen and production now trip at two thresholds of the same replica
+       bitline (TRIP, a long-pulldown inverter skewed high, and TAP_P), so
+       both times follow the replica's discharge. The gates after each trip
+       remain a fixed part about as long as the replica delay, so the screen
+       time is not a fixed fraction of it. With the column, amplifier and
+       replica wire estimates raised to give 40% more capacitance, the ratio
+       was 68.84% at tt and 67.26% at sf, inside the window but without the
+       margin wanted.
+     - read bench, screen_ratio at every corner (62.5 to 66.6%); still open
+       as a margin against the extracted column
+   * - 22
+     - At SAE the amplifier nodes saw 183 mV at ss against 262 mV on the
+       bitlines, and a screen ratio of 53.5%.
+     - minor
+     - The split and ratio at ST and SC are printed by the read bench and
+       held by own rows. They stay 35 to 45% below the bitline figures,
+       because the 0.42 um isolation devices and about 15 fF of node give
+       about 140 ps of lag, and a wider isolation device costs read energy.
+     - read bench, own rows amplifier_split and amplifier_screen_ratio
+   * - 23
+     - Only the critical column would carry the extraction, so the fifteen
+       load columns and the replica would keep schematic estimates.
+     - serious (bench)
+     - The bitline and amplifier wire estimates of every column, load column
+       and the replica are the parameters wire_bitline and wire_amplifier, so
+       one include can replace them with the extracted figures.
+     - to be shown when the column is drawn
+   * - 24
+     - An offset sigma of 8.9 mV was within the sampling error of the 50
+       samples of the 10 mV limit.
+     - serious
+     - The offset bench now drives SAE and ISO through the sense timing's own
+       gates (finding 25), and gives 6.97 mV on the locked 50 samples at tt.
+       The latch pair stays 1.5/0.4, because a 2.0/0.5 pair added 0.19 pJ of
+       read energy. The 200-sample run (make offset200) was not made.
+     - offset bench, offset_sigma at tt
+   * - 25
+     - The offset bench drove SAE and ISO from stale gate sizes and loads.
+     - serious (bench)
+     - SAE and ISO come from the slice's own final gates and sizes, with the
+       tails and isolation devices of the other fifteen amplifiers as loads.
+     - offset bench
+   * - 26
+     - A read of 0 that never fired went unseen in columns 0 to 14, which
+       read 0 on every row but 15.
+     - minor
+     - The pattern bench first reads row 15 as stored, then writes every row,
+       reads row 15 and then rows 14 to 0, so every checked read follows a
+       read that left Q at the inverse of its checked bits.
+     - pattern bench; a pytest case checks the schedule for it
+   * - 27
+     - The energy read repeated its address, so the latches, predecode and
+       row gates never switched.
+     - minor
+     - The read bench alternates rows 15 and 0 at 50 MHz with every Q bit
+       toggling, and read_energy is half the supply energy of the two reads.
+     - read bench, read_energy at tt
+   * - 28
+     - Of 0.422 uA in sleep at ff, 0.415 uA leaked through regular-Vt PFETs
+       in the always-on gates.
+     - minor
+     - Always-on gates whose output is low in sleep are hvt cells. Sleep
+       current at ff is 8.6 nA with CLK low or high, 1.3 nA of it in the
+       always-on gates.
+     - sleep bench at ff, own rows sleep_current_clock_high and
+       sleep_always_on
+   * - 29
+     - CI headed for about 40 minutes on 8 cores with the parts still to come.
+     - serious
+     - KLU for every run, a 200 ps print step in the pattern bench, the Q
+       loads as the flip-flop's D-input stage, and sleep_entry judged in
+       sleep without a wake-up read.
+     - CI wall time and CPU minutes in the design notes

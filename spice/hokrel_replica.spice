@@ -13,7 +13,7 @@
 * latch. Once the read column is drawn, its extracted wiring sets both values,
 * so the fifteen load columns and the replica follow the drawn column.
 * wire_replica is RBL on to the trip gates. Totals from a charge run at tt
-* (schematic): bitline 13.9 fF, amplifier node 6.7 fF, RBL 36.6 fF.
+* (schematic): bitline 13.9 fF, amplifier node 6.7 fF, RBL 32.4 fF.
 .param wire_bitline   = 8f
 .param wire_amplifier = 2f
 .param wire_replica   = 2f

@@ -1,12 +1,14 @@
 # Hokrel
 
 Hokrel is a 256-bit synchronous SRAM macro, 16 words of 16 bits, in SKY130 for
-a microcontroller that sleeps most of the time. Reads are self-timed: a replica
-bitline of sixteen dummy cells trips an inverter, and an inverter chain after it
-fires the sense amplifiers. A test-mode pin (TM) moves the sense enable to a
-shorter tap so that a production tester can reject parts with weak cells. A
-PFET header removes power from the periphery in sleep while the array keeps its
-data.
+a microcontroller that sleeps most of the time. Reads are self-timed. A replica
+bitline of sixteen dummy cells trips two gates, an early one that serves the
+margin screen and a later one that fires the sense amplifiers in production and
+ends the wordline. A test-mode pin (TM) selects the screen trip so that a
+production tester can reject parts with weak cells. A PFET header removes power
+from the periphery in sleep while the array keeps its data, and an arbiter
+between SLEEP and the clock makes sure that a cycle is either run to its end or
+not started.
 
 Every block is a hand-written SPICE subcircuit in `spice/`, and every bench is
 a plain ngspice deck in `benches/`. The read column is not drawn yet, and the
@@ -21,48 +23,97 @@ gated supply VVDD, and the array, the header logic and the clamps on VDD.
 ```
                VDD (always on) ----------------------------------------+
                  |                                                      |
- SLEEP, CLK --> sleep latch --> header PFETs --> VVDD (periphery)       |
-                 +--> VVDD detector, minimum delay --> READY latch      |
+ SLEEP --> delay --> arbiter <-- cycle request                          |
+                       +--> sleep state --> header PFETs --> VVDD       |
+                       +--> cycle grant                                 |
+                 VVDD detector, minimum delay --> READY latch           |
                                                                         |
- CLK --> clock buffer --> ARM, WLEN set-reset latch                     |
- CEN, WEN, A[3:0] --> input latches --> predecode --> row drivers       |
+ CLK --> input latch clocks, cycle request, WLEN set-reset latch        |
+ CEN, WEN, TM, A[3:0] --> input latches --> predecode --> row drivers   |
  D[15:0] --> data latches --> write drivers       |  WL[15:0] + clamps  |
                                   +------------+  +-v----------------+  |
                         RWL ----->|  replica   |  | 16 x 16 6T array |<-+
                                   |  column    |  | columns 0 to 15  |
                                   +-----+------+  +--------+---------+
                                         | RBL              | BL, BLB x 16
-                                  trip inverter     precharge, write driver,
-                                  delay chain       isolated latch amplifier
-                                  TM tap (reads)           |
+                                  screen trip,      precharge, write driver,
+                                  production trip   isolated latch amplifier
+                                  TM select (reads)        |
                                   SAE, ISO, DONE --------->+
                                                            v
                                             node buffers, set-reset latch --> Q[15:0]
 ```
 
-## 2. Results
+## 2. Pins
+
+The macro's pins are listed in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Clock. A cycle starts on the rising edge. |
+| CEN | input | Chip enable, active low. High makes the edge a no-operation. |
+| WEN | input | Write enable, active low. |
+| TM | input | Test mode. High selects the margin-screen sense trip for reads. |
+| A[3:0] | input | Word address. |
+| D[15:0] | input | Write data. |
+| Q[15:0] | output | Read data, held until the next read and unchanged by writes. Low in sleep and after wake-up until the first read. |
+| SLEEP | input | High removes power from the periphery. The array keeps its data. |
+| VDD, VSS | supply | 1.6 to 1.95 V, 1.8 V typical. |
+
+Every input reaches transistor gates only. The CLK pin carries about 45 fF of
+latch clock devices and wire, so it needs a clock buffer (the benches use an
+inverter of 3.4/6.7 um).
+
+## 3. Pin timing
+
+The rules below hold at every corner. Each has a bench case that applies it,
+named in the last column, and the figures come from those benches on the
+schematic. Inputs are latched on the rising CLK edge, and latches close on the
+CLK pin itself, so inputs launched by the user's flip-flops on the same edge
+are not taken.
+
+| Rule | Value | Bench case |
+|---|---|---|
+| Setup of A, D, CEN and TM before CLK rises | 0.6 ns | setup (inputs change 0.6 ns before the edge), rows setup_errors and setup_margin |
+| Setup of WEN before CLK rises | 1.1 ns | setup |
+| Hold of every input after CLK rises | 0.11 ns at tt, 0.16 ns at ss, 0.09 ns at ff, 0.13 ns at sf, 0.14 ns at fs | capture (every input from a kit sky130_fd_sc_hd__dfxtp_1 on CLK), rows capture_errors and capture_hold_margin |
+| Clock period and CLK high time | at least 10 ns and 2.5 ns; reads measured at 20 ns | pattern, read |
+| SLEEP high at least t_SLS before CLK rises | t_SLS = 0.4 ns; that edge is ignored | sleep_entry at -0.5 ns |
+| SLEEP rising at or after CLK rises | that edge's cycle completes, then sleep is entered | sleep_entry at 0, +0.05 and +0.3 ns |
+| SLEEP rising within t_SLS before CLK rises | the edge is either ignored or completed, never partly written | sleep_entry, the old or the new word and no other bit |
+| SLEEP with CLK stopped high or low | sleep is entered once the macro is idle | sleep at ff with CLK low and with CLK high |
+| CEN high until t_WS after SLEEP falls | t_WS = 12 ns; edges before it are ignored, Q stays low | wake (write edges in deep sleep, at the release and on the VVDD ramp) |
+| CLK held low through sleep | the first edge t_WS after SLEEP falls reads | wake_stopped |
+
+The SLEEP race point lies 0.06 to 0.24 ns before the CLK edge at the pins over
+the corners and both temperature ends (a deck of the header and control, run
+outside CI), which sets t_SLS with at least 0.14 ns of margin.
+
+## 4. Results
 
 The table below lists every row of the sign-off configuration with its limit
 and the worst figure at each corner. It was written by `hokrel/results.py` from
-the values file of one `.ci/run` on a clean clone of commit 27a2658, whose
-sign-off verdict was OPEN. Every figure comes from the schematic netlists with
-estimated wire loads, since no block is drawn yet. The wake rows run at -40 C
-and 85 C at each corner, and the worse of the two is shown. Rows with no
-figure belong to parts not built yet, which stand on the pending list.
+the values file of one `.ci/run` on a clean clone of commit 04250f0, whose
+sign-off verdict was OPEN (22 of 29 rows met, the other 7 pending as parts not
+built yet, planted fault caught). Later commits changed only documents and
+comments. Every figure comes from the schematic netlists with estimated wire
+loads, since no block is drawn yet. The wake rows run at -40 C and 85 C at
+each corner, and the worse of the two is shown. Rows with no figure belong to
+parts not built yet, which stand on the pending list.
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | schematic |
 | function | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| read_access | at most 4.5 | ns | 1.556 | 2.353 | 1.214 | 1.97 | 1.924 | schematic |
-| bitline_split | at least 100 | mV | 350.8 | 262.4 | 317.6 | 291.9 | 370.8 | schematic |
-| offset_sigma | at most 10 | mV | 8.884 |  |  |  |  | schematic |
-| screen_ratio | at least 50, at most 70 | % | 62.23 | 61.86 | 62.47 | 62.41 | 62.84 | schematic |
-| wake_up | at most 20 | ns | 5.579 | 6.501 | 5.22 | 6.226 | 5.937 | schematic |
+| read_access | at most 4.5 | ns | 1.804 | 2.724 | 1.403 | 2.292 | 2.231 | schematic |
+| bitline_split | at least 100 | mV | 332 | 247.1 | 308.5 | 284.1 | 341.6 | schematic |
+| offset_sigma | at most 10 | mV | 6.968 |  |  |  |  | schematic |
+| screen_ratio | at least 50, at most 70 | % | 64.68 | 66.05 | 66.73 | 62.62 | 63.85 | schematic |
+| wake_up | at most 20 | ns | 13.85 | 14.91 | 13.42 | 14.61 | 14.27 | schematic |
 | wake_retention | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| sleep_current | at most 1.2 | uA |  |  | 0.4224 |  |  | schematic |
-| read_energy | at most 4 | pJ | 3.924 |  |  |  |  | schematic |
-| read_access_stretch (stretch) | at most 3.5 | ns | 1.556 | 2.353 | 1.214 | 1.97 | 1.924 | schematic |
+| sleep_current | at most 1.2 | uA |  |  | 0.008574 |  |  | schematic |
+| read_energy | at most 4 | pJ | 3.977 |  |  |  |  | schematic |
+| read_access_stretch (stretch) | at most 3.5 | ns | 1.804 | 2.724 | 1.403 | 2.292 | 2.231 | schematic |
 | read_snm_stretch (stretch) | at least 180 | mV |  | 490.7 |  |  |  | schematic |
 | model_access | at most 15 | % |  |  |  |  |  | not measured |
 | bist_bench | at most 0 |  |  |  |  |  |  | not measured |
@@ -71,15 +122,26 @@ figure belong to parts not built yet, which stand on the pending list.
 | flow_setup | at least 0 | ns |  |  |  |  |  | not measured |
 | flow_hold | at least 0 | ns |  |  |  |  |  | not measured |
 | flow_violations | at most 0 |  |  |  |  |  |  | not measured |
-| wake_stopped_clock | at most 20 | ns | 13.58 | 14.5 | 13.22 | 14.23 | 13.95 | schematic |
+| wake_stopped_clock | at most 20 | ns | 13.85 | 14.91 | 13.42 | 14.61 | 14.27 | schematic |
 | sleep_entry | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| sleep_current_clock_high | at most 1.2 | uA |  |  | 0.008617 |  |  | schematic |
+| sleep_always_on | at most 0.05 | uA |  |  | 0.001329 |  |  | schematic |
+| capture_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| capture_hold_margin | at least 0 | ns | 0.07817 | 0.1467 | 0.04708 | 0.09098 | 0.1205 | schematic |
+| setup_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| setup_margin | at least 0 | ns | 0.2109 | 0.05462 | 0.2978 | 0.06449 | 0.1888 | schematic |
+| amplifier_split | at least 100 | mV | 196.1 | 160.2 | 183.2 | 150.8 | 227.9 | schematic |
+| amplifier_screen_ratio | at least 50, at most 70 | % | 53.46 | 56.24 | 56.04 | 50.09 | 55.56 | schematic |
+| read_mismatch_split | at least 100 | mV | 322 |  |  |  |  | schematic |
+| read_mismatch_ratio | at least 50, at most 70 | % | 67.17 |  |  |  |  | schematic |
 
-The rows wake_stopped_clock and sleep_entry are the project's own. The first
-reads at the first CLK edge exactly t_WS (12 ns) after SLEEP falls, with the
-clock stopped low through the whole of sleep. The second raises SLEEP 0.3 ns
-after a write's clock edge and reads the word back after waking.
+Rows from wake_stopped_clock on are the project's own. The read energy is
+met with 23 fJ to spare. Copies of the read bench with the column, amplifier
+and replica wire estimates raised to give 40% more capacitance (as extraction
+may) gave 4.20 pJ and a screen ratio of 68.8% at tt, so both need more margin
+before the column is drawn (doc/design_notes.rst, sections 25 and 28).
 
-## 3. Use
+## 5. Use
 
 The project needs ngspice and `signoff`, the sign-off command that runs every
 bench at every corner and holds each figure to the specification. Only its last
@@ -96,17 +158,18 @@ make check
 ```
 
 `bash .ci/run` runs the same check and first confirms that the committed decks
-match their generator, `hokrel/benches.py`. The `.ci/run` named in section 2
-took 23 minutes on 8 cores and 158 CPU-minutes, most of them in the pattern
-bench.
+match their generator, `hokrel/benches.py`. The `.ci/run` named in section 4
+took 30.5 minutes on 8 cores and 210 CPU-minutes, most of them in the pattern
+and read benches (doc/design_notes.rst, section 12).
 
-## 4. Layout of the project
+## 6. Layout of the project
 
 | Folder | Content |
 |---|---|
 | spice/ | one subcircuit a file; the slice (`hokrel_slice`) and the full macro (`hokrel`) |
-| benches/ | ngspice decks; read, pattern, wake, wake_stopped and sleep_entry are generated |
+| benches/ | ngspice decks; read, pattern, wake, wake_stopped, sleep_entry, capture and setup are generated |
 | hokrel/ | Python: bench generator, waveform reading, pattern post script, results table |
 | signoff/ | configuration, the copy of the locked limits, pending list |
+| sweeps/ | corners at the range crossings and their script (`make crossings`, outside CI) |
 | tests/ | pytest cases on synthetic inputs; tests/faults/ holds the planted faults |
 | doc/ | design review record and design notes |
