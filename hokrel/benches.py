@@ -601,6 +601,15 @@ def settle_lines(name, node, rising, td_ns):
     return [f"meas tran {name} when v({node})=$&{level} {edge}=1 td={td_ns:g}n"]
 
 
+def settled_all(prefix, nodes, td_ns, traces, result):
+    lines, names = [], []
+    for number, (node, rising) in enumerate(nodes):
+        lines += settle_lines(f"{prefix}_{number}", node, rising, td_ns)
+        names.append(f"{prefix}_{number}")
+        traces.add(f"v({node})")
+    return lines + worst_of(names, result)
+
+
 def setup_bench():
     cycles = setup_cycles()
     end_ns = cycles[-1].start_ns + 6
@@ -640,12 +649,7 @@ def setup_bench():
             body.append(f"let lead_{tag} = t_clk{index} - t_in_{tag}")
             leads[group].append(f"lead_{tag}")
 
-            settled = []
-            for number, (node, rising) in enumerate(latch):
-                body += settle_lines(f"t_latch_{tag}_{number}", node, rising, start)
-                settled.append(f"t_latch_{tag}_{number}")
-                traces.add(f"v({node})")
-            body += worst_of(settled, f"t_held_{tag}")
+            body += settled_all(f"t_latch_{tag}", latch, start, traces, f"t_held_{tag}")
             body.append(f"let need_latch_{tag} = t_held_{tag} - t_in_{tag}")
             required[group].append(f"need_latch_{tag}")
 
@@ -654,12 +658,7 @@ def setup_bench():
                     references[reference] = f"t_ref{index}_{len(references)}"
                     body.append(f"meas tran {references[reference]} when v({reference})=$&half rise=1 td={edge:g}n")
                     traces.add(f"v({reference})")
-                settled = []
-                for number, (node, rising) in enumerate(decode):
-                    body += settle_lines(f"t_decode_{tag}_{number}", node, rising, start)
-                    settled.append(f"t_decode_{tag}_{number}")
-                    traces.add(f"v({node})")
-                body += worst_of(settled, f"t_decoded_{tag}")
+                body += settled_all(f"t_decode_{tag}", decode, start, traces, f"t_decoded_{tag}")
                 body.append(f"let need_decode_{tag} = (t_decoded_{tag} - t_in_{tag}) - ({references[reference]} - t_clk{index})")
                 required[group].append(f"need_decode_{tag}")
 

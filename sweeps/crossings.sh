@@ -18,7 +18,7 @@ for entry in $crossings; do
   for bench in read sleep_entry sleep capture setup snm; do
     jobs+=("$bench $corner --samples 0")
   done
-  jobs+=("offset $corner --samples 1" "pattern $corner --samples 0 --at half=0")
+  jobs+=("offset $corner --samples 2" "pattern $corner --samples 0 --at half=0")
   jobs+=("wake $corner --samples 0 --at temp=$temp" "wake_stopped $corner --samples 0 --at temp=$temp")
 done
 for entry in $passives; do
@@ -28,7 +28,7 @@ done
 
 # one ngspice thread a run, eight runs at a time
 printf '%s\n' "${jobs[@]}" | xargs -P "${CROSSING_JOBS:-8}" -L 1 bash -c '
-  bench=$0 corner=$1; shift 2
+  bench=$0 corner=$1; shift
   '"$signoff"' sim sweeps/crossings.toml "$bench" --corner "$corner" -j 1 "$@" \
     --out '"$out"'/$corner-$bench > '"$out"'/$corner-$bench.log 2>&1
   echo "$corner $bench: exit $?"'
