@@ -81,51 +81,51 @@ VS_SLEEP S_SLEEP 0 PWL(0 0 2.0000n 0 2.1000n {vdd})
 XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
 
 * inputs
-VS_CEN S_CEN 0 PWL(0 0 33.4300n 0 33.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_CEN S_CEN 0 PWL(0 0 33.3300n 0 33.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_WEN S_WEN 0 PWL(0 {vdd} 16.9300n {vdd} 17.0300n 0 32.9300n 0 33.0300n {vdd} 48.9300n {vdd} 49.0300n 0 64.9300n 0 65.0300n {vdd})
+VS_WEN S_WEN 0 PWL(0 {vdd} 16.8300n {vdd} 16.9300n 0 32.8300n 0 32.9300n {vdd} 48.8300n {vdd} 48.9300n 0 64.8300n 0 64.9300n {vdd})
 XB_WEN S_WEN WEN VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_TM S_TM 0 PWL(0 0 33.4300n 0 33.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
+VS_TM S_TM 0 PWL(0 0 33.3300n 0 33.4300n {vdd} 41.3300n {vdd} 41.4300n 0 49.3300n 0 49.4300n {vdd} 57.3300n {vdd} 57.4300n 0 65.3300n 0 65.4300n {vdd})
 XB_TM S_TM TM VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A0 S_A0 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 33.4300n {vdd} 33.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_A0 S_A0 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 33.3300n {vdd} 33.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_A0 S_A0 A0 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A1 S_A1 0 PWL(0 {vdd} 33.4300n {vdd} 33.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd})
+VS_A1 S_A1 0 PWL(0 {vdd} 33.3300n {vdd} 33.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd})
 XB_A1 S_A1 A1 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A2 S_A2 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 33.4300n {vdd} 33.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_A2 S_A2 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 33.3300n {vdd} 33.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_A2 S_A2 A2 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A3 S_A3 0 PWL(0 {vdd} 33.4300n {vdd} 33.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd})
+VS_A3 S_A3 0 PWL(0 {vdd} 33.3300n {vdd} 33.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd})
 XB_A3 S_A3 A3 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D0 S_D0 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
+VS_D0 S_D0 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 41.3300n {vdd} 41.4300n 0 49.3300n 0 49.4300n {vdd} 57.3300n {vdd} 57.4300n 0 65.3300n 0 65.4300n {vdd})
 XB_D0 S_D0 D0 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D1 S_D1 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_D1 S_D1 0 PWL(0 {vdd} 25.3300n {vdd} 25.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_D1 S_D1 D1 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D2 S_D2 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
+VS_D2 S_D2 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 41.3300n {vdd} 41.4300n 0 49.3300n 0 49.4300n {vdd} 57.3300n {vdd} 57.4300n 0 65.3300n 0 65.4300n {vdd})
 XB_D2 S_D2 D2 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D3 S_D3 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_D3 S_D3 0 PWL(0 {vdd} 25.3300n {vdd} 25.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_D3 S_D3 D3 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D4 S_D4 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
+VS_D4 S_D4 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 41.3300n {vdd} 41.4300n 0 49.3300n 0 49.4300n {vdd} 57.3300n {vdd} 57.4300n 0 65.3300n 0 65.4300n {vdd})
 XB_D4 S_D4 D4 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D5 S_D5 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_D5 S_D5 0 PWL(0 {vdd} 25.3300n {vdd} 25.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_D5 S_D5 D5 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D6 S_D6 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
+VS_D6 S_D6 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 41.3300n {vdd} 41.4300n 0 49.3300n 0 49.4300n {vdd} 57.3300n {vdd} 57.4300n 0 65.3300n 0 65.4300n {vdd})
 XB_D6 S_D6 D6 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D7 S_D7 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_D7 S_D7 0 PWL(0 {vdd} 25.3300n {vdd} 25.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_D7 S_D7 D7 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D8 S_D8 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
+VS_D8 S_D8 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 41.3300n {vdd} 41.4300n 0 49.3300n 0 49.4300n {vdd} 57.3300n {vdd} 57.4300n 0 65.3300n 0 65.4300n {vdd})
 XB_D8 S_D8 D8 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D9 S_D9 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_D9 S_D9 0 PWL(0 {vdd} 25.3300n {vdd} 25.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_D9 S_D9 D9 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D10 S_D10 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
+VS_D10 S_D10 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 41.3300n {vdd} 41.4300n 0 49.3300n 0 49.4300n {vdd} 57.3300n {vdd} 57.4300n 0 65.3300n 0 65.4300n {vdd})
 XB_D10 S_D10 D10 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D11 S_D11 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_D11 S_D11 0 PWL(0 {vdd} 25.3300n {vdd} 25.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_D11 S_D11 D11 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D12 S_D12 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
+VS_D12 S_D12 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 41.3300n {vdd} 41.4300n 0 49.3300n 0 49.4300n {vdd} 57.3300n {vdd} 57.4300n 0 65.3300n 0 65.4300n {vdd})
 XB_D12 S_D12 D12 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D13 S_D13 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_D13 S_D13 0 PWL(0 {vdd} 25.3300n {vdd} 25.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_D13 S_D13 D13 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D14 S_D14 0 PWL(0 0 25.4300n 0 25.5300n {vdd} 41.4300n {vdd} 41.5300n 0 49.4300n 0 49.5300n {vdd} 57.4300n {vdd} 57.5300n 0 65.4300n 0 65.5300n {vdd})
+VS_D14 S_D14 0 PWL(0 0 25.3300n 0 25.4300n {vdd} 41.3300n {vdd} 41.4300n 0 49.3300n 0 49.4300n {vdd} 57.3300n {vdd} 57.4300n 0 65.3300n 0 65.4300n {vdd})
 XB_D14 S_D14 D14 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D15 S_D15 0 PWL(0 {vdd} 25.4300n {vdd} 25.5300n 0 41.4300n 0 41.5300n {vdd} 49.4300n {vdd} 49.5300n 0 57.4300n 0 57.5300n {vdd} 65.4300n {vdd} 65.5300n 0)
+VS_D15 S_D15 0 PWL(0 {vdd} 25.3300n {vdd} 25.4300n 0 41.3300n 0 41.4300n {vdd} 49.3300n {vdd} 49.4300n 0 57.3300n 0 57.4300n {vdd} 65.3300n {vdd} 65.4300n 0)
 XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 
 * deep sleep start
@@ -487,32 +487,32 @@ if cell_15_14 > half
   let flipped = flipped + 1
 end
 meas tran t_clk1 when v(CLK)=$&half rise=1 td=17n
-meas tran t_wen_1 when v(WEN)=$&half cross=1 td=16.6n
+meas tran t_wen_1 when v(WEN)=$&half cross=1 td=16.5n
 let t_in_wen1 = t_wen_1
 let lead_wen1 = t_clk1 - t_in_wen1
-meas tran t_latch_wen1_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=16.6n
+meas tran t_latch_wen1_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=16.5n
 let t_held_wen1 = t_latch_wen1_0
 let need_latch_wen1 = t_held_wen1 - t_in_wen1
 meas tran t_clk2 when v(CLK)=$&half rise=1 td=25n
-meas tran t_a0_2 when v(A0)=$&half cross=1 td=25.1n
-meas tran t_a2_2 when v(A2)=$&half cross=1 td=25.1n
+meas tran t_a0_2 when v(A0)=$&half cross=1 td=25n
+meas tran t_a2_2 when v(A2)=$&half cross=1 td=25n
 let t_in_a2 = t_a0_2
 if t_a2_2 < t_in_a2
   let t_in_a2 = t_a2_2
 end
 let lead_a2 = t_clk2 - t_in_a2
-meas tran t_latch_a2_0 when v(xdut.xctl.xla0.s)=$&high rise=1 td=25.1n
-meas tran t_latch_a2_1 when v(xdut.xctl.xla2.s)=$&high rise=1 td=25.1n
+meas tran t_latch_a2_0 when v(xdut.xctl.xla0.s)=$&high rise=1 td=25n
+meas tran t_latch_a2_1 when v(xdut.xctl.xla2.s)=$&high rise=1 td=25n
 let t_held_a2 = t_latch_a2_0
 if t_latch_a2_1 > t_held_a2
   let t_held_a2 = t_latch_a2_1
 end
 let need_latch_a2 = t_held_a2 - t_in_a2
 meas tran t_clk3 when v(CLK)=$&half rise=1 td=33n
-meas tran t_a0_3 when v(A0)=$&half cross=1 td=33.1n
-meas tran t_a1_3 when v(A1)=$&half cross=1 td=33.1n
-meas tran t_a2_3 when v(A2)=$&half cross=1 td=33.1n
-meas tran t_a3_3 when v(A3)=$&half cross=1 td=33.1n
+meas tran t_a0_3 when v(A0)=$&half cross=1 td=33n
+meas tran t_a1_3 when v(A1)=$&half cross=1 td=33n
+meas tran t_a2_3 when v(A2)=$&half cross=1 td=33n
+meas tran t_a3_3 when v(A3)=$&half cross=1 td=33n
 let t_in_a3 = t_a0_3
 if t_a1_3 < t_in_a3
   let t_in_a3 = t_a1_3
@@ -524,10 +524,10 @@ if t_a3_3 < t_in_a3
   let t_in_a3 = t_a3_3
 end
 let lead_a3 = t_clk3 - t_in_a3
-meas tran t_latch_a3_0 when v(xdut.xctl.xla0.s)=$&low fall=1 td=33.1n
-meas tran t_latch_a3_1 when v(xdut.xctl.xla1.s)=$&low fall=1 td=33.1n
-meas tran t_latch_a3_2 when v(xdut.xctl.xla2.s)=$&low fall=1 td=33.1n
-meas tran t_latch_a3_3 when v(xdut.xctl.xla3.s)=$&low fall=1 td=33.1n
+meas tran t_latch_a3_0 when v(xdut.xctl.xla0.s)=$&low fall=1 td=33n
+meas tran t_latch_a3_1 when v(xdut.xctl.xla1.s)=$&low fall=1 td=33n
+meas tran t_latch_a3_2 when v(xdut.xctl.xla2.s)=$&low fall=1 td=33n
+meas tran t_latch_a3_3 when v(xdut.xctl.xla3.s)=$&low fall=1 td=33n
 let t_held_a3 = t_latch_a3_0
 if t_latch_a3_1 > t_held_a3
   let t_held_a3 = t_latch_a3_1
@@ -540,12 +540,12 @@ if t_latch_a3_3 > t_held_a3
 end
 let need_latch_a3 = t_held_a3 - t_in_a3
 meas tran t_ref3_0 when v(xdut.wlen)=$&half rise=1 td=34n
-meas tran t_decode_a3_0 when v(xdut.pl0)=$&low fall=1 td=33.1n
-meas tran t_decode_a3_1 when v(xdut.pl3)=$&high rise=1 td=33.1n
-meas tran t_decode_a3_2 when v(xdut.a2q)=$&high rise=1 td=33.1n
-meas tran t_decode_a3_3 when v(xdut.a2n)=$&low fall=1 td=33.1n
-meas tran t_decode_a3_4 when v(xdut.a3q)=$&high rise=1 td=33.1n
-meas tran t_decode_a3_5 when v(xdut.a3n)=$&low fall=1 td=33.1n
+meas tran t_decode_a3_0 when v(xdut.pl0)=$&low fall=1 td=33n
+meas tran t_decode_a3_1 when v(xdut.pl3)=$&high rise=1 td=33n
+meas tran t_decode_a3_2 when v(xdut.a2q)=$&high rise=1 td=33n
+meas tran t_decode_a3_3 when v(xdut.a2n)=$&low fall=1 td=33n
+meas tran t_decode_a3_4 when v(xdut.a3q)=$&high rise=1 td=33n
+meas tran t_decode_a3_5 when v(xdut.a3n)=$&low fall=1 td=33n
 let t_decoded_a3 = t_decode_a3_0
 if t_decode_a3_1 > t_decoded_a3
   let t_decoded_a3 = t_decode_a3_1
@@ -563,36 +563,36 @@ if t_decode_a3_5 > t_decoded_a3
   let t_decoded_a3 = t_decode_a3_5
 end
 let need_decode_a3 = (t_decoded_a3 - t_in_a3) - (t_ref3_0 - t_clk3)
-meas tran t_cen_3 when v(CEN)=$&half cross=1 td=33.1n
+meas tran t_cen_3 when v(CEN)=$&half cross=1 td=33n
 let t_in_cen3 = t_cen_3
 let lead_cen3 = t_clk3 - t_in_cen3
-meas tran t_latch_cen3_0 when v(xdut.xctl.xlce.s)=$&high rise=1 td=33.1n
+meas tran t_latch_cen3_0 when v(xdut.xctl.xlce.s)=$&high rise=1 td=33n
 let t_held_cen3 = t_latch_cen3_0
 let need_latch_cen3 = t_held_cen3 - t_in_cen3
 meas tran t_ref3_1 when v(xdut.xctl.clki)=$&half rise=1 td=34n
-meas tran t_decode_cen3_0 when v(xdut.xctl.goen)=$&high rise=1 td=33.1n
+meas tran t_decode_cen3_0 when v(xdut.xctl.goen)=$&high rise=1 td=33n
 let t_decoded_cen3 = t_decode_cen3_0
 let need_decode_cen3 = (t_decoded_cen3 - t_in_cen3) - (t_ref3_1 - t_clk3)
-meas tran t_wen_3 when v(WEN)=$&half cross=1 td=32.6n
+meas tran t_wen_3 when v(WEN)=$&half cross=1 td=32.5n
 let t_in_wen3 = t_wen_3
 let lead_wen3 = t_clk3 - t_in_wen3
-meas tran t_latch_wen3_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=32.6n
-meas tran t_latch_wen3_1 when v(xdut.xctl.xld0.s)=$&high rise=1 td=32.6n
-meas tran t_latch_wen3_2 when v(xdut.xctl.xld1.s)=$&low fall=1 td=32.6n
-meas tran t_latch_wen3_3 when v(xdut.xctl.xld2.s)=$&high rise=1 td=32.6n
-meas tran t_latch_wen3_4 when v(xdut.xctl.xld3.s)=$&low fall=1 td=32.6n
-meas tran t_latch_wen3_5 when v(xdut.xctl.xld4.s)=$&high rise=1 td=32.6n
-meas tran t_latch_wen3_6 when v(xdut.xctl.xld5.s)=$&low fall=1 td=32.6n
-meas tran t_latch_wen3_7 when v(xdut.xctl.xld6.s)=$&high rise=1 td=32.6n
-meas tran t_latch_wen3_8 when v(xdut.xctl.xld7.s)=$&low fall=1 td=32.6n
-meas tran t_latch_wen3_9 when v(xdut.xctl.xld8.s)=$&high rise=1 td=32.6n
-meas tran t_latch_wen3_10 when v(xdut.xctl.xld9.s)=$&low fall=1 td=32.6n
-meas tran t_latch_wen3_11 when v(xdut.xctl.xld10.s)=$&high rise=1 td=32.6n
-meas tran t_latch_wen3_12 when v(xdut.xctl.xld11.s)=$&low fall=1 td=32.6n
-meas tran t_latch_wen3_13 when v(xdut.xctl.xld12.s)=$&high rise=1 td=32.6n
-meas tran t_latch_wen3_14 when v(xdut.xctl.xld13.s)=$&low fall=1 td=32.6n
-meas tran t_latch_wen3_15 when v(xdut.xctl.xld14.s)=$&high rise=1 td=32.6n
-meas tran t_latch_wen3_16 when v(xdut.xctl.xld15.s)=$&low fall=1 td=32.6n
+meas tran t_latch_wen3_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=32.5n
+meas tran t_latch_wen3_1 when v(xdut.xctl.xld0.s)=$&high rise=1 td=32.5n
+meas tran t_latch_wen3_2 when v(xdut.xctl.xld1.s)=$&low fall=1 td=32.5n
+meas tran t_latch_wen3_3 when v(xdut.xctl.xld2.s)=$&high rise=1 td=32.5n
+meas tran t_latch_wen3_4 when v(xdut.xctl.xld3.s)=$&low fall=1 td=32.5n
+meas tran t_latch_wen3_5 when v(xdut.xctl.xld4.s)=$&high rise=1 td=32.5n
+meas tran t_latch_wen3_6 when v(xdut.xctl.xld5.s)=$&low fall=1 td=32.5n
+meas tran t_latch_wen3_7 when v(xdut.xctl.xld6.s)=$&high rise=1 td=32.5n
+meas tran t_latch_wen3_8 when v(xdut.xctl.xld7.s)=$&low fall=1 td=32.5n
+meas tran t_latch_wen3_9 when v(xdut.xctl.xld8.s)=$&high rise=1 td=32.5n
+meas tran t_latch_wen3_10 when v(xdut.xctl.xld9.s)=$&low fall=1 td=32.5n
+meas tran t_latch_wen3_11 when v(xdut.xctl.xld10.s)=$&high rise=1 td=32.5n
+meas tran t_latch_wen3_12 when v(xdut.xctl.xld11.s)=$&low fall=1 td=32.5n
+meas tran t_latch_wen3_13 when v(xdut.xctl.xld12.s)=$&high rise=1 td=32.5n
+meas tran t_latch_wen3_14 when v(xdut.xctl.xld13.s)=$&low fall=1 td=32.5n
+meas tran t_latch_wen3_15 when v(xdut.xctl.xld14.s)=$&high rise=1 td=32.5n
+meas tran t_latch_wen3_16 when v(xdut.xctl.xld15.s)=$&low fall=1 td=32.5n
 let t_held_wen3 = t_latch_wen3_0
 if t_latch_wen3_1 > t_held_wen3
   let t_held_wen3 = t_latch_wen3_1
@@ -644,22 +644,22 @@ if t_latch_wen3_16 > t_held_wen3
 end
 let need_latch_wen3 = t_held_wen3 - t_in_wen3
 meas tran t_ref3_2 when v(xdut.we)=$&half rise=1 td=34n
-meas tran t_decode_wen3_0 when v(xdut.dn0)=$&high rise=1 td=32.6n
-meas tran t_decode_wen3_1 when v(xdut.dn1)=$&low fall=1 td=32.6n
-meas tran t_decode_wen3_2 when v(xdut.dn2)=$&high rise=1 td=32.6n
-meas tran t_decode_wen3_3 when v(xdut.dn3)=$&low fall=1 td=32.6n
-meas tran t_decode_wen3_4 when v(xdut.dn4)=$&high rise=1 td=32.6n
-meas tran t_decode_wen3_5 when v(xdut.dn5)=$&low fall=1 td=32.6n
-meas tran t_decode_wen3_6 when v(xdut.dn6)=$&high rise=1 td=32.6n
-meas tran t_decode_wen3_7 when v(xdut.dn7)=$&low fall=1 td=32.6n
-meas tran t_decode_wen3_8 when v(xdut.dn8)=$&high rise=1 td=32.6n
-meas tran t_decode_wen3_9 when v(xdut.dn9)=$&low fall=1 td=32.6n
-meas tran t_decode_wen3_10 when v(xdut.dn10)=$&high rise=1 td=32.6n
-meas tran t_decode_wen3_11 when v(xdut.dn11)=$&low fall=1 td=32.6n
-meas tran t_decode_wen3_12 when v(xdut.dn12)=$&high rise=1 td=32.6n
-meas tran t_decode_wen3_13 when v(xdut.dn13)=$&low fall=1 td=32.6n
-meas tran t_decode_wen3_14 when v(xdut.dn14)=$&high rise=1 td=32.6n
-meas tran t_decode_wen3_15 when v(xdut.dn15)=$&low fall=1 td=32.6n
+meas tran t_decode_wen3_0 when v(xdut.dn0)=$&high rise=1 td=32.5n
+meas tran t_decode_wen3_1 when v(xdut.dn1)=$&low fall=1 td=32.5n
+meas tran t_decode_wen3_2 when v(xdut.dn2)=$&high rise=1 td=32.5n
+meas tran t_decode_wen3_3 when v(xdut.dn3)=$&low fall=1 td=32.5n
+meas tran t_decode_wen3_4 when v(xdut.dn4)=$&high rise=1 td=32.5n
+meas tran t_decode_wen3_5 when v(xdut.dn5)=$&low fall=1 td=32.5n
+meas tran t_decode_wen3_6 when v(xdut.dn6)=$&high rise=1 td=32.5n
+meas tran t_decode_wen3_7 when v(xdut.dn7)=$&low fall=1 td=32.5n
+meas tran t_decode_wen3_8 when v(xdut.dn8)=$&high rise=1 td=32.5n
+meas tran t_decode_wen3_9 when v(xdut.dn9)=$&low fall=1 td=32.5n
+meas tran t_decode_wen3_10 when v(xdut.dn10)=$&high rise=1 td=32.5n
+meas tran t_decode_wen3_11 when v(xdut.dn11)=$&low fall=1 td=32.5n
+meas tran t_decode_wen3_12 when v(xdut.dn12)=$&high rise=1 td=32.5n
+meas tran t_decode_wen3_13 when v(xdut.dn13)=$&low fall=1 td=32.5n
+meas tran t_decode_wen3_14 when v(xdut.dn14)=$&high rise=1 td=32.5n
+meas tran t_decode_wen3_15 when v(xdut.dn15)=$&low fall=1 td=32.5n
 let t_decoded_wen3 = t_decode_wen3_0
 if t_decode_wen3_1 > t_decoded_wen3
   let t_decoded_wen3 = t_decode_wen3_1
@@ -707,17 +707,17 @@ if t_decode_wen3_15 > t_decoded_wen3
   let t_decoded_wen3 = t_decode_wen3_15
 end
 let need_decode_wen3 = (t_decoded_wen3 - t_in_wen3) - (t_ref3_2 - t_clk3)
-meas tran t_tm_3 when v(TM)=$&half cross=1 td=33.1n
+meas tran t_tm_3 when v(TM)=$&half cross=1 td=33n
 let t_in_tm3 = t_tm_3
 let lead_tm3 = t_clk3 - t_in_tm3
-meas tran t_latch_tm3_0 when v(xdut.xctl.xltm.s)=$&high rise=1 td=33.1n
+meas tran t_latch_tm3_0 when v(xdut.xctl.xltm.s)=$&high rise=1 td=33n
 let t_held_tm3 = t_latch_tm3_0
 let need_latch_tm3 = t_held_tm3 - t_in_tm3
 meas tran t_clk4 when v(CLK)=$&half rise=1 td=41n
-meas tran t_a0_4 when v(A0)=$&half cross=1 td=41.1n
-meas tran t_a1_4 when v(A1)=$&half cross=1 td=41.1n
-meas tran t_a2_4 when v(A2)=$&half cross=1 td=41.1n
-meas tran t_a3_4 when v(A3)=$&half cross=1 td=41.1n
+meas tran t_a0_4 when v(A0)=$&half cross=1 td=41n
+meas tran t_a1_4 when v(A1)=$&half cross=1 td=41n
+meas tran t_a2_4 when v(A2)=$&half cross=1 td=41n
+meas tran t_a3_4 when v(A3)=$&half cross=1 td=41n
 let t_in_a4 = t_a0_4
 if t_a1_4 < t_in_a4
   let t_in_a4 = t_a1_4
@@ -729,10 +729,10 @@ if t_a3_4 < t_in_a4
   let t_in_a4 = t_a3_4
 end
 let lead_a4 = t_clk4 - t_in_a4
-meas tran t_latch_a4_0 when v(xdut.xctl.xla0.s)=$&high rise=1 td=41.1n
-meas tran t_latch_a4_1 when v(xdut.xctl.xla1.s)=$&high rise=1 td=41.1n
-meas tran t_latch_a4_2 when v(xdut.xctl.xla2.s)=$&high rise=1 td=41.1n
-meas tran t_latch_a4_3 when v(xdut.xctl.xla3.s)=$&high rise=1 td=41.1n
+meas tran t_latch_a4_0 when v(xdut.xctl.xla0.s)=$&high rise=1 td=41n
+meas tran t_latch_a4_1 when v(xdut.xctl.xla1.s)=$&high rise=1 td=41n
+meas tran t_latch_a4_2 when v(xdut.xctl.xla2.s)=$&high rise=1 td=41n
+meas tran t_latch_a4_3 when v(xdut.xctl.xla3.s)=$&high rise=1 td=41n
 let t_held_a4 = t_latch_a4_0
 if t_latch_a4_1 > t_held_a4
   let t_held_a4 = t_latch_a4_1
@@ -745,12 +745,12 @@ if t_latch_a4_3 > t_held_a4
 end
 let need_latch_a4 = t_held_a4 - t_in_a4
 meas tran t_ref4_0 when v(xdut.wlen)=$&half rise=1 td=42n
-meas tran t_decode_a4_0 when v(xdut.pl3)=$&low fall=1 td=41.1n
-meas tran t_decode_a4_1 when v(xdut.pl0)=$&high rise=1 td=41.1n
-meas tran t_decode_a4_2 when v(xdut.a2q)=$&low fall=1 td=41.1n
-meas tran t_decode_a4_3 when v(xdut.a2n)=$&high rise=1 td=41.1n
-meas tran t_decode_a4_4 when v(xdut.a3q)=$&low fall=1 td=41.1n
-meas tran t_decode_a4_5 when v(xdut.a3n)=$&high rise=1 td=41.1n
+meas tran t_decode_a4_0 when v(xdut.pl3)=$&low fall=1 td=41n
+meas tran t_decode_a4_1 when v(xdut.pl0)=$&high rise=1 td=41n
+meas tran t_decode_a4_2 when v(xdut.a2q)=$&low fall=1 td=41n
+meas tran t_decode_a4_3 when v(xdut.a2n)=$&high rise=1 td=41n
+meas tran t_decode_a4_4 when v(xdut.a3q)=$&low fall=1 td=41n
+meas tran t_decode_a4_5 when v(xdut.a3n)=$&high rise=1 td=41n
 let t_decoded_a4 = t_decode_a4_0
 if t_decode_a4_1 > t_decoded_a4
   let t_decoded_a4 = t_decode_a4_1
@@ -768,22 +768,22 @@ if t_decode_a4_5 > t_decoded_a4
   let t_decoded_a4 = t_decode_a4_5
 end
 let need_decode_a4 = (t_decoded_a4 - t_in_a4) - (t_ref4_0 - t_clk4)
-meas tran t_d0_4 when v(D0)=$&half cross=1 td=41.1n
-meas tran t_d1_4 when v(D1)=$&half cross=1 td=41.1n
-meas tran t_d2_4 when v(D2)=$&half cross=1 td=41.1n
-meas tran t_d3_4 when v(D3)=$&half cross=1 td=41.1n
-meas tran t_d4_4 when v(D4)=$&half cross=1 td=41.1n
-meas tran t_d5_4 when v(D5)=$&half cross=1 td=41.1n
-meas tran t_d6_4 when v(D6)=$&half cross=1 td=41.1n
-meas tran t_d7_4 when v(D7)=$&half cross=1 td=41.1n
-meas tran t_d8_4 when v(D8)=$&half cross=1 td=41.1n
-meas tran t_d9_4 when v(D9)=$&half cross=1 td=41.1n
-meas tran t_d10_4 when v(D10)=$&half cross=1 td=41.1n
-meas tran t_d11_4 when v(D11)=$&half cross=1 td=41.1n
-meas tran t_d12_4 when v(D12)=$&half cross=1 td=41.1n
-meas tran t_d13_4 when v(D13)=$&half cross=1 td=41.1n
-meas tran t_d14_4 when v(D14)=$&half cross=1 td=41.1n
-meas tran t_d15_4 when v(D15)=$&half cross=1 td=41.1n
+meas tran t_d0_4 when v(D0)=$&half cross=1 td=41n
+meas tran t_d1_4 when v(D1)=$&half cross=1 td=41n
+meas tran t_d2_4 when v(D2)=$&half cross=1 td=41n
+meas tran t_d3_4 when v(D3)=$&half cross=1 td=41n
+meas tran t_d4_4 when v(D4)=$&half cross=1 td=41n
+meas tran t_d5_4 when v(D5)=$&half cross=1 td=41n
+meas tran t_d6_4 when v(D6)=$&half cross=1 td=41n
+meas tran t_d7_4 when v(D7)=$&half cross=1 td=41n
+meas tran t_d8_4 when v(D8)=$&half cross=1 td=41n
+meas tran t_d9_4 when v(D9)=$&half cross=1 td=41n
+meas tran t_d10_4 when v(D10)=$&half cross=1 td=41n
+meas tran t_d11_4 when v(D11)=$&half cross=1 td=41n
+meas tran t_d12_4 when v(D12)=$&half cross=1 td=41n
+meas tran t_d13_4 when v(D13)=$&half cross=1 td=41n
+meas tran t_d14_4 when v(D14)=$&half cross=1 td=41n
+meas tran t_d15_4 when v(D15)=$&half cross=1 td=41n
 let t_in_d4 = t_d0_4
 if t_d1_4 < t_in_d4
   let t_in_d4 = t_d1_4
@@ -831,22 +831,22 @@ if t_d15_4 < t_in_d4
   let t_in_d4 = t_d15_4
 end
 let lead_d4 = t_clk4 - t_in_d4
-meas tran t_latch_d4_0 when v(xdut.xctl.xld0.s)=$&low fall=1 td=41.1n
-meas tran t_latch_d4_1 when v(xdut.xctl.xld1.s)=$&high rise=1 td=41.1n
-meas tran t_latch_d4_2 when v(xdut.xctl.xld2.s)=$&low fall=1 td=41.1n
-meas tran t_latch_d4_3 when v(xdut.xctl.xld3.s)=$&high rise=1 td=41.1n
-meas tran t_latch_d4_4 when v(xdut.xctl.xld4.s)=$&low fall=1 td=41.1n
-meas tran t_latch_d4_5 when v(xdut.xctl.xld5.s)=$&high rise=1 td=41.1n
-meas tran t_latch_d4_6 when v(xdut.xctl.xld6.s)=$&low fall=1 td=41.1n
-meas tran t_latch_d4_7 when v(xdut.xctl.xld7.s)=$&high rise=1 td=41.1n
-meas tran t_latch_d4_8 when v(xdut.xctl.xld8.s)=$&low fall=1 td=41.1n
-meas tran t_latch_d4_9 when v(xdut.xctl.xld9.s)=$&high rise=1 td=41.1n
-meas tran t_latch_d4_10 when v(xdut.xctl.xld10.s)=$&low fall=1 td=41.1n
-meas tran t_latch_d4_11 when v(xdut.xctl.xld11.s)=$&high rise=1 td=41.1n
-meas tran t_latch_d4_12 when v(xdut.xctl.xld12.s)=$&low fall=1 td=41.1n
-meas tran t_latch_d4_13 when v(xdut.xctl.xld13.s)=$&high rise=1 td=41.1n
-meas tran t_latch_d4_14 when v(xdut.xctl.xld14.s)=$&low fall=1 td=41.1n
-meas tran t_latch_d4_15 when v(xdut.xctl.xld15.s)=$&high rise=1 td=41.1n
+meas tran t_latch_d4_0 when v(xdut.xctl.xld0.s)=$&low fall=1 td=41n
+meas tran t_latch_d4_1 when v(xdut.xctl.xld1.s)=$&high rise=1 td=41n
+meas tran t_latch_d4_2 when v(xdut.xctl.xld2.s)=$&low fall=1 td=41n
+meas tran t_latch_d4_3 when v(xdut.xctl.xld3.s)=$&high rise=1 td=41n
+meas tran t_latch_d4_4 when v(xdut.xctl.xld4.s)=$&low fall=1 td=41n
+meas tran t_latch_d4_5 when v(xdut.xctl.xld5.s)=$&high rise=1 td=41n
+meas tran t_latch_d4_6 when v(xdut.xctl.xld6.s)=$&low fall=1 td=41n
+meas tran t_latch_d4_7 when v(xdut.xctl.xld7.s)=$&high rise=1 td=41n
+meas tran t_latch_d4_8 when v(xdut.xctl.xld8.s)=$&low fall=1 td=41n
+meas tran t_latch_d4_9 when v(xdut.xctl.xld9.s)=$&high rise=1 td=41n
+meas tran t_latch_d4_10 when v(xdut.xctl.xld10.s)=$&low fall=1 td=41n
+meas tran t_latch_d4_11 when v(xdut.xctl.xld11.s)=$&high rise=1 td=41n
+meas tran t_latch_d4_12 when v(xdut.xctl.xld12.s)=$&low fall=1 td=41n
+meas tran t_latch_d4_13 when v(xdut.xctl.xld13.s)=$&high rise=1 td=41n
+meas tran t_latch_d4_14 when v(xdut.xctl.xld14.s)=$&low fall=1 td=41n
+meas tran t_latch_d4_15 when v(xdut.xctl.xld15.s)=$&high rise=1 td=41n
 let t_held_d4 = t_latch_d4_0
 if t_latch_d4_1 > t_held_d4
   let t_held_d4 = t_latch_d4_1
@@ -895,22 +895,22 @@ if t_latch_d4_15 > t_held_d4
 end
 let need_latch_d4 = t_held_d4 - t_in_d4
 meas tran t_ref4_1 when v(xdut.we)=$&half rise=1 td=42n
-meas tran t_decode_d4_0 when v(xdut.dn0)=$&low fall=1 td=41.1n
-meas tran t_decode_d4_1 when v(xdut.dn1)=$&high rise=1 td=41.1n
-meas tran t_decode_d4_2 when v(xdut.dn2)=$&low fall=1 td=41.1n
-meas tran t_decode_d4_3 when v(xdut.dn3)=$&high rise=1 td=41.1n
-meas tran t_decode_d4_4 when v(xdut.dn4)=$&low fall=1 td=41.1n
-meas tran t_decode_d4_5 when v(xdut.dn5)=$&high rise=1 td=41.1n
-meas tran t_decode_d4_6 when v(xdut.dn6)=$&low fall=1 td=41.1n
-meas tran t_decode_d4_7 when v(xdut.dn7)=$&high rise=1 td=41.1n
-meas tran t_decode_d4_8 when v(xdut.dn8)=$&low fall=1 td=41.1n
-meas tran t_decode_d4_9 when v(xdut.dn9)=$&high rise=1 td=41.1n
-meas tran t_decode_d4_10 when v(xdut.dn10)=$&low fall=1 td=41.1n
-meas tran t_decode_d4_11 when v(xdut.dn11)=$&high rise=1 td=41.1n
-meas tran t_decode_d4_12 when v(xdut.dn12)=$&low fall=1 td=41.1n
-meas tran t_decode_d4_13 when v(xdut.dn13)=$&high rise=1 td=41.1n
-meas tran t_decode_d4_14 when v(xdut.dn14)=$&low fall=1 td=41.1n
-meas tran t_decode_d4_15 when v(xdut.dn15)=$&high rise=1 td=41.1n
+meas tran t_decode_d4_0 when v(xdut.dn0)=$&low fall=1 td=41n
+meas tran t_decode_d4_1 when v(xdut.dn1)=$&high rise=1 td=41n
+meas tran t_decode_d4_2 when v(xdut.dn2)=$&low fall=1 td=41n
+meas tran t_decode_d4_3 when v(xdut.dn3)=$&high rise=1 td=41n
+meas tran t_decode_d4_4 when v(xdut.dn4)=$&low fall=1 td=41n
+meas tran t_decode_d4_5 when v(xdut.dn5)=$&high rise=1 td=41n
+meas tran t_decode_d4_6 when v(xdut.dn6)=$&low fall=1 td=41n
+meas tran t_decode_d4_7 when v(xdut.dn7)=$&high rise=1 td=41n
+meas tran t_decode_d4_8 when v(xdut.dn8)=$&low fall=1 td=41n
+meas tran t_decode_d4_9 when v(xdut.dn9)=$&high rise=1 td=41n
+meas tran t_decode_d4_10 when v(xdut.dn10)=$&low fall=1 td=41n
+meas tran t_decode_d4_11 when v(xdut.dn11)=$&high rise=1 td=41n
+meas tran t_decode_d4_12 when v(xdut.dn12)=$&low fall=1 td=41n
+meas tran t_decode_d4_13 when v(xdut.dn13)=$&high rise=1 td=41n
+meas tran t_decode_d4_14 when v(xdut.dn14)=$&low fall=1 td=41n
+meas tran t_decode_d4_15 when v(xdut.dn15)=$&high rise=1 td=41n
 let t_decoded_d4 = t_decode_d4_0
 if t_decode_d4_1 > t_decoded_d4
   let t_decoded_d4 = t_decode_d4_1
@@ -958,17 +958,17 @@ if t_decode_d4_15 > t_decoded_d4
   let t_decoded_d4 = t_decode_d4_15
 end
 let need_decode_d4 = (t_decoded_d4 - t_in_d4) - (t_ref4_1 - t_clk4)
-meas tran t_tm_4 when v(TM)=$&half cross=1 td=41.1n
+meas tran t_tm_4 when v(TM)=$&half cross=1 td=41n
 let t_in_tm4 = t_tm_4
 let lead_tm4 = t_clk4 - t_in_tm4
-meas tran t_latch_tm4_0 when v(xdut.xctl.xltm.s)=$&low fall=1 td=41.1n
+meas tran t_latch_tm4_0 when v(xdut.xctl.xltm.s)=$&low fall=1 td=41n
 let t_held_tm4 = t_latch_tm4_0
 let need_latch_tm4 = t_held_tm4 - t_in_tm4
 meas tran t_clk5 when v(CLK)=$&half rise=1 td=49n
-meas tran t_a0_5 when v(A0)=$&half cross=1 td=49.1n
-meas tran t_a1_5 when v(A1)=$&half cross=1 td=49.1n
-meas tran t_a2_5 when v(A2)=$&half cross=1 td=49.1n
-meas tran t_a3_5 when v(A3)=$&half cross=1 td=49.1n
+meas tran t_a0_5 when v(A0)=$&half cross=1 td=49n
+meas tran t_a1_5 when v(A1)=$&half cross=1 td=49n
+meas tran t_a2_5 when v(A2)=$&half cross=1 td=49n
+meas tran t_a3_5 when v(A3)=$&half cross=1 td=49n
 let t_in_a5 = t_a0_5
 if t_a1_5 < t_in_a5
   let t_in_a5 = t_a1_5
@@ -980,10 +980,10 @@ if t_a3_5 < t_in_a5
   let t_in_a5 = t_a3_5
 end
 let lead_a5 = t_clk5 - t_in_a5
-meas tran t_latch_a5_0 when v(xdut.xctl.xla0.s)=$&low fall=1 td=49.1n
-meas tran t_latch_a5_1 when v(xdut.xctl.xla1.s)=$&low fall=1 td=49.1n
-meas tran t_latch_a5_2 when v(xdut.xctl.xla2.s)=$&low fall=1 td=49.1n
-meas tran t_latch_a5_3 when v(xdut.xctl.xla3.s)=$&low fall=1 td=49.1n
+meas tran t_latch_a5_0 when v(xdut.xctl.xla0.s)=$&low fall=1 td=49n
+meas tran t_latch_a5_1 when v(xdut.xctl.xla1.s)=$&low fall=1 td=49n
+meas tran t_latch_a5_2 when v(xdut.xctl.xla2.s)=$&low fall=1 td=49n
+meas tran t_latch_a5_3 when v(xdut.xctl.xla3.s)=$&low fall=1 td=49n
 let t_held_a5 = t_latch_a5_0
 if t_latch_a5_1 > t_held_a5
   let t_held_a5 = t_latch_a5_1
@@ -996,12 +996,12 @@ if t_latch_a5_3 > t_held_a5
 end
 let need_latch_a5 = t_held_a5 - t_in_a5
 meas tran t_ref5_0 when v(xdut.wlen)=$&half rise=1 td=50n
-meas tran t_decode_a5_0 when v(xdut.pl0)=$&low fall=1 td=49.1n
-meas tran t_decode_a5_1 when v(xdut.pl3)=$&high rise=1 td=49.1n
-meas tran t_decode_a5_2 when v(xdut.a2q)=$&high rise=1 td=49.1n
-meas tran t_decode_a5_3 when v(xdut.a2n)=$&low fall=1 td=49.1n
-meas tran t_decode_a5_4 when v(xdut.a3q)=$&high rise=1 td=49.1n
-meas tran t_decode_a5_5 when v(xdut.a3n)=$&low fall=1 td=49.1n
+meas tran t_decode_a5_0 when v(xdut.pl0)=$&low fall=1 td=49n
+meas tran t_decode_a5_1 when v(xdut.pl3)=$&high rise=1 td=49n
+meas tran t_decode_a5_2 when v(xdut.a2q)=$&high rise=1 td=49n
+meas tran t_decode_a5_3 when v(xdut.a2n)=$&low fall=1 td=49n
+meas tran t_decode_a5_4 when v(xdut.a3q)=$&high rise=1 td=49n
+meas tran t_decode_a5_5 when v(xdut.a3n)=$&low fall=1 td=49n
 let t_decoded_a5 = t_decode_a5_0
 if t_decode_a5_1 > t_decoded_a5
   let t_decoded_a5 = t_decode_a5_1
@@ -1019,30 +1019,30 @@ if t_decode_a5_5 > t_decoded_a5
   let t_decoded_a5 = t_decode_a5_5
 end
 let need_decode_a5 = (t_decoded_a5 - t_in_a5) - (t_ref5_0 - t_clk5)
-meas tran t_wen_5 when v(WEN)=$&half cross=1 td=48.6n
+meas tran t_wen_5 when v(WEN)=$&half cross=1 td=48.5n
 let t_in_wen5 = t_wen_5
 let lead_wen5 = t_clk5 - t_in_wen5
-meas tran t_latch_wen5_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=48.6n
+meas tran t_latch_wen5_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=48.5n
 let t_held_wen5 = t_latch_wen5_0
 let need_latch_wen5 = t_held_wen5 - t_in_wen5
-meas tran t_decode_wen5_0 when v(xdut.read)=$&high rise=1 td=48.6n
+meas tran t_decode_wen5_0 when v(xdut.read)=$&high rise=1 td=48.5n
 let t_decoded_wen5 = t_decode_wen5_0
 let need_decode_wen5 = (t_decoded_wen5 - t_in_wen5) - (t_ref5_0 - t_clk5)
-meas tran t_tm_5 when v(TM)=$&half cross=1 td=49.1n
+meas tran t_tm_5 when v(TM)=$&half cross=1 td=49n
 let t_in_tm5 = t_tm_5
 let lead_tm5 = t_clk5 - t_in_tm5
-meas tran t_latch_tm5_0 when v(xdut.xctl.xltm.s)=$&high rise=1 td=49.1n
+meas tran t_latch_tm5_0 when v(xdut.xctl.xltm.s)=$&high rise=1 td=49n
 let t_held_tm5 = t_latch_tm5_0
 let need_latch_tm5 = t_held_tm5 - t_in_tm5
 meas tran t_ref5_1 when v(xdut.trip)=$&half rise=1 td=50n
-meas tran t_decode_tm5_0 when v(xdut.xtim.prd)=$&high rise=1 td=49.1n
+meas tran t_decode_tm5_0 when v(xdut.xtim.prd)=$&high rise=1 td=49n
 let t_decoded_tm5 = t_decode_tm5_0
 let need_decode_tm5 = (t_decoded_tm5 - t_in_tm5) - (t_ref5_1 - t_clk5)
 meas tran t_clk6 when v(CLK)=$&half rise=1 td=57n
-meas tran t_a0_6 when v(A0)=$&half cross=1 td=57.1n
-meas tran t_a1_6 when v(A1)=$&half cross=1 td=57.1n
-meas tran t_a2_6 when v(A2)=$&half cross=1 td=57.1n
-meas tran t_a3_6 when v(A3)=$&half cross=1 td=57.1n
+meas tran t_a0_6 when v(A0)=$&half cross=1 td=57n
+meas tran t_a1_6 when v(A1)=$&half cross=1 td=57n
+meas tran t_a2_6 when v(A2)=$&half cross=1 td=57n
+meas tran t_a3_6 when v(A3)=$&half cross=1 td=57n
 let t_in_a6 = t_a0_6
 if t_a1_6 < t_in_a6
   let t_in_a6 = t_a1_6
@@ -1054,10 +1054,10 @@ if t_a3_6 < t_in_a6
   let t_in_a6 = t_a3_6
 end
 let lead_a6 = t_clk6 - t_in_a6
-meas tran t_latch_a6_0 when v(xdut.xctl.xla0.s)=$&high rise=1 td=57.1n
-meas tran t_latch_a6_1 when v(xdut.xctl.xla1.s)=$&high rise=1 td=57.1n
-meas tran t_latch_a6_2 when v(xdut.xctl.xla2.s)=$&high rise=1 td=57.1n
-meas tran t_latch_a6_3 when v(xdut.xctl.xla3.s)=$&high rise=1 td=57.1n
+meas tran t_latch_a6_0 when v(xdut.xctl.xla0.s)=$&high rise=1 td=57n
+meas tran t_latch_a6_1 when v(xdut.xctl.xla1.s)=$&high rise=1 td=57n
+meas tran t_latch_a6_2 when v(xdut.xctl.xla2.s)=$&high rise=1 td=57n
+meas tran t_latch_a6_3 when v(xdut.xctl.xla3.s)=$&high rise=1 td=57n
 let t_held_a6 = t_latch_a6_0
 if t_latch_a6_1 > t_held_a6
   let t_held_a6 = t_latch_a6_1
@@ -1070,12 +1070,12 @@ if t_latch_a6_3 > t_held_a6
 end
 let need_latch_a6 = t_held_a6 - t_in_a6
 meas tran t_ref6_0 when v(xdut.wlen)=$&half rise=1 td=58n
-meas tran t_decode_a6_0 when v(xdut.pl3)=$&low fall=1 td=57.1n
-meas tran t_decode_a6_1 when v(xdut.pl0)=$&high rise=1 td=57.1n
-meas tran t_decode_a6_2 when v(xdut.a2q)=$&low fall=1 td=57.1n
-meas tran t_decode_a6_3 when v(xdut.a2n)=$&high rise=1 td=57.1n
-meas tran t_decode_a6_4 when v(xdut.a3q)=$&low fall=1 td=57.1n
-meas tran t_decode_a6_5 when v(xdut.a3n)=$&high rise=1 td=57.1n
+meas tran t_decode_a6_0 when v(xdut.pl3)=$&low fall=1 td=57n
+meas tran t_decode_a6_1 when v(xdut.pl0)=$&high rise=1 td=57n
+meas tran t_decode_a6_2 when v(xdut.a2q)=$&low fall=1 td=57n
+meas tran t_decode_a6_3 when v(xdut.a2n)=$&high rise=1 td=57n
+meas tran t_decode_a6_4 when v(xdut.a3q)=$&low fall=1 td=57n
+meas tran t_decode_a6_5 when v(xdut.a3n)=$&high rise=1 td=57n
 let t_decoded_a6 = t_decode_a6_0
 if t_decode_a6_1 > t_decoded_a6
   let t_decoded_a6 = t_decode_a6_1
@@ -1093,55 +1093,55 @@ if t_decode_a6_5 > t_decoded_a6
   let t_decoded_a6 = t_decode_a6_5
 end
 let need_decode_a6 = (t_decoded_a6 - t_in_a6) - (t_ref6_0 - t_clk6)
-meas tran t_tm_6 when v(TM)=$&half cross=1 td=57.1n
+meas tran t_tm_6 when v(TM)=$&half cross=1 td=57n
 let t_in_tm6 = t_tm_6
 let lead_tm6 = t_clk6 - t_in_tm6
-meas tran t_latch_tm6_0 when v(xdut.xctl.xltm.s)=$&low fall=1 td=57.1n
+meas tran t_latch_tm6_0 when v(xdut.xctl.xltm.s)=$&low fall=1 td=57n
 let t_held_tm6 = t_latch_tm6_0
 let need_latch_tm6 = t_held_tm6 - t_in_tm6
 meas tran t_ref6_1 when v(xdut.trip)=$&half rise=1 td=58n
-meas tran t_decode_tm6_0 when v(xdut.xtim.scr)=$&high rise=1 td=57.1n
-meas tran t_decode_tm6_1 when v(xdut.xtim.prd)=$&low fall=1 td=57.1n
+meas tran t_decode_tm6_0 when v(xdut.xtim.scr)=$&high rise=1 td=57n
+meas tran t_decode_tm6_1 when v(xdut.xtim.prd)=$&low fall=1 td=57n
 let t_decoded_tm6 = t_decode_tm6_0
 if t_decode_tm6_1 > t_decoded_tm6
   let t_decoded_tm6 = t_decode_tm6_1
 end
 let need_decode_tm6 = (t_decoded_tm6 - t_in_tm6) - (t_ref6_1 - t_clk6)
 meas tran t_clk7 when v(CLK)=$&half rise=1 td=65n
-meas tran t_a0_7 when v(A0)=$&half cross=1 td=65.1n
-meas tran t_a2_7 when v(A2)=$&half cross=1 td=65.1n
+meas tran t_a0_7 when v(A0)=$&half cross=1 td=65n
+meas tran t_a2_7 when v(A2)=$&half cross=1 td=65n
 let t_in_a7 = t_a0_7
 if t_a2_7 < t_in_a7
   let t_in_a7 = t_a2_7
 end
 let lead_a7 = t_clk7 - t_in_a7
-meas tran t_latch_a7_0 when v(xdut.xctl.xla0.s)=$&low fall=1 td=65.1n
-meas tran t_latch_a7_1 when v(xdut.xctl.xla2.s)=$&low fall=1 td=65.1n
+meas tran t_latch_a7_0 when v(xdut.xctl.xla0.s)=$&low fall=1 td=65n
+meas tran t_latch_a7_1 when v(xdut.xctl.xla2.s)=$&low fall=1 td=65n
 let t_held_a7 = t_latch_a7_0
 if t_latch_a7_1 > t_held_a7
   let t_held_a7 = t_latch_a7_1
 end
 let need_latch_a7 = t_held_a7 - t_in_a7
-meas tran t_cen_7 when v(CEN)=$&half cross=1 td=65.1n
+meas tran t_cen_7 when v(CEN)=$&half cross=1 td=65n
 let t_in_cen7 = t_cen_7
 let lead_cen7 = t_clk7 - t_in_cen7
-meas tran t_latch_cen7_0 when v(xdut.xctl.xlce.s)=$&low fall=1 td=65.1n
+meas tran t_latch_cen7_0 when v(xdut.xctl.xlce.s)=$&low fall=1 td=65n
 let t_held_cen7 = t_latch_cen7_0
 let need_latch_cen7 = t_held_cen7 - t_in_cen7
 meas tran t_ref7_0 when v(xdut.xctl.clki)=$&half rise=1 td=66n
-meas tran t_decode_cen7_0 when v(xdut.xctl.goen)=$&low fall=1 td=65.1n
+meas tran t_decode_cen7_0 when v(xdut.xctl.goen)=$&low fall=1 td=65n
 let t_decoded_cen7 = t_decode_cen7_0
 let need_decode_cen7 = (t_decoded_cen7 - t_in_cen7) - (t_ref7_0 - t_clk7)
-meas tran t_wen_7 when v(WEN)=$&half cross=1 td=64.6n
+meas tran t_wen_7 when v(WEN)=$&half cross=1 td=64.5n
 let t_in_wen7 = t_wen_7
 let lead_wen7 = t_clk7 - t_in_wen7
-meas tran t_latch_wen7_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=64.6n
+meas tran t_latch_wen7_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=64.5n
 let t_held_wen7 = t_latch_wen7_0
 let need_latch_wen7 = t_held_wen7 - t_in_wen7
-meas tran t_tm_7 when v(TM)=$&half cross=1 td=65.1n
+meas tran t_tm_7 when v(TM)=$&half cross=1 td=65n
 let t_in_tm7 = t_tm_7
 let lead_tm7 = t_clk7 - t_in_tm7
-meas tran t_latch_tm7_0 when v(xdut.xctl.xltm.s)=$&high rise=1 td=65.1n
+meas tran t_latch_tm7_0 when v(xdut.xctl.xltm.s)=$&high rise=1 td=65n
 let t_held_tm7 = t_latch_tm7_0
 let need_latch_tm7 = t_held_tm7 - t_in_tm7
 let need_a = need_latch_a2

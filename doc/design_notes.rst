@@ -203,50 +203,147 @@ the drawn column add their runs.
 13. Runs outside CI at the crossings
 ====================================
 
-The read bench, the offset bench (nominal, no mismatch) and the noise-margin
-bench were run once at three crossings of the specification's ranges, with
-the kit's models loaded directly and nominal passives. No block stopped
-working and no row was missed. The table below gives the read bench.
+`make crossings` runs each bench's shortest run once at the crossings of the
+specification's supply and temperature ranges, and read and wake with the
+passives set against the transistors. Each figure below comes from
+`signoff sim sweeps/crossings.toml BENCH --corner CROSSING -j 1 --samples 0`
+(wake and wake_stopped with `--at temp=` the crossing's temperature, pattern
+with `--at half=0`), on the schematic of commit 4f578ca, with the setup
+bench's leads of 0.6 and 1.1 ns of that commit. The circuit has not changed
+since. The crossings are the corners of sweeps/crossings.toml.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - access_ns
-     - split_mv
-     - ratio_pct
-     - energy_pj
-   * - ss, 1.6 V, -40 C
-     - 2.48
-     - 440
-     - 61.4
-     - 3.13
-   * - ff, 1.95 V, -40 C
-     - 1.15
-     - 516
-     - 63.9
-     - 4.76
-   * - ff, 1.6 V, 85 C
-     - 1.63
-     - 259
-     - 62.5
-     - 3.20
+     - access ns
+     - split mV
+     - ratio %
+     - amplifier split mV
+     - amplifier ratio %
+     - energy pJ
+   * - ss_cold (ss, 1.6 V, -40 C, high R and C)
+     - 2.869
+     - 405
+     - 59.3
+     - 219
+     - 51.0
+     - 3.06
+   * - ff_low_hot (ff, 1.6 V, 85 C, low R and C)
+     - 1.893
+     - 251
+     - 65.2
+     - 158
+     - 53.9
+     - 3.31
+   * - ff_cold (ff, 1.95 V, -40 C, low R and C)
+     - 1.336
+     - 487
+     - 65.9
+     - 268
+     - 55.0
+     - 4.68
+   * - sf_cold (sf, 1.6 V, -40 C)
+     - 2.560
+     - 505
+     - 55.0
+     - 193
+     - 44.8 (missed)
+     - 3.04
+   * - fs_high_hot (fs, 1.95 V, 85 C)
+     - 1.625
+     - 270
+     - 66.9
+     - 175
+     - 56.8
+     - 5.03
+   * - ss_low_rc (ss, 1.6 V, 85 C, low R and C)
+     - 2.727
+     - 247
+     - 66.0
+     - 160
+     - 56.3
+     - 3.14
+   * - ff_high_rc (ff, 1.95 V, 85 C, high R and C)
+     - 1.402
+     - 309
+     - 66.7
+     - 183
+     - 56.2
+     - 5.24
 
-The read noise margin was 554, 526 and 498 mV and the nominal offset under
-1 mV at the same crossings. The case of passives set against the transistors
-was not run. The only kit passive in the slice is the MIM decoupling on VVDD,
-so it bears on the wake benches, which have not yet been run that way. The
-pattern, wake and sleep benches were not run at the crossings.
+The read energy is held at tt only. Above 4 pJ at 1.95 V it scales with the
+supply squared, as at the locked ff corner.
 
-Those runs were made on the first cut. The circuit has since changed in its
-input latches, sleep entry and sense timing, and the crossing runs have not
-been repeated on it. `make crossings` runs the whole set (read, pattern half
-0, wake, wake_stopped, sleep_entry, sleep, capture, setup, offset with one
-sample, and snm at ss and sf at -40 C, ff at -40 C, ff at 1.6 V and 85 C, and
-fs at 1.95 V and 85 C; read and wake with the passives set against the
-transistors) with the corners of sweeps/crossings.toml, and collects every
-figure in build/crossings/figures.txt. Until it has been run and recorded here,
-the corners are not closed at the crossings.
+The other benches gave the figures below at the five range crossings. The
+pattern bench (half 0) read every bit correctly, and sleep_entry ended every
+case at all four SLEEP offsets with the word its rule states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - wake ns
+     - wake, stopped clock ns
+     - sleep uA
+     - hold margin ns
+     - setup margin ns
+     - read SNM mV
+   * - ss_cold
+     - 14.91
+     - 14.91
+     - 0.0014
+     - 0.185
+     - 0.016
+     - 481
+   * - ff_low_hot
+     - 13.91
+     - 13.91
+     - 0.0064
+     - 0.067
+     - 0.225
+     - 458
+   * - ff_cold
+     - 13.36
+     - 13.36
+     - 0.0022
+     - 0.053
+     - 0.293
+     - 555
+   * - sf_cold
+     - 14.61
+     - 14.61
+     - 0.0014
+     - 0.129
+     - -0.013 (missed)
+     - 429
+   * - fs_high_hot
+     - 13.64
+     - 13.64
+     - no figure
+     - 0.066
+     - 0.277
+     - 611
+
+With the passives against the transistors the wake-up took 14.75 ns
+(ss_low_rc) and 13.42 ns (ff_high_rc). The offset bench ran with two
+samples at each crossing, the fewest that signoff takes, and resolved every
+read. The capture and setup benches wrote and read every word correctly.
+
+Three cases did not pass. At sf_cold the setup paths of A, CEN and TM took
+0.61 to 0.62 ns against the 0.6 ns then stated. The stated setup is now
+0.7 ns, and 1.2 ns for WEN (section 29). At sf_cold the screen ratio at the
+amplifier nodes was 44.8% against 55.0% on the bitlines, because the nodes lag
+the bitlines behind the isolation devices and the lag weighs more in the
+shorter screen read. It stays open in signoff/pending. At fs_high_hot the
+sleep bench printed no figure, because the supply current still moved by
+0.104% between 1 and 2 us, above the bench's 0.1% bound. The stored pattern and
+the header state were held. That case also stays in signoff/pending.
+
+The 200-sample offset run (`make offset200`, tt, schematic, commit 4f578ca)
+gave a mean of 0.89 mV and a sigma of 7.76 mV, against 6.97 mV on the locked
+50 samples, so the latch pair holds the 10 mV limit with less margin than the
+50 samples suggest.
 
 14. Replica driver below minimum width
 ======================================
@@ -349,7 +446,7 @@ waits for WEN to open them. Through the WEN latch that path took 1.48 ns at
 ss, and with WEN 0.7 ns ahead row 15 kept its old word. LD now takes WEN from
 the pin through one inverter, which is the same level whenever LD can open
 (CLK low and the macro idle). The path takes 1.04 ns at ss, and WEN's setup
-is 1.1 ns.
+was stated as 1.1 ns, now 1.2 ns (section 29).
 
 25. Read energy with a switching address
 ========================================
@@ -364,6 +461,16 @@ production trip on the replica bitline now ends the wordline directly, and
 the read bench gives 3.98 pJ at tt. The 3.5 pJ wanted ahead of the drawn
 column is not reached. A 2.0/0.5 latch pair would add 0.19 pJ, so the pair is
 still 1.5/0.4.
+
+The same probes on commit 4f578ca gave, in pJ: columns 0.94, output latches
+0.84, control 0.74, sense timing 0.48, row drivers 0.42, replica 0.31,
+predecode 0.18. Every Q pin toggles in the measured reads, so about eight Q
+pins rise a read. With 10 fF of wire and a flip-flop's D stage at the pin,
+about 16 fF a pin, those eight take about 0.41 pJ (8 x 16 fF x 1.8 V
+squared, a calculation), most of the output latch share. The rest of the
+periphery would have to lose about 0.5 pJ, a sixth of its energy, to reach
+3.5 pJ, and no single block holds that much that the read does not need.
+The figure stays open against 3.5 pJ.
 
 26. Screen delay from a second replica
 ======================================
@@ -396,3 +503,15 @@ fixed part as long as the replica delay, so with 40% more column and replica
 capacitance the screen ratio moved from 64.8% to 68.8% at tt and 67.3% at sf
 (copies of the read bench with raised wire estimates, schematic). A replica
 wordline started two gates earlier gave a 45% ratio and was not kept.
+
+29. Setup at the cold slow-cell crossing
+========================================
+
+At sf, 1.6 V and -40 C the A, CEN and TM latches took 0.61 to 0.62 ns to
+settle, behind the stated 0.6 ns, and WEN took 1.09 ns against 1.1 ns. The
+corner is inside the specification's ranges but outside the five locked
+corners, so CI never saw it. The stated setup is now 0.7 ns for A, D, CEN and
+TM and 1.2 ns for WEN, and the setup bench applies those leads. At the same
+crossing the margin is 0.046 ns (`signoff sim sweeps/crossings.toml setup
+--corner sf_cold -j 1 --samples 0`, schematic).
+

@@ -264,7 +264,10 @@ the schematic.
        held by own rows. They stay 35 to 45% below the bitline figures,
        because the 0.42 um isolation devices and about 15 fF of node give
        about 140 ps of lag, and a wider isolation device costs read energy.
-     - read bench, own rows amplifier_split and amplifier_screen_ratio
+       At sf, 1.6 V and -40 C (a crossing run outside CI) the amplifier ratio
+       was 44.8%, below 50%, which stays open.
+     - read bench, own rows amplifier_split and amplifier_screen_ratio;
+       design notes section 13
    * - 23
      - Only the critical column would carry the extraction, so the fifteen
        load columns and the replica would keep schematic estimates.
@@ -280,7 +283,9 @@ the schematic.
      - The offset bench now drives SAE and ISO through the sense timing's own
        gates (finding 25), and gives 6.97 mV on the locked 50 samples at tt.
        The latch pair stays 1.5/0.4, because a 2.0/0.5 pair added 0.19 pJ of
-       read energy. The 200-sample run (make offset200) was not made.
+       read energy. The 200-sample run (make offset200) gave a mean of
+       0.89 mV and a sigma of 7.76 mV, under the 10 mV limit but above the
+       7 mV aimed at.
      - offset bench, offset_sigma at tt
    * - 25
      - The offset bench drove SAE and ISO from stale gate sizes and loads.

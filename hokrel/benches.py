@@ -517,10 +517,10 @@ def capture_bench():
 # ------------------------------------------------------------------------------
 # setup bench
 # ------------------------------------------------------------------------------
-# Stated setup at the pins, the setup bench's worst path at ss rounded up
-# (schematic: 0.55 ns, WEN 1.03 ns). WEN is long because it also opens the
-# data latches ahead of a write.
-SETUP_NS = {"A": 0.60, "D": 0.60, "CEN": 0.60, "WEN": 1.10, "TM": 0.60}
+# Stated setup at the pins, the setup bench's worst path over the range
+# crossings rounded up (schematic, sf 1.6 V -40 C: 0.62 ns, WEN 1.09 ns). WEN
+# is long because it also opens the data latches ahead of a write.
+SETUP_NS = {"A": 0.70, "D": 0.70, "CEN": 0.70, "WEN": 1.20, "TM": 0.70}
 SETUP_GROUPS = ["A", "D", "CEN", "WEN", "TM"]
 
 

@@ -74,8 +74,8 @@ are not taken.
 
 | Rule | Value | Bench case |
 |---|---|---|
-| Setup of A, D, CEN and TM before CLK rises | 0.6 ns | setup (inputs change 0.6 ns before the edge), rows setup_errors and setup_margin |
-| Setup of WEN before CLK rises | 1.1 ns | setup |
+| Setup of A, D, CEN and TM before CLK rises | 0.7 ns | setup (inputs change 0.7 ns before the edge), rows setup_errors and setup_margin |
+| Setup of WEN before CLK rises | 1.2 ns | setup |
 | Hold of every input after CLK rises | 0.11 ns at tt, 0.16 ns at ss, 0.09 ns at ff, 0.13 ns at sf, 0.14 ns at fs | capture (every input from a kit sky130_fd_sc_hd__dfxtp_1 on CLK), rows capture_errors and capture_hold_margin |
 | Clock period and CLK high time | at least 10 ns and 2.5 ns; reads measured at 20 ns | pattern, read |
 | SLEEP high at least t_SLS before CLK rises | t_SLS = 0.4 ns; that edge is ignored | sleep_entry at -0.5 ns |
