@@ -200,6 +200,12 @@ bench took half 0 at tt from 6.3 to 4.5 minutes with the same error counts
 an hour, so the benches still need to get cheaper before the model and
 the drawn column add their runs.
 
+The `.ci/run` on a clean clone of commit 52bb7b3, the same circuit with the
+setup leads of section 29 and no other load on the machine, took 23.1
+minutes. Its bench runs took about 151 CPU-minutes, read from the same file
+times: read 29.2, offset 28.3, pattern 27.5, sleep_entry 19.4, setup 11.0,
+capture 10.8, wake 10.7, wake_stopped 8.6 and sleep 5.3.
+
 13. Runs outside CI at the crossings
 ====================================
 

@@ -93,10 +93,9 @@ outside CI), which sets t_SLS with at least 0.14 ns of margin.
 
 The table below lists every row of the sign-off configuration with its limit
 and the worst figure at each corner. It was written by `hokrel/results.py` from
-the values file of one `.ci/run` on a clean clone of commit 04250f0, whose
+the values file of one `.ci/run` on a clean clone of commit 52bb7b3, whose
 sign-off verdict was OPEN (22 of 29 rows met, the other 7 pending as parts not
-built yet, planted fault caught). Later commits changed only documents and
-comments. Every figure comes from the schematic netlists with estimated wire
+built yet, planted fault caught). Later commits changed only documents. Every figure comes from the schematic netlists with estimated wire
 loads, since no block is drawn yet. The wake rows run at -40 C and 85 C at
 each corner, and the worse of the two is shown. Rows with no figure belong to
 parts not built yet, which stand on the pending list.
@@ -129,7 +128,7 @@ parts not built yet, which stand on the pending list.
 | capture_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
 | capture_hold_margin | at least 0 | ns | 0.07817 | 0.1467 | 0.04708 | 0.09098 | 0.1205 | schematic |
 | setup_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| setup_margin | at least 0 | ns | 0.2109 | 0.05462 | 0.2978 | 0.06449 | 0.1888 | schematic |
+| setup_margin | at least 0 | ns | 0.3109 | 0.1506 | 0.3978 | 0.1669 | 0.2889 | schematic |
 | amplifier_split | at least 100 | mV | 196.1 | 160.2 | 183.2 | 150.8 | 227.9 | schematic |
 | amplifier_screen_ratio | at least 50, at most 70 | % | 53.46 | 56.24 | 56.04 | 50.09 | 55.56 | schematic |
 | read_mismatch_split | at least 100 | mV | 322 |  |  |  |  | schematic |
