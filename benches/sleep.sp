@@ -393,13 +393,16 @@ set num_threads=1
 * integration is used because trapezoidal rings point to point on the supply
 * current, by about 0.1%, after the release.
 option method=gear
-tran 50n 2u
+tran 50n 2u 0 50n
 
-* settling
+* settling, over the second microsecond
+* The step is held at 50 ns, because free steps left the final point about
+* 0.1% off the settled current at fs, 1.95 V, 85 C. The first microsecond's
+* end is found by time, not by the middle index.
 let last = length(time) - 1
-let half = floor(last / 2)
 let supply = -i(vdds)[last]
-let drift = abs(supply + i(vdds)[half]) / supply
+meas tran supply_1us find i(vdds) at=1u
+let drift = abs(supply + supply_1us) / supply
 
 * stored pattern
 let limit = 0.8 * v(vdd)[last]

@@ -326,7 +326,7 @@ case at all four SLEEP offsets with the word its rule states.
    * - fs_high_hot
      - 13.64
      - 13.64
-     - no figure
+     - 0.0043 (section 31)
      - 0.066
      - 0.277
      - 611
@@ -341,10 +341,11 @@ Three cases did not pass. At sf_cold the setup paths of A, CEN and TM took
 0.7 ns, and 1.2 ns for WEN (section 29). At sf_cold the screen ratio at the
 amplifier nodes was 44.8% against 55.0% on the bitlines, because the nodes lag
 the bitlines behind the isolation devices and the lag weighs more in the
-shorter screen read. It stays open in signoff/pending. At fs_high_hot the
-sleep bench printed no figure, because the supply current still moved by
-0.104% between 1 and 2 us, above the bench's 0.1% bound. The stored pattern and
-the header state were held. That case also stays in signoff/pending.
+shorter screen read. It stays open in signoff/pending (section 30). At
+fs_high_hot the sleep bench printed no figure, because the supply current
+seemed to move by 0.104% between 1 and 2 us, above the bench's 0.1% bound.
+The stored pattern and the header state were held. The cause was the bench's
+settling test (section 31), and the corrected bench gives 4.3 nA there.
 
 The 200-sample offset run (`make offset200`, tt, schematic, commit 4f578ca)
 gave a mean of 0.89 mV and a sigma of 7.76 mV, against 6.97 mV on the locked
@@ -476,7 +477,9 @@ about 16 fF a pin, those eight take about 0.41 pJ (8 x 16 fF x 1.8 V
 squared, a calculation), most of the output latch share. The rest of the
 periphery would have to lose about 0.5 pJ, a sixth of its energy, to reach
 3.5 pJ, and no single block holds that much that the read does not need.
-The figure stays open against 3.5 pJ.
+The largest term a circuit change could shrink is the wordline, whose 32
+access gates of 0.42/2.0 um make most of its 250 fF, and that change belongs
+with the drawn cell. The figure stays open against 3.5 pJ in signoff/pending.
 
 26. Screen delay from a second replica
 ======================================
@@ -520,4 +523,71 @@ corners, so CI never saw it. The stated setup is now 0.7 ns for A, D, CEN and
 TM and 1.2 ns for WEN, and the setup bench applies those leads. At the same
 crossing the margin is 0.046 ns (`signoff sim sweeps/crossings.toml setup
 --corner sf_cold -j 1 --samples 0`, schematic).
+
+30. Amplifier nodes behind the bitlines
+=======================================
+
+Behind the 0.42 um isolation devices the amplifier nodes follow the bitlines
+about 90 ps late at tt, with the bitline falling at about 1.1 mV/ps, so ST
+and SC hold about 40% less split than the bitlines when SAE fires, and the
+lag weighs more in the shorter screen read. Three changes were run on copies
+of the circuit, each with the read bench at tt and at sf_cold
+(`signoff sim signoff/hokrel.toml read --corner tt --samples 0 -j 1` and
+`signoff sim sweeps/crossings.toml read --corner sf_cold --samples 0 -j 1`,
+schematic). None was kept, because every one that moved the amplifier ratio
+enough cost read energy the 4 pJ limit does not have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - tt energy pJ
+     - tt split, bitline / amplifier mV
+     - tt ratio, bitline / amplifier %
+     - sf_cold ratio, bitline / amplifier %
+   * - as built, 0.42 um isolation
+     - 3.977
+     - 332 / 196
+     - 64.7 / 53.5
+     - 55.0 / 44.8
+   * - 0.84 um isolation
+     - 4.038 (missed)
+     - 302 / 229
+     - 64.1 / 59.5
+     - 53.2 / 53.2
+   * - 1.26 um isolation
+     - 4.123 (missed)
+     - 284 / 235
+     - 64.2 / 61.1
+     - 53.4 / 54.4
+   * - 0.84 um isolation, 0.6 um tail
+     - 3.997
+     - 283 / 220
+     - 62.3 / 56.8
+     - 51.0 / 48.9 (missed)
+
+The wider devices add about 20 fF of gate to ISO by area, and ISO swings
+once a read. They also tie each amplifier node more closely to its bitline,
+so the bitline split falls while the amplifier split rises. The 1.26 um devices also brought the
+offset sigma on the locked 50 samples from 6.97 to 6.56 mV (offset bench at
+tt, with the bench's lumped load of the other isolation devices left at
+0.42 um). A smaller tail took back most of the energy, but the sf_cold ratio fell
+on the bitlines and on the amplifier nodes, there below 50% (the cause was
+not probed). The amplifier ratio at sf_cold stays at 44.8% in signoff/pending. A
+lower-energy read path, most of all a lighter wordline, is the way to afford
+wider isolation devices, and that belongs with the drawn cell.
+
+31. Sleep bench settling at fs hot
+==================================
+
+At fs, 1.95 V and 85 C the sleep bench found a drift of 0.104% between the
+middle and the last time point and printed no figure. The same bench run to
+8 us gave 4.3303, 4.3303 and 4.3303 nA at 1, 2 and 4 us, so the current had
+settled. The middle index of the uneven time steps fell well before 1 us,
+and with free steps the last point carried an integration error of about
+0.1% on a 4.3 nA current. The bench now holds the step at 50 ns and reads
+the first microsecond's end by time. At fs_high_hot it gives 4.33 nA with CLK
+low and 4.37 nA with CLK high (`signoff sim sweeps/crossings.toml sleep
+--corner fs_high_hot --samples 0 -j 2`, schematic), and at ff it gives the
+same 8.57 and 8.62 nA as before.
 

@@ -240,7 +240,7 @@ the schematic.
        predecode and of the replica wordline gate. Writes still end by DONE
        through WLEN. The read energy at tt is 3.98 pJ with the switching
        address of finding 27. The target of 3.5 pJ ahead of the drawn column
-       is not reached.
+       is not reached and stays in signoff/pending.
      - read bench, read_energy at tt; still open against the 3.5 pJ target
    * - 21
      - With the screen at TRIP and production one stage later, a replica 40%
@@ -255,7 +255,7 @@ the schematic.
        was 68.84% at tt and 67.26% at sf, inside the window but without the
        margin wanted.
      - read bench, screen_ratio at every corner (62.5 to 66.6%); still open
-       as a margin against the extracted column
+       as a margin against the extracted column, listed in signoff/pending
    * - 22
      - At SAE the amplifier nodes saw 183 mV at ss against 262 mV on the
        bitlines, and a screen ratio of 53.5%.
@@ -265,7 +265,9 @@ the schematic.
        because the 0.42 um isolation devices and about 15 fF of node give
        about 140 ps of lag, and a wider isolation device costs read energy.
        At sf, 1.6 V and -40 C (a crossing run outside CI) the amplifier ratio
-       was 44.8%, below 50%, which stays open.
+       was 44.8%, below 50%. Three wider-isolation circuits either went over
+       4 pJ at tt or fell below 50% (design notes section 30), so it stays
+       open in signoff/pending.
      - read bench, own rows amplifier_split and amplifier_screen_ratio;
        design notes section 13
    * - 23
@@ -285,7 +287,7 @@ the schematic.
        The latch pair stays 1.5/0.4, because a 2.0/0.5 pair added 0.19 pJ of
        read energy. The 200-sample run (make offset200) gave a mean of
        0.89 mV and a sigma of 7.76 mV, under the 10 mV limit but above the
-       7 mV aimed at.
+       7 mV aimed at, and stays in signoff/pending.
      - offset bench, offset_sigma at tt
    * - 25
      - The offset bench drove SAE and ISO from stale gate sizes and loads.

@@ -8,7 +8,7 @@
 * input isolation
 XP0  BL  ISO  ST   VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XP1  BLB ISO  SC   VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* latch pair, 0.6 um2 each, 8.9 mV offset sigma over 50 seeded samples
+* latch pair, 0.6 um2 each, 6.97 mV offset sigma on the locked 50 samples at tt
 XN0  ST  SC   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XN1  SC  ST   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * cross-coupled pull-ups
