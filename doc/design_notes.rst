@@ -481,6 +481,18 @@ The largest term a circuit change could shrink is the wordline, whose 32
 access gates of 0.42/2.0 um make most of its 250 fF, and that change belongs
 with the drawn cell. The figure stays open against 3.5 pJ in signoff/pending.
 
+A cell with 0.42/1.0 um access devices, to halve the wordline's gate, was
+run with the replica's drivers at L = 0.5, 0.35 and 0.25 um (read bench at
+tt, ss and sf_cold, schematic). The bitline fell about twice as fast while
+the gates from the replica trip to SAE stayed as they were, so the split at
+tt grew to 694, 593 and 531 mV, and the bitlines took back most of what the
+wordline saved (3.94, 3.88 and 3.84 pJ). As the replica's drivers got
+shorter, the screen ratio at sf_cold fell from 59.0 to 44.3% on the
+bitlines and from 52.4 to 31.2% at the amplifier nodes, and with L = 0.5 um
+it reached 70.8% at ss. The slow cell suits the fixed delay after the trip,
+so the cell keeps its 2.0 um access devices until the sense timing gets
+faster.
+
 26. Screen delay from a second replica
 ======================================
 
