@@ -206,6 +206,13 @@ minutes. Its bench runs took about 151 CPU-minutes, read from the same file
 times: read 29.2, offset 28.3, pattern 27.5, sleep_entry 19.4, setup 11.0,
 capture 10.8, wake 10.7, wake_stopped 8.6 and sleep 5.3.
 
+The `.ci/run` on a clean clone of commit 748aed9, with the sleep bench of
+section 31, took 22.4 minutes, 19.7 of them for the sign-off's rows and 2.5
+for the planted fault. Its bench runs took about 149 CPU-minutes: read 30.8
+(13 runs), pattern 28.0 (10), offset 22.7 (50), sleep_entry 21.6 (20), wake
+10.5 (10), setup 10.2 (5), wake_stopped 9.9 (10), capture 9.8 (5), sleep 5.5
+(3) and snm under 0.1 (1).
+
 13. Runs outside CI at the crossings
 ====================================
 

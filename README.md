@@ -93,9 +93,10 @@ outside CI), which sets t_SLS with at least 0.14 ns of margin.
 
 The table below lists every row of the sign-off configuration with its limit
 and the worst figure at each corner. It was written by `hokrel/results.py` from
-the values file of one `.ci/run` on a clean clone of commit 52bb7b3, whose
+the values file of one `.ci/run` on a clean clone of commit 748aed9, whose
 sign-off verdict was OPEN (22 of 29 rows met, the other 7 pending as parts not
-built yet, planted fault caught). Later commits changed only documents. Every figure comes from the schematic netlists with estimated wire
+built yet, planted fault caught). The commit that wrote the table changed only
+documents. Every figure comes from the schematic netlists with estimated wire
 loads, since no block is drawn yet. The wake rows run at -40 C and 85 C at
 each corner, and the worse of the two is shown. Rows with no figure belong to
 parts not built yet, which stand on the pending list.
@@ -110,7 +111,7 @@ parts not built yet, which stand on the pending list.
 | screen_ratio | at least 50, at most 70 | % | 64.68 | 66.05 | 66.73 | 62.62 | 63.85 | schematic |
 | wake_up | at most 20 | ns | 13.85 | 14.91 | 13.42 | 14.61 | 14.27 | schematic |
 | wake_retention | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| sleep_current | at most 1.2 | uA |  |  | 0.008574 |  |  | schematic |
+| sleep_current | at most 1.2 | uA |  |  | 0.008572 |  |  | schematic |
 | read_energy | at most 4 | pJ | 3.977 |  |  |  |  | schematic |
 | read_access_stretch (stretch) | at most 3.5 | ns | 1.804 | 2.724 | 1.403 | 2.292 | 2.231 | schematic |
 | read_snm_stretch (stretch) | at least 180 | mV |  | 490.7 |  |  |  | schematic |
@@ -123,7 +124,7 @@ parts not built yet, which stand on the pending list.
 | flow_violations | at most 0 |  |  |  |  |  |  | not measured |
 | wake_stopped_clock | at most 20 | ns | 13.85 | 14.91 | 13.42 | 14.61 | 14.27 | schematic |
 | sleep_entry | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| sleep_current_clock_high | at most 1.2 | uA |  |  | 0.008617 |  |  | schematic |
+| sleep_current_clock_high | at most 1.2 | uA |  |  | 0.008615 |  |  | schematic |
 | sleep_always_on | at most 0.05 | uA |  |  | 0.001329 |  |  | schematic |
 | capture_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
 | capture_hold_margin | at least 0 | ns | 0.07817 | 0.1467 | 0.04708 | 0.09098 | 0.1205 | schematic |
@@ -138,7 +139,7 @@ Rows from wake_stopped_clock on are the project's own. The read energy is
 met with 23 fJ to spare. Copies of the read bench with the column, amplifier
 and replica wire estimates raised to give 40% more capacitance (as extraction
 may) gave 4.20 pJ and a screen ratio of 68.8% at tt, so both need more margin
-before the column is drawn (doc/design_notes.rst, sections 25 and 28).
+before the column is drawn (doc/design_notes.rst, sections 25, 28 and 30).
 
 ## 5. Use
 
@@ -158,8 +159,8 @@ make check
 
 `bash .ci/run` runs the same check and first confirms that the committed decks
 match their generator, `hokrel/benches.py`. The `.ci/run` named in section 4
-took 30.5 minutes on 8 cores and 210 CPU-minutes, most of them in the pattern
-and read benches (doc/design_notes.rst, section 12).
+took 22.4 minutes on 8 cores and about 149 CPU-minutes of bench runs, most of
+them in the read and pattern benches (doc/design_notes.rst, section 12).
 
 ## 6. Layout of the project
 
