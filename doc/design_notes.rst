@@ -490,7 +490,8 @@ with the drawn cell. The figure stays open against 3.5 pJ in signoff/pending.
 
 A cell with 0.42/1.0 um access devices, to halve the wordline's gate, was
 run with the replica's drivers at L = 0.5, 0.35 and 0.25 um (read bench at
-tt, ss and sf_cold, schematic). The bitline fell about twice as fast while
+tt, ss and sf_cold on copies of commit a80d2be, schematic, with the commands
+of section 30 and `--corner ss`). The bitline fell about twice as fast while
 the gates from the replica trip to SAE stayed as they were, so the split at
 tt grew to 694, 593 and 531 mV, and the bitlines took back most of what the
 wordline saved (3.94, 3.88 and 3.84 pJ). As the replica's drivers got
