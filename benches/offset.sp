@@ -58,38 +58,36 @@ CWST   ST  0 {wire_amplifier}
 CWSC   SC  0 {wire_amplifier}
 
 * ------------------------------------------------------------------------------
-* Sense enable and isolation
+* Sense enable
 * ------------------------------------------------------------------------------
-* The final SAE, ISO and reset gates of the sense timing in a production
-* read, with their sizes and the loads of the slice. The production tap comes
+* The final SAE and reset gates of the sense timing in a production read,
+* with their sizes and the loads of the slice. The production tap comes
 * from a NOR2 of the production trip's size with WRITE low, and it also ends
 * the wordline, so it carries the wordline end gates. The screen input SS_N
 * stays high.
 XTPDRV TAP_IN 0   TAP_P VDD 0 hokrel_nor2 wn=1.00 wp=4.00
 XSE1   VDD  TAP_P SP_N VDD 0 hokrel_nand2 wn=1.00 wp=1.00
-XSE2   VDD  SP_N  SAE  VDD 0 hokrel_nand2 wn=2.00 wp=2.50
-XIS0   VDD  SP_N  VDD  ISO VDD 0 hokrel_nand3 wn=1.50 wp=1.50
+XSE2   VDD  SP_N  SAE  VDD 0 hokrel_nand2 wn=2.50 wp=3.00
 XRS0   VDD  SP_N  VDD  RST VDD 0 hokrel_nand3 wn=0.84 wp=0.84
 CWSAE  SAE   0 12f
-CWISO  ISO   0 12f
 CWWOFF TAP_P 0 5f
 
 * wordline end gates on TAP_P, four high predecode and one replica gate
-XWOL0  0 TAP_P WOL0 VDD 0 hokrel_nor2 wn=0.84 wp=2.00
-XWOL1  0 TAP_P WOL1 VDD 0 hokrel_nor2 wn=0.84 wp=2.00
-XWOL2  0 TAP_P WOL2 VDD 0 hokrel_nor2 wn=0.84 wp=2.00
-XWOL3  0 TAP_P WOL3 VDD 0 hokrel_nor2 wn=0.84 wp=2.00
+XWOL0  0 TAP_P WOL0 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
+XWOL1  0 TAP_P WOL1 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
+XWOL2  0 TAP_P WOL2 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
+XWOL3  0 TAP_P WOL3 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
 XWOL4  0 TAP_P WOL4 VDD 0 hokrel_nor2 wn=0.84 wp=1.68
 
-* gates of the other 15 tails and 30 isolation devices, each as one device of
-* their total width
-XTAILS 0   SAE 0   0   sky130_fd_pr__nfet_01v8 w=15.0 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XISOS  VDD ISO VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
+* gates of the other 15 tails and 30 isolation devices on SAE, each as one
+* device of their total width
+XTAILS 0   SAE 0   0   sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.05 as=3.05 pd=21.58 ps=21.58
+XISOS  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=51.0 ps=51.0
 
 * ------------------------------------------------------------------------------
 * Amplifier and output latch
 * ------------------------------------------------------------------------------
-XSA    BL BLB SAE ISO VDD ST SC VDD 0 hokrel_sense_amp
+XSA    BL BLB SAE ST SC VDD 0 hokrel_sense_amp
 XDO    ST SC 0 Q VDD 0 hokrel_dout
 
 * ------------------------------------------------------------------------------

@@ -125,18 +125,23 @@ VS_D15 S_D15 0 PWL(0 {vdd} 11.0000n {vdd} 11.1000n 0 21.5000n 0 21.6000n {vdd})
 XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 
 * deep sleep start
-.ic v(xdut.vvdd)=0 v(xdut.xhdr.slq)={vdd} v(xdut.xhdr.slqb)=0 v(xdut.xhdr.rdq)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)=0
-+ v(xdut.xcol15.xc0.qb)={vdd} v(xdut.xcol15.xc1.q)=0 v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)=0 v(xdut.xcol15.xc2.qb)={vdd} v(xdut.xcol15.xc3.q)=0
-+ v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)=0 v(xdut.xcol15.xc4.qb)={vdd} v(xdut.xcol15.xc5.q)=0 v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)=0
-+ v(xdut.xcol15.xc6.qb)={vdd} v(xdut.xcol15.xc7.q)=0 v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)=0 v(xdut.xcol15.xc8.qb)={vdd} v(xdut.xcol15.xc9.q)=0
-+ v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)=0 v(xdut.xcol15.xc10.qb)={vdd} v(xdut.xcol15.xc11.q)=0 v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)=0
-+ v(xdut.xcol15.xc12.qb)={vdd} v(xdut.xcol15.xc13.q)=0 v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)=0 v(xdut.xcol15.xc14.qb)={vdd} v(xdut.xcol15.xc15.q)=0
-+ v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)=0 v(xdut.xcol0.xc15.qb)={vdd} v(xdut.xcol1.xc15.q)=0 v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)=0
-+ v(xdut.xcol2.xc15.qb)={vdd} v(xdut.xcol3.xc15.q)=0 v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)=0 v(xdut.xcol4.xc15.qb)={vdd} v(xdut.xcol5.xc15.q)=0
-+ v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)=0 v(xdut.xcol6.xc15.qb)={vdd} v(xdut.xcol7.xc15.q)=0 v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)=0
-+ v(xdut.xcol8.xc15.qb)={vdd} v(xdut.xcol9.xc15.q)=0 v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)=0 v(xdut.xcol10.xc15.qb)={vdd} v(xdut.xcol11.xc15.q)=0
-+ v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)=0 v(xdut.xcol12.xc15.qb)={vdd} v(xdut.xcol13.xc15.q)=0 v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)=0
-+ v(xdut.xcol14.xc15.qb)={vdd}
+.ic v(xdut.vvdd)=0 v(xdut.xhdr.slq)={vdd} v(xdut.xhdr.slqb)=0 v(xdut.xhdr.rdq)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xdo0.qt)={vdd}
++ v(xdut.xdo0.qb)=0 v(xdut.xdo1.qt)={vdd} v(xdut.xdo1.qb)=0 v(xdut.xdo2.qt)={vdd} v(xdut.xdo2.qb)=0 v(xdut.xdo3.qt)={vdd}
++ v(xdut.xdo3.qb)=0 v(xdut.xdo4.qt)={vdd} v(xdut.xdo4.qb)=0 v(xdut.xdo5.qt)={vdd} v(xdut.xdo5.qb)=0 v(xdut.xdo6.qt)={vdd}
++ v(xdut.xdo6.qb)=0 v(xdut.xdo7.qt)={vdd} v(xdut.xdo7.qb)=0 v(xdut.xdo8.qt)={vdd} v(xdut.xdo8.qb)=0 v(xdut.xdo9.qt)={vdd}
++ v(xdut.xdo9.qb)=0 v(xdut.xdo10.qt)={vdd} v(xdut.xdo10.qb)=0 v(xdut.xdo11.qt)={vdd} v(xdut.xdo11.qb)=0 v(xdut.xdo12.qt)={vdd}
++ v(xdut.xdo12.qb)=0 v(xdut.xdo13.qt)={vdd} v(xdut.xdo13.qb)=0 v(xdut.xdo14.qt)={vdd} v(xdut.xdo14.qb)=0 v(xdut.xdo15.qt)={vdd}
++ v(xdut.xdo15.qb)=0 v(xdut.xcol15.xc0.q)=0 v(xdut.xcol15.xc0.qb)={vdd} v(xdut.xcol15.xc1.q)=0 v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)=0
++ v(xdut.xcol15.xc2.qb)={vdd} v(xdut.xcol15.xc3.q)=0 v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)=0 v(xdut.xcol15.xc4.qb)={vdd} v(xdut.xcol15.xc5.q)=0
++ v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)=0 v(xdut.xcol15.xc6.qb)={vdd} v(xdut.xcol15.xc7.q)=0 v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)=0
++ v(xdut.xcol15.xc8.qb)={vdd} v(xdut.xcol15.xc9.q)=0 v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)=0 v(xdut.xcol15.xc10.qb)={vdd} v(xdut.xcol15.xc11.q)=0
++ v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)=0 v(xdut.xcol15.xc12.qb)={vdd} v(xdut.xcol15.xc13.q)=0 v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)=0
++ v(xdut.xcol15.xc14.qb)={vdd} v(xdut.xcol15.xc15.q)=0 v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)=0 v(xdut.xcol0.xc15.qb)={vdd} v(xdut.xcol1.xc15.q)=0
++ v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)=0 v(xdut.xcol2.xc15.qb)={vdd} v(xdut.xcol3.xc15.q)=0 v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)=0
++ v(xdut.xcol4.xc15.qb)={vdd} v(xdut.xcol5.xc15.q)=0 v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)=0 v(xdut.xcol6.xc15.qb)={vdd} v(xdut.xcol7.xc15.q)=0
++ v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)=0 v(xdut.xcol8.xc15.qb)={vdd} v(xdut.xcol9.xc15.q)=0 v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)=0
++ v(xdut.xcol10.xc15.qb)={vdd} v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)=0 v(xdut.xcol12.xc15.qb)={vdd} v(xdut.xcol13.xc15.q)=0
++ v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)=0 v(xdut.xcol14.xc15.qb)={vdd}
 
 .save v(VDD) v(CLK) v(xdut.sae) v(xdut.xcol15.bl) v(xdut.xcol15.blb) v(xdut.st15) v(xdut.sc15) i(VDDS)
 .save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)

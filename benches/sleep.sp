@@ -383,6 +383,24 @@ XDUT CLK CEN WEN A0 A1 A2 A3
 .ic v(xdut.xhdr.rdq)=0      v(xdut.xhdr.rdqn)={vdd}
 .ic v(xdut.xhdr.ms_n)=0     v(xdut.xhdr.mc_n)={vdd}
 
+* output latches, Q low
+.ic v(xdut.xdo0.qt)=0 v(xdut.xdo0.qb)={vdd}
+.ic v(xdut.xdo1.qt)=0 v(xdut.xdo1.qb)={vdd}
+.ic v(xdut.xdo2.qt)=0 v(xdut.xdo2.qb)={vdd}
+.ic v(xdut.xdo3.qt)=0 v(xdut.xdo3.qb)={vdd}
+.ic v(xdut.xdo4.qt)=0 v(xdut.xdo4.qb)={vdd}
+.ic v(xdut.xdo5.qt)=0 v(xdut.xdo5.qb)={vdd}
+.ic v(xdut.xdo6.qt)=0 v(xdut.xdo6.qb)={vdd}
+.ic v(xdut.xdo7.qt)=0 v(xdut.xdo7.qb)={vdd}
+.ic v(xdut.xdo8.qt)=0 v(xdut.xdo8.qb)={vdd}
+.ic v(xdut.xdo9.qt)=0 v(xdut.xdo9.qb)={vdd}
+.ic v(xdut.xdo10.qt)=0 v(xdut.xdo10.qb)={vdd}
+.ic v(xdut.xdo11.qt)=0 v(xdut.xdo11.qb)={vdd}
+.ic v(xdut.xdo12.qt)=0 v(xdut.xdo12.qb)={vdd}
+.ic v(xdut.xdo13.qt)=0 v(xdut.xdo13.qb)={vdd}
+.ic v(xdut.xdo14.qt)=0 v(xdut.xdo14.qb)={vdd}
+.ic v(xdut.xdo15.qt)=0 v(xdut.xdo15.qb)={vdd}
+
 * ------------------------------------------------------------------------------
 * Settling and figures
 * ------------------------------------------------------------------------------
@@ -436,6 +454,14 @@ end
 if v(xdut.grant_n)[last] < high
   let wrong = wrong + 1
 end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if v(xdut.xdo{$bit}.qt)[last] > low
+    let wrong = wrong + 1
+  end
+  if v(xdut.xdo{$bit}.qb)[last] < high
+    let wrong = wrong + 1
+  end
+end
 
 * header PFETs and cell pull-ups
 * Device queries return the last time point. A PFET feeds its drain with
@@ -455,8 +481,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * always-on logic
-* The share of the header's own gates is the sum of the drain feeds of every
-* PFET whose source is on VDD, since the NFETs only return to VSS. The two
+* The share of the always-on gates, in the header and the output latches, is
+* the sum of the drain feeds of every PFET whose source is on VDD, since the
+* NFETs only return to VSS. The two
 * filter PFETs sit between the pair's outputs and add only their junctions
 * (a few pA), so they are left out.
 let aon = 0
@@ -469,8 +496,18 @@ foreach gate xmx0 xmx1 xss0 xss1 xss2 xsl0 xrl0 xrl1 xrl2 xrd0 xrr0
   end
 end
 let aon = aon + @m.xdut.xhdr.xrr0.xp2.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xhdr.xrr0.xp2.msky130_fd_pr__pfet_01v8_hvt[ibd] + @m.xdut.xhdr.xrr0.xp2.msky130_fd_pr__pfet_01v8_hvt[igidl]
-foreach gate xgr0 xsl1 xsl3 xdt0 xmd0 xmd1 xmd2 xmd3 xrd2
+foreach gate xgr0 xsl1 xsl3 xdt0 xmd0 xmd1 xmd2 xmd3
   let aon = aon + @m.xdut.xhdr.{$gate}.xp0.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xhdr.{$gate}.xp0.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xhdr.{$gate}.xp0.msky130_fd_pr__pfet_01v8[igidl]
+end
+foreach p 0 1
+  let aon = aon + @m.xdut.xhdr.xrd2.xp{$p}.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xhdr.xrd2.xp{$p}.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xhdr.xrd2.xp{$p}.msky130_fd_pr__pfet_01v8[igidl]
+end
+
+* output latches, every PFET with its source on VDD
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach device xpt0 xpt1 xpb0 xpb1 xdp
+    let aon = aon + @m.xdut.xdo{$bit}.{$device}.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xdo{$bit}.{$device}.msky130_fd_pr__pfet_01v8_hvt[ibd] + @m.xdut.xdo{$bit}.{$device}.msky130_fd_pr__pfet_01v8_hvt[igidl]
+  end
 end
 
 * pins

@@ -130,18 +130,23 @@ VS_SLEEP S_SLEEP 0 PWL(0 0 2.0000n 0 2.1000n {vdd} {(14+offset)*1e-9} {vdd} {(14
 XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
 
 * deep sleep start
-.ic v(xdut.vvdd)=0 v(xdut.xhdr.slq)={vdd} v(xdut.xhdr.slqb)=0 v(xdut.xhdr.rdq)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xcol15.xc0.q)={vdd}
-+ v(xdut.xcol15.xc0.qb)=0 v(xdut.xcol15.xc1.q)=0 v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)={vdd} v(xdut.xcol15.xc2.qb)=0 v(xdut.xcol15.xc3.q)=0
-+ v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)={vdd} v(xdut.xcol15.xc4.qb)=0 v(xdut.xcol15.xc5.q)=0 v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)={vdd}
-+ v(xdut.xcol15.xc6.qb)=0 v(xdut.xcol15.xc7.q)=0 v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)={vdd} v(xdut.xcol15.xc8.qb)=0 v(xdut.xcol15.xc9.q)=0
-+ v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)={vdd} v(xdut.xcol15.xc10.qb)=0 v(xdut.xcol15.xc11.q)=0 v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)={vdd}
-+ v(xdut.xcol15.xc12.qb)=0 v(xdut.xcol15.xc13.q)=0 v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)={vdd} v(xdut.xcol15.xc14.qb)=0 v(xdut.xcol15.xc15.q)={vdd}
-+ v(xdut.xcol15.xc15.qb)=0 v(xdut.xcol0.xc15.q)=0 v(xdut.xcol0.xc15.qb)={vdd} v(xdut.xcol1.xc15.q)={vdd} v(xdut.xcol1.xc15.qb)=0 v(xdut.xcol2.xc15.q)=0
-+ v(xdut.xcol2.xc15.qb)={vdd} v(xdut.xcol3.xc15.q)={vdd} v(xdut.xcol3.xc15.qb)=0 v(xdut.xcol4.xc15.q)=0 v(xdut.xcol4.xc15.qb)={vdd} v(xdut.xcol5.xc15.q)={vdd}
-+ v(xdut.xcol5.xc15.qb)=0 v(xdut.xcol6.xc15.q)=0 v(xdut.xcol6.xc15.qb)={vdd} v(xdut.xcol7.xc15.q)={vdd} v(xdut.xcol7.xc15.qb)=0 v(xdut.xcol8.xc15.q)=0
-+ v(xdut.xcol8.xc15.qb)={vdd} v(xdut.xcol9.xc15.q)={vdd} v(xdut.xcol9.xc15.qb)=0 v(xdut.xcol10.xc15.q)=0 v(xdut.xcol10.xc15.qb)={vdd} v(xdut.xcol11.xc15.q)={vdd}
-+ v(xdut.xcol11.xc15.qb)=0 v(xdut.xcol12.xc15.q)=0 v(xdut.xcol12.xc15.qb)={vdd} v(xdut.xcol13.xc15.q)={vdd} v(xdut.xcol13.xc15.qb)=0 v(xdut.xcol14.xc15.q)=0
-+ v(xdut.xcol14.xc15.qb)={vdd}
+.ic v(xdut.vvdd)=0 v(xdut.xhdr.slq)={vdd} v(xdut.xhdr.slqb)=0 v(xdut.xhdr.rdq)=0 v(xdut.xhdr.rdqn)={vdd} v(xdut.xdo0.qt)=0
++ v(xdut.xdo0.qb)={vdd} v(xdut.xdo1.qt)=0 v(xdut.xdo1.qb)={vdd} v(xdut.xdo2.qt)=0 v(xdut.xdo2.qb)={vdd} v(xdut.xdo3.qt)=0
++ v(xdut.xdo3.qb)={vdd} v(xdut.xdo4.qt)=0 v(xdut.xdo4.qb)={vdd} v(xdut.xdo5.qt)=0 v(xdut.xdo5.qb)={vdd} v(xdut.xdo6.qt)=0
++ v(xdut.xdo6.qb)={vdd} v(xdut.xdo7.qt)=0 v(xdut.xdo7.qb)={vdd} v(xdut.xdo8.qt)=0 v(xdut.xdo8.qb)={vdd} v(xdut.xdo9.qt)=0
++ v(xdut.xdo9.qb)={vdd} v(xdut.xdo10.qt)=0 v(xdut.xdo10.qb)={vdd} v(xdut.xdo11.qt)=0 v(xdut.xdo11.qb)={vdd} v(xdut.xdo12.qt)=0
++ v(xdut.xdo12.qb)={vdd} v(xdut.xdo13.qt)=0 v(xdut.xdo13.qb)={vdd} v(xdut.xdo14.qt)=0 v(xdut.xdo14.qb)={vdd} v(xdut.xdo15.qt)=0
++ v(xdut.xdo15.qb)={vdd} v(xdut.xcol15.xc0.q)={vdd} v(xdut.xcol15.xc0.qb)=0 v(xdut.xcol15.xc1.q)=0 v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)={vdd}
++ v(xdut.xcol15.xc2.qb)=0 v(xdut.xcol15.xc3.q)=0 v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)={vdd} v(xdut.xcol15.xc4.qb)=0 v(xdut.xcol15.xc5.q)=0
++ v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)={vdd} v(xdut.xcol15.xc6.qb)=0 v(xdut.xcol15.xc7.q)=0 v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)={vdd}
++ v(xdut.xcol15.xc8.qb)=0 v(xdut.xcol15.xc9.q)=0 v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)={vdd} v(xdut.xcol15.xc10.qb)=0 v(xdut.xcol15.xc11.q)=0
++ v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)={vdd} v(xdut.xcol15.xc12.qb)=0 v(xdut.xcol15.xc13.q)=0 v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)={vdd}
++ v(xdut.xcol15.xc14.qb)=0 v(xdut.xcol15.xc15.q)={vdd} v(xdut.xcol15.xc15.qb)=0 v(xdut.xcol0.xc15.q)=0 v(xdut.xcol0.xc15.qb)={vdd} v(xdut.xcol1.xc15.q)={vdd}
++ v(xdut.xcol1.xc15.qb)=0 v(xdut.xcol2.xc15.q)=0 v(xdut.xcol2.xc15.qb)={vdd} v(xdut.xcol3.xc15.q)={vdd} v(xdut.xcol3.xc15.qb)=0 v(xdut.xcol4.xc15.q)=0
++ v(xdut.xcol4.xc15.qb)={vdd} v(xdut.xcol5.xc15.q)={vdd} v(xdut.xcol5.xc15.qb)=0 v(xdut.xcol6.xc15.q)=0 v(xdut.xcol6.xc15.qb)={vdd} v(xdut.xcol7.xc15.q)={vdd}
++ v(xdut.xcol7.xc15.qb)=0 v(xdut.xcol8.xc15.q)=0 v(xdut.xcol8.xc15.qb)={vdd} v(xdut.xcol9.xc15.q)={vdd} v(xdut.xcol9.xc15.qb)=0 v(xdut.xcol10.xc15.q)=0
++ v(xdut.xcol10.xc15.qb)={vdd} v(xdut.xcol11.xc15.q)={vdd} v(xdut.xcol11.xc15.qb)=0 v(xdut.xcol12.xc15.q)=0 v(xdut.xcol12.xc15.qb)={vdd} v(xdut.xcol13.xc15.q)={vdd}
++ v(xdut.xcol13.xc15.qb)=0 v(xdut.xcol14.xc15.q)=0 v(xdut.xcol14.xc15.qb)={vdd}
 
 .save v(VDD) v(CLK) v(SLEEP) v(OFFSET) v(xdut.vvdd) v(xdut.wl15) v(xdut.xcol15.xc0.q) v(xdut.xcol15.xc0.qb)
 .save v(xdut.xcol15.xc1.q) v(xdut.xcol15.xc1.qb) v(xdut.xcol15.xc2.q) v(xdut.xcol15.xc2.qb) v(xdut.xcol15.xc3.q) v(xdut.xcol15.xc3.qb) v(xdut.xcol15.xc4.q) v(xdut.xcol15.xc4.qb)

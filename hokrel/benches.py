@@ -46,14 +46,20 @@ def head(title, purpose):
     return lines + [""]
 
 
-def deep_sleep(stored):
-    """Initial conditions of deep sleep: VVDD off, cells as stored, always-on latches set."""
+def opposite(level):
+    return {"0": "{vdd}", "{vdd}": "0"}.get(level, level.replace("half", "(1-half)"))
+
+
+def deep_sleep(stored, q_level=lambda bit: "0"):
+    """Initial conditions of deep sleep: VVDD off, cells as stored, always-on
+    latches set, and the output latches holding Q at q_level(bit)."""
     conditions = ["v(xdut.vvdd)=0", "v(xdut.xhdr.slq)={vdd}", "v(xdut.xhdr.slqb)=0",
                   "v(xdut.xhdr.rdq)=0", "v(xdut.xhdr.rdqn)={vdd}"]
+    for bit in range(16):
+        conditions += [f"v(xdut.xdo{bit}.qt)={q_level(bit)}", f"v(xdut.xdo{bit}.qb)={opposite(q_level(bit))}"]
     for row, column, node in simulated_cells():
         level = stored(row, column)
-        inverse = {"0": "{vdd}", "{vdd}": "0"}.get(level, level.replace("half", "(1-half)"))
-        conditions += [f"v({node}.q)={level}", f"v({node}.qb)={inverse}"]
+        conditions += [f"v({node}.q)={level}", f"v({node}.qb)={opposite(level)}"]
     lines = ["* deep sleep start"]
     for start in range(0, len(conditions), 6):
         lines.append((".ic " if start == 0 else "+ ") + " ".join(conditions[start:start + 6]))
@@ -127,7 +133,7 @@ def read_bench():
     column = f"xdut.xcol{CRITICAL_COLUMN}"
     lines = head("Hokrel read bench", "access, bitline and amplifier split, screen ratio and energy")
     lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
-    lines += deep_sleep(lambda r, c: "0")
+    lines += deep_sleep(lambda r, c: "0", lambda bit: "{vdd}")
     lines += saved(["v(VDD)", "v(CLK)", "v(xdut.sae)", f"v({column}.bl)", f"v({column}.blb)",
                     f"v(xdut.st{CRITICAL_COLUMN})", f"v(xdut.sc{CRITICAL_COLUMN})", "i(VDDS)"] + Q_TRACES)
     lines += [f".tran 20p {end_ns:g}n", ""]
@@ -212,7 +218,8 @@ def pattern_bench():
     lines = head("Hokrel pattern bench", "checkerboard over its inverse (half 0) or the inverse over it (half 1)")
     lines += [".param half=0", ""]
     lines += stimulus(cycles, clock_high_ns=PATTERN_HIGH_NS, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
-    lines += deep_sleep(stored)
+    first = cycles[0].data
+    lines += deep_sleep(stored, lambda bit: data_level(first >> bit & 1))
     lines += saved(["v(VDD)"] + Q_TRACES + [f"v(xdut.wl{row})" for row in range(16)])
     lines += [f".tran 200p {end_ns:g}n", ""]
     traces = " ".join(f"v(Q{bit})" for bit in range(16)) + " " + " ".join(f"v(xdut.wl{row})" for row in range(16))
@@ -313,13 +320,18 @@ SLEEP_ENTRY_NS = 10.5
 EARLIEST_OFFSET_NS = -2.0
 
 
-def offset_sleep_driver(release_ns, rise_ns):
+def offset_sleep_driver(release_ns, rise_ns, again_ns=None):
     """SLEEP released at release_ns and raised again at rise_ns plus the deck
-    parameter offset, which must not be earlier than EARLIEST_OFFSET_NS."""
+    parameter offset, which must not be earlier than EARLIEST_OFFSET_NS, then
+    released once more at again_ns if given."""
     if rise_ns + EARLIEST_OFFSET_NS <= release_ns + EDGE_NS:
         raise ValueError("SLEEP would rise before its release has ended")
     steps = pwl([(0.0, "0"), (release_ns, "{vdd}")])
     rise = f"{{({rise_ns:g}+offset)*1e-9}} {{vdd}} {{({rise_ns + EDGE_NS:g}+offset)*1e-9}} 0"
+    if again_ns is not None:
+        if again_ns <= rise_ns + EDGE_NS + 1.0:
+            raise ValueError("SLEEP would be released again before it has risen")
+        rise += f" {again_ns:.4f}n 0 {again_ns + EDGE_NS:.4f}n {{vdd}}"
     return ["VS_SLEEP S_SLEEP 0 PWL(" + steps + " " + rise + ")",
             "XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68"]
 
@@ -403,6 +415,59 @@ def sleep_entry_bench():
              "    end",
              "  end",
              "end"]
+    return lines + control(body)
+
+
+# ------------------------------------------------------------------------------
+# sleep after a read
+# ------------------------------------------------------------------------------
+# Row 15 is read with the inverse word on Q, SLEEP rises at offset ns after
+# that edge, and the macro sleeps through the next edge. Q must hold the word
+# just before that edge and again just before the first edge allowed after
+# the second release, with an ignored edge on the VVDD ramp between.
+SLEEP_READ_PERIOD_NS = 10.0
+SLEEP_READ_RELEASE_NS = 0.5
+
+
+def sleep_read_bench():
+    row = CRITICAL_ROW
+    word = checkerboard(row)
+    edge = RELEASE_NS + T_WS_NS
+    following = edge + SLEEP_READ_PERIOD_NS
+    again = following + SLEEP_READ_RELEASE_NS
+    ramp_edge = again + 1.5
+    end_ns = again + T_WS_NS
+    cycles = [Cycle(edge, SLEEP_READ_PERIOD_NS, address=row),
+              Cycle(following, ramp_edge - following, address=row),
+              Cycle(ramp_edge, end_ns - ramp_edge, address=row)]
+    lines = head("Hokrel sleep read bench", "SLEEP rises at offset ns after a read's clock edge, Q kept through sleep")
+    lines += [".param offset=0.3", "", "* the offset as a node, to check the SLEEP step against it",
+              "VOFFSET OFFSET 0 {offset}", ""]
+    drivers = stimulus(cycles, sleep_steps=[(0.0, True)])
+    lines += [line for line in drivers if not line.startswith(("VS_SLEEP", "XB_SLEEP"))]
+    lines += offset_sleep_driver(RELEASE_NS, edge, again) + [""]
+    lines += deep_sleep(lambda r, c: level_of(checkerboard, r, c), lambda bit: "0" if word >> bit & 1 else "{vdd}")
+    lines += saved(["v(VDD)", "v(CLK)", "v(SLEEP)", "v(OFFSET)", "v(xdut.vvdd)"] + Q_TRACES)
+    lines += [f".tran 20p {end_ns:g}n", ""]
+    body = ["let bad = 0", "let low = 0.1 * vsup",
+            f"meas tran t_clk when v(CLK)=$&half rise=1 td={edge - 3:g}n",
+            f"meas tran t_sleep when v(SLEEP)=$&half rise=1 td={edge - 3:g}n",
+            "meas tran offset_set find v(OFFSET) at=1n",
+            f"meas tran vvdd_slept min v(xdut.vvdd) from={edge:g}n to={again:g}n",
+            *bit_checks("held", word, following - 0.1),
+            *bit_checks("kept", word, end_ns - 0.1),
+            "let offset_ns = (t_sleep - t_clk) * 1e9",
+            "if abs(offset_ns - offset_set) > 0.1",
+            "  echo SLEEP rose $&offset_ns ns from CLK, not at the offset $&offset_set ns",
+            "else",
+            "  if vvdd_slept > low",
+            "    echo VVDD stayed at $&vvdd_slept V, sleep was never entered",
+            "  else",
+            "    let errors = bad",
+            "    print offset_ns",
+            "    print errors",
+            "  end",
+            "end"]
     return lines + control(body)
 
 
@@ -693,6 +758,7 @@ def main():
     (BENCHES / "wake.sp").write_text("\n".join(wake_bench(False)) + "\n")
     (BENCHES / "wake_stopped.sp").write_text("\n".join(wake_bench(True)) + "\n")
     (BENCHES / "sleep_entry.sp").write_text("\n".join(sleep_entry_bench()) + "\n")
+    (BENCHES / "sleep_read.sp").write_text("\n".join(sleep_read_bench()) + "\n")
     (BENCHES / "capture.sp").write_text("\n".join(capture_bench()) + "\n")
     (BENCHES / "setup.sp").write_text("\n".join(setup_bench()) + "\n")
 

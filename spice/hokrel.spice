@@ -3,12 +3,12 @@
 * ==============================================================================
 .subckt hokrel CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 TM SLEEP VDD VSS
 * sleep and ready
-XHDR SLEEP CLK IDLE GOREQ GRANT_N READY READY_N VDD VVDD VSS hokrel_header
+XHDR SLEEP CLK IDLE GOREQ GRANT_N READ READY RDEN_N VDD VVDD VSS hokrel_header
 
 * control
 XCTL CLK CEN WEN TM A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY TRIP TAP_W RST_N
 + A0Q A0N A1Q A1N A2Q A2N A3Q A3N DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
-+ WLEN PRE_N WE WR_N READ WRITE IDLE TMQ GOREQ GRANT_N VVDD VSS hokrel_control
++ WLEN PRE_N WE READ WRITE IDLE TMQ GOREQ GRANT_N VVDD VSS hokrel_control
 
 * row decode
 XPD A0Q A0N A1Q A1N A2Q A2N A3Q A3N WLEN WOFF PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VVDD VSS hokrel_predecode
@@ -31,42 +31,41 @@ XRD15 PL3 PH3 WL15 VVDD VDD VSS hokrel_row_driver
 
 * self-timing
 XREP WLEN WOFF PRE_N RBL VDD VVDD VSS hokrel_replica
-XTIM RBL TMQ READ WRITE SAE WOFF RST_N ISO TRIP TAP_W VVDD VSS hokrel_sense_timing
-CWISO ISO VSS 12f
+XTIM RBL TMQ READ WRITE SAE WOFF RST_N TRIP TAP_W VVDD VSS hokrel_sense_timing
 
 * columns
-XCOL0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN0 WE SAE ISO WR_N ST0 SC0 VDD VVDD VSS hokrel_column
-XCOL1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN1 WE SAE ISO WR_N ST1 SC1 VDD VVDD VSS hokrel_column
-XCOL2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN2 WE SAE ISO WR_N ST2 SC2 VDD VVDD VSS hokrel_column
-XCOL3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN3 WE SAE ISO WR_N ST3 SC3 VDD VVDD VSS hokrel_column
-XCOL4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN4 WE SAE ISO WR_N ST4 SC4 VDD VVDD VSS hokrel_column
-XCOL5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN5 WE SAE ISO WR_N ST5 SC5 VDD VVDD VSS hokrel_column
-XCOL6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN6 WE SAE ISO WR_N ST6 SC6 VDD VVDD VSS hokrel_column
-XCOL7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN7 WE SAE ISO WR_N ST7 SC7 VDD VVDD VSS hokrel_column
-XCOL8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN8 WE SAE ISO WR_N ST8 SC8 VDD VVDD VSS hokrel_column
-XCOL9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN9 WE SAE ISO WR_N ST9 SC9 VDD VVDD VSS hokrel_column
-XCOL10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN10 WE SAE ISO WR_N ST10 SC10 VDD VVDD VSS hokrel_column
-XCOL11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN11 WE SAE ISO WR_N ST11 SC11 VDD VVDD VSS hokrel_column
-XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN12 WE SAE ISO WR_N ST12 SC12 VDD VVDD VSS hokrel_column
-XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN13 WE SAE ISO WR_N ST13 SC13 VDD VVDD VSS hokrel_column
-XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN14 WE SAE ISO WR_N ST14 SC14 VDD VVDD VSS hokrel_column
-XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN15 WE SAE ISO WR_N ST15 SC15 VDD VVDD VSS hokrel_column
+XCOL0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN0 WE SAE ST0 SC0 VDD VVDD VSS hokrel_column
+XCOL1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN1 WE SAE ST1 SC1 VDD VVDD VSS hokrel_column
+XCOL2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN2 WE SAE ST2 SC2 VDD VVDD VSS hokrel_column
+XCOL3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN3 WE SAE ST3 SC3 VDD VVDD VSS hokrel_column
+XCOL4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN4 WE SAE ST4 SC4 VDD VVDD VSS hokrel_column
+XCOL5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN5 WE SAE ST5 SC5 VDD VVDD VSS hokrel_column
+XCOL6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN6 WE SAE ST6 SC6 VDD VVDD VSS hokrel_column
+XCOL7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN7 WE SAE ST7 SC7 VDD VVDD VSS hokrel_column
+XCOL8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN8 WE SAE ST8 SC8 VDD VVDD VSS hokrel_column
+XCOL9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN9 WE SAE ST9 SC9 VDD VVDD VSS hokrel_column
+XCOL10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN10 WE SAE ST10 SC10 VDD VVDD VSS hokrel_column
+XCOL11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN11 WE SAE ST11 SC11 VDD VVDD VSS hokrel_column
+XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN12 WE SAE ST12 SC12 VDD VVDD VSS hokrel_column
+XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN13 WE SAE ST13 SC13 VDD VVDD VSS hokrel_column
+XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN14 WE SAE ST14 SC14 VDD VVDD VSS hokrel_column
+XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN15 WE SAE ST15 SC15 VDD VVDD VSS hokrel_column
 
 * outputs
-XDO0  ST0 SC0 READY_N Q0 VVDD VSS hokrel_dout
-XDO1  ST1 SC1 READY_N Q1 VVDD VSS hokrel_dout
-XDO2  ST2 SC2 READY_N Q2 VVDD VSS hokrel_dout
-XDO3  ST3 SC3 READY_N Q3 VVDD VSS hokrel_dout
-XDO4  ST4 SC4 READY_N Q4 VVDD VSS hokrel_dout
-XDO5  ST5 SC5 READY_N Q5 VVDD VSS hokrel_dout
-XDO6  ST6 SC6 READY_N Q6 VVDD VSS hokrel_dout
-XDO7  ST7 SC7 READY_N Q7 VVDD VSS hokrel_dout
-XDO8  ST8 SC8 READY_N Q8 VVDD VSS hokrel_dout
-XDO9  ST9 SC9 READY_N Q9 VVDD VSS hokrel_dout
-XDO10 ST10 SC10 READY_N Q10 VVDD VSS hokrel_dout
-XDO11 ST11 SC11 READY_N Q11 VVDD VSS hokrel_dout
-XDO12 ST12 SC12 READY_N Q12 VVDD VSS hokrel_dout
-XDO13 ST13 SC13 READY_N Q13 VVDD VSS hokrel_dout
-XDO14 ST14 SC14 READY_N Q14 VVDD VSS hokrel_dout
-XDO15 ST15 SC15 READY_N Q15 VVDD VSS hokrel_dout
+XDO0  ST0 SC0 RDEN_N Q0 VDD VSS hokrel_dout
+XDO1  ST1 SC1 RDEN_N Q1 VDD VSS hokrel_dout
+XDO2  ST2 SC2 RDEN_N Q2 VDD VSS hokrel_dout
+XDO3  ST3 SC3 RDEN_N Q3 VDD VSS hokrel_dout
+XDO4  ST4 SC4 RDEN_N Q4 VDD VSS hokrel_dout
+XDO5  ST5 SC5 RDEN_N Q5 VDD VSS hokrel_dout
+XDO6  ST6 SC6 RDEN_N Q6 VDD VSS hokrel_dout
+XDO7  ST7 SC7 RDEN_N Q7 VDD VSS hokrel_dout
+XDO8  ST8 SC8 RDEN_N Q8 VDD VSS hokrel_dout
+XDO9  ST9 SC9 RDEN_N Q9 VDD VSS hokrel_dout
+XDO10 ST10 SC10 RDEN_N Q10 VDD VSS hokrel_dout
+XDO11 ST11 SC11 RDEN_N Q11 VDD VSS hokrel_dout
+XDO12 ST12 SC12 RDEN_N Q12 VDD VSS hokrel_dout
+XDO13 ST13 SC13 RDEN_N Q13 VDD VSS hokrel_dout
+XDO14 ST14 SC14 RDEN_N Q14 VDD VSS hokrel_dout
+XDO15 ST15 SC15 RDEN_N Q15 VDD VSS hokrel_dout
 .ends hokrel

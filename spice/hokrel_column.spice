@@ -1,7 +1,7 @@
 * ==============================================================================
 * hokrel_column.spice - read column: 16 cells and the column periphery
 * ==============================================================================
-.subckt hokrel_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN WE SAE ISO WR_N ST SC VDD VVDD VSS
+.subckt hokrel_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN WE SAE ST SC VDD VVDD VSS
 * cells, row 0 nearest the sense amplifier
 XC0  BL BLB WL0  VDD VSS hokrel_bitcell
 XC1  BL BLB WL1  VDD VSS hokrel_bitcell
@@ -22,7 +22,7 @@ XC15 BL BLB WL15 VDD VSS hokrel_bitcell
 * periphery
 XPRE BL BLB PRE_N VVDD hokrel_precharge
 XWD  BL BLB DN WE VVDD VSS hokrel_write_driver
-XSA  BL BLB SAE ISO WR_N ST SC VVDD VSS hokrel_sense_amp
+XSA  BL BLB SAE ST SC VVDD VSS hokrel_sense_amp
 * wire estimates, parameters in hokrel_replica.spice
 CWBL  BL  VSS {wire_bitline}
 CWBLB BLB VSS {wire_bitline}

@@ -9,9 +9,9 @@
 * cycle. WLEN is reset by SAE in reads and by DONE in writes.
 .subckt hokrel_control CLK CEN WEN TM A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY TRIP TAP_W RST_N
 + A0Q A0N A1Q A1N A2Q A2N A3Q A3N DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
-+ WLEN PRE_N WE WR_N READ WRITE IDLE TMQ GOREQ GRANT_N VVDD VSS
-* clock buffer
-XCK0 CLK   CLKN  VVDD VSS hokrel_inv wn=0.84 wp=1.68
++ WLEN PRE_N WE READ WRITE IDLE TMQ GOREQ GRANT_N VVDD VSS
+* clock buffer, small on the pin
+XCK0 CLK   CLKN  VVDD VSS hokrel_inv wn=0.42 wp=0.84
 XCK1 CLKN  CLKI  VVDD VSS hokrel_inv wn=0.84 wp=1.68
 * CLK pin wire along the 23 input latches
 CWCK CLK   VSS   10f
@@ -32,10 +32,10 @@ CWLEN LEN_N VSS 5f
 XLCE CEN CLK LEN LEN_N CENQ ENQ   VVDD VSS hokrel_input_latch
 XLWE WEN CLK LEN LEN_N WENQ WRITE VVDD VSS hokrel_input_latch
 XLTM TM  CLK LEN LEN_N TMQ  TMN   VVDD VSS hokrel_input_latch
-XLA0 A0  CLK LEN LEN_N A0Q  A0N   VVDD VSS hokrel_input_latch
-XLA1 A1  CLK LEN LEN_N A1Q  A1N   VVDD VSS hokrel_input_latch
-XLA2 A2  CLK LEN LEN_N A2Q  A2N   VVDD VSS hokrel_input_latch
-XLA3 A3  CLK LEN LEN_N A3Q  A3N   VVDD VSS hokrel_input_latch
+XLA0 A0  CLK LEN LEN_N A0Q  A0N   VVDD VSS hokrel_input_latch wqp=0.84 wqn=0.42 wbp=0.84 wbn=0.42
+XLA1 A1  CLK LEN LEN_N A1Q  A1N   VVDD VSS hokrel_input_latch wqp=0.84 wqn=0.42 wbp=0.84 wbn=0.42
+XLA2 A2  CLK LEN LEN_N A2Q  A2N   VVDD VSS hokrel_input_latch wqp=0.84 wqn=0.42 wbp=0.84 wbn=0.42
+XLA3 A3  CLK LEN LEN_N A3Q  A3N   VVDD VSS hokrel_input_latch wqp=0.84 wqn=0.42 wbp=0.84 wbn=0.42
 
 * data latches, opened only when the coming cycle is a write, so that reads
 * leave their sixteen clock loads still; LD is one gate from the CLK pin
@@ -47,22 +47,22 @@ XLD0E CLK   LDX   LD    VVDD VSS hokrel_nor2 wn=2.00 wp=4.00
 XLD0I LD    LDN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
 CWLD  LD    VSS 8f
 CWLDN LDN   VSS 8f
-XLD0  D0  CLK LD LDN DQ0  DN0  VVDD VSS hokrel_input_latch
-XLD1  D1  CLK LD LDN DQ1  DN1  VVDD VSS hokrel_input_latch
-XLD2  D2  CLK LD LDN DQ2  DN2  VVDD VSS hokrel_input_latch
-XLD3  D3  CLK LD LDN DQ3  DN3  VVDD VSS hokrel_input_latch
-XLD4  D4  CLK LD LDN DQ4  DN4  VVDD VSS hokrel_input_latch
-XLD5  D5  CLK LD LDN DQ5  DN5  VVDD VSS hokrel_input_latch
-XLD6  D6  CLK LD LDN DQ6  DN6  VVDD VSS hokrel_input_latch
-XLD7  D7  CLK LD LDN DQ7  DN7  VVDD VSS hokrel_input_latch
-XLD8  D8  CLK LD LDN DQ8  DN8  VVDD VSS hokrel_input_latch
-XLD9  D9  CLK LD LDN DQ9  DN9  VVDD VSS hokrel_input_latch
-XLD10 D10 CLK LD LDN DQ10 DN10 VVDD VSS hokrel_input_latch
-XLD11 D11 CLK LD LDN DQ11 DN11 VVDD VSS hokrel_input_latch
-XLD12 D12 CLK LD LDN DQ12 DN12 VVDD VSS hokrel_input_latch
-XLD13 D13 CLK LD LDN DQ13 DN13 VVDD VSS hokrel_input_latch
-XLD14 D14 CLK LD LDN DQ14 DN14 VVDD VSS hokrel_input_latch
-XLD15 D15 CLK LD LDN DQ15 DN15 VVDD VSS hokrel_input_latch
+XLD0  D0  CLK LD LDN DQ0  DN0  VVDD VSS hokrel_input_latch wck=0.42
+XLD1  D1  CLK LD LDN DQ1  DN1  VVDD VSS hokrel_input_latch wck=0.42
+XLD2  D2  CLK LD LDN DQ2  DN2  VVDD VSS hokrel_input_latch wck=0.42
+XLD3  D3  CLK LD LDN DQ3  DN3  VVDD VSS hokrel_input_latch wck=0.42
+XLD4  D4  CLK LD LDN DQ4  DN4  VVDD VSS hokrel_input_latch wck=0.42
+XLD5  D5  CLK LD LDN DQ5  DN5  VVDD VSS hokrel_input_latch wck=0.42
+XLD6  D6  CLK LD LDN DQ6  DN6  VVDD VSS hokrel_input_latch wck=0.42
+XLD7  D7  CLK LD LDN DQ7  DN7  VVDD VSS hokrel_input_latch wck=0.42
+XLD8  D8  CLK LD LDN DQ8  DN8  VVDD VSS hokrel_input_latch wck=0.42
+XLD9  D9  CLK LD LDN DQ9  DN9  VVDD VSS hokrel_input_latch wck=0.42
+XLD10 D10 CLK LD LDN DQ10 DN10 VVDD VSS hokrel_input_latch wck=0.42
+XLD11 D11 CLK LD LDN DQ11 DN11 VVDD VSS hokrel_input_latch wck=0.42
+XLD12 D12 CLK LD LDN DQ12 DN12 VVDD VSS hokrel_input_latch wck=0.42
+XLD13 D13 CLK LD LDN DQ13 DN13 VVDD VSS hokrel_input_latch wck=0.42
+XLD14 D14 CLK LD LDN DQ14 DN14 VVDD VSS hokrel_input_latch wck=0.42
+XLD15 D15 CLK LD LDN DQ15 DN15 VVDD VSS hokrel_input_latch wck=0.42
 
 * one start a cycle
 XAR0 LEN_N  ARMB  ARM   VVDD VSS hokrel_nand2
@@ -77,19 +77,17 @@ XWL0 GRANT_N WLENB_I WLEN_I VVDD VSS hokrel_nand2
 XWL1 WLEN_I RST_N READY WLENB_I VVDD VSS hokrel_nand3 wn=0.84 wp=0.84
 
 * WLEN and precharge drivers, 5 predecode gates and 17 precharges
-XWB0 WLEN_I WLEN_D VVDD VSS hokrel_inv wn=1.50 wp=3.00
-XWB1 WLEN_D WLEN   VVDD VSS hokrel_inv wn=1.50 wp=3.00
+XWB0 WLEN_I WLEN_D VVDD VSS hokrel_inv wn=1.00 wp=2.00
+XWB1 WLEN_D WLEN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
 XPB1 WLEN_D PRE_N  VVDD VSS hokrel_inv wn=1.50 wp=3.00
 CWWLEN WLEN  VSS 5f
 CWPRE  PRE_N VSS 12f
 
 * write enable, 32 driver gates
-XWE0 WLEN   WRITE WE_N  VVDD VSS hokrel_nand2
+XWE0 WLEN   WRITE WE_N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XWE1 WE_N   WE    VVDD VSS hokrel_inv wn=1.50 wp=3.00
 CWWE WE VSS 12f
 
-* read select, and the amplifier node hold for 32 PFETs
-XRD0 WRITE  READ  VVDD VSS hokrel_inv wn=1.00 wp=2.00
-XRD1 WRITE  WR_N  VVDD VSS hokrel_inv wn=1.00 wp=2.00
-CWWR WR_N VSS 12f
+* read select
+XRD0 WRITE  READ  VVDD VSS hokrel_inv wn=0.84 wp=1.68
 .ends hokrel_control

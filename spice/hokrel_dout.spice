@@ -1,27 +1,33 @@
 * ==============================================================================
-* hokrel_dout.spice - set-reset output latch and Q driver
+* hokrel_dout.spice - always-on output latch and Q driver
 * ==============================================================================
-* The amplifier nodes see one inverter each, so their load does not depend on
+* The latch runs on VDD and keeps the last read through sleep and wake-up.
+* The amplifier nodes set it directly while READY_N is low: SC low raises QT
+* (Q high) and ST low raises QB (Q low). Each amplifier node sees one PMOS and
+* one NMOS gate at the rail end of its stack, so its load does not depend on
 * the data held, which would otherwise lean every read toward the last one.
-* Both nodes high hold the latch, so Q needs no enable and does not move when
-* SAE falls. READY_N, on the always-on supply, resets the latch and holds Q low
-* while VVDD ramps, when the amplifier nodes still follow discharged bitlines,
-* and the clamp holds Q while VVDD is off.
-.subckt hokrel_dout ST SC READY_N Q VVDD VSS
-* node buffers
-XBT  ST  STN  VVDD VSS hokrel_inv wn=0.42 wp=0.42
-XBC  SC  SCN  VVDD VSS hokrel_inv wn=0.42 wp=0.42
+* READY_N high holds the latch, whatever the amplifier nodes do while VVDD is
+* off or ramping.
+.subckt hokrel_dout ST SC READY_N Q VDD VSS
+* QT side, set by SC low
+XPT0 QT  QB      VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPT1 TS  READY_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.061 as=0.244 pd=1.12 ps=2.26
+XPT2 QT  SC      TS  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=1.12
+XNT0 QT  QB      TD  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=1.12
+XNT1 TD  SC      VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
+XNT2 TD  READY_N VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
 
-* latch, SCN high sets and STN high resets
-XR   STN READY_N QB QT VVDD VSS hokrel_nor3 wn=0.42 wp=0.84
-XS   SCN QT   QB   VVDD VSS hokrel_nor2 wn=0.42 wp=0.84
+* QB side, set by ST low
+XPB0 QB  QT      VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPB1 BS  READY_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.061 as=0.244 pd=1.12 ps=2.26
+XPB2 QB  ST      BS  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=1.12
+XNB0 QB  QT      BD  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=1.12
+XNB1 BD  ST      VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
+XNB2 BD  READY_N VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
 
-* Q driver from QT, which READY_N holds low, for a flip-flop input and 12 fF
-XQB  QT  QD   VVDD VSS hokrel_inv wn=0.42 wp=0.42
-XDRV QD  Q    VVDD VSS hokrel_inv wn=0.42 wp=0.84
-
-* sleep clamp, always on
-XCL  Q   READY_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Q driver, a flip-flop input and 13 fF of wire and pin
+XDP  Q   QB      VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDN  Q   QB      VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire estimate to the pin
 CWQ  Q   VSS 3f

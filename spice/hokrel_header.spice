@@ -6,7 +6,7 @@
 * idle, so a started cycle always ends before the header turns off. Gates whose
 * output is low in sleep are hvt cells. VVDD is pulled to VSS in sleep, which
 * keeps gated nets out of mid-rail and off the always-on gates' inputs.
-.subckt hokrel_header SLEEP CLK IDLE GOREQ GRANT_N READY READY_N VDD VVDD VSS
+.subckt hokrel_header SLEEP CLK IDLE GOREQ GRANT_N READ READY RDEN_N VDD VVDD VSS
 * clock
 XCK0 CLK   CLKA_N VDD VSS hokrel_inv_aon
 
@@ -92,7 +92,7 @@ XRL1 RS_N  RDQN  RDQ   VDD VSS hokrel_nand2_aon wn=0.42 wp=0.42
 XRL2 RDQ   RR    RDQN  VDD VSS hokrel_nand2_aon wn=0.42 wp=0.42
 XRD0 RR    RDQ   RDY_N VDD VSS hokrel_nand2_aon
 XRD1 RDY_N READY VDD VSS hokrel_inv_aon wn=0.84 wp=1.68
-XRD2 READY READY_N VDD VSS hokrel_inv  wn=0.84 wp=1.68
+XRD2 READY READ RDEN_N VDD VSS hokrel_nand2 wn=0.84 wp=1.68
 CWRDY  READY   VSS 15f
-CWRDYN READY_N VSS 15f
+CWRDYN RDEN_N  VSS 15f
 .ends hokrel_header

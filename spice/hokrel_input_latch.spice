@@ -9,20 +9,20 @@
 * Q and QN are both driven, so the storage node S sees one gate and turns in
 * the setup time; behind the three-high pull-up it could not carry the
 * predecode or WRITE loads.
-.subckt hokrel_input_latch D CK EN EN_N Q QN VP VN
+.subckt hokrel_input_latch D CK EN EN_N Q QN VP VN wck=0.84 wqp=1.26 wqn=0.64 wbp=1.68 wbn=0.84
 * input stage, CK next to S so no stack charge reaches it after the cut
 * D and CK wide, as pins drive them and the stack is three high
 XP0  X0  D    VP  VP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.96 ps=2.26
 XP1  X2  EN_N X0  VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=1.12 ps=1.12
-XP5  S   CK   X2  VP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.96
+XP5  S   CK   X2  VP sky130_fd_pr__pfet_01v8 w={wck} l=0.15 ad={0.29*wck} as=0.122 pd={2*wck+0.58} ps=1.96
 XN1  S   EN   X1  VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=1.12
 XN0  X1  D    VN  VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
 
-* outputs, QN for up to four gate inputs and wire
-XP2  Q   S    VP  VP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-XN2  Q   S    VN  VN sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-XP6  QN  Q    VP  VP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XN6  QN  Q    VN  VN sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* outputs, QN for up to four gate inputs and wire by default
+XP2  Q   S    VP  VP sky130_fd_pr__pfet_01v8 w={wqp} l=0.15 ad={0.29*wqp} as={0.29*wqp} pd={2*wqp+0.58} ps={2*wqp+0.58}
+XN2  Q   S    VN  VN sky130_fd_pr__nfet_01v8 w={wqn} l=0.15 ad={0.29*wqn} as={0.29*wqn} pd={2*wqn+0.58} ps={2*wqn+0.58}
+XP6  QN  Q    VP  VP sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={0.29*wbp} as={0.29*wbp} pd={2*wbp+0.58} ps={2*wbp+0.58}
+XN6  QN  Q    VN  VN sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={0.29*wbn} as={0.29*wbn} pd={2*wbn+0.58} ps={2*wbn+0.58}
 
 * keeper, off while transparent
 XP3  K0  Q    VP  VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=1.12

@@ -16,14 +16,14 @@ XIL1 NL1 PL1 VVDD VSS hokrel_inv wn=0.84 wp=1.68
 XIL2 NL2 PL2 VVDD VSS hokrel_inv wn=0.84 wp=1.68
 XIL3 NL3 PL3 VVDD VSS hokrel_inv wn=0.84 wp=1.68
 * high pair, gated by WLEN and ended by WOFF
-XH0  A3N A2N WLEN NH0 VVDD VSS hokrel_nand3
+XH0  A3N A2N WLEN NH0 VVDD VSS hokrel_nand3 wn=0.84 wp=0.64
 XH1  A3N A2  WLEN NH1 VVDD VSS hokrel_nand3
 XH2  A3  A2N WLEN NH2 VVDD VSS hokrel_nand3
 XH3  A3  A2  WLEN NH3 VVDD VSS hokrel_nand3
-XIH0 NH0 WOFF PH0 VVDD VSS hokrel_nor2 wn=0.84 wp=2.00
-XIH1 NH1 WOFF PH1 VVDD VSS hokrel_nor2 wn=0.84 wp=2.00
-XIH2 NH2 WOFF PH2 VVDD VSS hokrel_nor2 wn=0.84 wp=2.00
-XIH3 NH3 WOFF PH3 VVDD VSS hokrel_nor2 wn=0.84 wp=2.00
+XIH0 NH0 WOFF PH0 VVDD VSS hokrel_nor2 wn=0.84 wp=1.50
+XIH1 NH1 WOFF PH1 VVDD VSS hokrel_nor2 wn=0.84 wp=1.50
+XIH2 NH2 WOFF PH2 VVDD VSS hokrel_nor2 wn=0.84 wp=1.50
+XIH3 NH3 WOFF PH3 VVDD VSS hokrel_nor2 wn=0.84 wp=1.50
 * wire estimate, predecode lines along the drivers
 CWL0 PL0 VSS 5f
 CWL1 PL1 VSS 5f

@@ -14,7 +14,7 @@
 * so the fifteen load columns and the replica follow the drawn column.
 * wire_replica is RBL on to the trip gates. Totals from a charge run at tt
 * (schematic): bitline 13.9 fF, amplifier node 6.7 fF, RBL 32.4 fF.
-.param wire_bitline   = 8f
+.param wire_bitline   = 11f
 .param wire_amplifier = 2f
 .param wire_replica   = 2f
 
@@ -22,28 +22,24 @@
 * replica wordline path, the predecode gate and a quarter-size row driver
 XRPG VVDD VVDD WLEN RPN VVDD VSS hokrel_nand3
 XRPI RPN  WOFF RPH  VVDD VSS hokrel_nor2 wn=0.84 wp=1.68
-XRWD VVDD RPH  RWL  VVDD VDD VSS hokrel_row_driver drive=0.25
+XRWD VVDD RPH  RWL  VVDD VDD VSS hokrel_row_driver drive=0.12 wire=5f
 
 * driver cells, access L=1.0 for twice a cell's current at a quarter of its
 * gate charge, pull-down gate on VDD as a stored 0
-XA0  RBL RWL R0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
+XA0  RBL RWL R0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.111 as=0.111 pd=1.37 ps=1.37
 XD0  R0  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
-XA1  RBL RWL R1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
+XA1  RBL RWL R1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.111 as=0.111 pd=1.37 ps=1.37
 XD1  R1  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
-XA2  RBL RWL R2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
+XA2  RBL RWL R2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.111 as=0.111 pd=1.37 ps=1.37
 XD2  R2  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
-XA3  RBL RWL R3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
+XA3  RBL RWL R3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.111 as=0.111 pd=1.37 ps=1.37
 XD3  R3  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
-XA4  RBL RWL R4  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
-XD4  R4  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
-XA5  RBL RWL R5  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
-XD5  R5  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
-XA6  RBL RWL R6  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
-XD6  R6  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
-XA7  RBL RWL R7  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.111 as=0.111 pd=1.37 ps=1.37
-XD7  R7  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
 
 * idle cells of the replica column
+XL4  RBL RBLB VSS VDD VSS hokrel_bitcell_load
+XL5  RBL RBLB VSS VDD VSS hokrel_bitcell_load
+XL6  RBL RBLB VSS VDD VSS hokrel_bitcell_load
+XL7  RBL RBLB VSS VDD VSS hokrel_bitcell_load
 XL8  RBL RBLB VSS VDD VSS hokrel_bitcell_load
 XL9  RBL RBLB VSS VDD VSS hokrel_bitcell_load
 XL10 RBL RBLB VSS VDD VSS hokrel_bitcell_load
@@ -56,7 +52,7 @@ XL15 RBL RBLB VSS VDD VSS hokrel_bitcell_load
 * column periphery seen by RBL
 XPRE RBL RBLB PRE_N VVDD hokrel_precharge
 XWD  RBL RBLB VVDD VSS VVDD VSS hokrel_write_driver
-XSA  RBL RBLB VSS VSS VVDD RST RSC VVDD VSS hokrel_sense_amp
+XSA  RBL RBLB VSS RST RSC VVDD VSS hokrel_sense_amp
 XOL  RST ROL  VSS  VSS hokrel_inv
 CWRBL  RBL  VSS {wire_bitline}
 CWRBLB RBLB VSS {wire_bitline}

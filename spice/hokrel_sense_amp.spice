@@ -4,10 +4,10 @@
 * ST follows BL and SC follows BLB while ISO is low. SAE closes the latch.
 * ISO is also high through a write, with WR_N holding both nodes high, so a
 * write never reaches the output latch.
-.subckt hokrel_sense_amp BL BLB SAE ISO WR_N ST SC VVDD VSS
+.subckt hokrel_sense_amp BL BLB SAE ST SC VVDD VSS
 * input isolation
-XP0  BL  ISO  ST   VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP1  BLB ISO  SC   VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP0  BL  SAE  ST   VVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XP1  BLB SAE  SC   VVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * latch pair, 0.6 um2 each, 6.97 mV offset sigma on the locked 50 samples at tt
 XN0  ST  SC   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XN1  SC  ST   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -15,8 +15,5 @@ XN1  SC  ST   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 
 XP2  ST  SC   VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XP3  SC  ST   VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * tail
-XN2  TAIL SAE VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-* node hold during writes
-XP4  ST  WR_N VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.111 as=0.111 pd=1.37 ps=1.37
-XP5  SC  WR_N VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.111 as=0.111 pd=1.37 ps=1.37
+XN2  TAIL SAE VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.70 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 .ends hokrel_sense_amp

@@ -5,7 +5,7 @@
 * production tap TAP_P later. TAP_P is also WOFF, which ends a read's wordline
 * and the replica wordline, and it stays low in writes. TM picks the tap for
 * reads only, and DONE always waits for the write tap.
-.subckt hokrel_sense_timing RBL TM READ WRITE SAE TAP_P RST_N ISO TRIP TAP_W VVDD VSS
+.subckt hokrel_sense_timing RBL TM READ WRITE SAE TAP_P RST_N TRIP TAP_W VVDD VSS
 * screen trip, long pull-down so that it trips high on RBL
 XTR  RBL   TRIP  VVDD VSS hokrel_inv wn=0.42 wp=3.00 lgn=0.80
 
@@ -15,10 +15,10 @@ XTP  RBL   WRITE TAP_P VVDD VSS hokrel_nor2 wn=1.00 wp=4.00
 CWWOFF TAP_P VSS 5f
 
 * write chain, four stages from TRIP, each gated by TRIP so that the chain
-* clears two gate delays after RBL is precharged again
-XC1N TRIP  TRIP  C1N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
+* clears two gate delays after RBL is precharged again, and quiet in reads
+XC1N TRIP  WRITE C1N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC1I C1N  C1    VVDD VSS hokrel_inv wn=0.42 wp=0.84
-XC2N C1    TRIP  WRITE C2N VVDD VSS hokrel_nand3 wn=0.42 wp=0.42
+XC2N C1    TRIP  C2N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC2I C2N  C2    VVDD VSS hokrel_inv wn=0.42 wp=0.84
 XC3N C2    TRIP  C3N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC3I C3N  C3    VVDD VSS hokrel_inv wn=0.42 wp=0.84
@@ -32,14 +32,11 @@ XTM2 TMN   READ  PRD_N VVDD VSS hokrel_nand2
 XTM3 SCR_N SCR   VVDD VSS hokrel_inv
 XTM4 PRD_N PRD   VVDD VSS hokrel_inv
 
-* SAE, two gates from TRIP into 16 tails of 1.0 um and wire
+* SAE, two gates from TRIP into 16 tails of 0.7 um and wire
 XSE0 SCR   TRIP  SS_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE1 PRD   TAP_P SP_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
-XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=2.00 wp=2.50
+XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=2.50 wp=3.00
 CWSAE SAE VSS 12f
-
-* isolation, SAE or a write
-XIS0 SS_N  SP_N  READ  ISO VVDD VSS hokrel_nand3 wn=1.50 wp=1.50
 
 * DONE ends writes, SAE or DONE resets WLEN
 XDN0 TAP_W WRITE DONE_N VVDD VSS hokrel_nand2
