@@ -6,7 +6,8 @@
 import json
 from pathlib import Path
 
-from .stimulus import EDGE_NS, PINS, Cycle, launched_stimulus, pin_group, pwl, stimulus, timed_stimulus
+from .stimulus import (EDGE_NS, PINS, Cycle, launched_stimulus, pin_group, pwl, rising_edges, stimulus,
+                       stimulus_steps, timed_stimulus)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -93,6 +94,41 @@ def bit_checks(name, word, at_ns, counter="bad"):
     return checks
 
 
+def numbers(values):
+    return " ".join(str(value) for value in values)
+
+
+def word_loops(name, word, at_ns, counter="bad"):
+    """Control loops that count Q bits differing from word at a time."""
+    lines = []
+    for value, wrong in ((1, "<"), (0, ">")):
+        bits = [bit for bit in range(16) if (word >> bit & 1) == value]
+        if bits:
+            lines += [f"foreach bit {numbers(bits)}",
+                      f"  meas tran {name}_$bit find v(Q$bit) at={at_ns:g}n",
+                      f"  if {name}_$bit {wrong} half", f"    let {counter} = {counter} + 1", "  end",
+                      "end"]
+    return lines
+
+
+def cell_loops(at_ns, expected, counter="flipped"):
+    """Control loops that count simulated cells differing from expected, the
+    critical column first, then the rest of the critical row."""
+    row, column = CRITICAL_ROW, CRITICAL_COLUMN
+    groups = [("row", range(16), lambda r: (r, column), f"xdut.xcol{column}.xc{{$row}}.q", f"cell_{{$row}}_{column}"),
+              ("column", range(column), lambda c: (row, c), f"xdut.xcol{{$column}}.xc{row}.q", f"cell_{row}_{{$column}}")]
+    lines = []
+    for variable, indices, cell, node, name in groups:
+        for value, wrong in ((1, "<"), (0, ">")):
+            chosen = [index for index in indices if expected(*cell(index)) == value]
+            if chosen:
+                lines += [f"foreach {variable} {numbers(chosen)}",
+                          f"  meas tran {name} find v({node}) at={at_ns:g}n",
+                          f"  if {name} {wrong} half", f"    let {counter} = {counter} + 1", "  end",
+                          "end"]
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # read bench
 # ------------------------------------------------------------------------------
@@ -110,6 +146,11 @@ def least_of(names, result):
     return lines
 
 
+PROBED_PINS = ["CLK"] + PINS
+CAPACITANCE_NAMES = {"CLK": "clk", "A": "address", "D": "data", "CEN": "cen", "WEN": "wen", "TM": "tm",
+                     "SLEEP": "sleep"}
+
+
 def read_bench():
     """Reads alternate between row 15 and row 0, so the address latches, both
     predecode groups and two row gates switch in every measured read, and every
@@ -125,28 +166,30 @@ def read_bench():
     production, screen = cycles[2], cycles[4]
     end_ns = screen.start_ns + 5.5
     column = f"xdut.xcol{CRITICAL_COLUMN}"
+    sleep_steps = [(0.0, True), (RELEASE_NS, False)]
     lines = head("Hokrel read bench", "access, bitline and amplifier split, screen ratio and energy")
-    lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += stimulus(cycles, sleep_steps=sleep_steps, probes=True) + [""]
     lines += deep_sleep(lambda r, c: "0")
-    lines += saved(["v(VDD)", "v(CLK)", "v(xdut.sae)", f"v({column}.bl)", f"v({column}.blb)",
-                    f"v(xdut.st{CRITICAL_COLUMN})", f"v(xdut.sc{CRITICAL_COLUMN})", "i(VDDS)"] + Q_TRACES)
+    lines += saved(["v(VDD)", "v(CLK)", "v(xdut.sae)", "v(xdut.rbl)", f"v({column}.bl)", f"v({column}.blb)",
+                    f"v(xdut.st{CRITICAL_COLUMN})", f"v(xdut.sc{CRITICAL_COLUMN})", "i(VDDS)"]
+                   + Q_TRACES + [f"i(VPIN_{pin})" for pin in PROBED_PINS])
     lines += [f".tran 20p {end_ns:g}n", ""]
 
     # data held to the next edge, the screen read to the end
     body = ["let bad = 0"]
     for name, word, at_ns in [("qa", zeros, cycles[2].start_ns - 0.5), ("qb", ones, cycles[3].start_ns - 0.5),
                               ("qc", zeros, cycles[4].start_ns - 0.5), ("qd", ones, end_ns - 0.1)]:
-        body += bit_checks(name, word, at_ns)
+        body += word_loops(name, word, at_ns)
 
     # access over the rising read of row 15 and the falling read of row 0
-    delays = []
+    body.append("let worst = 0")
     for index, cycle in [(1, cycles[2]), (2, cycles[3])]:
-        body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n")
-        for bit in range(16):
-            body.append(f"meas tran t_q{index}_{bit} when v(Q{bit})=$&half cross=1 td={cycle.start_ns:g}n")
-            body.append(f"let d_q{index}_{bit} = t_q{index}_{bit} - t_clk{index}")
-            delays.append(f"d_q{index}_{bit}")
-    body += worst_of(delays)
+        body += [f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n",
+                 f"foreach bit {numbers(range(16))}",
+                 f"  meas tran t_q{index}_$bit when v(Q$bit)=$&half cross=1 td={cycle.start_ns:g}n",
+                 f"  let delay = t_q{index}_$bit - t_clk{index}",
+                 "  if delay > worst", "    let worst = delay", "  end",
+                 "end"]
 
     # split on the bitlines and at the amplifier nodes, sampled at SAE half
     nodes = {"bl": f"{column}.bl", "blb": f"{column}.blb",
@@ -156,16 +199,47 @@ def read_bench():
             body.append(f"meas tran {name}_{label} find v({node}) "
                         f"when v(xdut.sae)=$&half rise=1 td={cycle.start_ns:g}n")
 
-    body.append(f"meas tran charge integ i(VDDS) from={production.start_ns:g}n to={screen.start_ns:g}n")
+    # Energy over the two measured reads, the supply plus the charge that the
+    # bench drivers push into the input pins. A pin's return current flows to
+    # ground through its driver, so only the positive part is drawn from VB.
+    window = f"from={production.start_ns:g}n to={screen.start_ns:g}n"
+    body += [f"meas tran charge integ i(VDDS) {window}",
+             "let pins_charge = 0",
+             f"foreach pin {' '.join(pin.lower() for pin in PROBED_PINS)}",
+             "  let into = (i(vpin_$pin) + abs(i(vpin_$pin))) / 2",
+             f"  meas tran q_$pin integ into {window}",
+             "  let pins_charge = pins_charge + q_$pin",
+             "end",
+             f"meas tran rbl_min min v(xdut.rbl) {window}"]
+
+    # Pin capacitance from the rising edges between the production read's edge
+    # and the screen read's edge (36 to 76 ns): CLK at 36 and 56 ns, the
+    # address pins and TM once each, as the screen read is set up at 66.5 ns.
+    capacitances = []
+    for group, name in CAPACITANCE_NAMES.items():
+        for pin in (pin for pin in PROBED_PINS if pin_group(pin) == group):
+            rises = rising_edges(stimulus_steps(cycles, pin, sleep_steps=sleep_steps),
+                                 production.start_ns, screen.start_ns)
+            if rises:
+                capacitances += [f"  let cap_{name}_ff = q_{pin.lower()} / ({rises} * vsup) * 1e15",
+                                 f"  print cap_{name}_ff"]
+                break
+
     body += ["if bad = 0",
              "  let access_ns = worst * 1e9",
              "  let split_mv = (bl_prod - blb_prod) * 1000",
              "  let ratio_pct = 100 * (bl_screen - blb_screen) / (bl_prod - blb_prod)",
              "  let split_sa_mv = (st_prod - sc_prod) * 1000",
              "  let ratio_sa_pct = 100 * (st_screen - sc_screen) / (st_prod - sc_prod)",
-             "  let energy_pj = -charge * vsup * 1e12 / 2",
+             "  let energy_core_pj = -charge * vsup * 1e12 / 2",
+             "  let energy_pins_pj = pins_charge * vsup * 1e12 / 2",
+             "  let energy_pj = energy_core_pj + energy_pins_pj",
+             "  let rbl_min_mv = rbl_min * 1000",
              "  print access_ns", "  print split_mv", "  print ratio_pct",
-             "  print split_sa_mv", "  print ratio_sa_pct", "  print energy_pj",
+             "  print split_sa_mv", "  print ratio_sa_pct",
+             "  print energy_pj", "  print energy_core_pj", "  print energy_pins_pj",
+             *capacitances,
+             "  print rbl_min_mv",
              "else",
              "  echo read data wrong in $&bad bits",
              "end"]

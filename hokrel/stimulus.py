@@ -8,6 +8,7 @@ from an ideal PWL source, so the PWL carries the inverted level. Inputs change
 half a period before their clock edge.
 """
 
+import re
 from dataclasses import dataclass, field
 
 EDGE_NS = 0.1
@@ -57,7 +58,13 @@ def pwl(points):
     return " ".join(text)
 
 
-def high_time(cycle, high_ns):
+def high_time(cycle, high_ns, low_ns=None):
+    """CLK high time of a cycle: high_ns, or its period less low_ns, or half
+    its period."""
+    if low_ns is not None:
+        high_ns = cycle.period_ns - low_ns
+        if high_ns <= EDGE_NS or low_ns <= EDGE_NS:
+            raise ValueError(f"CLK low for {low_ns} ns leaves no clock pulse in a {cycle.period_ns} ns cycle")
     return high_ns or cycle.period_ns / 2
 
 
@@ -76,12 +83,26 @@ def pin_steps(cycles, pin, initial, high_ns=None):
     return steps
 
 
-def clock_steps(cycles, high_ns=None):
+def clock_steps(cycles, high_ns=None, low_ns=None):
     steps = [(0.0, False)]
     for cycle in cycles:
         steps.append((cycle.start_ns, True))
-        steps.append((cycle.start_ns + high_time(cycle, high_ns), False))
+        steps.append((cycle.start_ns + high_time(cycle, high_ns, low_ns), False))
     return steps
+
+
+def rising_edges(steps, from_ns, to_ns):
+    """Rising steps of a pin with from_ns <= time < to_ns."""
+    if to_ns <= from_ns:
+        raise ValueError(f"window {from_ns} to {to_ns} ns is empty")
+    rises, level = 0, None
+    for time_ns, bit in steps:
+        if not isinstance(bit, bool):
+            raise ValueError(f"pin level {bit!r} at {time_ns} ns is not a bit")
+        if level is False and bit and from_ns <= time_ns < to_ns:
+            rises += 1
+        level = bit
+    return rises
 
 
 def source_level(bit):
@@ -95,24 +116,37 @@ def source_level(bit):
 CLOCK_DRIVE = 4
 
 
-def driver_lines(name, steps, drive=1):
-    """A PWL source and bench inverter for one pin; the source is inverted."""
+def driver_lines(name, steps, drive=1, probe=False):
+    """A PWL source and bench inverter for one pin; the source is inverted.
+    With probe, a 0 V source VPIN_name carries the pin current, positive into
+    the macro."""
+    if not re.fullmatch(r"[A-Za-z]\w*", name):
+        raise ValueError(f"pin name {name!r} is not a node name")
     levels = [(t, source_level(bit)) for t, bit in steps]
-    return [f"VS_{name} S_{name} 0 PWL({pwl(levels)})",
-            f"XB_{name} S_{name} {name} VB 0 hokrel_inv wn={0.84 * drive:.2f} wp={1.68 * drive:.2f}"]
-
-
-def stimulus(cycles, initial=None, clock_high_ns=None, sleep_steps=None):
-    initial = initial or {}
-    lines = ["* pin drivers"]
-    lines += driver_lines("CLK", clock_steps(cycles, clock_high_ns), drive=CLOCK_DRIVE)
-    for pin in PINS:
-        if pin == "SLEEP" and sleep_steps is not None:
-            steps = sleep_steps
-        else:
-            steps = pin_steps(cycles, pin, initial.get(pin, pin in ("CEN", "WEN")), clock_high_ns)
-        lines += driver_lines(pin, steps)
+    output = f"DRV_{name}" if probe else name
+    lines = [f"VS_{name} S_{name} 0 PWL({pwl(levels)})",
+             f"XB_{name} S_{name} {output} VB 0 hokrel_inv wn={0.84 * drive:.2f} wp={1.68 * drive:.2f}"]
+    if probe:
+        lines.append(f"VPIN_{name} DRV_{name} {name} 0")
     return lines
+
+
+def stimulus(cycles, initial=None, clock_high_ns=None, sleep_steps=None, probes=False):
+    initial = initial or {}
+    lines = ["* pin drivers" + (", each through a 0 V current probe" if probes else "")]
+    lines += driver_lines("CLK", clock_steps(cycles, clock_high_ns), drive=CLOCK_DRIVE, probe=probes)
+    for pin in PINS:
+        lines += driver_lines(pin, stimulus_steps(cycles, pin, initial, clock_high_ns, sleep_steps), probe=probes)
+    return lines
+
+
+def stimulus_steps(cycles, pin, initial=None, clock_high_ns=None, sleep_steps=None):
+    """The steps that stimulus() drives on one pin, CLK included."""
+    if pin == "CLK":
+        return clock_steps(cycles, clock_high_ns)
+    if pin == "SLEEP" and sleep_steps is not None:
+        return sleep_steps
+    return pin_steps(cycles, pin, (initial or {}).get(pin, pin in ("CEN", "WEN")), clock_high_ns)
 
 
 # ------------------------------------------------------------------------------
@@ -141,11 +175,11 @@ def launch_steps(cycles, pin):
     return steps
 
 
-def launched_stimulus(cycles, sleep_steps):
+def launched_stimulus(cycles, sleep_steps, clock_low_ns=None):
     """Every input but SLEEP comes from a kit flip-flop on the macro's CLK net.
     The clock driver is sized for the macro and the flops' clock pins."""
     lines = ["* clock, every cycle but the last, which only sets levels"]
-    lines += driver_lines("CLK", clock_steps(cycles[:-1]), drive=CLOCK_DRIVE)
+    lines += driver_lines("CLK", clock_steps(cycles[:-1], low_ns=clock_low_ns), drive=CLOCK_DRIVE)
     lines += ["", "* sleep", *driver_lines("SLEEP", sleep_steps), "", "* flip-flops on CLK, Q straight to the pins"]
     for pin in PINS:
         if pin == "SLEEP":
@@ -158,7 +192,7 @@ def launched_stimulus(cycles, sleep_steps):
 # ------------------------------------------------------------------------------
 # pins that change a set time before each edge
 # ------------------------------------------------------------------------------
-def lead_steps(cycles, pin, lead_ns):
+def lead_steps(cycles, pin, lead_ns, clock_low_ns=None):
     """(time, bit) steps for one pin that takes each cycle's level lead_ns
     before its edge; the first cycle's level holds from the start."""
     if lead_ns <= 0:
@@ -166,21 +200,22 @@ def lead_steps(cycles, pin, lead_ns):
     steps = [(0.0, cycles[0].levels()[pin])]
     for previous, cycle in zip(cycles, cycles[1:]):
         change = cycle.start_ns - lead_ns
-        if change <= previous.start_ns + high_time(previous, None):
+        if change <= previous.start_ns + high_time(previous, None, clock_low_ns):
             raise ValueError(f"{pin} would change at {change} ns, while CLK is still high")
         steps.append((change, cycle.levels()[pin]))
     return steps
 
 
-def timed_stimulus(cycles, leads, sleep_steps):
+def timed_stimulus(cycles, leads, sleep_steps, clock_low_ns=None):
     """Each pin group changes its own lead before the edge, as seen at the
     pins. The CLK pin lags its source by CLOCK_LAG_NS more than a data pin, so
     the sources move that much later; the setup bench measures the lead."""
-    lines = ["* clock", *driver_lines("CLK", clock_steps(cycles), drive=CLOCK_DRIVE)]
+    lines = ["* clock", *driver_lines("CLK", clock_steps(cycles, low_ns=clock_low_ns), drive=CLOCK_DRIVE)]
     lines += ["", "* sleep", *driver_lines("SLEEP", sleep_steps), "", "* inputs"]
     for pin in PINS:
         if pin != "SLEEP":
-            lines += driver_lines(pin, lead_steps(cycles, pin, leads[pin_group(pin)] - CLOCK_LAG_NS))
+            lead_ns = leads[pin_group(pin)] - CLOCK_LAG_NS
+            lines += driver_lines(pin, lead_steps(cycles, pin, lead_ns, clock_low_ns))
     return lines
 
 

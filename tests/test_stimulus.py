@@ -5,8 +5,9 @@
 import pytest
 
 from hokrel import benches
-from hokrel.stimulus import (CLOCK_LAG_NS, LAUNCH_LEAD_NS, PINS, Cycle, driver_lines, launch_steps,
-                             launched_stimulus, lead_steps, pin_group, timed_stimulus)
+from hokrel.stimulus import (CLOCK_LAG_NS, EDGE_NS, LAUNCH_LEAD_NS, PINS, Cycle, clock_steps, driver_lines,
+                             launch_steps, launched_stimulus, lead_steps, pin_group, rising_edges, stimulus,
+                             timed_stimulus)
 
 # ------------------------------------------------------------------------------
 # Flip-flop launched pins
@@ -53,6 +54,70 @@ def test_launched_stimulus_has_a_flop_on_every_pin_but_sleep():
 def test_driver_size():
     assert driver_lines("CLK", [(0.0, False)])[1].endswith("hokrel_inv wn=0.84 wp=1.68")
     assert driver_lines("CLK", [(0.0, False)], drive=4)[1].endswith("hokrel_inv wn=3.36 wp=6.72")
+
+
+# ------------------------------------------------------------------------------
+# Pin current probes
+# ------------------------------------------------------------------------------
+def test_probe_sits_between_driver_and_pin():
+    # current into the positive node flows on into the pin, so charge into the macro is positive
+    source, inverter, probe = driver_lines("CLK", [(0.0, False), (5.0, True)], drive=4, probe=True)
+    assert source == "VS_CLK S_CLK 0 PWL(0 {vdd} 5.0000n {vdd} 5.1000n 0)"
+    assert inverter == "XB_CLK S_CLK DRV_CLK VB 0 hokrel_inv wn=3.36 wp=6.72"
+    assert probe == "VPIN_CLK DRV_CLK CLK 0"
+
+
+def test_stimulus_probes_every_input_pin():
+    lines = stimulus(CYCLES[1:], sleep_steps=[(0.0, True), (2.0, False)], probes=True)
+    probes = [line.split() for line in lines if line.startswith("VPIN_")]
+    assert len(probes) == len(PINS) + 1
+    for name, driver, pin, value in probes:
+        assert name == f"VPIN_{pin}" and driver == f"DRV_{pin}" and value == "0"
+    assert not any(line.startswith("VPIN_") for line in stimulus(CYCLES[1:]))
+
+
+def test_garbled_pin_name_is_refused():
+    for name in ("CLK X", "A0)", "", "0A"):
+        with pytest.raises(ValueError, match="not a node name"):
+            driver_lines(name, [(0.0, False)], probe=True)
+
+
+def test_rising_edges_known_answer():
+    steps = [(0.0, False), (2.0, True), (5.0, False), (7.0, True), (9.0, True), (12.0, False)]
+    assert rising_edges(steps, 0.0, 20.0) == 2
+    assert rising_edges(steps, 2.0, 7.0) == 1
+    assert rising_edges(steps, 3.0, 7.0) == 0
+    # the falls of the inverted source are not rises at the pin
+    assert rising_edges([(0.0, True), (2.0, False), (5.0, True)], 0.0, 10.0) == 1
+    assert rising_edges(clock_steps(CYCLES), 10.0, 26.0) == 2
+
+
+def test_rising_edges_refuse_garbled_input():
+    with pytest.raises(ValueError, match="empty"):
+        rising_edges([(0.0, False), (2.0, True)], 5.0, 5.0)
+    with pytest.raises(ValueError, match="not a bit"):
+        rising_edges([(0.0, "0"), (2.0, "{vdd}")], 0.0, 5.0)
+
+
+# ------------------------------------------------------------------------------
+# CLK low time
+# ------------------------------------------------------------------------------
+def test_clock_low_time_known_answer():
+    steps = clock_steps(CYCLES[1:3], low_ns=1.5)
+    assert steps == [(0.0, False), (10, True), (16.5, False), (18, True), (24.5, False)]
+    assert clock_steps(CYCLES[1:3]) == [(0.0, False), (10, True), (14.0, False), (18, True), (22.0, False)]
+
+
+def test_clock_low_time_refuses_a_missing_pulse():
+    for low_ns in (8.0, 7.95, EDGE_NS, 0.0):
+        with pytest.raises(ValueError, match="no clock pulse"):
+            clock_steps(CYCLES[1:3], low_ns=low_ns)
+
+
+def test_lead_steps_follow_the_clock_low_time():
+    assert lead_steps(CYCLES, "CEN", 1.2, clock_low_ns=1.5)[2] == (pytest.approx(16.8), False)
+    with pytest.raises(ValueError, match="still high"):
+        lead_steps(CYCLES, "CEN", 1.2, clock_low_ns=1.0)
 
 
 # ------------------------------------------------------------------------------
@@ -147,6 +212,27 @@ def test_capture_deck_checks_both_words():
     assert "if q1_15 > half" in deck and "if q1_1 > half" in deck
     assert "let hold_margin_ns = c2q_ns - hold_ns" in deck
     assert ".lib" not in deck and ".temp" not in deck and "setseed" not in deck
+
+
+def test_read_deck_adds_every_pin_charge():
+    deck = benches.read_bench()
+    probes = [line.split()[0] for line in deck if line.startswith("VPIN_")]
+    assert probes == [f"VPIN_{pin}" for pin in ["CLK"] + PINS]
+    loop = deck.index("foreach pin " + " ".join(pin.lower() for pin in ["CLK"] + PINS))
+    assert deck[loop + 1:loop + 4] == ["  let into = (i(vpin_$pin) + abs(i(vpin_$pin))) / 2",
+                                       "  meas tran q_$pin integ into from=36n to=76n",
+                                       "  let pins_charge = pins_charge + q_$pin"]
+    assert "meas tran charge integ i(VDDS) from=36n to=76n" in deck
+    assert "  let energy_core_pj = -charge * vsup * 1e12 / 2" in deck
+    assert "  let energy_pins_pj = pins_charge * vsup * 1e12 / 2" in deck
+    assert "  let energy_pj = energy_core_pj + energy_pins_pj" in deck
+    # CLK rises at 36 and 56 ns, each address pin and TM once, at 66.5 ns
+    assert "  let cap_clk_ff = q_clk / (2 * vsup) * 1e15" in deck
+    assert "  let cap_address_ff = q_a0 / (1 * vsup) * 1e15" in deck
+    assert "  let cap_tm_ff = q_tm / (1 * vsup) * 1e15" in deck
+    assert not any(line.startswith("  let cap_data_ff") for line in deck)
+    saved = " ".join(line for line in deck if line.startswith(".save"))
+    assert all(f"i(VPIN_{pin})" in saved for pin in ["CLK"] + PINS) and "v(xdut.rbl)" in saved
 
 
 def test_capture_start_state_is_the_inverse_of_the_writes():
