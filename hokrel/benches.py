@@ -115,8 +115,8 @@ def cell_loops(at_ns, expected, counter="flipped"):
     """Control loops that count simulated cells differing from expected, the
     critical column first, then the rest of the critical row."""
     row, column = CRITICAL_ROW, CRITICAL_COLUMN
-    groups = [("row", range(16), lambda r: (r, column), f"xdut.xcol{column}.xc{{$row}}.q", f"cell_{{$row}}_{column}"),
-              ("column", range(column), lambda c: (row, c), f"xdut.xcol{{$column}}.xc{row}.q", f"cell_{row}_{{$column}}")]
+    groups = [("row", range(16), lambda r: (r, column), f"xdut.xcol{column}.xc{{$row}}.q", "cell_column_$row"),
+              ("column", range(column), lambda c: (row, c), f"xdut.xcol{{$column}}.xc{row}.q", "cell_row_$column")]
     lines = []
     for variable, indices, cell, node, name in groups:
         for value, wrong in ((1, "<"), (0, ">")):
@@ -371,6 +371,50 @@ def wake_bench(stopped_clock):
              "  echo first read wrong in $&bad bits, $&early bits or wordlines high before it, "
              "$&late forbidden edges after READY",
              "end"]
+    return lines + control(body)
+
+
+# ------------------------------------------------------------------------------
+# early write bench
+# ------------------------------------------------------------------------------
+# One write edge after READY and well ahead of t_WS, taken as an ordinary
+# write. The edge must come after READY, so the bench fails if READY is later.
+EARLY_WRITE_NS = RELEASE_NS + 6.0
+
+
+def wake_early_bench():
+    row = CRITICAL_ROW
+    word = checkerboard(row) ^ 0xFFFF
+    edge = RELEASE_NS + T_WS_NS
+    end_ns = edge + 6
+    cycles = [Cycle(EARLY_WRITE_NS, 6, write=True, address=row, data=word), Cycle(edge, 6, address=row)]
+
+    def expected(r, c):
+        return (word if r == row else checkerboard(r)) >> c & 1
+
+    lines = head("Hokrel early write bench", "a write edge between READY and t_WS after SLEEP falls, read at t_WS")
+    lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += deep_sleep(lambda r, c: level_of(checkerboard, r, c))
+    lines += saved(["v(VDD)", "v(SLEEP)", "v(CLK)", "v(xdut.ready)"] + Q_TRACES
+                   + [f"v({node}.q)" for _, _, node in simulated_cells()])
+    lines += [f".tran 20p {end_ns:g}n", ""]
+    body = ["let bad = 0", "let flipped = 0",
+            *word_loops("qr", word, end_ns - 0.1),
+            *cell_loops(end_ns - 0.1, expected),
+            "meas tran t_release when v(SLEEP)=$&half fall=1",
+            "meas tran t_ready when v(xdut.ready)=$&half rise=1",
+            f"meas tran t_write when v(CLK)=$&half rise=1 td={EARLY_WRITE_NS - 1:g}n",
+            "let errors = bad + flipped",
+            "let ready_ns = (t_ready - t_release) * 1e9",
+            "let write_ns = (t_write - t_release) * 1e9",
+            "if t_ready < t_write",
+            "  print errors", "  print ready_ns", "  print write_ns",
+            "else",
+            "  echo READY rose $&ready_ns ns after the release, after the write edge at $&write_ns ns",
+            "end",
+            "if errors > 0",
+            "  echo wrong Q bits $&bad, wrong cells $&flipped",
+            "end"]
     return lines + control(body)
 
 
@@ -766,6 +810,7 @@ def main():
     (BENCHES / "pattern_schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
     (BENCHES / "wake.sp").write_text("\n".join(wake_bench(False)) + "\n")
     (BENCHES / "wake_stopped.sp").write_text("\n".join(wake_bench(True)) + "\n")
+    (BENCHES / "wake_early.sp").write_text("\n".join(wake_early_bench()) + "\n")
     (BENCHES / "sleep_entry.sp").write_text("\n".join(sleep_entry_bench()) + "\n")
     (BENCHES / "capture.sp").write_text("\n".join(capture_bench()) + "\n")
     (BENCHES / "setup.sp").write_text("\n".join(setup_bench()) + "\n")
