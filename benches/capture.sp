@@ -73,7 +73,7 @@ XQLN15 QX15 Q15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1
 CQ15 Q15 0 10f
 
 * clock, every cycle but the last, which only sets levels
-VS_CLK S_CLK 0 PWL(0 {vdd} 1.0000n {vdd} 1.1000n 0 3.0000n 0 3.1000n {vdd} 10.0000n {vdd} 10.1000n 0 14.0000n 0 14.1000n {vdd} 18.0000n {vdd} 18.1000n 0 22.0000n 0 22.1000n {vdd} 26.0000n {vdd} 26.1000n 0 30.0000n 0 30.1000n {vdd} 34.0000n {vdd} 34.1000n 0 38.0000n 0 38.1000n {vdd} 42.0000n {vdd} 42.1000n 0 46.0000n 0 46.1000n {vdd})
+VS_CLK S_CLK 0 PWL(0 {vdd} 1.0000n {vdd} 1.1000n 0 3.5000n 0 3.6000n {vdd} 10.0000n {vdd} 10.1000n 0 16.5000n 0 16.6000n {vdd} 18.0000n {vdd} 18.1000n 0 24.5000n 0 24.6000n {vdd} 26.0000n {vdd} 26.1000n 0 32.5000n 0 32.6000n {vdd} 34.0000n {vdd} 34.1000n 0 40.5000n 0 40.6000n {vdd} 42.0000n {vdd} 42.1000n 0 48.5000n 0 48.6000n {vdd})
 XB_CLK S_CLK CLK VB 0 hokrel_inv wn=3.36 wp=6.72
 
 * sleep
@@ -187,491 +187,131 @@ let high = 0.9 * vsup
 let low = 0.1 * vsup
 let bad = 0
 let flipped = 0
-meas tran q0_0 find v(Q0) at=41.8n
-meas tran q0_1 find v(Q1) at=41.8n
-meas tran q0_2 find v(Q2) at=41.8n
-meas tran q0_3 find v(Q3) at=41.8n
-meas tran q0_4 find v(Q4) at=41.8n
-meas tran q0_5 find v(Q5) at=41.8n
-meas tran q0_6 find v(Q6) at=41.8n
-meas tran q0_7 find v(Q7) at=41.8n
-meas tran q0_8 find v(Q8) at=41.8n
-meas tran q0_9 find v(Q9) at=41.8n
-meas tran q0_10 find v(Q10) at=41.8n
-meas tran q0_11 find v(Q11) at=41.8n
-meas tran q0_12 find v(Q12) at=41.8n
-meas tran q0_13 find v(Q13) at=41.8n
-meas tran q0_14 find v(Q14) at=41.8n
-meas tran q0_15 find v(Q15) at=41.8n
-if q0_0 > half
-  let bad = bad + 1
+foreach bit 1 3 5 7 9 11 13 15
+  meas tran q0_$bit find v(Q$bit) at=41.8n
+  if q0_$bit < half
+    let bad = bad + 1
+  end
 end
-if q0_1 < half
-  let bad = bad + 1
+foreach bit 0 2 4 6 8 10 12 14
+  meas tran q0_$bit find v(Q$bit) at=41.8n
+  if q0_$bit > half
+    let bad = bad + 1
+  end
 end
-if q0_2 > half
-  let bad = bad + 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran q1_$bit find v(Q$bit) at=49.8n
+  if q1_$bit > half
+    let bad = bad + 1
+  end
 end
-if q0_3 < half
-  let bad = bad + 1
+foreach row 15
+  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}.q) at=49.9n
+  if cell_column_$row < half
+    let flipped = flipped + 1
+  end
 end
-if q0_4 > half
-  let bad = bad + 1
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}.q) at=49.9n
+  if cell_column_$row > half
+    let flipped = flipped + 1
+  end
 end
-if q0_5 < half
-  let bad = bad + 1
+foreach column 1 3 5 7 9 11 13
+  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15.q) at=49.9n
+  if cell_row_$column < half
+    let flipped = flipped + 1
+  end
 end
-if q0_6 > half
-  let bad = bad + 1
+foreach column 0 2 4 6 8 10 12 14
+  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15.q) at=49.9n
+  if cell_row_$column > half
+    let flipped = flipped + 1
+  end
 end
-if q0_7 < half
-  let bad = bad + 1
-end
-if q0_8 > half
-  let bad = bad + 1
-end
-if q0_9 < half
-  let bad = bad + 1
-end
-if q0_10 > half
-  let bad = bad + 1
-end
-if q0_11 < half
-  let bad = bad + 1
-end
-if q0_12 > half
-  let bad = bad + 1
-end
-if q0_13 < half
-  let bad = bad + 1
-end
-if q0_14 > half
-  let bad = bad + 1
-end
-if q0_15 < half
-  let bad = bad + 1
-end
-meas tran q1_0 find v(Q0) at=49.8n
-meas tran q1_1 find v(Q1) at=49.8n
-meas tran q1_2 find v(Q2) at=49.8n
-meas tran q1_3 find v(Q3) at=49.8n
-meas tran q1_4 find v(Q4) at=49.8n
-meas tran q1_5 find v(Q5) at=49.8n
-meas tran q1_6 find v(Q6) at=49.8n
-meas tran q1_7 find v(Q7) at=49.8n
-meas tran q1_8 find v(Q8) at=49.8n
-meas tran q1_9 find v(Q9) at=49.8n
-meas tran q1_10 find v(Q10) at=49.8n
-meas tran q1_11 find v(Q11) at=49.8n
-meas tran q1_12 find v(Q12) at=49.8n
-meas tran q1_13 find v(Q13) at=49.8n
-meas tran q1_14 find v(Q14) at=49.8n
-meas tran q1_15 find v(Q15) at=49.8n
-if q1_0 > half
-  let bad = bad + 1
-end
-if q1_1 > half
-  let bad = bad + 1
-end
-if q1_2 > half
-  let bad = bad + 1
-end
-if q1_3 > half
-  let bad = bad + 1
-end
-if q1_4 > half
-  let bad = bad + 1
-end
-if q1_5 > half
-  let bad = bad + 1
-end
-if q1_6 > half
-  let bad = bad + 1
-end
-if q1_7 > half
-  let bad = bad + 1
-end
-if q1_8 > half
-  let bad = bad + 1
-end
-if q1_9 > half
-  let bad = bad + 1
-end
-if q1_10 > half
-  let bad = bad + 1
-end
-if q1_11 > half
-  let bad = bad + 1
-end
-if q1_12 > half
-  let bad = bad + 1
-end
-if q1_13 > half
-  let bad = bad + 1
-end
-if q1_14 > half
-  let bad = bad + 1
-end
-if q1_15 > half
-  let bad = bad + 1
-end
-meas tran cell_0_15 find v(xdut.xcol15.xc0.q) at=49.9n
-if cell_0_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_1_15 find v(xdut.xcol15.xc1.q) at=49.9n
-if cell_1_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_2_15 find v(xdut.xcol15.xc2.q) at=49.9n
-if cell_2_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_3_15 find v(xdut.xcol15.xc3.q) at=49.9n
-if cell_3_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_4_15 find v(xdut.xcol15.xc4.q) at=49.9n
-if cell_4_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_5_15 find v(xdut.xcol15.xc5.q) at=49.9n
-if cell_5_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_6_15 find v(xdut.xcol15.xc6.q) at=49.9n
-if cell_6_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_7_15 find v(xdut.xcol15.xc7.q) at=49.9n
-if cell_7_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_8_15 find v(xdut.xcol15.xc8.q) at=49.9n
-if cell_8_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_9_15 find v(xdut.xcol15.xc9.q) at=49.9n
-if cell_9_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_10_15 find v(xdut.xcol15.xc10.q) at=49.9n
-if cell_10_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_11_15 find v(xdut.xcol15.xc11.q) at=49.9n
-if cell_11_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_12_15 find v(xdut.xcol15.xc12.q) at=49.9n
-if cell_12_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_13_15 find v(xdut.xcol15.xc13.q) at=49.9n
-if cell_13_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_14_15 find v(xdut.xcol15.xc14.q) at=49.9n
-if cell_14_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_15 find v(xdut.xcol15.xc15.q) at=49.9n
-if cell_15_15 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_0 find v(xdut.xcol0.xc15.q) at=49.9n
-if cell_15_0 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_1 find v(xdut.xcol1.xc15.q) at=49.9n
-if cell_15_1 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_2 find v(xdut.xcol2.xc15.q) at=49.9n
-if cell_15_2 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_3 find v(xdut.xcol3.xc15.q) at=49.9n
-if cell_15_3 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_4 find v(xdut.xcol4.xc15.q) at=49.9n
-if cell_15_4 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_5 find v(xdut.xcol5.xc15.q) at=49.9n
-if cell_15_5 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_6 find v(xdut.xcol6.xc15.q) at=49.9n
-if cell_15_6 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_7 find v(xdut.xcol7.xc15.q) at=49.9n
-if cell_15_7 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_8 find v(xdut.xcol8.xc15.q) at=49.9n
-if cell_15_8 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_9 find v(xdut.xcol9.xc15.q) at=49.9n
-if cell_15_9 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_10 find v(xdut.xcol10.xc15.q) at=49.9n
-if cell_15_10 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_11 find v(xdut.xcol11.xc15.q) at=49.9n
-if cell_15_11 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_12 find v(xdut.xcol12.xc15.q) at=49.9n
-if cell_15_12 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_13 find v(xdut.xcol13.xc15.q) at=49.9n
-if cell_15_13 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_14 find v(xdut.xcol14.xc15.q) at=49.9n
-if cell_15_14 > half
-  let flipped = flipped + 1
-end
+compose starts values 10e-9 18e-9 26e-9 34e-9 42e-9
+let c2q = 1
 meas tran t_clk0 when v(CLK)=$&half rise=1 td=9n
-meas tran t_c2q_cen_0 when v(CEN)=$&half cross=1 td=10n
-let c2q_cen_0 = t_c2q_cen_0 - t_clk0
-meas tran t_c2q_tm_0 when v(TM)=$&half cross=1 td=10n
-let c2q_tm_0 = t_c2q_tm_0 - t_clk0
-meas tran t_c2q_a1_0 when v(A1)=$&half cross=1 td=10n
-let c2q_a1_0 = t_c2q_a1_0 - t_clk0
-meas tran t_c2q_a3_0 when v(A3)=$&half cross=1 td=10n
-let c2q_a3_0 = t_c2q_a3_0 - t_clk0
+foreach pin cen tm a1 a3
+  meas tran t_c2q0_$pin when v($pin)=$&half cross=1 td=10n
+  let launch = t_c2q0_$pin - t_clk0
+  if launch < c2q
+    let c2q = launch
+  end
+end
 meas tran t_clk1 when v(CLK)=$&half rise=1 td=17n
-meas tran t_c2q_tm_1 when v(TM)=$&half cross=1 td=18n
-let c2q_tm_1 = t_c2q_tm_1 - t_clk1
-meas tran t_c2q_a0_1 when v(A0)=$&half cross=1 td=18n
-let c2q_a0_1 = t_c2q_a0_1 - t_clk1
-meas tran t_c2q_a1_1 when v(A1)=$&half cross=1 td=18n
-let c2q_a1_1 = t_c2q_a1_1 - t_clk1
-meas tran t_c2q_a2_1 when v(A2)=$&half cross=1 td=18n
-let c2q_a2_1 = t_c2q_a2_1 - t_clk1
-meas tran t_c2q_a3_1 when v(A3)=$&half cross=1 td=18n
-let c2q_a3_1 = t_c2q_a3_1 - t_clk1
-meas tran t_c2q_d0_1 when v(D0)=$&half cross=1 td=18n
-let c2q_d0_1 = t_c2q_d0_1 - t_clk1
-meas tran t_c2q_d1_1 when v(D1)=$&half cross=1 td=18n
-let c2q_d1_1 = t_c2q_d1_1 - t_clk1
-meas tran t_c2q_d2_1 when v(D2)=$&half cross=1 td=18n
-let c2q_d2_1 = t_c2q_d2_1 - t_clk1
-meas tran t_c2q_d3_1 when v(D3)=$&half cross=1 td=18n
-let c2q_d3_1 = t_c2q_d3_1 - t_clk1
-meas tran t_c2q_d4_1 when v(D4)=$&half cross=1 td=18n
-let c2q_d4_1 = t_c2q_d4_1 - t_clk1
-meas tran t_c2q_d5_1 when v(D5)=$&half cross=1 td=18n
-let c2q_d5_1 = t_c2q_d5_1 - t_clk1
-meas tran t_c2q_d6_1 when v(D6)=$&half cross=1 td=18n
-let c2q_d6_1 = t_c2q_d6_1 - t_clk1
-meas tran t_c2q_d7_1 when v(D7)=$&half cross=1 td=18n
-let c2q_d7_1 = t_c2q_d7_1 - t_clk1
-meas tran t_c2q_d8_1 when v(D8)=$&half cross=1 td=18n
-let c2q_d8_1 = t_c2q_d8_1 - t_clk1
-meas tran t_c2q_d9_1 when v(D9)=$&half cross=1 td=18n
-let c2q_d9_1 = t_c2q_d9_1 - t_clk1
-meas tran t_c2q_d10_1 when v(D10)=$&half cross=1 td=18n
-let c2q_d10_1 = t_c2q_d10_1 - t_clk1
-meas tran t_c2q_d11_1 when v(D11)=$&half cross=1 td=18n
-let c2q_d11_1 = t_c2q_d11_1 - t_clk1
-meas tran t_c2q_d12_1 when v(D12)=$&half cross=1 td=18n
-let c2q_d12_1 = t_c2q_d12_1 - t_clk1
-meas tran t_c2q_d13_1 when v(D13)=$&half cross=1 td=18n
-let c2q_d13_1 = t_c2q_d13_1 - t_clk1
-meas tran t_c2q_d14_1 when v(D14)=$&half cross=1 td=18n
-let c2q_d14_1 = t_c2q_d14_1 - t_clk1
-meas tran t_c2q_d15_1 when v(D15)=$&half cross=1 td=18n
-let c2q_d15_1 = t_c2q_d15_1 - t_clk1
+foreach pin tm a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+  meas tran t_c2q1_$pin when v($pin)=$&half cross=1 td=18n
+  let launch = t_c2q1_$pin - t_clk1
+  if launch < c2q
+    let c2q = launch
+  end
+end
 meas tran t_clk2 when v(CLK)=$&half rise=1 td=25n
-meas tran t_c2q_wen_2 when v(WEN)=$&half cross=1 td=26n
-let c2q_wen_2 = t_c2q_wen_2 - t_clk2
-meas tran t_c2q_tm_2 when v(TM)=$&half cross=1 td=26n
-let c2q_tm_2 = t_c2q_tm_2 - t_clk2
-meas tran t_c2q_a0_2 when v(A0)=$&half cross=1 td=26n
-let c2q_a0_2 = t_c2q_a0_2 - t_clk2
-meas tran t_c2q_a1_2 when v(A1)=$&half cross=1 td=26n
-let c2q_a1_2 = t_c2q_a1_2 - t_clk2
-meas tran t_c2q_a2_2 when v(A2)=$&half cross=1 td=26n
-let c2q_a2_2 = t_c2q_a2_2 - t_clk2
-meas tran t_c2q_a3_2 when v(A3)=$&half cross=1 td=26n
-let c2q_a3_2 = t_c2q_a3_2 - t_clk2
-meas tran t_c2q_d0_2 when v(D0)=$&half cross=1 td=26n
-let c2q_d0_2 = t_c2q_d0_2 - t_clk2
-meas tran t_c2q_d1_2 when v(D1)=$&half cross=1 td=26n
-let c2q_d1_2 = t_c2q_d1_2 - t_clk2
-meas tran t_c2q_d2_2 when v(D2)=$&half cross=1 td=26n
-let c2q_d2_2 = t_c2q_d2_2 - t_clk2
-meas tran t_c2q_d3_2 when v(D3)=$&half cross=1 td=26n
-let c2q_d3_2 = t_c2q_d3_2 - t_clk2
-meas tran t_c2q_d4_2 when v(D4)=$&half cross=1 td=26n
-let c2q_d4_2 = t_c2q_d4_2 - t_clk2
-meas tran t_c2q_d5_2 when v(D5)=$&half cross=1 td=26n
-let c2q_d5_2 = t_c2q_d5_2 - t_clk2
-meas tran t_c2q_d6_2 when v(D6)=$&half cross=1 td=26n
-let c2q_d6_2 = t_c2q_d6_2 - t_clk2
-meas tran t_c2q_d7_2 when v(D7)=$&half cross=1 td=26n
-let c2q_d7_2 = t_c2q_d7_2 - t_clk2
-meas tran t_c2q_d8_2 when v(D8)=$&half cross=1 td=26n
-let c2q_d8_2 = t_c2q_d8_2 - t_clk2
-meas tran t_c2q_d9_2 when v(D9)=$&half cross=1 td=26n
-let c2q_d9_2 = t_c2q_d9_2 - t_clk2
-meas tran t_c2q_d10_2 when v(D10)=$&half cross=1 td=26n
-let c2q_d10_2 = t_c2q_d10_2 - t_clk2
-meas tran t_c2q_d11_2 when v(D11)=$&half cross=1 td=26n
-let c2q_d11_2 = t_c2q_d11_2 - t_clk2
-meas tran t_c2q_d12_2 when v(D12)=$&half cross=1 td=26n
-let c2q_d12_2 = t_c2q_d12_2 - t_clk2
-meas tran t_c2q_d13_2 when v(D13)=$&half cross=1 td=26n
-let c2q_d13_2 = t_c2q_d13_2 - t_clk2
-meas tran t_c2q_d14_2 when v(D14)=$&half cross=1 td=26n
-let c2q_d14_2 = t_c2q_d14_2 - t_clk2
-meas tran t_c2q_d15_2 when v(D15)=$&half cross=1 td=26n
-let c2q_d15_2 = t_c2q_d15_2 - t_clk2
+foreach pin wen tm a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+  meas tran t_c2q2_$pin when v($pin)=$&half cross=1 td=26n
+  let launch = t_c2q2_$pin - t_clk2
+  if launch < c2q
+    let c2q = launch
+  end
+end
 meas tran t_clk3 when v(CLK)=$&half rise=1 td=33n
-meas tran t_c2q_tm_3 when v(TM)=$&half cross=1 td=34n
-let c2q_tm_3 = t_c2q_tm_3 - t_clk3
-meas tran t_c2q_a0_3 when v(A0)=$&half cross=1 td=34n
-let c2q_a0_3 = t_c2q_a0_3 - t_clk3
-meas tran t_c2q_a1_3 when v(A1)=$&half cross=1 td=34n
-let c2q_a1_3 = t_c2q_a1_3 - t_clk3
-meas tran t_c2q_a2_3 when v(A2)=$&half cross=1 td=34n
-let c2q_a2_3 = t_c2q_a2_3 - t_clk3
-meas tran t_c2q_a3_3 when v(A3)=$&half cross=1 td=34n
-let c2q_a3_3 = t_c2q_a3_3 - t_clk3
-meas tran t_c2q_d0_3 when v(D0)=$&half cross=1 td=34n
-let c2q_d0_3 = t_c2q_d0_3 - t_clk3
-meas tran t_c2q_d1_3 when v(D1)=$&half cross=1 td=34n
-let c2q_d1_3 = t_c2q_d1_3 - t_clk3
-meas tran t_c2q_d2_3 when v(D2)=$&half cross=1 td=34n
-let c2q_d2_3 = t_c2q_d2_3 - t_clk3
-meas tran t_c2q_d3_3 when v(D3)=$&half cross=1 td=34n
-let c2q_d3_3 = t_c2q_d3_3 - t_clk3
-meas tran t_c2q_d4_3 when v(D4)=$&half cross=1 td=34n
-let c2q_d4_3 = t_c2q_d4_3 - t_clk3
-meas tran t_c2q_d5_3 when v(D5)=$&half cross=1 td=34n
-let c2q_d5_3 = t_c2q_d5_3 - t_clk3
-meas tran t_c2q_d6_3 when v(D6)=$&half cross=1 td=34n
-let c2q_d6_3 = t_c2q_d6_3 - t_clk3
-meas tran t_c2q_d7_3 when v(D7)=$&half cross=1 td=34n
-let c2q_d7_3 = t_c2q_d7_3 - t_clk3
-meas tran t_c2q_d8_3 when v(D8)=$&half cross=1 td=34n
-let c2q_d8_3 = t_c2q_d8_3 - t_clk3
-meas tran t_c2q_d9_3 when v(D9)=$&half cross=1 td=34n
-let c2q_d9_3 = t_c2q_d9_3 - t_clk3
-meas tran t_c2q_d10_3 when v(D10)=$&half cross=1 td=34n
-let c2q_d10_3 = t_c2q_d10_3 - t_clk3
-meas tran t_c2q_d11_3 when v(D11)=$&half cross=1 td=34n
-let c2q_d11_3 = t_c2q_d11_3 - t_clk3
-meas tran t_c2q_d12_3 when v(D12)=$&half cross=1 td=34n
-let c2q_d12_3 = t_c2q_d12_3 - t_clk3
-meas tran t_c2q_d13_3 when v(D13)=$&half cross=1 td=34n
-let c2q_d13_3 = t_c2q_d13_3 - t_clk3
-meas tran t_c2q_d14_3 when v(D14)=$&half cross=1 td=34n
-let c2q_d14_3 = t_c2q_d14_3 - t_clk3
-meas tran t_c2q_d15_3 when v(D15)=$&half cross=1 td=34n
-let c2q_d15_3 = t_c2q_d15_3 - t_clk3
+foreach pin tm a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+  meas tran t_c2q3_$pin when v($pin)=$&half cross=1 td=34n
+  let launch = t_c2q3_$pin - t_clk3
+  if launch < c2q
+    let c2q = launch
+  end
+end
 meas tran t_clk4 when v(CLK)=$&half rise=1 td=41n
-meas tran t_c2q_cen_4 when v(CEN)=$&half cross=1 td=42n
-let c2q_cen_4 = t_c2q_cen_4 - t_clk4
-meas tran t_c2q_wen_4 when v(WEN)=$&half cross=1 td=42n
-let c2q_wen_4 = t_c2q_wen_4 - t_clk4
-meas tran t_c2q_tm_4 when v(TM)=$&half cross=1 td=42n
-let c2q_tm_4 = t_c2q_tm_4 - t_clk4
-meas tran t_c2q_a0_4 when v(A0)=$&half cross=1 td=42n
-let c2q_a0_4 = t_c2q_a0_4 - t_clk4
-meas tran t_c2q_a1_4 when v(A1)=$&half cross=1 td=42n
-let c2q_a1_4 = t_c2q_a1_4 - t_clk4
-meas tran t_c2q_a2_4 when v(A2)=$&half cross=1 td=42n
-let c2q_a2_4 = t_c2q_a2_4 - t_clk4
-meas tran t_c2q_a3_4 when v(A3)=$&half cross=1 td=42n
-let c2q_a3_4 = t_c2q_a3_4 - t_clk4
-meas tran t_c2q_d1_4 when v(D1)=$&half cross=1 td=42n
-let c2q_d1_4 = t_c2q_d1_4 - t_clk4
-meas tran t_c2q_d3_4 when v(D3)=$&half cross=1 td=42n
-let c2q_d3_4 = t_c2q_d3_4 - t_clk4
-meas tran t_c2q_d5_4 when v(D5)=$&half cross=1 td=42n
-let c2q_d5_4 = t_c2q_d5_4 - t_clk4
-meas tran t_c2q_d7_4 when v(D7)=$&half cross=1 td=42n
-let c2q_d7_4 = t_c2q_d7_4 - t_clk4
-meas tran t_c2q_d9_4 when v(D9)=$&half cross=1 td=42n
-let c2q_d9_4 = t_c2q_d9_4 - t_clk4
-meas tran t_c2q_d11_4 when v(D11)=$&half cross=1 td=42n
-let c2q_d11_4 = t_c2q_d11_4 - t_clk4
-meas tran t_c2q_d13_4 when v(D13)=$&half cross=1 td=42n
-let c2q_d13_4 = t_c2q_d13_4 - t_clk4
-meas tran t_c2q_d15_4 when v(D15)=$&half cross=1 td=42n
-let c2q_d15_4 = t_c2q_d15_4 - t_clk4
-meas tran t_pin0 when v(CLK)=$&high rise=1 td=9n
-meas tran t_len0 when v(xdut.xctl.len)=$&low fall=1 td=9n
-let close_pin0 = t_pin0 - t_clk0
-let close_len0 = t_len0 - t_clk0
-meas tran t_ld0 when v(xdut.xctl.ld)=$&low fall=1 td=9n
-let close_ld0 = t_ld0 - t_clk0
-meas tran t_pin1 when v(CLK)=$&high rise=1 td=17n
-meas tran t_len1 when v(xdut.xctl.len)=$&low fall=1 td=17n
-let close_pin1 = t_pin1 - t_clk1
-let close_len1 = t_len1 - t_clk1
-meas tran t_ld1 when v(xdut.xctl.ld)=$&low fall=1 td=17n
-let close_ld1 = t_ld1 - t_clk1
-meas tran t_pin2 when v(CLK)=$&high rise=1 td=25n
-meas tran t_len2 when v(xdut.xctl.len)=$&low fall=1 td=25n
-let close_pin2 = t_pin2 - t_clk2
-let close_len2 = t_len2 - t_clk2
-meas tran t_ld2 when v(xdut.xctl.ld)=$&low fall=1 td=25n
-let close_ld2 = t_ld2 - t_clk2
-meas tran t_pin3 when v(CLK)=$&high rise=1 td=33n
-meas tran t_len3 when v(xdut.xctl.len)=$&low fall=1 td=33n
-let close_pin3 = t_pin3 - t_clk3
-let close_len3 = t_len3 - t_clk3
-meas tran t_pin4 when v(CLK)=$&high rise=1 td=41n
-meas tran t_len4 when v(xdut.xctl.len)=$&low fall=1 td=41n
-let close_pin4 = t_pin4 - t_clk4
-let close_len4 = t_len4 - t_clk4
-let close_pin = close_pin0
-if close_pin1 > close_pin
-  let close_pin = close_pin1
+foreach pin cen wen tm a0 a1 a2 a3 d1 d3 d5 d7 d9 d11 d13 d15
+  meas tran t_c2q4_$pin when v($pin)=$&half cross=1 td=42n
+  let launch = t_c2q4_$pin - t_clk4
+  if launch < c2q
+    let c2q = launch
+  end
 end
-if close_pin2 > close_pin
-  let close_pin = close_pin2
+let clock_low = 1
+foreach index 1 2 3 4
+  let from = starts[$index - 1]
+  meas tran t_fall$index when v(CLK)=$&half fall=1 td=$&from
+  let phase = t_clk$index - t_fall$index
+  if phase < clock_low
+    let clock_low = phase
+  end
 end
-if close_pin3 > close_pin
-  let close_pin = close_pin3
-end
-if close_pin4 > close_pin
-  let close_pin = close_pin4
+let clock_low_ns = clock_low * 1e9
+print clock_low_ns
+let close_pin = -1
+foreach index 0 1 2 3 4
+  let from = starts[$index] - 1e-9
+  meas tran t_pin$index when v(CLK)=$&high rise=1 td=$&from
+  let close = t_pin$index - t_clk$index
+  if close > close_pin
+    let close_pin = close
+  end
 end
 let close_pin_ns = close_pin * 1e9
 print close_pin_ns
-let close_len = close_len0
-if close_len1 > close_len
-  let close_len = close_len1
-end
-if close_len2 > close_len
-  let close_len = close_len2
-end
-if close_len3 > close_len
-  let close_len = close_len3
-end
-if close_len4 > close_len
-  let close_len = close_len4
+let close_len = -1
+foreach index 0 1 2 3 4
+  let from = starts[$index] - 1e-9
+  meas tran t_len$index when v(xdut.xctl.len)=$&low fall=1 td=$&from
+  let close = t_len$index - t_clk$index
+  if close > close_len
+    let close_len = close
+  end
 end
 let close_len_ns = close_len * 1e9
 print close_len_ns
-let close_ld = close_ld0
-if close_ld1 > close_ld
-  let close_ld = close_ld1
-end
-if close_ld2 > close_ld
-  let close_ld = close_ld2
+let close_ld = -1
+foreach index 0 1 2
+  let from = starts[$index] - 1e-9
+  meas tran t_ld$index when v(xdut.xctl.ld)=$&low fall=1 td=$&from
+  let close = t_ld$index - t_clk$index
+  if close > close_ld
+    let close_ld = close
+  end
 end
 let close_ld_ns = close_ld * 1e9
 print close_ld_ns
@@ -681,253 +321,6 @@ if close_len > hold
 end
 if close_ld > hold
   let hold = close_ld
-end
-let c2q = c2q_cen_0
-if c2q_tm_0 < c2q
-  let c2q = c2q_tm_0
-end
-if c2q_a1_0 < c2q
-  let c2q = c2q_a1_0
-end
-if c2q_a3_0 < c2q
-  let c2q = c2q_a3_0
-end
-if c2q_tm_1 < c2q
-  let c2q = c2q_tm_1
-end
-if c2q_a0_1 < c2q
-  let c2q = c2q_a0_1
-end
-if c2q_a1_1 < c2q
-  let c2q = c2q_a1_1
-end
-if c2q_a2_1 < c2q
-  let c2q = c2q_a2_1
-end
-if c2q_a3_1 < c2q
-  let c2q = c2q_a3_1
-end
-if c2q_d0_1 < c2q
-  let c2q = c2q_d0_1
-end
-if c2q_d1_1 < c2q
-  let c2q = c2q_d1_1
-end
-if c2q_d2_1 < c2q
-  let c2q = c2q_d2_1
-end
-if c2q_d3_1 < c2q
-  let c2q = c2q_d3_1
-end
-if c2q_d4_1 < c2q
-  let c2q = c2q_d4_1
-end
-if c2q_d5_1 < c2q
-  let c2q = c2q_d5_1
-end
-if c2q_d6_1 < c2q
-  let c2q = c2q_d6_1
-end
-if c2q_d7_1 < c2q
-  let c2q = c2q_d7_1
-end
-if c2q_d8_1 < c2q
-  let c2q = c2q_d8_1
-end
-if c2q_d9_1 < c2q
-  let c2q = c2q_d9_1
-end
-if c2q_d10_1 < c2q
-  let c2q = c2q_d10_1
-end
-if c2q_d11_1 < c2q
-  let c2q = c2q_d11_1
-end
-if c2q_d12_1 < c2q
-  let c2q = c2q_d12_1
-end
-if c2q_d13_1 < c2q
-  let c2q = c2q_d13_1
-end
-if c2q_d14_1 < c2q
-  let c2q = c2q_d14_1
-end
-if c2q_d15_1 < c2q
-  let c2q = c2q_d15_1
-end
-if c2q_wen_2 < c2q
-  let c2q = c2q_wen_2
-end
-if c2q_tm_2 < c2q
-  let c2q = c2q_tm_2
-end
-if c2q_a0_2 < c2q
-  let c2q = c2q_a0_2
-end
-if c2q_a1_2 < c2q
-  let c2q = c2q_a1_2
-end
-if c2q_a2_2 < c2q
-  let c2q = c2q_a2_2
-end
-if c2q_a3_2 < c2q
-  let c2q = c2q_a3_2
-end
-if c2q_d0_2 < c2q
-  let c2q = c2q_d0_2
-end
-if c2q_d1_2 < c2q
-  let c2q = c2q_d1_2
-end
-if c2q_d2_2 < c2q
-  let c2q = c2q_d2_2
-end
-if c2q_d3_2 < c2q
-  let c2q = c2q_d3_2
-end
-if c2q_d4_2 < c2q
-  let c2q = c2q_d4_2
-end
-if c2q_d5_2 < c2q
-  let c2q = c2q_d5_2
-end
-if c2q_d6_2 < c2q
-  let c2q = c2q_d6_2
-end
-if c2q_d7_2 < c2q
-  let c2q = c2q_d7_2
-end
-if c2q_d8_2 < c2q
-  let c2q = c2q_d8_2
-end
-if c2q_d9_2 < c2q
-  let c2q = c2q_d9_2
-end
-if c2q_d10_2 < c2q
-  let c2q = c2q_d10_2
-end
-if c2q_d11_2 < c2q
-  let c2q = c2q_d11_2
-end
-if c2q_d12_2 < c2q
-  let c2q = c2q_d12_2
-end
-if c2q_d13_2 < c2q
-  let c2q = c2q_d13_2
-end
-if c2q_d14_2 < c2q
-  let c2q = c2q_d14_2
-end
-if c2q_d15_2 < c2q
-  let c2q = c2q_d15_2
-end
-if c2q_tm_3 < c2q
-  let c2q = c2q_tm_3
-end
-if c2q_a0_3 < c2q
-  let c2q = c2q_a0_3
-end
-if c2q_a1_3 < c2q
-  let c2q = c2q_a1_3
-end
-if c2q_a2_3 < c2q
-  let c2q = c2q_a2_3
-end
-if c2q_a3_3 < c2q
-  let c2q = c2q_a3_3
-end
-if c2q_d0_3 < c2q
-  let c2q = c2q_d0_3
-end
-if c2q_d1_3 < c2q
-  let c2q = c2q_d1_3
-end
-if c2q_d2_3 < c2q
-  let c2q = c2q_d2_3
-end
-if c2q_d3_3 < c2q
-  let c2q = c2q_d3_3
-end
-if c2q_d4_3 < c2q
-  let c2q = c2q_d4_3
-end
-if c2q_d5_3 < c2q
-  let c2q = c2q_d5_3
-end
-if c2q_d6_3 < c2q
-  let c2q = c2q_d6_3
-end
-if c2q_d7_3 < c2q
-  let c2q = c2q_d7_3
-end
-if c2q_d8_3 < c2q
-  let c2q = c2q_d8_3
-end
-if c2q_d9_3 < c2q
-  let c2q = c2q_d9_3
-end
-if c2q_d10_3 < c2q
-  let c2q = c2q_d10_3
-end
-if c2q_d11_3 < c2q
-  let c2q = c2q_d11_3
-end
-if c2q_d12_3 < c2q
-  let c2q = c2q_d12_3
-end
-if c2q_d13_3 < c2q
-  let c2q = c2q_d13_3
-end
-if c2q_d14_3 < c2q
-  let c2q = c2q_d14_3
-end
-if c2q_d15_3 < c2q
-  let c2q = c2q_d15_3
-end
-if c2q_cen_4 < c2q
-  let c2q = c2q_cen_4
-end
-if c2q_wen_4 < c2q
-  let c2q = c2q_wen_4
-end
-if c2q_tm_4 < c2q
-  let c2q = c2q_tm_4
-end
-if c2q_a0_4 < c2q
-  let c2q = c2q_a0_4
-end
-if c2q_a1_4 < c2q
-  let c2q = c2q_a1_4
-end
-if c2q_a2_4 < c2q
-  let c2q = c2q_a2_4
-end
-if c2q_a3_4 < c2q
-  let c2q = c2q_a3_4
-end
-if c2q_d1_4 < c2q
-  let c2q = c2q_d1_4
-end
-if c2q_d3_4 < c2q
-  let c2q = c2q_d3_4
-end
-if c2q_d5_4 < c2q
-  let c2q = c2q_d5_4
-end
-if c2q_d7_4 < c2q
-  let c2q = c2q_d7_4
-end
-if c2q_d9_4 < c2q
-  let c2q = c2q_d9_4
-end
-if c2q_d11_4 < c2q
-  let c2q = c2q_d11_4
-end
-if c2q_d13_4 < c2q
-  let c2q = c2q_d13_4
-end
-if c2q_d15_4 < c2q
-  let c2q = c2q_d15_4
 end
 let errors = bad + flipped
 let c2q_ns = c2q * 1e9

@@ -73,7 +73,7 @@ XQLN15 QX15 Q15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.109 as=0.109 pd=1
 CQ15 Q15 0 10f
 
 * clock
-VS_CLK S_CLK 0 PWL(0 {vdd} 10.0000n {vdd} 10.1000n 0 14.0000n 0 14.1000n {vdd} 18.0000n {vdd} 18.1000n 0 22.0000n 0 22.1000n {vdd} 26.0000n {vdd} 26.1000n 0 30.0000n 0 30.1000n {vdd} 34.0000n {vdd} 34.1000n 0 38.0000n 0 38.1000n {vdd} 42.0000n {vdd} 42.1000n 0 46.0000n 0 46.1000n {vdd} 50.0000n {vdd} 50.1000n 0 54.0000n 0 54.1000n {vdd} 58.0000n {vdd} 58.1000n 0 62.0000n 0 62.1000n {vdd} 66.0000n {vdd} 66.1000n 0 70.0000n 0 70.1000n {vdd})
+VS_CLK S_CLK 0 PWL(0 {vdd} 10.0000n {vdd} 10.1000n 0 16.5000n 0 16.6000n {vdd} 18.0000n {vdd} 18.1000n 0 24.5000n 0 24.6000n {vdd} 26.0000n {vdd} 26.1000n 0 32.5000n 0 32.6000n {vdd} 34.0000n {vdd} 34.1000n 0 40.5000n 0 40.6000n {vdd} 42.0000n {vdd} 42.1000n 0 48.5000n 0 48.6000n {vdd} 50.0000n {vdd} 50.1000n 0 56.5000n 0 56.6000n {vdd} 58.0000n {vdd} 58.1000n 0 64.5000n 0 64.6000n {vdd} 66.0000n {vdd} 66.1000n 0 72.5000n 0 72.6000n {vdd})
 XB_CLK S_CLK CLK VB 0 hokrel_inv wn=3.36 wp=6.72
 
 * sleep
@@ -170,980 +170,419 @@ let high = 0.9 * vsup
 let low = 0.1 * vsup
 let bad = 0
 let flipped = 0
-meas tran q0_0 find v(Q0) at=57.8n
-meas tran q0_1 find v(Q1) at=57.8n
-meas tran q0_2 find v(Q2) at=57.8n
-meas tran q0_3 find v(Q3) at=57.8n
-meas tran q0_4 find v(Q4) at=57.8n
-meas tran q0_5 find v(Q5) at=57.8n
-meas tran q0_6 find v(Q6) at=57.8n
-meas tran q0_7 find v(Q7) at=57.8n
-meas tran q0_8 find v(Q8) at=57.8n
-meas tran q0_9 find v(Q9) at=57.8n
-meas tran q0_10 find v(Q10) at=57.8n
-meas tran q0_11 find v(Q11) at=57.8n
-meas tran q0_12 find v(Q12) at=57.8n
-meas tran q0_13 find v(Q13) at=57.8n
-meas tran q0_14 find v(Q14) at=57.8n
-meas tran q0_15 find v(Q15) at=57.8n
-if q0_0 > half
-  let bad = bad + 1
-end
-if q0_1 < half
-  let bad = bad + 1
-end
-if q0_2 > half
-  let bad = bad + 1
-end
-if q0_3 < half
-  let bad = bad + 1
-end
-if q0_4 > half
-  let bad = bad + 1
-end
-if q0_5 < half
-  let bad = bad + 1
-end
-if q0_6 > half
-  let bad = bad + 1
-end
-if q0_7 < half
-  let bad = bad + 1
-end
-if q0_8 > half
-  let bad = bad + 1
-end
-if q0_9 < half
-  let bad = bad + 1
-end
-if q0_10 > half
-  let bad = bad + 1
-end
-if q0_11 < half
-  let bad = bad + 1
-end
-if q0_12 > half
-  let bad = bad + 1
-end
-if q0_13 < half
-  let bad = bad + 1
-end
-if q0_14 > half
-  let bad = bad + 1
-end
-if q0_15 < half
-  let bad = bad + 1
-end
-meas tran q1_0 find v(Q0) at=65.8n
-meas tran q1_1 find v(Q1) at=65.8n
-meas tran q1_2 find v(Q2) at=65.8n
-meas tran q1_3 find v(Q3) at=65.8n
-meas tran q1_4 find v(Q4) at=65.8n
-meas tran q1_5 find v(Q5) at=65.8n
-meas tran q1_6 find v(Q6) at=65.8n
-meas tran q1_7 find v(Q7) at=65.8n
-meas tran q1_8 find v(Q8) at=65.8n
-meas tran q1_9 find v(Q9) at=65.8n
-meas tran q1_10 find v(Q10) at=65.8n
-meas tran q1_11 find v(Q11) at=65.8n
-meas tran q1_12 find v(Q12) at=65.8n
-meas tran q1_13 find v(Q13) at=65.8n
-meas tran q1_14 find v(Q14) at=65.8n
-meas tran q1_15 find v(Q15) at=65.8n
-if q1_0 > half
-  let bad = bad + 1
-end
-if q1_1 > half
-  let bad = bad + 1
-end
-if q1_2 > half
-  let bad = bad + 1
-end
-if q1_3 > half
-  let bad = bad + 1
-end
-if q1_4 > half
-  let bad = bad + 1
-end
-if q1_5 > half
-  let bad = bad + 1
-end
-if q1_6 > half
-  let bad = bad + 1
-end
-if q1_7 > half
-  let bad = bad + 1
-end
-if q1_8 > half
-  let bad = bad + 1
-end
-if q1_9 > half
-  let bad = bad + 1
-end
-if q1_10 > half
-  let bad = bad + 1
-end
-if q1_11 > half
-  let bad = bad + 1
-end
-if q1_12 > half
-  let bad = bad + 1
-end
-if q1_13 > half
-  let bad = bad + 1
-end
-if q1_14 > half
-  let bad = bad + 1
-end
-if q1_15 > half
-  let bad = bad + 1
-end
-meas tran qend_0 find v(Q0) at=71.9n
-meas tran qend_1 find v(Q1) at=71.9n
-meas tran qend_2 find v(Q2) at=71.9n
-meas tran qend_3 find v(Q3) at=71.9n
-meas tran qend_4 find v(Q4) at=71.9n
-meas tran qend_5 find v(Q5) at=71.9n
-meas tran qend_6 find v(Q6) at=71.9n
-meas tran qend_7 find v(Q7) at=71.9n
-meas tran qend_8 find v(Q8) at=71.9n
-meas tran qend_9 find v(Q9) at=71.9n
-meas tran qend_10 find v(Q10) at=71.9n
-meas tran qend_11 find v(Q11) at=71.9n
-meas tran qend_12 find v(Q12) at=71.9n
-meas tran qend_13 find v(Q13) at=71.9n
-meas tran qend_14 find v(Q14) at=71.9n
-meas tran qend_15 find v(Q15) at=71.9n
-if qend_0 > half
-  let bad = bad + 1
-end
-if qend_1 > half
-  let bad = bad + 1
-end
-if qend_2 > half
-  let bad = bad + 1
-end
-if qend_3 > half
-  let bad = bad + 1
-end
-if qend_4 > half
-  let bad = bad + 1
-end
-if qend_5 > half
-  let bad = bad + 1
-end
-if qend_6 > half
-  let bad = bad + 1
-end
-if qend_7 > half
-  let bad = bad + 1
-end
-if qend_8 > half
-  let bad = bad + 1
-end
-if qend_9 > half
-  let bad = bad + 1
-end
-if qend_10 > half
-  let bad = bad + 1
-end
-if qend_11 > half
-  let bad = bad + 1
-end
-if qend_12 > half
-  let bad = bad + 1
-end
-if qend_13 > half
-  let bad = bad + 1
-end
-if qend_14 > half
-  let bad = bad + 1
-end
-if qend_15 > half
-  let bad = bad + 1
-end
-meas tran cell_0_15 find v(xdut.xcol15.xc0.q) at=71.9n
-if cell_0_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_1_15 find v(xdut.xcol15.xc1.q) at=71.9n
-if cell_1_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_2_15 find v(xdut.xcol15.xc2.q) at=71.9n
-if cell_2_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_3_15 find v(xdut.xcol15.xc3.q) at=71.9n
-if cell_3_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_4_15 find v(xdut.xcol15.xc4.q) at=71.9n
-if cell_4_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_5_15 find v(xdut.xcol15.xc5.q) at=71.9n
-if cell_5_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_6_15 find v(xdut.xcol15.xc6.q) at=71.9n
-if cell_6_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_7_15 find v(xdut.xcol15.xc7.q) at=71.9n
-if cell_7_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_8_15 find v(xdut.xcol15.xc8.q) at=71.9n
-if cell_8_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_9_15 find v(xdut.xcol15.xc9.q) at=71.9n
-if cell_9_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_10_15 find v(xdut.xcol15.xc10.q) at=71.9n
-if cell_10_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_11_15 find v(xdut.xcol15.xc11.q) at=71.9n
-if cell_11_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_12_15 find v(xdut.xcol15.xc12.q) at=71.9n
-if cell_12_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_13_15 find v(xdut.xcol15.xc13.q) at=71.9n
-if cell_13_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_14_15 find v(xdut.xcol15.xc14.q) at=71.9n
-if cell_14_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_15 find v(xdut.xcol15.xc15.q) at=71.9n
-if cell_15_15 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_0 find v(xdut.xcol0.xc15.q) at=71.9n
-if cell_15_0 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_1 find v(xdut.xcol1.xc15.q) at=71.9n
-if cell_15_1 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_2 find v(xdut.xcol2.xc15.q) at=71.9n
-if cell_15_2 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_3 find v(xdut.xcol3.xc15.q) at=71.9n
-if cell_15_3 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_4 find v(xdut.xcol4.xc15.q) at=71.9n
-if cell_15_4 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_5 find v(xdut.xcol5.xc15.q) at=71.9n
-if cell_15_5 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_6 find v(xdut.xcol6.xc15.q) at=71.9n
-if cell_15_6 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_7 find v(xdut.xcol7.xc15.q) at=71.9n
-if cell_15_7 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_8 find v(xdut.xcol8.xc15.q) at=71.9n
-if cell_15_8 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_9 find v(xdut.xcol9.xc15.q) at=71.9n
-if cell_15_9 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_10 find v(xdut.xcol10.xc15.q) at=71.9n
-if cell_15_10 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_11 find v(xdut.xcol11.xc15.q) at=71.9n
-if cell_15_11 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_12 find v(xdut.xcol12.xc15.q) at=71.9n
-if cell_15_12 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_13 find v(xdut.xcol13.xc15.q) at=71.9n
-if cell_15_13 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_14 find v(xdut.xcol14.xc15.q) at=71.9n
-if cell_15_14 > half
-  let flipped = flipped + 1
+let count = 0
+foreach bit 1 3 5 7 9 11 13 15
+  meas tran q0_$bit find v(Q$bit) at=57.8n
+  if q0_$bit < half
+    let bad = bad + 1
+  end
+end
+foreach bit 0 2 4 6 8 10 12 14
+  meas tran q0_$bit find v(Q$bit) at=57.8n
+  if q0_$bit > half
+    let bad = bad + 1
+  end
+end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran q1_$bit find v(Q$bit) at=65.8n
+  if q1_$bit > half
+    let bad = bad + 1
+  end
+end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran qend_$bit find v(Q$bit) at=71.9n
+  if qend_$bit > half
+    let bad = bad + 1
+  end
+end
+foreach row 15
+  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}.q) at=71.9n
+  if cell_column_$row < half
+    let flipped = flipped + 1
+  end
+end
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}.q) at=71.9n
+  if cell_column_$row > half
+    let flipped = flipped + 1
+  end
+end
+foreach column 1 3 5 7 9 11 13
+  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15.q) at=71.9n
+  if cell_row_$column < half
+    let flipped = flipped + 1
+  end
+end
+foreach column 0 2 4 6 8 10 12 14
+  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15.q) at=71.9n
+  if cell_row_$column > half
+    let flipped = flipped + 1
+  end
 end
 meas tran t_clk1 when v(CLK)=$&half rise=1 td=17n
-meas tran t_wen_1 when v(WEN)=$&half cross=1 td=16.5n
-let t_in_wen1 = t_wen_1
+meas tran t_in_wen1 when v(WEN)=$&half cross=1 td=16.5n
 let lead_wen1 = t_clk1 - t_in_wen1
-meas tran t_latch_wen1_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=16.5n
-let t_held_wen1 = t_latch_wen1_0
+meas tran t_held_wen1 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=16.5n
 let need_latch_wen1 = t_held_wen1 - t_in_wen1
 meas tran t_clk2 when v(CLK)=$&half rise=1 td=25n
-meas tran t_a0_2 when v(A0)=$&half cross=1 td=25n
-meas tran t_a2_2 when v(A2)=$&half cross=1 td=25n
-let t_in_a2 = t_a0_2
-if t_a2_2 < t_in_a2
-  let t_in_a2 = t_a2_2
+let t_in_a2 = 1
+foreach pin a0 a2
+  meas tran t_pin2_$pin when v($pin)=$&half cross=1 td=25n
+  let changed = t_pin2_$pin
+  if changed < t_in_a2
+    let t_in_a2 = changed
+  end
 end
 let lead_a2 = t_clk2 - t_in_a2
-meas tran t_latch_a2_0 when v(xdut.xctl.xla0.s)=$&high rise=1 td=25n
-meas tran t_latch_a2_1 when v(xdut.xctl.xla2.s)=$&high rise=1 td=25n
-let t_held_a2 = t_latch_a2_0
-if t_latch_a2_1 > t_held_a2
-  let t_held_a2 = t_latch_a2_1
+let t_held_a2 = 0
+foreach node xdut.xctl.xla0.s xdut.xctl.xla2.s
+  let count = count + 1
+  meas tran t_latch_a2_$&count when v($node)=$&high rise=1 td=25n
+  let settled = t_latch_a2_$&count
+  if settled > t_held_a2
+    let t_held_a2 = settled
+  end
 end
 let need_latch_a2 = t_held_a2 - t_in_a2
 meas tran t_clk3 when v(CLK)=$&half rise=1 td=33n
-meas tran t_a0_3 when v(A0)=$&half cross=1 td=33n
-meas tran t_a1_3 when v(A1)=$&half cross=1 td=33n
-meas tran t_a2_3 when v(A2)=$&half cross=1 td=33n
-meas tran t_a3_3 when v(A3)=$&half cross=1 td=33n
-let t_in_a3 = t_a0_3
-if t_a1_3 < t_in_a3
-  let t_in_a3 = t_a1_3
-end
-if t_a2_3 < t_in_a3
-  let t_in_a3 = t_a2_3
-end
-if t_a3_3 < t_in_a3
-  let t_in_a3 = t_a3_3
+let t_in_a3 = 1
+foreach pin a0 a1 a2 a3
+  meas tran t_pin3_$pin when v($pin)=$&half cross=1 td=33n
+  let changed = t_pin3_$pin
+  if changed < t_in_a3
+    let t_in_a3 = changed
+  end
 end
 let lead_a3 = t_clk3 - t_in_a3
-meas tran t_latch_a3_0 when v(xdut.xctl.xla0.s)=$&low fall=1 td=33n
-meas tran t_latch_a3_1 when v(xdut.xctl.xla1.s)=$&low fall=1 td=33n
-meas tran t_latch_a3_2 when v(xdut.xctl.xla2.s)=$&low fall=1 td=33n
-meas tran t_latch_a3_3 when v(xdut.xctl.xla3.s)=$&low fall=1 td=33n
-let t_held_a3 = t_latch_a3_0
-if t_latch_a3_1 > t_held_a3
-  let t_held_a3 = t_latch_a3_1
-end
-if t_latch_a3_2 > t_held_a3
-  let t_held_a3 = t_latch_a3_2
-end
-if t_latch_a3_3 > t_held_a3
-  let t_held_a3 = t_latch_a3_3
+let t_held_a3 = 0
+foreach node xdut.xctl.xla0.s xdut.xctl.xla1.s xdut.xctl.xla2.s xdut.xctl.xla3.s
+  let count = count + 1
+  meas tran t_latch_a3_$&count when v($node)=$&low fall=1 td=33n
+  let settled = t_latch_a3_$&count
+  if settled > t_held_a3
+    let t_held_a3 = settled
+  end
 end
 let need_latch_a3 = t_held_a3 - t_in_a3
 meas tran t_ref3_0 when v(xdut.wlen)=$&half rise=1 td=34n
-meas tran t_decode_a3_0 when v(xdut.pl0)=$&low fall=1 td=33n
-meas tran t_decode_a3_1 when v(xdut.pl3)=$&high rise=1 td=33n
-meas tran t_decode_a3_2 when v(xdut.a2q)=$&high rise=1 td=33n
-meas tran t_decode_a3_3 when v(xdut.a2n)=$&low fall=1 td=33n
-meas tran t_decode_a3_4 when v(xdut.a3q)=$&high rise=1 td=33n
-meas tran t_decode_a3_5 when v(xdut.a3n)=$&low fall=1 td=33n
-let t_decoded_a3 = t_decode_a3_0
-if t_decode_a3_1 > t_decoded_a3
-  let t_decoded_a3 = t_decode_a3_1
+let t_decoded_a3 = 0
+foreach node xdut.pl3 xdut.a2q xdut.a3q
+  let count = count + 1
+  meas tran t_decode_a3_$&count when v($node)=$&high rise=1 td=33n
+  let settled = t_decode_a3_$&count
+  if settled > t_decoded_a3
+    let t_decoded_a3 = settled
+  end
 end
-if t_decode_a3_2 > t_decoded_a3
-  let t_decoded_a3 = t_decode_a3_2
-end
-if t_decode_a3_3 > t_decoded_a3
-  let t_decoded_a3 = t_decode_a3_3
-end
-if t_decode_a3_4 > t_decoded_a3
-  let t_decoded_a3 = t_decode_a3_4
-end
-if t_decode_a3_5 > t_decoded_a3
-  let t_decoded_a3 = t_decode_a3_5
+foreach node xdut.pl0 xdut.a2n xdut.a3n
+  let count = count + 1
+  meas tran t_decode_a3_$&count when v($node)=$&low fall=1 td=33n
+  let settled = t_decode_a3_$&count
+  if settled > t_decoded_a3
+    let t_decoded_a3 = settled
+  end
 end
 let need_decode_a3 = (t_decoded_a3 - t_in_a3) - (t_ref3_0 - t_clk3)
-meas tran t_cen_3 when v(CEN)=$&half cross=1 td=33n
-let t_in_cen3 = t_cen_3
+meas tran t_in_cen3 when v(CEN)=$&half cross=1 td=33n
 let lead_cen3 = t_clk3 - t_in_cen3
-meas tran t_latch_cen3_0 when v(xdut.xctl.xlce.s)=$&high rise=1 td=33n
-let t_held_cen3 = t_latch_cen3_0
+meas tran t_held_cen3 when v(xdut.xctl.xlce.s)=$&high rise=1 td=33n
 let need_latch_cen3 = t_held_cen3 - t_in_cen3
 meas tran t_ref3_1 when v(xdut.xctl.clki)=$&half rise=1 td=34n
-meas tran t_decode_cen3_0 when v(xdut.xctl.goen)=$&high rise=1 td=33n
-let t_decoded_cen3 = t_decode_cen3_0
+meas tran t_decoded_cen3 when v(xdut.xctl.goen)=$&high rise=1 td=33n
 let need_decode_cen3 = (t_decoded_cen3 - t_in_cen3) - (t_ref3_1 - t_clk3)
-meas tran t_wen_3 when v(WEN)=$&half cross=1 td=32.5n
-let t_in_wen3 = t_wen_3
+meas tran t_in_wen3 when v(WEN)=$&half cross=1 td=32.5n
 let lead_wen3 = t_clk3 - t_in_wen3
-meas tran t_latch_wen3_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=32.5n
-meas tran t_latch_wen3_1 when v(xdut.xctl.xld0.s)=$&high rise=1 td=32.5n
-meas tran t_latch_wen3_2 when v(xdut.xctl.xld1.s)=$&low fall=1 td=32.5n
-meas tran t_latch_wen3_3 when v(xdut.xctl.xld2.s)=$&high rise=1 td=32.5n
-meas tran t_latch_wen3_4 when v(xdut.xctl.xld3.s)=$&low fall=1 td=32.5n
-meas tran t_latch_wen3_5 when v(xdut.xctl.xld4.s)=$&high rise=1 td=32.5n
-meas tran t_latch_wen3_6 when v(xdut.xctl.xld5.s)=$&low fall=1 td=32.5n
-meas tran t_latch_wen3_7 when v(xdut.xctl.xld6.s)=$&high rise=1 td=32.5n
-meas tran t_latch_wen3_8 when v(xdut.xctl.xld7.s)=$&low fall=1 td=32.5n
-meas tran t_latch_wen3_9 when v(xdut.xctl.xld8.s)=$&high rise=1 td=32.5n
-meas tran t_latch_wen3_10 when v(xdut.xctl.xld9.s)=$&low fall=1 td=32.5n
-meas tran t_latch_wen3_11 when v(xdut.xctl.xld10.s)=$&high rise=1 td=32.5n
-meas tran t_latch_wen3_12 when v(xdut.xctl.xld11.s)=$&low fall=1 td=32.5n
-meas tran t_latch_wen3_13 when v(xdut.xctl.xld12.s)=$&high rise=1 td=32.5n
-meas tran t_latch_wen3_14 when v(xdut.xctl.xld13.s)=$&low fall=1 td=32.5n
-meas tran t_latch_wen3_15 when v(xdut.xctl.xld14.s)=$&high rise=1 td=32.5n
-meas tran t_latch_wen3_16 when v(xdut.xctl.xld15.s)=$&low fall=1 td=32.5n
-let t_held_wen3 = t_latch_wen3_0
-if t_latch_wen3_1 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_1
+let t_held_wen3 = 0
+foreach node xdut.xctl.xlwe.s xdut.xctl.xld0.s xdut.xctl.xld2.s xdut.xctl.xld4.s xdut.xctl.xld6.s xdut.xctl.xld8.s xdut.xctl.xld10.s xdut.xctl.xld12.s xdut.xctl.xld14.s
+  let count = count + 1
+  meas tran t_latch_wen3_$&count when v($node)=$&high rise=1 td=32.5n
+  let settled = t_latch_wen3_$&count
+  if settled > t_held_wen3
+    let t_held_wen3 = settled
+  end
 end
-if t_latch_wen3_2 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_2
-end
-if t_latch_wen3_3 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_3
-end
-if t_latch_wen3_4 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_4
-end
-if t_latch_wen3_5 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_5
-end
-if t_latch_wen3_6 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_6
-end
-if t_latch_wen3_7 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_7
-end
-if t_latch_wen3_8 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_8
-end
-if t_latch_wen3_9 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_9
-end
-if t_latch_wen3_10 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_10
-end
-if t_latch_wen3_11 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_11
-end
-if t_latch_wen3_12 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_12
-end
-if t_latch_wen3_13 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_13
-end
-if t_latch_wen3_14 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_14
-end
-if t_latch_wen3_15 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_15
-end
-if t_latch_wen3_16 > t_held_wen3
-  let t_held_wen3 = t_latch_wen3_16
+foreach node xdut.xctl.xld1.s xdut.xctl.xld3.s xdut.xctl.xld5.s xdut.xctl.xld7.s xdut.xctl.xld9.s xdut.xctl.xld11.s xdut.xctl.xld13.s xdut.xctl.xld15.s
+  let count = count + 1
+  meas tran t_latch_wen3_$&count when v($node)=$&low fall=1 td=32.5n
+  let settled = t_latch_wen3_$&count
+  if settled > t_held_wen3
+    let t_held_wen3 = settled
+  end
 end
 let need_latch_wen3 = t_held_wen3 - t_in_wen3
 meas tran t_ref3_2 when v(xdut.we)=$&half rise=1 td=34n
-meas tran t_decode_wen3_0 when v(xdut.dn0)=$&high rise=1 td=32.5n
-meas tran t_decode_wen3_1 when v(xdut.dn1)=$&low fall=1 td=32.5n
-meas tran t_decode_wen3_2 when v(xdut.dn2)=$&high rise=1 td=32.5n
-meas tran t_decode_wen3_3 when v(xdut.dn3)=$&low fall=1 td=32.5n
-meas tran t_decode_wen3_4 when v(xdut.dn4)=$&high rise=1 td=32.5n
-meas tran t_decode_wen3_5 when v(xdut.dn5)=$&low fall=1 td=32.5n
-meas tran t_decode_wen3_6 when v(xdut.dn6)=$&high rise=1 td=32.5n
-meas tran t_decode_wen3_7 when v(xdut.dn7)=$&low fall=1 td=32.5n
-meas tran t_decode_wen3_8 when v(xdut.dn8)=$&high rise=1 td=32.5n
-meas tran t_decode_wen3_9 when v(xdut.dn9)=$&low fall=1 td=32.5n
-meas tran t_decode_wen3_10 when v(xdut.dn10)=$&high rise=1 td=32.5n
-meas tran t_decode_wen3_11 when v(xdut.dn11)=$&low fall=1 td=32.5n
-meas tran t_decode_wen3_12 when v(xdut.dn12)=$&high rise=1 td=32.5n
-meas tran t_decode_wen3_13 when v(xdut.dn13)=$&low fall=1 td=32.5n
-meas tran t_decode_wen3_14 when v(xdut.dn14)=$&high rise=1 td=32.5n
-meas tran t_decode_wen3_15 when v(xdut.dn15)=$&low fall=1 td=32.5n
-let t_decoded_wen3 = t_decode_wen3_0
-if t_decode_wen3_1 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_1
+let t_decoded_wen3 = 0
+foreach node xdut.dn0 xdut.dn2 xdut.dn4 xdut.dn6 xdut.dn8 xdut.dn10 xdut.dn12 xdut.dn14
+  let count = count + 1
+  meas tran t_decode_wen3_$&count when v($node)=$&high rise=1 td=32.5n
+  let settled = t_decode_wen3_$&count
+  if settled > t_decoded_wen3
+    let t_decoded_wen3 = settled
+  end
 end
-if t_decode_wen3_2 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_2
-end
-if t_decode_wen3_3 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_3
-end
-if t_decode_wen3_4 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_4
-end
-if t_decode_wen3_5 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_5
-end
-if t_decode_wen3_6 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_6
-end
-if t_decode_wen3_7 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_7
-end
-if t_decode_wen3_8 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_8
-end
-if t_decode_wen3_9 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_9
-end
-if t_decode_wen3_10 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_10
-end
-if t_decode_wen3_11 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_11
-end
-if t_decode_wen3_12 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_12
-end
-if t_decode_wen3_13 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_13
-end
-if t_decode_wen3_14 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_14
-end
-if t_decode_wen3_15 > t_decoded_wen3
-  let t_decoded_wen3 = t_decode_wen3_15
+foreach node xdut.dn1 xdut.dn3 xdut.dn5 xdut.dn7 xdut.dn9 xdut.dn11 xdut.dn13 xdut.dn15
+  let count = count + 1
+  meas tran t_decode_wen3_$&count when v($node)=$&low fall=1 td=32.5n
+  let settled = t_decode_wen3_$&count
+  if settled > t_decoded_wen3
+    let t_decoded_wen3 = settled
+  end
 end
 let need_decode_wen3 = (t_decoded_wen3 - t_in_wen3) - (t_ref3_2 - t_clk3)
-meas tran t_tm_3 when v(TM)=$&half cross=1 td=33n
-let t_in_tm3 = t_tm_3
+meas tran t_in_tm3 when v(TM)=$&half cross=1 td=33n
 let lead_tm3 = t_clk3 - t_in_tm3
-meas tran t_latch_tm3_0 when v(xdut.xctl.xltm.s)=$&high rise=1 td=33n
-let t_held_tm3 = t_latch_tm3_0
+meas tran t_held_tm3 when v(xdut.xctl.xltm.s)=$&high rise=1 td=33n
 let need_latch_tm3 = t_held_tm3 - t_in_tm3
 meas tran t_clk4 when v(CLK)=$&half rise=1 td=41n
-meas tran t_a0_4 when v(A0)=$&half cross=1 td=41n
-meas tran t_a1_4 when v(A1)=$&half cross=1 td=41n
-meas tran t_a2_4 when v(A2)=$&half cross=1 td=41n
-meas tran t_a3_4 when v(A3)=$&half cross=1 td=41n
-let t_in_a4 = t_a0_4
-if t_a1_4 < t_in_a4
-  let t_in_a4 = t_a1_4
-end
-if t_a2_4 < t_in_a4
-  let t_in_a4 = t_a2_4
-end
-if t_a3_4 < t_in_a4
-  let t_in_a4 = t_a3_4
+let t_in_a4 = 1
+foreach pin a0 a1 a2 a3
+  meas tran t_pin4_$pin when v($pin)=$&half cross=1 td=41n
+  let changed = t_pin4_$pin
+  if changed < t_in_a4
+    let t_in_a4 = changed
+  end
 end
 let lead_a4 = t_clk4 - t_in_a4
-meas tran t_latch_a4_0 when v(xdut.xctl.xla0.s)=$&high rise=1 td=41n
-meas tran t_latch_a4_1 when v(xdut.xctl.xla1.s)=$&high rise=1 td=41n
-meas tran t_latch_a4_2 when v(xdut.xctl.xla2.s)=$&high rise=1 td=41n
-meas tran t_latch_a4_3 when v(xdut.xctl.xla3.s)=$&high rise=1 td=41n
-let t_held_a4 = t_latch_a4_0
-if t_latch_a4_1 > t_held_a4
-  let t_held_a4 = t_latch_a4_1
-end
-if t_latch_a4_2 > t_held_a4
-  let t_held_a4 = t_latch_a4_2
-end
-if t_latch_a4_3 > t_held_a4
-  let t_held_a4 = t_latch_a4_3
+let t_held_a4 = 0
+foreach node xdut.xctl.xla0.s xdut.xctl.xla1.s xdut.xctl.xla2.s xdut.xctl.xla3.s
+  let count = count + 1
+  meas tran t_latch_a4_$&count when v($node)=$&high rise=1 td=41n
+  let settled = t_latch_a4_$&count
+  if settled > t_held_a4
+    let t_held_a4 = settled
+  end
 end
 let need_latch_a4 = t_held_a4 - t_in_a4
 meas tran t_ref4_0 when v(xdut.wlen)=$&half rise=1 td=42n
-meas tran t_decode_a4_0 when v(xdut.pl3)=$&low fall=1 td=41n
-meas tran t_decode_a4_1 when v(xdut.pl0)=$&high rise=1 td=41n
-meas tran t_decode_a4_2 when v(xdut.a2q)=$&low fall=1 td=41n
-meas tran t_decode_a4_3 when v(xdut.a2n)=$&high rise=1 td=41n
-meas tran t_decode_a4_4 when v(xdut.a3q)=$&low fall=1 td=41n
-meas tran t_decode_a4_5 when v(xdut.a3n)=$&high rise=1 td=41n
-let t_decoded_a4 = t_decode_a4_0
-if t_decode_a4_1 > t_decoded_a4
-  let t_decoded_a4 = t_decode_a4_1
+let t_decoded_a4 = 0
+foreach node xdut.pl0 xdut.a2n xdut.a3n
+  let count = count + 1
+  meas tran t_decode_a4_$&count when v($node)=$&high rise=1 td=41n
+  let settled = t_decode_a4_$&count
+  if settled > t_decoded_a4
+    let t_decoded_a4 = settled
+  end
 end
-if t_decode_a4_2 > t_decoded_a4
-  let t_decoded_a4 = t_decode_a4_2
-end
-if t_decode_a4_3 > t_decoded_a4
-  let t_decoded_a4 = t_decode_a4_3
-end
-if t_decode_a4_4 > t_decoded_a4
-  let t_decoded_a4 = t_decode_a4_4
-end
-if t_decode_a4_5 > t_decoded_a4
-  let t_decoded_a4 = t_decode_a4_5
+foreach node xdut.pl3 xdut.a2q xdut.a3q
+  let count = count + 1
+  meas tran t_decode_a4_$&count when v($node)=$&low fall=1 td=41n
+  let settled = t_decode_a4_$&count
+  if settled > t_decoded_a4
+    let t_decoded_a4 = settled
+  end
 end
 let need_decode_a4 = (t_decoded_a4 - t_in_a4) - (t_ref4_0 - t_clk4)
-meas tran t_d0_4 when v(D0)=$&half cross=1 td=41n
-meas tran t_d1_4 when v(D1)=$&half cross=1 td=41n
-meas tran t_d2_4 when v(D2)=$&half cross=1 td=41n
-meas tran t_d3_4 when v(D3)=$&half cross=1 td=41n
-meas tran t_d4_4 when v(D4)=$&half cross=1 td=41n
-meas tran t_d5_4 when v(D5)=$&half cross=1 td=41n
-meas tran t_d6_4 when v(D6)=$&half cross=1 td=41n
-meas tran t_d7_4 when v(D7)=$&half cross=1 td=41n
-meas tran t_d8_4 when v(D8)=$&half cross=1 td=41n
-meas tran t_d9_4 when v(D9)=$&half cross=1 td=41n
-meas tran t_d10_4 when v(D10)=$&half cross=1 td=41n
-meas tran t_d11_4 when v(D11)=$&half cross=1 td=41n
-meas tran t_d12_4 when v(D12)=$&half cross=1 td=41n
-meas tran t_d13_4 when v(D13)=$&half cross=1 td=41n
-meas tran t_d14_4 when v(D14)=$&half cross=1 td=41n
-meas tran t_d15_4 when v(D15)=$&half cross=1 td=41n
-let t_in_d4 = t_d0_4
-if t_d1_4 < t_in_d4
-  let t_in_d4 = t_d1_4
-end
-if t_d2_4 < t_in_d4
-  let t_in_d4 = t_d2_4
-end
-if t_d3_4 < t_in_d4
-  let t_in_d4 = t_d3_4
-end
-if t_d4_4 < t_in_d4
-  let t_in_d4 = t_d4_4
-end
-if t_d5_4 < t_in_d4
-  let t_in_d4 = t_d5_4
-end
-if t_d6_4 < t_in_d4
-  let t_in_d4 = t_d6_4
-end
-if t_d7_4 < t_in_d4
-  let t_in_d4 = t_d7_4
-end
-if t_d8_4 < t_in_d4
-  let t_in_d4 = t_d8_4
-end
-if t_d9_4 < t_in_d4
-  let t_in_d4 = t_d9_4
-end
-if t_d10_4 < t_in_d4
-  let t_in_d4 = t_d10_4
-end
-if t_d11_4 < t_in_d4
-  let t_in_d4 = t_d11_4
-end
-if t_d12_4 < t_in_d4
-  let t_in_d4 = t_d12_4
-end
-if t_d13_4 < t_in_d4
-  let t_in_d4 = t_d13_4
-end
-if t_d14_4 < t_in_d4
-  let t_in_d4 = t_d14_4
-end
-if t_d15_4 < t_in_d4
-  let t_in_d4 = t_d15_4
+let t_in_d4 = 1
+foreach pin d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+  meas tran t_pin4_$pin when v($pin)=$&half cross=1 td=41n
+  let changed = t_pin4_$pin
+  if changed < t_in_d4
+    let t_in_d4 = changed
+  end
 end
 let lead_d4 = t_clk4 - t_in_d4
-meas tran t_latch_d4_0 when v(xdut.xctl.xld0.s)=$&low fall=1 td=41n
-meas tran t_latch_d4_1 when v(xdut.xctl.xld1.s)=$&high rise=1 td=41n
-meas tran t_latch_d4_2 when v(xdut.xctl.xld2.s)=$&low fall=1 td=41n
-meas tran t_latch_d4_3 when v(xdut.xctl.xld3.s)=$&high rise=1 td=41n
-meas tran t_latch_d4_4 when v(xdut.xctl.xld4.s)=$&low fall=1 td=41n
-meas tran t_latch_d4_5 when v(xdut.xctl.xld5.s)=$&high rise=1 td=41n
-meas tran t_latch_d4_6 when v(xdut.xctl.xld6.s)=$&low fall=1 td=41n
-meas tran t_latch_d4_7 when v(xdut.xctl.xld7.s)=$&high rise=1 td=41n
-meas tran t_latch_d4_8 when v(xdut.xctl.xld8.s)=$&low fall=1 td=41n
-meas tran t_latch_d4_9 when v(xdut.xctl.xld9.s)=$&high rise=1 td=41n
-meas tran t_latch_d4_10 when v(xdut.xctl.xld10.s)=$&low fall=1 td=41n
-meas tran t_latch_d4_11 when v(xdut.xctl.xld11.s)=$&high rise=1 td=41n
-meas tran t_latch_d4_12 when v(xdut.xctl.xld12.s)=$&low fall=1 td=41n
-meas tran t_latch_d4_13 when v(xdut.xctl.xld13.s)=$&high rise=1 td=41n
-meas tran t_latch_d4_14 when v(xdut.xctl.xld14.s)=$&low fall=1 td=41n
-meas tran t_latch_d4_15 when v(xdut.xctl.xld15.s)=$&high rise=1 td=41n
-let t_held_d4 = t_latch_d4_0
-if t_latch_d4_1 > t_held_d4
-  let t_held_d4 = t_latch_d4_1
+let t_held_d4 = 0
+foreach node xdut.xctl.xld1.s xdut.xctl.xld3.s xdut.xctl.xld5.s xdut.xctl.xld7.s xdut.xctl.xld9.s xdut.xctl.xld11.s xdut.xctl.xld13.s xdut.xctl.xld15.s
+  let count = count + 1
+  meas tran t_latch_d4_$&count when v($node)=$&high rise=1 td=41n
+  let settled = t_latch_d4_$&count
+  if settled > t_held_d4
+    let t_held_d4 = settled
+  end
 end
-if t_latch_d4_2 > t_held_d4
-  let t_held_d4 = t_latch_d4_2
-end
-if t_latch_d4_3 > t_held_d4
-  let t_held_d4 = t_latch_d4_3
-end
-if t_latch_d4_4 > t_held_d4
-  let t_held_d4 = t_latch_d4_4
-end
-if t_latch_d4_5 > t_held_d4
-  let t_held_d4 = t_latch_d4_5
-end
-if t_latch_d4_6 > t_held_d4
-  let t_held_d4 = t_latch_d4_6
-end
-if t_latch_d4_7 > t_held_d4
-  let t_held_d4 = t_latch_d4_7
-end
-if t_latch_d4_8 > t_held_d4
-  let t_held_d4 = t_latch_d4_8
-end
-if t_latch_d4_9 > t_held_d4
-  let t_held_d4 = t_latch_d4_9
-end
-if t_latch_d4_10 > t_held_d4
-  let t_held_d4 = t_latch_d4_10
-end
-if t_latch_d4_11 > t_held_d4
-  let t_held_d4 = t_latch_d4_11
-end
-if t_latch_d4_12 > t_held_d4
-  let t_held_d4 = t_latch_d4_12
-end
-if t_latch_d4_13 > t_held_d4
-  let t_held_d4 = t_latch_d4_13
-end
-if t_latch_d4_14 > t_held_d4
-  let t_held_d4 = t_latch_d4_14
-end
-if t_latch_d4_15 > t_held_d4
-  let t_held_d4 = t_latch_d4_15
+foreach node xdut.xctl.xld0.s xdut.xctl.xld2.s xdut.xctl.xld4.s xdut.xctl.xld6.s xdut.xctl.xld8.s xdut.xctl.xld10.s xdut.xctl.xld12.s xdut.xctl.xld14.s
+  let count = count + 1
+  meas tran t_latch_d4_$&count when v($node)=$&low fall=1 td=41n
+  let settled = t_latch_d4_$&count
+  if settled > t_held_d4
+    let t_held_d4 = settled
+  end
 end
 let need_latch_d4 = t_held_d4 - t_in_d4
 meas tran t_ref4_1 when v(xdut.we)=$&half rise=1 td=42n
-meas tran t_decode_d4_0 when v(xdut.dn0)=$&low fall=1 td=41n
-meas tran t_decode_d4_1 when v(xdut.dn1)=$&high rise=1 td=41n
-meas tran t_decode_d4_2 when v(xdut.dn2)=$&low fall=1 td=41n
-meas tran t_decode_d4_3 when v(xdut.dn3)=$&high rise=1 td=41n
-meas tran t_decode_d4_4 when v(xdut.dn4)=$&low fall=1 td=41n
-meas tran t_decode_d4_5 when v(xdut.dn5)=$&high rise=1 td=41n
-meas tran t_decode_d4_6 when v(xdut.dn6)=$&low fall=1 td=41n
-meas tran t_decode_d4_7 when v(xdut.dn7)=$&high rise=1 td=41n
-meas tran t_decode_d4_8 when v(xdut.dn8)=$&low fall=1 td=41n
-meas tran t_decode_d4_9 when v(xdut.dn9)=$&high rise=1 td=41n
-meas tran t_decode_d4_10 when v(xdut.dn10)=$&low fall=1 td=41n
-meas tran t_decode_d4_11 when v(xdut.dn11)=$&high rise=1 td=41n
-meas tran t_decode_d4_12 when v(xdut.dn12)=$&low fall=1 td=41n
-meas tran t_decode_d4_13 when v(xdut.dn13)=$&high rise=1 td=41n
-meas tran t_decode_d4_14 when v(xdut.dn14)=$&low fall=1 td=41n
-meas tran t_decode_d4_15 when v(xdut.dn15)=$&high rise=1 td=41n
-let t_decoded_d4 = t_decode_d4_0
-if t_decode_d4_1 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_1
+let t_decoded_d4 = 0
+foreach node xdut.dn1 xdut.dn3 xdut.dn5 xdut.dn7 xdut.dn9 xdut.dn11 xdut.dn13 xdut.dn15
+  let count = count + 1
+  meas tran t_decode_d4_$&count when v($node)=$&high rise=1 td=41n
+  let settled = t_decode_d4_$&count
+  if settled > t_decoded_d4
+    let t_decoded_d4 = settled
+  end
 end
-if t_decode_d4_2 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_2
-end
-if t_decode_d4_3 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_3
-end
-if t_decode_d4_4 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_4
-end
-if t_decode_d4_5 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_5
-end
-if t_decode_d4_6 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_6
-end
-if t_decode_d4_7 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_7
-end
-if t_decode_d4_8 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_8
-end
-if t_decode_d4_9 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_9
-end
-if t_decode_d4_10 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_10
-end
-if t_decode_d4_11 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_11
-end
-if t_decode_d4_12 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_12
-end
-if t_decode_d4_13 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_13
-end
-if t_decode_d4_14 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_14
-end
-if t_decode_d4_15 > t_decoded_d4
-  let t_decoded_d4 = t_decode_d4_15
+foreach node xdut.dn0 xdut.dn2 xdut.dn4 xdut.dn6 xdut.dn8 xdut.dn10 xdut.dn12 xdut.dn14
+  let count = count + 1
+  meas tran t_decode_d4_$&count when v($node)=$&low fall=1 td=41n
+  let settled = t_decode_d4_$&count
+  if settled > t_decoded_d4
+    let t_decoded_d4 = settled
+  end
 end
 let need_decode_d4 = (t_decoded_d4 - t_in_d4) - (t_ref4_1 - t_clk4)
-meas tran t_tm_4 when v(TM)=$&half cross=1 td=41n
-let t_in_tm4 = t_tm_4
+meas tran t_in_tm4 when v(TM)=$&half cross=1 td=41n
 let lead_tm4 = t_clk4 - t_in_tm4
-meas tran t_latch_tm4_0 when v(xdut.xctl.xltm.s)=$&low fall=1 td=41n
-let t_held_tm4 = t_latch_tm4_0
+meas tran t_held_tm4 when v(xdut.xctl.xltm.s)=$&low fall=1 td=41n
 let need_latch_tm4 = t_held_tm4 - t_in_tm4
 meas tran t_clk5 when v(CLK)=$&half rise=1 td=49n
-meas tran t_a0_5 when v(A0)=$&half cross=1 td=49n
-meas tran t_a1_5 when v(A1)=$&half cross=1 td=49n
-meas tran t_a2_5 when v(A2)=$&half cross=1 td=49n
-meas tran t_a3_5 when v(A3)=$&half cross=1 td=49n
-let t_in_a5 = t_a0_5
-if t_a1_5 < t_in_a5
-  let t_in_a5 = t_a1_5
-end
-if t_a2_5 < t_in_a5
-  let t_in_a5 = t_a2_5
-end
-if t_a3_5 < t_in_a5
-  let t_in_a5 = t_a3_5
+let t_in_a5 = 1
+foreach pin a0 a1 a2 a3
+  meas tran t_pin5_$pin when v($pin)=$&half cross=1 td=49n
+  let changed = t_pin5_$pin
+  if changed < t_in_a5
+    let t_in_a5 = changed
+  end
 end
 let lead_a5 = t_clk5 - t_in_a5
-meas tran t_latch_a5_0 when v(xdut.xctl.xla0.s)=$&low fall=1 td=49n
-meas tran t_latch_a5_1 when v(xdut.xctl.xla1.s)=$&low fall=1 td=49n
-meas tran t_latch_a5_2 when v(xdut.xctl.xla2.s)=$&low fall=1 td=49n
-meas tran t_latch_a5_3 when v(xdut.xctl.xla3.s)=$&low fall=1 td=49n
-let t_held_a5 = t_latch_a5_0
-if t_latch_a5_1 > t_held_a5
-  let t_held_a5 = t_latch_a5_1
-end
-if t_latch_a5_2 > t_held_a5
-  let t_held_a5 = t_latch_a5_2
-end
-if t_latch_a5_3 > t_held_a5
-  let t_held_a5 = t_latch_a5_3
+let t_held_a5 = 0
+foreach node xdut.xctl.xla0.s xdut.xctl.xla1.s xdut.xctl.xla2.s xdut.xctl.xla3.s
+  let count = count + 1
+  meas tran t_latch_a5_$&count when v($node)=$&low fall=1 td=49n
+  let settled = t_latch_a5_$&count
+  if settled > t_held_a5
+    let t_held_a5 = settled
+  end
 end
 let need_latch_a5 = t_held_a5 - t_in_a5
 meas tran t_ref5_0 when v(xdut.wlen)=$&half rise=1 td=50n
-meas tran t_decode_a5_0 when v(xdut.pl0)=$&low fall=1 td=49n
-meas tran t_decode_a5_1 when v(xdut.pl3)=$&high rise=1 td=49n
-meas tran t_decode_a5_2 when v(xdut.a2q)=$&high rise=1 td=49n
-meas tran t_decode_a5_3 when v(xdut.a2n)=$&low fall=1 td=49n
-meas tran t_decode_a5_4 when v(xdut.a3q)=$&high rise=1 td=49n
-meas tran t_decode_a5_5 when v(xdut.a3n)=$&low fall=1 td=49n
-let t_decoded_a5 = t_decode_a5_0
-if t_decode_a5_1 > t_decoded_a5
-  let t_decoded_a5 = t_decode_a5_1
+let t_decoded_a5 = 0
+foreach node xdut.pl3 xdut.a2q xdut.a3q
+  let count = count + 1
+  meas tran t_decode_a5_$&count when v($node)=$&high rise=1 td=49n
+  let settled = t_decode_a5_$&count
+  if settled > t_decoded_a5
+    let t_decoded_a5 = settled
+  end
 end
-if t_decode_a5_2 > t_decoded_a5
-  let t_decoded_a5 = t_decode_a5_2
-end
-if t_decode_a5_3 > t_decoded_a5
-  let t_decoded_a5 = t_decode_a5_3
-end
-if t_decode_a5_4 > t_decoded_a5
-  let t_decoded_a5 = t_decode_a5_4
-end
-if t_decode_a5_5 > t_decoded_a5
-  let t_decoded_a5 = t_decode_a5_5
+foreach node xdut.pl0 xdut.a2n xdut.a3n
+  let count = count + 1
+  meas tran t_decode_a5_$&count when v($node)=$&low fall=1 td=49n
+  let settled = t_decode_a5_$&count
+  if settled > t_decoded_a5
+    let t_decoded_a5 = settled
+  end
 end
 let need_decode_a5 = (t_decoded_a5 - t_in_a5) - (t_ref5_0 - t_clk5)
-meas tran t_wen_5 when v(WEN)=$&half cross=1 td=48.5n
-let t_in_wen5 = t_wen_5
+meas tran t_in_wen5 when v(WEN)=$&half cross=1 td=48.5n
 let lead_wen5 = t_clk5 - t_in_wen5
-meas tran t_latch_wen5_0 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=48.5n
-let t_held_wen5 = t_latch_wen5_0
+meas tran t_held_wen5 when v(xdut.xctl.xlwe.s)=$&low fall=1 td=48.5n
 let need_latch_wen5 = t_held_wen5 - t_in_wen5
-meas tran t_decode_wen5_0 when v(xdut.read)=$&high rise=1 td=48.5n
-let t_decoded_wen5 = t_decode_wen5_0
+meas tran t_decoded_wen5 when v(xdut.read)=$&high rise=1 td=48.5n
 let need_decode_wen5 = (t_decoded_wen5 - t_in_wen5) - (t_ref5_0 - t_clk5)
-meas tran t_tm_5 when v(TM)=$&half cross=1 td=49n
-let t_in_tm5 = t_tm_5
+meas tran t_in_tm5 when v(TM)=$&half cross=1 td=49n
 let lead_tm5 = t_clk5 - t_in_tm5
-meas tran t_latch_tm5_0 when v(xdut.xctl.xltm.s)=$&high rise=1 td=49n
-let t_held_tm5 = t_latch_tm5_0
+meas tran t_held_tm5 when v(xdut.xctl.xltm.s)=$&high rise=1 td=49n
 let need_latch_tm5 = t_held_tm5 - t_in_tm5
 meas tran t_ref5_1 when v(xdut.trip)=$&half rise=1 td=50n
-meas tran t_decode_tm5_0 when v(xdut.xtim.prd)=$&high rise=1 td=49n
-let t_decoded_tm5 = t_decode_tm5_0
+meas tran t_decoded_tm5 when v(xdut.xtim.prd)=$&high rise=1 td=49n
 let need_decode_tm5 = (t_decoded_tm5 - t_in_tm5) - (t_ref5_1 - t_clk5)
 meas tran t_clk6 when v(CLK)=$&half rise=1 td=57n
-meas tran t_a0_6 when v(A0)=$&half cross=1 td=57n
-meas tran t_a1_6 when v(A1)=$&half cross=1 td=57n
-meas tran t_a2_6 when v(A2)=$&half cross=1 td=57n
-meas tran t_a3_6 when v(A3)=$&half cross=1 td=57n
-let t_in_a6 = t_a0_6
-if t_a1_6 < t_in_a6
-  let t_in_a6 = t_a1_6
-end
-if t_a2_6 < t_in_a6
-  let t_in_a6 = t_a2_6
-end
-if t_a3_6 < t_in_a6
-  let t_in_a6 = t_a3_6
+let t_in_a6 = 1
+foreach pin a0 a1 a2 a3
+  meas tran t_pin6_$pin when v($pin)=$&half cross=1 td=57n
+  let changed = t_pin6_$pin
+  if changed < t_in_a6
+    let t_in_a6 = changed
+  end
 end
 let lead_a6 = t_clk6 - t_in_a6
-meas tran t_latch_a6_0 when v(xdut.xctl.xla0.s)=$&high rise=1 td=57n
-meas tran t_latch_a6_1 when v(xdut.xctl.xla1.s)=$&high rise=1 td=57n
-meas tran t_latch_a6_2 when v(xdut.xctl.xla2.s)=$&high rise=1 td=57n
-meas tran t_latch_a6_3 when v(xdut.xctl.xla3.s)=$&high rise=1 td=57n
-let t_held_a6 = t_latch_a6_0
-if t_latch_a6_1 > t_held_a6
-  let t_held_a6 = t_latch_a6_1
-end
-if t_latch_a6_2 > t_held_a6
-  let t_held_a6 = t_latch_a6_2
-end
-if t_latch_a6_3 > t_held_a6
-  let t_held_a6 = t_latch_a6_3
+let t_held_a6 = 0
+foreach node xdut.xctl.xla0.s xdut.xctl.xla1.s xdut.xctl.xla2.s xdut.xctl.xla3.s
+  let count = count + 1
+  meas tran t_latch_a6_$&count when v($node)=$&high rise=1 td=57n
+  let settled = t_latch_a6_$&count
+  if settled > t_held_a6
+    let t_held_a6 = settled
+  end
 end
 let need_latch_a6 = t_held_a6 - t_in_a6
 meas tran t_ref6_0 when v(xdut.wlen)=$&half rise=1 td=58n
-meas tran t_decode_a6_0 when v(xdut.pl3)=$&low fall=1 td=57n
-meas tran t_decode_a6_1 when v(xdut.pl0)=$&high rise=1 td=57n
-meas tran t_decode_a6_2 when v(xdut.a2q)=$&low fall=1 td=57n
-meas tran t_decode_a6_3 when v(xdut.a2n)=$&high rise=1 td=57n
-meas tran t_decode_a6_4 when v(xdut.a3q)=$&low fall=1 td=57n
-meas tran t_decode_a6_5 when v(xdut.a3n)=$&high rise=1 td=57n
-let t_decoded_a6 = t_decode_a6_0
-if t_decode_a6_1 > t_decoded_a6
-  let t_decoded_a6 = t_decode_a6_1
+let t_decoded_a6 = 0
+foreach node xdut.pl0 xdut.a2n xdut.a3n
+  let count = count + 1
+  meas tran t_decode_a6_$&count when v($node)=$&high rise=1 td=57n
+  let settled = t_decode_a6_$&count
+  if settled > t_decoded_a6
+    let t_decoded_a6 = settled
+  end
 end
-if t_decode_a6_2 > t_decoded_a6
-  let t_decoded_a6 = t_decode_a6_2
-end
-if t_decode_a6_3 > t_decoded_a6
-  let t_decoded_a6 = t_decode_a6_3
-end
-if t_decode_a6_4 > t_decoded_a6
-  let t_decoded_a6 = t_decode_a6_4
-end
-if t_decode_a6_5 > t_decoded_a6
-  let t_decoded_a6 = t_decode_a6_5
+foreach node xdut.pl3 xdut.a2q xdut.a3q
+  let count = count + 1
+  meas tran t_decode_a6_$&count when v($node)=$&low fall=1 td=57n
+  let settled = t_decode_a6_$&count
+  if settled > t_decoded_a6
+    let t_decoded_a6 = settled
+  end
 end
 let need_decode_a6 = (t_decoded_a6 - t_in_a6) - (t_ref6_0 - t_clk6)
-meas tran t_tm_6 when v(TM)=$&half cross=1 td=57n
-let t_in_tm6 = t_tm_6
+meas tran t_in_tm6 when v(TM)=$&half cross=1 td=57n
 let lead_tm6 = t_clk6 - t_in_tm6
-meas tran t_latch_tm6_0 when v(xdut.xctl.xltm.s)=$&low fall=1 td=57n
-let t_held_tm6 = t_latch_tm6_0
+meas tran t_held_tm6 when v(xdut.xctl.xltm.s)=$&low fall=1 td=57n
 let need_latch_tm6 = t_held_tm6 - t_in_tm6
 meas tran t_ref6_1 when v(xdut.trip)=$&half rise=1 td=58n
-meas tran t_decode_tm6_0 when v(xdut.xtim.scr)=$&high rise=1 td=57n
-meas tran t_decode_tm6_1 when v(xdut.xtim.prd)=$&low fall=1 td=57n
-let t_decoded_tm6 = t_decode_tm6_0
-if t_decode_tm6_1 > t_decoded_tm6
-  let t_decoded_tm6 = t_decode_tm6_1
+let t_decoded_tm6 = 0
+foreach node xdut.xtim.scr
+  let count = count + 1
+  meas tran t_decode_tm6_$&count when v($node)=$&high rise=1 td=57n
+  let settled = t_decode_tm6_$&count
+  if settled > t_decoded_tm6
+    let t_decoded_tm6 = settled
+  end
+end
+foreach node xdut.xtim.prd
+  let count = count + 1
+  meas tran t_decode_tm6_$&count when v($node)=$&low fall=1 td=57n
+  let settled = t_decode_tm6_$&count
+  if settled > t_decoded_tm6
+    let t_decoded_tm6 = settled
+  end
 end
 let need_decode_tm6 = (t_decoded_tm6 - t_in_tm6) - (t_ref6_1 - t_clk6)
 meas tran t_clk7 when v(CLK)=$&half rise=1 td=65n
-meas tran t_a0_7 when v(A0)=$&half cross=1 td=65n
-meas tran t_a2_7 when v(A2)=$&half cross=1 td=65n
-let t_in_a7 = t_a0_7
-if t_a2_7 < t_in_a7
-  let t_in_a7 = t_a2_7
+let t_in_a7 = 1
+foreach pin a0 a2
+  meas tran t_pin7_$pin when v($pin)=$&half cross=1 td=65n
+  let changed = t_pin7_$pin
+  if changed < t_in_a7
+    let t_in_a7 = changed
+  end
 end
 let lead_a7 = t_clk7 - t_in_a7
-meas tran t_latch_a7_0 when v(xdut.xctl.xla0.s)=$&low fall=1 td=65n
-meas tran t_latch_a7_1 when v(xdut.xctl.xla2.s)=$&low fall=1 td=65n
-let t_held_a7 = t_latch_a7_0
-if t_latch_a7_1 > t_held_a7
-  let t_held_a7 = t_latch_a7_1
+let t_held_a7 = 0
+foreach node xdut.xctl.xla0.s xdut.xctl.xla2.s
+  let count = count + 1
+  meas tran t_latch_a7_$&count when v($node)=$&low fall=1 td=65n
+  let settled = t_latch_a7_$&count
+  if settled > t_held_a7
+    let t_held_a7 = settled
+  end
 end
 let need_latch_a7 = t_held_a7 - t_in_a7
-meas tran t_cen_7 when v(CEN)=$&half cross=1 td=65n
-let t_in_cen7 = t_cen_7
+meas tran t_in_cen7 when v(CEN)=$&half cross=1 td=65n
 let lead_cen7 = t_clk7 - t_in_cen7
-meas tran t_latch_cen7_0 when v(xdut.xctl.xlce.s)=$&low fall=1 td=65n
-let t_held_cen7 = t_latch_cen7_0
+meas tran t_held_cen7 when v(xdut.xctl.xlce.s)=$&low fall=1 td=65n
 let need_latch_cen7 = t_held_cen7 - t_in_cen7
 meas tran t_ref7_0 when v(xdut.xctl.clki)=$&half rise=1 td=66n
-meas tran t_decode_cen7_0 when v(xdut.xctl.goen)=$&low fall=1 td=65n
-let t_decoded_cen7 = t_decode_cen7_0
+meas tran t_decoded_cen7 when v(xdut.xctl.goen)=$&low fall=1 td=65n
 let need_decode_cen7 = (t_decoded_cen7 - t_in_cen7) - (t_ref7_0 - t_clk7)
-meas tran t_wen_7 when v(WEN)=$&half cross=1 td=64.5n
-let t_in_wen7 = t_wen_7
+meas tran t_in_wen7 when v(WEN)=$&half cross=1 td=64.5n
 let lead_wen7 = t_clk7 - t_in_wen7
-meas tran t_latch_wen7_0 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=64.5n
-let t_held_wen7 = t_latch_wen7_0
+meas tran t_held_wen7 when v(xdut.xctl.xlwe.s)=$&high rise=1 td=64.5n
 let need_latch_wen7 = t_held_wen7 - t_in_wen7
-meas tran t_tm_7 when v(TM)=$&half cross=1 td=65n
-let t_in_tm7 = t_tm_7
+meas tran t_in_tm7 when v(TM)=$&half cross=1 td=65n
 let lead_tm7 = t_clk7 - t_in_tm7
-meas tran t_latch_tm7_0 when v(xdut.xctl.xltm.s)=$&high rise=1 td=65n
-let t_held_tm7 = t_latch_tm7_0
+meas tran t_held_tm7 when v(xdut.xctl.xltm.s)=$&high rise=1 td=65n
 let need_latch_tm7 = t_held_tm7 - t_in_tm7
+compose starts values 10e-9 18e-9 26e-9 34e-9 42e-9 50e-9 58e-9 66e-9
+let clock_low = 1
+foreach index 1 2 3 4 5 6 7
+  let from = starts[$index - 1]
+  meas tran t_fall$index when v(CLK)=$&half fall=1 td=$&from
+  let phase = t_clk$index - t_fall$index
+  if phase < clock_low
+    let clock_low = phase
+  end
+end
+let clock_low_ns = clock_low * 1e9
+print clock_low_ns
 let need_a = need_latch_a2
 if need_latch_a3 > need_a
   let need_a = need_latch_a3

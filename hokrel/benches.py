@@ -525,6 +525,31 @@ def sleep_entry_bench():
 
 
 # ------------------------------------------------------------------------------
+# CLK low time
+# ------------------------------------------------------------------------------
+# Stated shortest CLK low time before an edge. The input latches open as CLK
+# falls and must settle before it rises again. Swept with signoff sim on the
+# capture and setup benches of commit 70ed7bd (schematic), the capture bench
+# failed at 0.8 ns (ss) and 0.7 ns (fs), and the setup bench kept 0.01 ns of
+# margin at 1.0 ns (ss).
+CLOCK_LOW_NS = 1.5
+
+
+def clock_low_lines(count):
+    """Control lines that print the shortest CLK low phase at the pin ahead
+    of the clocked edges after the first, from the vector starts and the
+    edge times t_clk0 onwards."""
+    return ["let clock_low = 1",
+            f"foreach index {numbers(range(1, count))}",
+            "  let from = starts[$index - 1]",
+            "  meas tran t_fall$index when v(CLK)=$&half fall=1 td=$&from",
+            "  let phase = t_clk$index - t_fall$index",
+            "  if phase < clock_low", "    let clock_low = phase", "  end",
+            "end",
+            "let clock_low_ns = clock_low * 1e9", "print clock_low_ns"]
+
+
+# ------------------------------------------------------------------------------
 # capture bench
 # ------------------------------------------------------------------------------
 CAPTURE_WORD = 0xAAAA
@@ -573,13 +598,13 @@ def read_word(address):
     return capture_expected(address, CRITICAL_COLUMN) << CRITICAL_COLUMN
 
 
-def capture_bench():
+def capture_bench(clock_low_ns=CLOCK_LOW_NS):
     cycles = capture_cycles()
     end_ns = cycles[-1].start_ns
     reads = [(cycle, following.start_ns) for cycle, following in zip(cycles[1:-1], cycles[2:])
              if cycle.enable and not cycle.write]
     lines = head("Hokrel capture bench", "inputs launched by kit flip-flops on the macro's CLK net")
-    lines += launched_stimulus(cycles, [(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += launched_stimulus(cycles, [(0.0, True), (RELEASE_NS, False)], clock_low_ns) + [""]
     lines += deep_sleep(capture_stored)
     lines += saved(["v(VDD)", "v(CLK)", "v(xdut.xctl.len)", "v(xdut.xctl.ld)"] + [f"v({pin})" for pin in PINS if pin != "SLEEP"]
                    + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
@@ -587,40 +612,40 @@ def capture_bench():
 
     body = ["let bad = 0", "let flipped = 0"]
     for index, (cycle, following_ns) in enumerate(reads):
-        body += bit_checks(f"q{index}", read_word(cycle.address), following_ns - 0.2)
-    body += cell_checks(end_ns - 0.1, capture_expected)
+        body += word_loops(f"q{index}", read_word(cycle.address), following_ns - 0.2)
+    body += cell_loops(end_ns - 0.1, capture_expected)
 
     # launch times, the earliest being the worst for hold
-    launches = []
-    for index, (cycle, following) in enumerate(zip(cycles[1:-1], cycles[2:])):
-        body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n")
+    clocked = cycles[1:-1]
+    body += [f"compose starts values {' '.join(f'{cycle.start_ns:g}e-9' for cycle in clocked)}", "let c2q = 1"]
+    for index, (cycle, following) in enumerate(zip(clocked, cycles[2:])):
         before, after = cycle.levels(), following.levels()
-        for pin in PINS:
-            if pin != "SLEEP" and before[pin] != after[pin]:
-                name = f"c2q_{pin.lower()}_{index}"
-                body += [f"meas tran t_{name} when v({pin})=$&half cross=1 td={cycle.start_ns:g}n",
-                         f"let {name} = t_{name} - t_clk{index}"]
-                launches.append(name)
+        moved = [pin.lower() for pin in PINS if pin != "SLEEP" and before[pin] != after[pin]]
+        body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n")
+        if moved:
+            body += [f"foreach pin {' '.join(moved)}",
+                     f"  meas tran t_c2q{index}_$pin when v($pin)=$&half cross=1 td={cycle.start_ns:g}n",
+                     f"  let launch = t_c2q{index}_$pin - t_clk{index}",
+                     "  if launch < c2q", "    let c2q = launch", "  end",
+                     "end"]
+    body += clock_low_lines(len(clocked))
 
     # latch close: LEN and, ahead of writes, LD below 10% of VDD; the pin
     # above 90% of VDD for its own PFET
-    closes = {"pin": [], "len": [], "ld": []}
-    for index, cycle in enumerate(cycles[1:-1]):
-        body += [f"meas tran t_pin{index} when v(CLK)=$&high rise=1 td={cycle.start_ns - 1:g}n",
-                 f"meas tran t_len{index} when v(xdut.xctl.len)=$&low fall=1 td={cycle.start_ns - 1:g}n",
-                 f"let close_pin{index} = t_pin{index} - t_clk{index}",
-                 f"let close_len{index} = t_len{index} - t_clk{index}"]
-        closes["pin"].append(f"close_pin{index}")
-        closes["len"].append(f"close_len{index}")
-        if cycle.write:
-            body += [f"meas tran t_ld{index} when v(xdut.xctl.ld)=$&low fall=1 td={cycle.start_ns - 1:g}n",
-                     f"let close_ld{index} = t_ld{index} - t_clk{index}"]
-            closes["ld"].append(f"close_ld{index}")
-    for kind, names in closes.items():
-        body += worst_of(names, f"close_{kind}")
-        body += [f"let close_{kind}_ns = close_{kind} * 1e9", f"print close_{kind}_ns"]
-    body += worst_of([f"close_{kind}" for kind in closes], "hold")
-    body += least_of(launches, "c2q")
+    writes = [index for index, cycle in enumerate(clocked) if cycle.write]
+    closes = [("pin", "v(CLK)=$&high rise=1", range(len(clocked))),
+              ("len", "v(xdut.xctl.len)=$&low fall=1", range(len(clocked))),
+              ("ld", "v(xdut.xctl.ld)=$&low fall=1", writes)]
+    for kind, crossing, indices in closes:
+        body += [f"let close_{kind} = -1",
+                 f"foreach index {numbers(indices)}",
+                 "  let from = starts[$index] - 1e-9",
+                 f"  meas tran t_{kind}$index when {crossing} td=$&from",
+                 f"  let close = t_{kind}$index - t_clk$index",
+                 f"  if close > close_{kind}", f"    let close_{kind} = close", "  end",
+                 "end",
+                 f"let close_{kind}_ns = close_{kind} * 1e9", f"print close_{kind}_ns"]
+    body += worst_of([f"close_{kind}" for kind, _, _ in closes], "hold")
     body += ["let errors = bad + flipped",
              "let c2q_ns = c2q * 1e9",
              "let hold_ns = hold * 1e9",
@@ -714,34 +739,42 @@ def setup_paths(previous, cycle, held):
     return paths
 
 
-def settle_lines(name, node, rising, td_ns):
-    level, edge = ("high", "rise") if rising else ("low", "fall")
-    return [f"meas tran {name} when v({node})=$&{level} {edge}=1 td={td_ns:g}n"]
-
-
 def settled_all(prefix, nodes, td_ns, traces, result):
-    lines, names = [], []
-    for number, (node, rising) in enumerate(nodes):
-        lines += settle_lines(f"{prefix}_{number}", node, rising, td_ns)
-        names.append(f"{prefix}_{number}")
-        traces.add(f"v({node})")
-    return lines + worst_of(names, result)
+    """Control loops that set result to the time at which the last of nodes
+    has settled, a rising node above 90% of VDD and a falling one below 10%.
+    Each measure takes the next number of the vector count."""
+    if not nodes:
+        raise ValueError(f"{prefix} has no nodes to settle")
+    lines = [f"let {result} = 0"]
+    for rising, level, edge in ((True, "high", "rise"), (False, "low", "fall")):
+        chosen = [node for node, direction in nodes if direction == rising]
+        traces.update(f"v({node})" for node in chosen)
+        if len(nodes) == 1 and chosen:
+            return [f"meas tran {result} when v({chosen[0]})=$&{level} {edge}=1 td={td_ns:g}n"]
+        if chosen:
+            lines += [f"foreach node {' '.join(chosen)}",
+                      "  let count = count + 1",
+                      f"  meas tran {prefix}_$&count when v($node)=$&{level} {edge}=1 td={td_ns:g}n",
+                      f"  let settled = {prefix}_$&count",
+                      f"  if settled > {result}", f"    let {result} = settled", "  end",
+                      "end"]
+    return lines
 
 
-def setup_bench():
+def setup_bench(clock_low_ns=CLOCK_LOW_NS):
     cycles = setup_cycles()
     end_ns = cycles[-1].start_ns + 6
     reads = [(cycle, following.start_ns) for cycle, following in zip(cycles, cycles[1:])
              if cycle.enable and not cycle.write]
     lines = head("Hokrel setup bench", "every input changes its stated setup time before the edge")
-    lines += timed_stimulus(cycles, SETUP_NS, [(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += timed_stimulus(cycles, SETUP_NS, [(0.0, True), (RELEASE_NS, False)], clock_low_ns) + [""]
     lines += deep_sleep(capture_stored)
 
-    body = ["let bad = 0", "let flipped = 0"]
+    body = ["let bad = 0", "let flipped = 0", "let count = 0"]
     for index, (cycle, following_ns) in enumerate(reads):
-        body += bit_checks(f"q{index}", read_word(cycle.address), following_ns - 0.2)
-    body += bit_checks("qend", read_word(CAPTURE_OTHER_ROW), end_ns - 0.1)
-    body += cell_checks(end_ns - 0.1, capture_expected)
+        body += word_loops(f"q{index}", read_word(cycle.address), following_ns - 0.2)
+    body += word_loops("qend", read_word(CAPTURE_OTHER_ROW), end_ns - 0.1)
+    body += cell_loops(end_ns - 0.1, capture_expected)
 
     traces = {"v(VDD)", "v(CLK)"} | {f"v({pin})" for pin in PINS if pin != "SLEEP"}
     required = {group: [] for group in SETUP_GROUPS}
@@ -751,19 +784,23 @@ def setup_bench():
         paths = setup_paths(previous, cycle, held)
         if cycle.write:
             held = cycle.data
-        if not paths:
-            continue
         edge = cycle.start_ns
         body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={edge - 1:g}n")
+        if not paths:
+            continue
         references = {}
         for group, (pins, latch, decode, reference) in paths.items():
             tag = f"{group.lower()}{index}"
             start = edge - SETUP_NS[group] - 0.3
-            pin_times = []
-            for pin in pins:
-                body.append(f"meas tran t_{pin.lower()}_{index} when v({pin})=$&half cross=1 td={start:g}n")
-                pin_times.append(f"t_{pin.lower()}_{index}")
-            body += least_of(pin_times, f"t_in_{tag}")
+            if len(pins) == 1:
+                body.append(f"meas tran t_in_{tag} when v({pins[0]})=$&half cross=1 td={start:g}n")
+            else:
+                body += [f"let t_in_{tag} = 1",
+                         f"foreach pin {' '.join(pin.lower() for pin in pins)}",
+                         f"  meas tran t_pin{index}_$pin when v($pin)=$&half cross=1 td={start:g}n",
+                         f"  let changed = t_pin{index}_$pin",
+                         f"  if changed < t_in_{tag}", f"    let t_in_{tag} = changed", "  end",
+                         "end"]
             body.append(f"let lead_{tag} = t_clk{index} - t_in_{tag}")
             leads[group].append(f"lead_{tag}")
 
@@ -782,6 +819,9 @@ def setup_bench():
 
     lines += saved(sorted(traces) + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
     lines += [f".tran 20p {end_ns:g}n", ""]
+
+    body += [f"compose starts values {' '.join(f'{cycle.start_ns:g}e-9' for cycle in cycles)}",
+             *clock_low_lines(len(cycles))]
 
     margins = []
     for group in SETUP_GROUPS:

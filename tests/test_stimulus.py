@@ -207,9 +207,13 @@ def test_setup_paths_noop_has_no_decode():
 def test_capture_deck_checks_both_words():
     deck = "\n".join(benches.capture_bench())
     assert deck.startswith("Hokrel capture bench\n")
-    assert "meas tran q0_1 find v(Q1) at=41.8n" in deck
-    assert "if q0_1 < half" in deck and "if q0_0 > half" in deck
-    assert "if q1_15 > half" in deck and "if q1_1 > half" in deck
+    lines = deck.splitlines()
+    ones = lines.index("foreach bit 1 3 5 7 9 11 13 15")
+    assert lines[ones + 1:ones + 3] == ["  meas tran q0_$bit find v(Q$bit) at=41.8n", "  if q0_$bit < half"]
+    zeros = lines.index("foreach bit 0 2 4 6 8 10 12 14")
+    assert lines[zeros + 2] == "  if q0_$bit > half"
+    read = lines.index("foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15")
+    assert lines[read + 1:read + 3] == ["  meas tran q1_$bit find v(Q$bit) at=49.8n", "  if q1_$bit > half"]
     assert "let hold_margin_ns = c2q_ns - hold_ns" in deck
     assert ".lib" not in deck and ".temp" not in deck and "setseed" not in deck
 
@@ -243,6 +247,16 @@ def test_capture_start_state_is_the_inverse_of_the_writes():
             assert stored == ("0" if expected else "{vdd}")
         else:
             assert stored == "0" and expected == 0
+
+
+def test_clock_low_time_before_every_edge_after_the_first():
+    capture = benches.capture_cycles()[1:-1]
+    for deck, cycles in ((benches.capture_bench(), capture), (benches.setup_bench(), benches.setup_cycles())):
+        clock = next(line for line in deck if line.startswith("VS_CLK "))
+        for cycle in cycles[1:]:
+            fall = cycle.start_ns - benches.CLOCK_LOW_NS
+            assert f" {fall:.4f}n 0 {fall + EDGE_NS:.4f}n {{vdd}} {cycle.start_ns:.4f}n {{vdd}} " in clock
+        assert "print clock_low_ns" in deck
 
 
 def test_setup_deck_applies_stated_leads():
