@@ -67,7 +67,7 @@ CWSC   SC  0 {wire_amplifier}
 * stays high.
 XTPDRV TAP_IN 0   TAP_P VDD 0 hokrel_nor2 wn=1.00 wp=4.00
 XSE1   VDD  TAP_P SP_N VDD 0 hokrel_nand2 wn=1.00 wp=1.00
-XSE2   VDD  SP_N  SAE  VDD 0 hokrel_nand2 wn=2.50 wp=3.00
+XSE2   VDD  SP_N  SAE  VDD 0 hokrel_nand2 wn=2.20 wp=2.60
 XRS0   VDD  SP_N  VDD  RST VDD 0 hokrel_nand3 wn=0.84 wp=0.84
 CWSAE  SAE   0 12f
 CWWOFF TAP_P 0 5f
@@ -77,11 +77,11 @@ XWOL0  0 TAP_P WOL0 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
 XWOL1  0 TAP_P WOL1 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
 XWOL2  0 TAP_P WOL2 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
 XWOL3  0 TAP_P WOL3 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
-XWOL4  0 TAP_P WOL4 VDD 0 hokrel_nor2 wn=0.84 wp=1.68
+XWOL4  0 TAP_P WOL4 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
 
 * gates of the other 15 tails and 30 isolation devices on SAE, each as one
 * device of their total width
-XTAILS 0   SAE 0   0   sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.05 as=3.05 pd=21.58 ps=21.58
+XTAILS 0   SAE 0   0   sky130_fd_pr__nfet_01v8 w=9.0 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XISOS  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=51.0 ps=51.0
 
 * ------------------------------------------------------------------------------

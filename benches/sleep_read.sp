@@ -165,133 +165,29 @@ meas tran t_clk when v(CLK)=$&half rise=1 td=11n
 meas tran t_sleep when v(SLEEP)=$&half rise=1 td=11n
 meas tran offset_set find v(OFFSET) at=1n
 meas tran vvdd_slept min v(xdut.vvdd) from=14n to=24.5n
-meas tran held_0 find v(Q0) at=23.9n
-meas tran held_1 find v(Q1) at=23.9n
-meas tran held_2 find v(Q2) at=23.9n
-meas tran held_3 find v(Q3) at=23.9n
-meas tran held_4 find v(Q4) at=23.9n
-meas tran held_5 find v(Q5) at=23.9n
-meas tran held_6 find v(Q6) at=23.9n
-meas tran held_7 find v(Q7) at=23.9n
-meas tran held_8 find v(Q8) at=23.9n
-meas tran held_9 find v(Q9) at=23.9n
-meas tran held_10 find v(Q10) at=23.9n
-meas tran held_11 find v(Q11) at=23.9n
-meas tran held_12 find v(Q12) at=23.9n
-meas tran held_13 find v(Q13) at=23.9n
-meas tran held_14 find v(Q14) at=23.9n
-meas tran held_15 find v(Q15) at=23.9n
-if held_0 < half
-  let bad = bad + 1
+foreach bit 0 2 4 6 8 10 12 14
+  meas tran held_$bit find v(Q$bit) at=23.9n
+  if held_$bit < half
+    let bad = bad + 1
+  end
 end
-if held_1 > half
-  let bad = bad + 1
+foreach bit 1 3 5 7 9 11 13 15
+  meas tran held_$bit find v(Q$bit) at=23.9n
+  if held_$bit > half
+    let bad = bad + 1
+  end
 end
-if held_2 < half
-  let bad = bad + 1
+foreach bit 0 2 4 6 8 10 12 14
+  meas tran kept_$bit find v(Q$bit) at=36.4n
+  if kept_$bit < half
+    let bad = bad + 1
+  end
 end
-if held_3 > half
-  let bad = bad + 1
-end
-if held_4 < half
-  let bad = bad + 1
-end
-if held_5 > half
-  let bad = bad + 1
-end
-if held_6 < half
-  let bad = bad + 1
-end
-if held_7 > half
-  let bad = bad + 1
-end
-if held_8 < half
-  let bad = bad + 1
-end
-if held_9 > half
-  let bad = bad + 1
-end
-if held_10 < half
-  let bad = bad + 1
-end
-if held_11 > half
-  let bad = bad + 1
-end
-if held_12 < half
-  let bad = bad + 1
-end
-if held_13 > half
-  let bad = bad + 1
-end
-if held_14 < half
-  let bad = bad + 1
-end
-if held_15 > half
-  let bad = bad + 1
-end
-meas tran kept_0 find v(Q0) at=36.4n
-meas tran kept_1 find v(Q1) at=36.4n
-meas tran kept_2 find v(Q2) at=36.4n
-meas tran kept_3 find v(Q3) at=36.4n
-meas tran kept_4 find v(Q4) at=36.4n
-meas tran kept_5 find v(Q5) at=36.4n
-meas tran kept_6 find v(Q6) at=36.4n
-meas tran kept_7 find v(Q7) at=36.4n
-meas tran kept_8 find v(Q8) at=36.4n
-meas tran kept_9 find v(Q9) at=36.4n
-meas tran kept_10 find v(Q10) at=36.4n
-meas tran kept_11 find v(Q11) at=36.4n
-meas tran kept_12 find v(Q12) at=36.4n
-meas tran kept_13 find v(Q13) at=36.4n
-meas tran kept_14 find v(Q14) at=36.4n
-meas tran kept_15 find v(Q15) at=36.4n
-if kept_0 < half
-  let bad = bad + 1
-end
-if kept_1 > half
-  let bad = bad + 1
-end
-if kept_2 < half
-  let bad = bad + 1
-end
-if kept_3 > half
-  let bad = bad + 1
-end
-if kept_4 < half
-  let bad = bad + 1
-end
-if kept_5 > half
-  let bad = bad + 1
-end
-if kept_6 < half
-  let bad = bad + 1
-end
-if kept_7 > half
-  let bad = bad + 1
-end
-if kept_8 < half
-  let bad = bad + 1
-end
-if kept_9 > half
-  let bad = bad + 1
-end
-if kept_10 < half
-  let bad = bad + 1
-end
-if kept_11 > half
-  let bad = bad + 1
-end
-if kept_12 < half
-  let bad = bad + 1
-end
-if kept_13 > half
-  let bad = bad + 1
-end
-if kept_14 < half
-  let bad = bad + 1
-end
-if kept_15 > half
-  let bad = bad + 1
+foreach bit 1 3 5 7 9 11 13 15
+  meas tran kept_$bit find v(Q$bit) at=36.4n
+  if kept_$bit > half
+    let bad = bad + 1
+  end
 end
 let offset_ns = (t_sleep - t_clk) * 1e9
 if abs(offset_ns - offset_set) > 0.1

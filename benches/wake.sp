@@ -164,69 +164,17 @@ let bad = 0
 let flipped = 0
 let early = 0
 let low = 0.1 * vsup
-meas tran qr_0 find v(Q0) at=19.9n
-meas tran qr_1 find v(Q1) at=19.9n
-meas tran qr_2 find v(Q2) at=19.9n
-meas tran qr_3 find v(Q3) at=19.9n
-meas tran qr_4 find v(Q4) at=19.9n
-meas tran qr_5 find v(Q5) at=19.9n
-meas tran qr_6 find v(Q6) at=19.9n
-meas tran qr_7 find v(Q7) at=19.9n
-meas tran qr_8 find v(Q8) at=19.9n
-meas tran qr_9 find v(Q9) at=19.9n
-meas tran qr_10 find v(Q10) at=19.9n
-meas tran qr_11 find v(Q11) at=19.9n
-meas tran qr_12 find v(Q12) at=19.9n
-meas tran qr_13 find v(Q13) at=19.9n
-meas tran qr_14 find v(Q14) at=19.9n
-meas tran qr_15 find v(Q15) at=19.9n
-if qr_0 < half
-  let bad = bad + 1
+foreach bit 0 2 4 6 8 10 12 14
+  meas tran qr_$bit find v(Q$bit) at=19.9n
+  if qr_$bit < half
+    let bad = bad + 1
+  end
 end
-if qr_1 > half
-  let bad = bad + 1
-end
-if qr_2 < half
-  let bad = bad + 1
-end
-if qr_3 > half
-  let bad = bad + 1
-end
-if qr_4 < half
-  let bad = bad + 1
-end
-if qr_5 > half
-  let bad = bad + 1
-end
-if qr_6 < half
-  let bad = bad + 1
-end
-if qr_7 > half
-  let bad = bad + 1
-end
-if qr_8 < half
-  let bad = bad + 1
-end
-if qr_9 > half
-  let bad = bad + 1
-end
-if qr_10 < half
-  let bad = bad + 1
-end
-if qr_11 > half
-  let bad = bad + 1
-end
-if qr_12 < half
-  let bad = bad + 1
-end
-if qr_13 > half
-  let bad = bad + 1
-end
-if qr_14 < half
-  let bad = bad + 1
-end
-if qr_15 > half
-  let bad = bad + 1
+foreach bit 1 3 5 7 9 11 13 15
+  meas tran qr_$bit find v(Q$bit) at=19.9n
+  if qr_$bit > half
+    let bad = bad + 1
+  end
 end
 meas tran cell_0_15 find v(xdut.xcol15.xc0.q) at=19.9n
 if cell_0_15 < half

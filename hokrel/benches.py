@@ -6,7 +6,8 @@
 import json
 from pathlib import Path
 
-from .stimulus import EDGE_NS, PINS, Cycle, launched_stimulus, pin_group, pwl, stimulus, timed_stimulus
+from .stimulus import (EDGE_NS, PINS, Cycle, launched_stimulus, pin_group, pwl, rising_edges, stimulus,
+                       stimulus_steps, timed_stimulus)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -90,13 +91,39 @@ def control(lines):
             *lines, "quit", ".endc", ".end"]
 
 
-def bit_checks(name, word, at_ns, counter="bad"):
-    """Control lines that count Q bits differing from word at a time."""
-    checks = [f"meas tran {name}_{bit} find v(Q{bit}) at={at_ns}n" for bit in range(16)]
-    for bit in range(16):
-        relation = "<" if word >> bit & 1 else ">"
-        checks += [f"if {name}_{bit} {relation} half", f"  let {counter} = {counter} + 1", "end"]
-    return checks
+def numbers(values):
+    return " ".join(str(value) for value in values)
+
+
+def word_loops(name, word, at_ns, counter="bad"):
+    """Control loops that count Q bits differing from word at a time."""
+    lines = []
+    for value, wrong in ((1, "<"), (0, ">")):
+        bits = [bit for bit in range(16) if (word >> bit & 1) == value]
+        if bits:
+            lines += [f"foreach bit {numbers(bits)}",
+                      f"  meas tran {name}_$bit find v(Q$bit) at={at_ns:g}n",
+                      f"  if {name}_$bit {wrong} half", f"    let {counter} = {counter} + 1", "  end",
+                      "end"]
+    return lines
+
+
+def cell_loops(at_ns, expected, counter="flipped"):
+    """Control loops that count simulated cells differing from expected, the
+    critical column first, then the rest of the critical row."""
+    row, column = CRITICAL_ROW, CRITICAL_COLUMN
+    groups = [("row", range(16), lambda r: (r, column), f"xdut.xcol{column}.xc{{$row}}.q", "cell_column_$row"),
+              ("column", range(column), lambda c: (row, c), f"xdut.xcol{{$column}}.xc{row}.q", "cell_row_$column")]
+    lines = []
+    for variable, indices, cell, node, name in groups:
+        for value, wrong in ((1, "<"), (0, ">")):
+            chosen = [index for index in indices if expected(*cell(index)) == value]
+            if chosen:
+                lines += [f"foreach {variable} {numbers(chosen)}",
+                          f"  meas tran {name} find v({node}) at={at_ns:g}n",
+                          f"  if {name} {wrong} half", f"    let {counter} = {counter} + 1", "  end",
+                          "end"]
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -116,43 +143,52 @@ def least_of(names, result):
     return lines
 
 
+PROBED_PINS = ["CLK"] + PINS
+CAPACITANCE_NAMES = {"CLK": "clk", "A": "address", "D": "data", "CEN": "cen", "WEN": "wen", "TM": "tm",
+                     "SLEEP": "sleep"}
+
+
 def read_bench():
     """Reads alternate between row 15 and row 0, so the address latches, both
     predecode groups and two row gates switch in every measured read, and every
     Q bit toggles. Row 0 reads 0 in every column (load cells in columns 0 to 14,
-    a stored 0 in column 15)."""
+    a stored 0 in column 15). The screen read comes first, so that TM is back
+    low before the two measured production reads."""
     row, other = CRITICAL_ROW, 0
     ones, zeros = 0xFFFF, 0x0000
     cycles = [Cycle(16, 10, write=True, address=row, data=ones, tm=True),
-              Cycle(26, 10, address=other),
-              Cycle(36, 20, address=row),
-              Cycle(56, 20, address=other),
-              Cycle(76, 10, address=row, tm=True)]
-    production, screen = cycles[2], cycles[4]
-    end_ns = screen.start_ns + 5.5
+              Cycle(26, 10, address=row, tm=True),
+              Cycle(36, 20, address=other),
+              Cycle(56, 20, address=row),
+              Cycle(76, 10, address=other)]
+    screen, production = cycles[1], cycles[3]
+    measured = cycles[2], cycles[3]
+    end_ns = cycles[4].start_ns + 5.5
     column = f"xdut.xcol{CRITICAL_COLUMN}"
+    sleep_steps = [(0.0, True), (RELEASE_NS, False)]
     lines = head("Hokrel read bench", "access, bitline and amplifier split, screen ratio and energy")
-    lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
-    lines += deep_sleep(lambda r, c: "0", lambda bit: "{vdd}")
-    lines += saved(["v(VDD)", "v(CLK)", "v(xdut.sae)", f"v({column}.bl)", f"v({column}.blb)",
-                    f"v(xdut.st{CRITICAL_COLUMN})", f"v(xdut.sc{CRITICAL_COLUMN})", "i(VDDS)"] + Q_TRACES)
+    lines += stimulus(cycles, sleep_steps=sleep_steps, probes=True) + [""]
+    lines += deep_sleep(lambda r, c: "0")
+    lines += saved(["v(VDD)", "v(CLK)", "v(xdut.sae)", "v(xdut.rbl)", f"v({column}.bl)", f"v({column}.blb)",
+                    f"v(xdut.st{CRITICAL_COLUMN})", f"v(xdut.sc{CRITICAL_COLUMN})", "i(VDDS)"]
+                   + Q_TRACES + [f"i(VPIN_{pin})" for pin in PROBED_PINS])
     lines += [f".tran 20p {end_ns:g}n", ""]
 
-    # data held to the next edge, the screen read to the end
+    # data held to the next edge, the last read to the end
     body = ["let bad = 0"]
-    for name, word, at_ns in [("qa", zeros, cycles[2].start_ns - 0.5), ("qb", ones, cycles[3].start_ns - 0.5),
-                              ("qc", zeros, cycles[4].start_ns - 0.5), ("qd", ones, end_ns - 0.1)]:
-        body += bit_checks(name, word, at_ns)
+    for name, word, at_ns in [("qa", ones, cycles[2].start_ns - 0.5), ("qb", zeros, cycles[3].start_ns - 0.5),
+                              ("qc", ones, cycles[4].start_ns - 0.5), ("qd", zeros, end_ns - 0.1)]:
+        body += word_loops(name, word, at_ns)
 
-    # access over the rising read of row 15 and the falling read of row 0
-    delays = []
-    for index, cycle in [(1, cycles[2]), (2, cycles[3])]:
-        body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n")
-        for bit in range(16):
-            body.append(f"meas tran t_q{index}_{bit} when v(Q{bit})=$&half cross=1 td={cycle.start_ns:g}n")
-            body.append(f"let d_q{index}_{bit} = t_q{index}_{bit} - t_clk{index}")
-            delays.append(f"d_q{index}_{bit}")
-    body += worst_of(delays)
+    # access over the falling read of row 0 and the rising read of row 15
+    body.append("let worst = 0")
+    for index, cycle in enumerate(measured, start=1):
+        body += [f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n",
+                 f"foreach bit {numbers(range(16))}",
+                 f"  meas tran t_q{index}_$bit when v(Q$bit)=$&half cross=1 td={cycle.start_ns:g}n",
+                 f"  let delay = t_q{index}_$bit - t_clk{index}",
+                 "  if delay > worst", "    let worst = delay", "  end",
+                 "end"]
 
     # split on the bitlines and at the amplifier nodes, sampled at SAE half
     nodes = {"bl": f"{column}.bl", "blb": f"{column}.blb",
@@ -162,16 +198,46 @@ def read_bench():
             body.append(f"meas tran {name}_{label} find v({node}) "
                         f"when v(xdut.sae)=$&half rise=1 td={cycle.start_ns:g}n")
 
-    body.append(f"meas tran charge integ i(VDDS) from={production.start_ns:g}n to={screen.start_ns:g}n")
+    # Energy over the two measured reads, the supply plus the charge that the
+    # bench drivers push into the input pins. A pin's return current flows to
+    # ground through its driver, so only the positive part is drawn from VB.
+    window = f"from={measured[0].start_ns:g}n to={measured[1].start_ns + measured[1].period_ns:g}n"
+    body += [f"meas tran charge integ i(VDDS) {window}",
+             "let pins_charge = 0",
+             f"foreach pin {' '.join(pin.lower() for pin in PROBED_PINS)}",
+             "  let into = (i(vpin_$pin) + abs(i(vpin_$pin))) / 2",
+             f"  meas tran q_$pin integ into {window}",
+             "  let pins_charge = pins_charge + q_$pin",
+             "end",
+             f"meas tran rbl_min min v(xdut.rbl) {window}"]
+
+    # Pin capacitance from the rising edges of the two measured reads (36 to
+    # 76 ns): CLK at 36 and 56 ns and the address pins once, at 46.5 ns.
+    capacitances = []
+    for group, name in CAPACITANCE_NAMES.items():
+        for pin in (pin for pin in PROBED_PINS if pin_group(pin) == group):
+            rises = rising_edges(stimulus_steps(cycles, pin, sleep_steps=sleep_steps),
+                                 measured[0].start_ns, measured[1].start_ns + measured[1].period_ns)
+            if rises:
+                capacitances += [f"  let cap_{name}_ff = q_{pin.lower()} / ({rises} * vsup) * 1e15",
+                                 f"  print cap_{name}_ff"]
+                break
+
     body += ["if bad = 0",
              "  let access_ns = worst * 1e9",
              "  let split_mv = (bl_prod - blb_prod) * 1000",
              "  let ratio_pct = 100 * (bl_screen - blb_screen) / (bl_prod - blb_prod)",
              "  let split_sa_mv = (st_prod - sc_prod) * 1000",
              "  let ratio_sa_pct = 100 * (st_screen - sc_screen) / (st_prod - sc_prod)",
-             "  let energy_pj = -charge * vsup * 1e12 / 2",
+             "  let energy_core_pj = -charge * vsup * 1e12 / 2",
+             "  let energy_pins_pj = pins_charge * vsup * 1e12 / 2",
+             "  let energy_pj = energy_core_pj + energy_pins_pj",
+             "  let rbl_min_mv = rbl_min * 1000",
              "  print access_ns", "  print split_mv", "  print ratio_pct",
-             "  print split_sa_mv", "  print ratio_sa_pct", "  print energy_pj",
+             "  print split_sa_mv", "  print ratio_sa_pct",
+             "  print energy_pj", "  print energy_core_pj", "  print energy_pins_pj",
+             *capacitances,
+             "  print rbl_min_mv",
              "else",
              "  echo read data wrong in $&bad bits",
              "end"]
@@ -277,7 +343,7 @@ def wake_bench(stopped_clock):
     lines += [f".tran 20p {end_ns:g}n", ""]
     ones = [bit for bit in range(16) if word >> bit & 1]
     body = ["let bad = 0", "let flipped = 0", "let early = 0", "let low = 0.1 * vsup",
-            *bit_checks("qr", word, end_ns - 0.1),
+            *word_loops("qr", word, end_ns - 0.1),
             *cell_checks(end_ns - 0.1, lambda r, c: checkerboard(r) >> c & 1),
             "meas tran t_release when v(SLEEP)=$&half fall=1",
             f"meas tran t_edge when v(CLK)=$&half rise=1 td={edge - 1:g}n",
@@ -304,6 +370,50 @@ def wake_bench(stopped_clock):
              "  echo first read wrong in $&bad bits, $&early bits or wordlines high before it, "
              "$&late forbidden edges after READY",
              "end"]
+    return lines + control(body)
+
+
+# ------------------------------------------------------------------------------
+# early write bench
+# ------------------------------------------------------------------------------
+# One write edge after READY and well ahead of t_WS, taken as an ordinary
+# write. The edge must come after READY, so the bench fails if READY is later.
+EARLY_WRITE_NS = RELEASE_NS + 6.0
+
+
+def wake_early_bench():
+    row = CRITICAL_ROW
+    word = checkerboard(row) ^ 0xFFFF
+    edge = RELEASE_NS + T_WS_NS
+    end_ns = edge + 6
+    cycles = [Cycle(EARLY_WRITE_NS, 6, write=True, address=row, data=word), Cycle(edge, 6, address=row)]
+
+    def expected(r, c):
+        return (word if r == row else checkerboard(r)) >> c & 1
+
+    lines = head("Hokrel early write bench", "a write edge between READY and t_WS after SLEEP falls, read at t_WS")
+    lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += deep_sleep(lambda r, c: level_of(checkerboard, r, c))
+    lines += saved(["v(VDD)", "v(SLEEP)", "v(CLK)", "v(xdut.ready)"] + Q_TRACES
+                   + [f"v({node}.q)" for _, _, node in simulated_cells()])
+    lines += [f".tran 20p {end_ns:g}n", ""]
+    body = ["let bad = 0", "let flipped = 0",
+            *word_loops("qr", word, end_ns - 0.1),
+            *cell_loops(end_ns - 0.1, expected),
+            "meas tran t_release when v(SLEEP)=$&half fall=1",
+            "meas tran t_ready when v(xdut.ready)=$&half rise=1",
+            f"meas tran t_write when v(CLK)=$&half rise=1 td={EARLY_WRITE_NS - 1:g}n",
+            "let errors = bad + flipped",
+            "let ready_ns = (t_ready - t_release) * 1e9",
+            "let write_ns = (t_write - t_release) * 1e9",
+            "if t_ready < t_write",
+            "  print errors", "  print ready_ns", "  print write_ns",
+            "else",
+            "  echo READY rose $&ready_ns ns after the release, after the write edge at $&write_ns ns",
+            "end",
+            "if errors > 0",
+            "  echo wrong Q bits $&bad, wrong cells $&flipped",
+            "end"]
     return lines + control(body)
 
 
@@ -454,8 +564,8 @@ def sleep_read_bench():
             f"meas tran t_sleep when v(SLEEP)=$&half rise=1 td={edge - 3:g}n",
             "meas tran offset_set find v(OFFSET) at=1n",
             f"meas tran vvdd_slept min v(xdut.vvdd) from={edge:g}n to={again:g}n",
-            *bit_checks("held", word, following - 0.1),
-            *bit_checks("kept", word, end_ns - 0.1),
+            *word_loops("held", word, following - 0.1),
+            *word_loops("kept", word, end_ns - 0.1),
             "let offset_ns = (t_sleep - t_clk) * 1e9",
             "if abs(offset_ns - offset_set) > 0.1",
             "  echo SLEEP rose $&offset_ns ns from CLK, not at the offset $&offset_set ns",
@@ -469,6 +579,31 @@ def sleep_read_bench():
             "  end",
             "end"]
     return lines + control(body)
+
+
+# ------------------------------------------------------------------------------
+# CLK low time
+# ------------------------------------------------------------------------------
+# Stated shortest CLK low time before an edge. The input latches open as CLK
+# falls and must settle before it rises again. Swept with signoff sim on the
+# capture and setup benches of commit 70ed7bd (schematic), the capture bench
+# failed at 0.8 ns (ss) and 0.7 ns (fs), and the setup bench kept 0.01 ns of
+# margin at 1.0 ns (ss).
+CLOCK_LOW_NS = 1.5
+
+
+def clock_low_lines(count):
+    """Control lines that print the shortest CLK low phase at the pin ahead
+    of the clocked edges after the first, from the vector starts and the
+    edge times t_clk0 onwards."""
+    return ["let clock_low = 1",
+            f"foreach index {numbers(range(1, count))}",
+            "  let from = starts[$index - 1]",
+            "  meas tran t_fall$index when v(CLK)=$&half fall=1 td=$&from",
+            "  let phase = t_clk$index - t_fall$index",
+            "  if phase < clock_low", "    let clock_low = phase", "  end",
+            "end",
+            "let clock_low_ns = clock_low * 1e9", "print clock_low_ns"]
 
 
 # ------------------------------------------------------------------------------
@@ -520,13 +655,13 @@ def read_word(address):
     return capture_expected(address, CRITICAL_COLUMN) << CRITICAL_COLUMN
 
 
-def capture_bench():
+def capture_bench(clock_low_ns=CLOCK_LOW_NS):
     cycles = capture_cycles()
     end_ns = cycles[-1].start_ns
     reads = [(cycle, following.start_ns) for cycle, following in zip(cycles[1:-1], cycles[2:])
              if cycle.enable and not cycle.write]
     lines = head("Hokrel capture bench", "inputs launched by kit flip-flops on the macro's CLK net")
-    lines += launched_stimulus(cycles, [(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += launched_stimulus(cycles, [(0.0, True), (RELEASE_NS, False)], clock_low_ns) + [""]
     lines += deep_sleep(capture_stored)
     lines += saved(["v(VDD)", "v(CLK)", "v(xdut.xctl.len)", "v(xdut.xctl.ld)"] + [f"v({pin})" for pin in PINS if pin != "SLEEP"]
                    + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
@@ -534,40 +669,40 @@ def capture_bench():
 
     body = ["let bad = 0", "let flipped = 0"]
     for index, (cycle, following_ns) in enumerate(reads):
-        body += bit_checks(f"q{index}", read_word(cycle.address), following_ns - 0.2)
-    body += cell_checks(end_ns - 0.1, capture_expected)
+        body += word_loops(f"q{index}", read_word(cycle.address), following_ns - 0.2)
+    body += cell_loops(end_ns - 0.1, capture_expected)
 
     # launch times, the earliest being the worst for hold
-    launches = []
-    for index, (cycle, following) in enumerate(zip(cycles[1:-1], cycles[2:])):
-        body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n")
+    clocked = cycles[1:-1]
+    body += [f"compose starts values {' '.join(f'{cycle.start_ns:g}e-9' for cycle in clocked)}", "let c2q = 1"]
+    for index, (cycle, following) in enumerate(zip(clocked, cycles[2:])):
         before, after = cycle.levels(), following.levels()
-        for pin in PINS:
-            if pin != "SLEEP" and before[pin] != after[pin]:
-                name = f"c2q_{pin.lower()}_{index}"
-                body += [f"meas tran t_{name} when v({pin})=$&half cross=1 td={cycle.start_ns:g}n",
-                         f"let {name} = t_{name} - t_clk{index}"]
-                launches.append(name)
+        moved = [pin.lower() for pin in PINS if pin != "SLEEP" and before[pin] != after[pin]]
+        body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n")
+        if moved:
+            body += [f"foreach pin {' '.join(moved)}",
+                     f"  meas tran t_c2q{index}_$pin when v($pin)=$&half cross=1 td={cycle.start_ns:g}n",
+                     f"  let launch = t_c2q{index}_$pin - t_clk{index}",
+                     "  if launch < c2q", "    let c2q = launch", "  end",
+                     "end"]
+    body += clock_low_lines(len(clocked))
 
     # latch close: LEN and, ahead of writes, LD below 10% of VDD; the pin
     # above 90% of VDD for its own PFET
-    closes = {"pin": [], "len": [], "ld": []}
-    for index, cycle in enumerate(cycles[1:-1]):
-        body += [f"meas tran t_pin{index} when v(CLK)=$&high rise=1 td={cycle.start_ns - 1:g}n",
-                 f"meas tran t_len{index} when v(xdut.xctl.len)=$&low fall=1 td={cycle.start_ns - 1:g}n",
-                 f"let close_pin{index} = t_pin{index} - t_clk{index}",
-                 f"let close_len{index} = t_len{index} - t_clk{index}"]
-        closes["pin"].append(f"close_pin{index}")
-        closes["len"].append(f"close_len{index}")
-        if cycle.write:
-            body += [f"meas tran t_ld{index} when v(xdut.xctl.ld)=$&low fall=1 td={cycle.start_ns - 1:g}n",
-                     f"let close_ld{index} = t_ld{index} - t_clk{index}"]
-            closes["ld"].append(f"close_ld{index}")
-    for kind, names in closes.items():
-        body += worst_of(names, f"close_{kind}")
-        body += [f"let close_{kind}_ns = close_{kind} * 1e9", f"print close_{kind}_ns"]
-    body += worst_of([f"close_{kind}" for kind in closes], "hold")
-    body += least_of(launches, "c2q")
+    writes = [index for index, cycle in enumerate(clocked) if cycle.write]
+    closes = [("pin", "v(CLK)=$&high rise=1", range(len(clocked))),
+              ("len", "v(xdut.xctl.len)=$&low fall=1", range(len(clocked))),
+              ("ld", "v(xdut.xctl.ld)=$&low fall=1", writes)]
+    for kind, crossing, indices in closes:
+        body += [f"let close_{kind} = -1",
+                 f"foreach index {numbers(indices)}",
+                 "  let from = starts[$index] - 1e-9",
+                 f"  meas tran t_{kind}$index when {crossing} td=$&from",
+                 f"  let close = t_{kind}$index - t_clk$index",
+                 f"  if close > close_{kind}", f"    let close_{kind} = close", "  end",
+                 "end",
+                 f"let close_{kind}_ns = close_{kind} * 1e9", f"print close_{kind}_ns"]
+    body += worst_of([f"close_{kind}" for kind, _, _ in closes], "hold")
     body += ["let errors = bad + flipped",
              "let c2q_ns = c2q * 1e9",
              "let hold_ns = hold * 1e9",
@@ -661,34 +796,42 @@ def setup_paths(previous, cycle, held):
     return paths
 
 
-def settle_lines(name, node, rising, td_ns):
-    level, edge = ("high", "rise") if rising else ("low", "fall")
-    return [f"meas tran {name} when v({node})=$&{level} {edge}=1 td={td_ns:g}n"]
-
-
 def settled_all(prefix, nodes, td_ns, traces, result):
-    lines, names = [], []
-    for number, (node, rising) in enumerate(nodes):
-        lines += settle_lines(f"{prefix}_{number}", node, rising, td_ns)
-        names.append(f"{prefix}_{number}")
-        traces.add(f"v({node})")
-    return lines + worst_of(names, result)
+    """Control loops that set result to the time at which the last of nodes
+    has settled, a rising node above 90% of VDD and a falling one below 10%.
+    Each measure takes the next number of the vector count."""
+    if not nodes:
+        raise ValueError(f"{prefix} has no nodes to settle")
+    lines = [f"let {result} = 0"]
+    for rising, level, edge in ((True, "high", "rise"), (False, "low", "fall")):
+        chosen = [node for node, direction in nodes if direction == rising]
+        traces.update(f"v({node})" for node in chosen)
+        if len(nodes) == 1 and chosen:
+            return [f"meas tran {result} when v({chosen[0]})=$&{level} {edge}=1 td={td_ns:g}n"]
+        if chosen:
+            lines += [f"foreach node {' '.join(chosen)}",
+                      "  let count = count + 1",
+                      f"  meas tran {prefix}_$&count when v($node)=$&{level} {edge}=1 td={td_ns:g}n",
+                      f"  let settled = {prefix}_$&count",
+                      f"  if settled > {result}", f"    let {result} = settled", "  end",
+                      "end"]
+    return lines
 
 
-def setup_bench():
+def setup_bench(clock_low_ns=CLOCK_LOW_NS):
     cycles = setup_cycles()
     end_ns = cycles[-1].start_ns + 6
     reads = [(cycle, following.start_ns) for cycle, following in zip(cycles, cycles[1:])
              if cycle.enable and not cycle.write]
     lines = head("Hokrel setup bench", "every input changes its stated setup time before the edge")
-    lines += timed_stimulus(cycles, SETUP_NS, [(0.0, True), (RELEASE_NS, False)]) + [""]
+    lines += timed_stimulus(cycles, SETUP_NS, [(0.0, True), (RELEASE_NS, False)], clock_low_ns) + [""]
     lines += deep_sleep(capture_stored)
 
-    body = ["let bad = 0", "let flipped = 0"]
+    body = ["let bad = 0", "let flipped = 0", "let count = 0"]
     for index, (cycle, following_ns) in enumerate(reads):
-        body += bit_checks(f"q{index}", read_word(cycle.address), following_ns - 0.2)
-    body += bit_checks("qend", read_word(CAPTURE_OTHER_ROW), end_ns - 0.1)
-    body += cell_checks(end_ns - 0.1, capture_expected)
+        body += word_loops(f"q{index}", read_word(cycle.address), following_ns - 0.2)
+    body += word_loops("qend", read_word(CAPTURE_OTHER_ROW), end_ns - 0.1)
+    body += cell_loops(end_ns - 0.1, capture_expected)
 
     traces = {"v(VDD)", "v(CLK)"} | {f"v({pin})" for pin in PINS if pin != "SLEEP"}
     required = {group: [] for group in SETUP_GROUPS}
@@ -698,19 +841,23 @@ def setup_bench():
         paths = setup_paths(previous, cycle, held)
         if cycle.write:
             held = cycle.data
-        if not paths:
-            continue
         edge = cycle.start_ns
         body.append(f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={edge - 1:g}n")
+        if not paths:
+            continue
         references = {}
         for group, (pins, latch, decode, reference) in paths.items():
             tag = f"{group.lower()}{index}"
             start = edge - SETUP_NS[group] - 0.3
-            pin_times = []
-            for pin in pins:
-                body.append(f"meas tran t_{pin.lower()}_{index} when v({pin})=$&half cross=1 td={start:g}n")
-                pin_times.append(f"t_{pin.lower()}_{index}")
-            body += least_of(pin_times, f"t_in_{tag}")
+            if len(pins) == 1:
+                body.append(f"meas tran t_in_{tag} when v({pins[0]})=$&half cross=1 td={start:g}n")
+            else:
+                body += [f"let t_in_{tag} = 1",
+                         f"foreach pin {' '.join(pin.lower() for pin in pins)}",
+                         f"  meas tran t_pin{index}_$pin when v($pin)=$&half cross=1 td={start:g}n",
+                         f"  let changed = t_pin{index}_$pin",
+                         f"  if changed < t_in_{tag}", f"    let t_in_{tag} = changed", "  end",
+                         "end"]
             body.append(f"let lead_{tag} = t_clk{index} - t_in_{tag}")
             leads[group].append(f"lead_{tag}")
 
@@ -729,6 +876,9 @@ def setup_bench():
 
     lines += saved(sorted(traces) + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
     lines += [f".tran 20p {end_ns:g}n", ""]
+
+    body += [f"compose starts values {' '.join(f'{cycle.start_ns:g}e-9' for cycle in cycles)}",
+             *clock_low_lines(len(cycles))]
 
     margins = []
     for group in SETUP_GROUPS:
@@ -757,6 +907,7 @@ def main():
     (BENCHES / "pattern_schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
     (BENCHES / "wake.sp").write_text("\n".join(wake_bench(False)) + "\n")
     (BENCHES / "wake_stopped.sp").write_text("\n".join(wake_bench(True)) + "\n")
+    (BENCHES / "wake_early.sp").write_text("\n".join(wake_early_bench()) + "\n")
     (BENCHES / "sleep_entry.sp").write_text("\n".join(sleep_entry_bench()) + "\n")
     (BENCHES / "sleep_read.sp").write_text("\n".join(sleep_read_bench()) + "\n")
     (BENCHES / "capture.sp").write_text("\n".join(capture_bench()) + "\n")

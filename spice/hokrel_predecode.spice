@@ -7,10 +7,10 @@
 * without waiting for WLEN to be reset. Writes have no WOFF and end with WLEN.
 .subckt hokrel_predecode A0 A0N A1 A1N A2 A2N A3 A3N WLEN WOFF PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 VVDD VSS
 * low pair
-XL0  A1N A0N NL0 VVDD VSS hokrel_nand2
-XL1  A1N A0  NL1 VVDD VSS hokrel_nand2
-XL2  A1  A0N NL2 VVDD VSS hokrel_nand2
-XL3  A1  A0  NL3 VVDD VSS hokrel_nand2
+XL0  A1N A0N NL0 VVDD VSS hokrel_nand2 wn=0.64 wp=0.64
+XL1  A1N A0  NL1 VVDD VSS hokrel_nand2 wn=0.64 wp=0.64
+XL2  A1  A0N NL2 VVDD VSS hokrel_nand2 wn=0.64 wp=0.64
+XL3  A1  A0  NL3 VVDD VSS hokrel_nand2 wn=0.64 wp=0.64
 XIL0 NL0 PL0 VVDD VSS hokrel_inv wn=0.84 wp=1.68
 XIL1 NL1 PL1 VVDD VSS hokrel_inv wn=0.84 wp=1.68
 XIL2 NL2 PL2 VVDD VSS hokrel_inv wn=0.84 wp=1.68

@@ -20,8 +20,8 @@
 
 .subckt hokrel_replica WLEN WOFF PRE_N RBL VDD VVDD VSS
 * replica wordline path, the predecode gate and a quarter-size row driver
-XRPG VVDD VVDD WLEN RPN VVDD VSS hokrel_nand3
-XRPI RPN  WOFF RPH  VVDD VSS hokrel_nor2 wn=0.84 wp=1.68
+XRPG VVDD VVDD WLEN RPN VVDD VSS hokrel_nand3 wn=0.84 wp=0.64
+XRPI RPN  WOFF RPH  VVDD VSS hokrel_nor2 wn=0.84 wp=1.50
 XRWD VVDD RPH  RWL  VVDD VDD VSS hokrel_row_driver drive=0.12 wire=5f
 
 * driver cells, access L=1.0 for twice a cell's current at a quarter of its

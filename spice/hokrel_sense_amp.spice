@@ -15,5 +15,5 @@ XN1  SC  ST   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 
 XP2  ST  SC   VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XP3  SC  ST   VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * tail
-XN2  TAIL SAE VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.70 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XN2  TAIL SAE VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends hokrel_sense_amp

@@ -7,7 +7,7 @@
 * reads only, and DONE always waits for the write tap.
 .subckt hokrel_sense_timing RBL TM READ WRITE SAE TAP_P RST_N TRIP TAP_W VVDD VSS
 * screen trip, long pull-down so that it trips high on RBL
-XTR  RBL   TRIP  VVDD VSS hokrel_inv wn=0.42 wp=3.00 lgn=0.80
+XTR  RBL   TRIP  VVDD VSS hokrel_inv wn=0.42 wp=4.20 lgn=0.80
 
 * production trip, reads only, into its SAE gate, four predecode gates and
 * the replica wordline gate
@@ -32,10 +32,10 @@ XTM2 TMN   READ  PRD_N VVDD VSS hokrel_nand2
 XTM3 SCR_N SCR   VVDD VSS hokrel_inv
 XTM4 PRD_N PRD   VVDD VSS hokrel_inv
 
-* SAE, two gates from TRIP into 16 tails of 0.7 um and wire
+* SAE, two gates from TRIP into 16 tails, 32 isolation gates and wire
 XSE0 SCR   TRIP  SS_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE1 PRD   TAP_P SP_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
-XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=2.50 wp=3.00
+XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=2.20 wp=2.60
 CWSAE SAE VSS 12f
 
 * DONE ends writes, SAE or DONE resets WLEN
