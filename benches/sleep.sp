@@ -455,10 +455,12 @@ if v(xdut.grant_n)[last] < high
   let wrong = wrong + 1
 end
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  if v(xdut.xdo{$bit}.qt)[last] > low
+  let qt_level = v(xdut.xdo{$bit}.qt)[last]
+  let qb_level = v(xdut.xdo{$bit}.qb)[last]
+  if qt_level > low
     let wrong = wrong + 1
   end
-  if v(xdut.xdo{$bit}.qb)[last] < high
+  if qb_level < high
     let wrong = wrong + 1
   end
 end

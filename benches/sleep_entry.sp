@@ -176,284 +176,49 @@ meas tran offset_set find v(OFFSET) at=1n
 meas tran vvdd_end find v(xdut.vvdd) at=24.4n
 meas tran t_off when v(xdut.vvdd)=$&low fall=1 td=14n
 meas tran wordline_v max v(xdut.wl15) from=13n to=24.5n
-meas tran q_0_15 find v(xdut.xcol15.xc0.q) at=24.4n
-meas tran qb_0_15 find v(xdut.xcol15.xc0.qb) at=24.4n
-let held_0_15 = q_0_15 - qb_0_15
-if abs(held_0_15) < solid
-  let unsettled = unsettled + 1
+foreach column 0 2 4 6 8 10 12 14
+  meas tran q_column_$column find v(xdut.xcol{$column}.xc15.q) at=24.4n
+  meas tran qb_column_$column find v(xdut.xcol{$column}.xc15.qb) at=24.4n
+  let held = q_column_$column - qb_column_$column
+  if abs(held) < solid
+    let unsettled = unsettled + 1
+  end
+  if held > 0
+    let new_bits = new_bits + 1
+  end
 end
-if held_0_15 < 0
-  let other = other + 1
+foreach column 1 3 5 7 9 11 13 15
+  meas tran q_column_$column find v(xdut.xcol{$column}.xc15.q) at=24.4n
+  meas tran qb_column_$column find v(xdut.xcol{$column}.xc15.qb) at=24.4n
+  let held = q_column_$column - qb_column_$column
+  if abs(held) < solid
+    let unsettled = unsettled + 1
+  end
+  if held < 0
+    let new_bits = new_bits + 1
+  end
 end
-meas tran q_1_15 find v(xdut.xcol15.xc1.q) at=24.4n
-meas tran qb_1_15 find v(xdut.xcol15.xc1.qb) at=24.4n
-let held_1_15 = q_1_15 - qb_1_15
-if abs(held_1_15) < solid
-  let unsettled = unsettled + 1
+foreach row 0 2 4 6 8 10 12 14
+  meas tran q_row_$row find v(xdut.xcol15.xc{$row}.q) at=24.4n
+  meas tran qb_row_$row find v(xdut.xcol15.xc{$row}.qb) at=24.4n
+  let held = q_row_$row - qb_row_$row
+  if abs(held) < solid
+    let unsettled = unsettled + 1
+  end
+  if held < 0
+    let other = other + 1
+  end
 end
-if held_1_15 > 0
-  let other = other + 1
-end
-meas tran q_2_15 find v(xdut.xcol15.xc2.q) at=24.4n
-meas tran qb_2_15 find v(xdut.xcol15.xc2.qb) at=24.4n
-let held_2_15 = q_2_15 - qb_2_15
-if abs(held_2_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_2_15 < 0
-  let other = other + 1
-end
-meas tran q_3_15 find v(xdut.xcol15.xc3.q) at=24.4n
-meas tran qb_3_15 find v(xdut.xcol15.xc3.qb) at=24.4n
-let held_3_15 = q_3_15 - qb_3_15
-if abs(held_3_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_3_15 > 0
-  let other = other + 1
-end
-meas tran q_4_15 find v(xdut.xcol15.xc4.q) at=24.4n
-meas tran qb_4_15 find v(xdut.xcol15.xc4.qb) at=24.4n
-let held_4_15 = q_4_15 - qb_4_15
-if abs(held_4_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_4_15 < 0
-  let other = other + 1
-end
-meas tran q_5_15 find v(xdut.xcol15.xc5.q) at=24.4n
-meas tran qb_5_15 find v(xdut.xcol15.xc5.qb) at=24.4n
-let held_5_15 = q_5_15 - qb_5_15
-if abs(held_5_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_5_15 > 0
-  let other = other + 1
-end
-meas tran q_6_15 find v(xdut.xcol15.xc6.q) at=24.4n
-meas tran qb_6_15 find v(xdut.xcol15.xc6.qb) at=24.4n
-let held_6_15 = q_6_15 - qb_6_15
-if abs(held_6_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_6_15 < 0
-  let other = other + 1
-end
-meas tran q_7_15 find v(xdut.xcol15.xc7.q) at=24.4n
-meas tran qb_7_15 find v(xdut.xcol15.xc7.qb) at=24.4n
-let held_7_15 = q_7_15 - qb_7_15
-if abs(held_7_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_7_15 > 0
-  let other = other + 1
-end
-meas tran q_8_15 find v(xdut.xcol15.xc8.q) at=24.4n
-meas tran qb_8_15 find v(xdut.xcol15.xc8.qb) at=24.4n
-let held_8_15 = q_8_15 - qb_8_15
-if abs(held_8_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_8_15 < 0
-  let other = other + 1
-end
-meas tran q_9_15 find v(xdut.xcol15.xc9.q) at=24.4n
-meas tran qb_9_15 find v(xdut.xcol15.xc9.qb) at=24.4n
-let held_9_15 = q_9_15 - qb_9_15
-if abs(held_9_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_9_15 > 0
-  let other = other + 1
-end
-meas tran q_10_15 find v(xdut.xcol15.xc10.q) at=24.4n
-meas tran qb_10_15 find v(xdut.xcol15.xc10.qb) at=24.4n
-let held_10_15 = q_10_15 - qb_10_15
-if abs(held_10_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_10_15 < 0
-  let other = other + 1
-end
-meas tran q_11_15 find v(xdut.xcol15.xc11.q) at=24.4n
-meas tran qb_11_15 find v(xdut.xcol15.xc11.qb) at=24.4n
-let held_11_15 = q_11_15 - qb_11_15
-if abs(held_11_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_11_15 > 0
-  let other = other + 1
-end
-meas tran q_12_15 find v(xdut.xcol15.xc12.q) at=24.4n
-meas tran qb_12_15 find v(xdut.xcol15.xc12.qb) at=24.4n
-let held_12_15 = q_12_15 - qb_12_15
-if abs(held_12_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_12_15 < 0
-  let other = other + 1
-end
-meas tran q_13_15 find v(xdut.xcol15.xc13.q) at=24.4n
-meas tran qb_13_15 find v(xdut.xcol15.xc13.qb) at=24.4n
-let held_13_15 = q_13_15 - qb_13_15
-if abs(held_13_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_13_15 > 0
-  let other = other + 1
-end
-meas tran q_14_15 find v(xdut.xcol15.xc14.q) at=24.4n
-meas tran qb_14_15 find v(xdut.xcol15.xc14.qb) at=24.4n
-let held_14_15 = q_14_15 - qb_14_15
-if abs(held_14_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_14_15 < 0
-  let other = other + 1
-end
-meas tran q_15_15 find v(xdut.xcol15.xc15.q) at=24.4n
-meas tran qb_15_15 find v(xdut.xcol15.xc15.qb) at=24.4n
-let held_15_15 = q_15_15 - qb_15_15
-if abs(held_15_15) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_15 < 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_0 find v(xdut.xcol0.xc15.q) at=24.4n
-meas tran qb_15_0 find v(xdut.xcol0.xc15.qb) at=24.4n
-let held_15_0 = q_15_0 - qb_15_0
-if abs(held_15_0) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_0 > 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_1 find v(xdut.xcol1.xc15.q) at=24.4n
-meas tran qb_15_1 find v(xdut.xcol1.xc15.qb) at=24.4n
-let held_15_1 = q_15_1 - qb_15_1
-if abs(held_15_1) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_1 < 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_2 find v(xdut.xcol2.xc15.q) at=24.4n
-meas tran qb_15_2 find v(xdut.xcol2.xc15.qb) at=24.4n
-let held_15_2 = q_15_2 - qb_15_2
-if abs(held_15_2) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_2 > 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_3 find v(xdut.xcol3.xc15.q) at=24.4n
-meas tran qb_15_3 find v(xdut.xcol3.xc15.qb) at=24.4n
-let held_15_3 = q_15_3 - qb_15_3
-if abs(held_15_3) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_3 < 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_4 find v(xdut.xcol4.xc15.q) at=24.4n
-meas tran qb_15_4 find v(xdut.xcol4.xc15.qb) at=24.4n
-let held_15_4 = q_15_4 - qb_15_4
-if abs(held_15_4) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_4 > 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_5 find v(xdut.xcol5.xc15.q) at=24.4n
-meas tran qb_15_5 find v(xdut.xcol5.xc15.qb) at=24.4n
-let held_15_5 = q_15_5 - qb_15_5
-if abs(held_15_5) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_5 < 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_6 find v(xdut.xcol6.xc15.q) at=24.4n
-meas tran qb_15_6 find v(xdut.xcol6.xc15.qb) at=24.4n
-let held_15_6 = q_15_6 - qb_15_6
-if abs(held_15_6) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_6 > 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_7 find v(xdut.xcol7.xc15.q) at=24.4n
-meas tran qb_15_7 find v(xdut.xcol7.xc15.qb) at=24.4n
-let held_15_7 = q_15_7 - qb_15_7
-if abs(held_15_7) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_7 < 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_8 find v(xdut.xcol8.xc15.q) at=24.4n
-meas tran qb_15_8 find v(xdut.xcol8.xc15.qb) at=24.4n
-let held_15_8 = q_15_8 - qb_15_8
-if abs(held_15_8) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_8 > 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_9 find v(xdut.xcol9.xc15.q) at=24.4n
-meas tran qb_15_9 find v(xdut.xcol9.xc15.qb) at=24.4n
-let held_15_9 = q_15_9 - qb_15_9
-if abs(held_15_9) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_9 < 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_10 find v(xdut.xcol10.xc15.q) at=24.4n
-meas tran qb_15_10 find v(xdut.xcol10.xc15.qb) at=24.4n
-let held_15_10 = q_15_10 - qb_15_10
-if abs(held_15_10) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_10 > 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_11 find v(xdut.xcol11.xc15.q) at=24.4n
-meas tran qb_15_11 find v(xdut.xcol11.xc15.qb) at=24.4n
-let held_15_11 = q_15_11 - qb_15_11
-if abs(held_15_11) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_11 < 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_12 find v(xdut.xcol12.xc15.q) at=24.4n
-meas tran qb_15_12 find v(xdut.xcol12.xc15.qb) at=24.4n
-let held_15_12 = q_15_12 - qb_15_12
-if abs(held_15_12) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_12 > 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_13 find v(xdut.xcol13.xc15.q) at=24.4n
-meas tran qb_15_13 find v(xdut.xcol13.xc15.qb) at=24.4n
-let held_15_13 = q_15_13 - qb_15_13
-if abs(held_15_13) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_13 < 0
-  let new_bits = new_bits + 1
-end
-meas tran q_15_14 find v(xdut.xcol14.xc15.q) at=24.4n
-meas tran qb_15_14 find v(xdut.xcol14.xc15.qb) at=24.4n
-let held_15_14 = q_15_14 - qb_15_14
-if abs(held_15_14) < solid
-  let unsettled = unsettled + 1
-end
-if held_15_14 > 0
-  let new_bits = new_bits + 1
+foreach row 1 3 5 7 9 11 13
+  meas tran q_row_$row find v(xdut.xcol15.xc{$row}.q) at=24.4n
+  meas tran qb_row_$row find v(xdut.xcol15.xc{$row}.qb) at=24.4n
+  let held = q_row_$row - qb_row_$row
+  if abs(held) < solid
+    let unsettled = unsettled + 1
+  end
+  if held > 0
+    let other = other + 1
+  end
 end
 let offset_ns = (t_sleep - t_clk) * 1e9
 let old_bits = 16 - new_bits

@@ -176,291 +176,52 @@ foreach bit 1 3 5 7 9 11 13 15
     let bad = bad + 1
   end
 end
-meas tran cell_0_15 find v(xdut.xcol15.xc0.q) at=19.9n
-if cell_0_15 < half
-  let flipped = flipped + 1
+foreach row 0 2 4 6 8 10 12 14
+  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}.q) at=19.9n
+  if cell_column_$row < half
+    let flipped = flipped + 1
+  end
 end
-meas tran cell_1_15 find v(xdut.xcol15.xc1.q) at=19.9n
-if cell_1_15 > half
-  let flipped = flipped + 1
+foreach row 1 3 5 7 9 11 13 15
+  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}.q) at=19.9n
+  if cell_column_$row > half
+    let flipped = flipped + 1
+  end
 end
-meas tran cell_2_15 find v(xdut.xcol15.xc2.q) at=19.9n
-if cell_2_15 < half
-  let flipped = flipped + 1
+foreach column 0 2 4 6 8 10 12 14
+  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15.q) at=19.9n
+  if cell_row_$column < half
+    let flipped = flipped + 1
+  end
 end
-meas tran cell_3_15 find v(xdut.xcol15.xc3.q) at=19.9n
-if cell_3_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_4_15 find v(xdut.xcol15.xc4.q) at=19.9n
-if cell_4_15 < half
-  let flipped = flipped + 1
-end
-meas tran cell_5_15 find v(xdut.xcol15.xc5.q) at=19.9n
-if cell_5_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_6_15 find v(xdut.xcol15.xc6.q) at=19.9n
-if cell_6_15 < half
-  let flipped = flipped + 1
-end
-meas tran cell_7_15 find v(xdut.xcol15.xc7.q) at=19.9n
-if cell_7_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_8_15 find v(xdut.xcol15.xc8.q) at=19.9n
-if cell_8_15 < half
-  let flipped = flipped + 1
-end
-meas tran cell_9_15 find v(xdut.xcol15.xc9.q) at=19.9n
-if cell_9_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_10_15 find v(xdut.xcol15.xc10.q) at=19.9n
-if cell_10_15 < half
-  let flipped = flipped + 1
-end
-meas tran cell_11_15 find v(xdut.xcol15.xc11.q) at=19.9n
-if cell_11_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_12_15 find v(xdut.xcol15.xc12.q) at=19.9n
-if cell_12_15 < half
-  let flipped = flipped + 1
-end
-meas tran cell_13_15 find v(xdut.xcol15.xc13.q) at=19.9n
-if cell_13_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_14_15 find v(xdut.xcol15.xc14.q) at=19.9n
-if cell_14_15 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_15 find v(xdut.xcol15.xc15.q) at=19.9n
-if cell_15_15 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_0 find v(xdut.xcol0.xc15.q) at=19.9n
-if cell_15_0 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_1 find v(xdut.xcol1.xc15.q) at=19.9n
-if cell_15_1 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_2 find v(xdut.xcol2.xc15.q) at=19.9n
-if cell_15_2 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_3 find v(xdut.xcol3.xc15.q) at=19.9n
-if cell_15_3 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_4 find v(xdut.xcol4.xc15.q) at=19.9n
-if cell_15_4 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_5 find v(xdut.xcol5.xc15.q) at=19.9n
-if cell_15_5 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_6 find v(xdut.xcol6.xc15.q) at=19.9n
-if cell_15_6 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_7 find v(xdut.xcol7.xc15.q) at=19.9n
-if cell_15_7 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_8 find v(xdut.xcol8.xc15.q) at=19.9n
-if cell_15_8 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_9 find v(xdut.xcol9.xc15.q) at=19.9n
-if cell_15_9 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_10 find v(xdut.xcol10.xc15.q) at=19.9n
-if cell_15_10 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_11 find v(xdut.xcol11.xc15.q) at=19.9n
-if cell_15_11 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_12 find v(xdut.xcol12.xc15.q) at=19.9n
-if cell_15_12 < half
-  let flipped = flipped + 1
-end
-meas tran cell_15_13 find v(xdut.xcol13.xc15.q) at=19.9n
-if cell_15_13 > half
-  let flipped = flipped + 1
-end
-meas tran cell_15_14 find v(xdut.xcol14.xc15.q) at=19.9n
-if cell_15_14 < half
-  let flipped = flipped + 1
+foreach column 1 3 5 7 9 11 13
+  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15.q) at=19.9n
+  if cell_row_$column > half
+    let flipped = flipped + 1
+  end
 end
 meas tran t_release when v(SLEEP)=$&half fall=1
 meas tran t_edge when v(CLK)=$&half rise=1 td=13n
 meas tran t_ready when v(xdut.ready)=$&half rise=1
-meas tran t_q0 when v(Q0)=$&half rise=1 td=13n
-meas tran t_q2 when v(Q2)=$&half rise=1 td=13n
-meas tran t_q4 when v(Q4)=$&half rise=1 td=13n
-meas tran t_q6 when v(Q6)=$&half rise=1 td=13n
-meas tran t_q8 when v(Q8)=$&half rise=1 td=13n
-meas tran t_q10 when v(Q10)=$&half rise=1 td=13n
-meas tran t_q12 when v(Q12)=$&half rise=1 td=13n
-meas tran t_q14 when v(Q14)=$&half rise=1 td=13n
-let worst = t_q0
-if t_q2 > worst
-  let worst = t_q2
-end
-if t_q4 > worst
-  let worst = t_q4
-end
-if t_q6 > worst
-  let worst = t_q6
-end
-if t_q8 > worst
-  let worst = t_q8
-end
-if t_q10 > worst
-  let worst = t_q10
-end
-if t_q12 > worst
-  let worst = t_q12
-end
-if t_q14 > worst
-  let worst = t_q14
+let worst = 0
+foreach bit 0 2 4 6 8 10 12 14
+  meas tran t_q$bit when v(Q$bit)=$&half rise=1 td=13n
+  if t_q$bit > worst
+    let worst = t_q$bit
+  end
 end
 let before = t_edge - 0.1e-9
-meas tran qlow_0 max v(Q0) from=0 to=$&before
-if qlow_0 > low
-  let early = early + 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran qlow_$bit max v(Q$bit) from=0 to=$&before
+  if qlow_$bit > low
+    let early = early + 1
+  end
 end
-meas tran qlow_1 max v(Q1) from=0 to=$&before
-if qlow_1 > low
-  let early = early + 1
-end
-meas tran qlow_2 max v(Q2) from=0 to=$&before
-if qlow_2 > low
-  let early = early + 1
-end
-meas tran qlow_3 max v(Q3) from=0 to=$&before
-if qlow_3 > low
-  let early = early + 1
-end
-meas tran qlow_4 max v(Q4) from=0 to=$&before
-if qlow_4 > low
-  let early = early + 1
-end
-meas tran qlow_5 max v(Q5) from=0 to=$&before
-if qlow_5 > low
-  let early = early + 1
-end
-meas tran qlow_6 max v(Q6) from=0 to=$&before
-if qlow_6 > low
-  let early = early + 1
-end
-meas tran qlow_7 max v(Q7) from=0 to=$&before
-if qlow_7 > low
-  let early = early + 1
-end
-meas tran qlow_8 max v(Q8) from=0 to=$&before
-if qlow_8 > low
-  let early = early + 1
-end
-meas tran qlow_9 max v(Q9) from=0 to=$&before
-if qlow_9 > low
-  let early = early + 1
-end
-meas tran qlow_10 max v(Q10) from=0 to=$&before
-if qlow_10 > low
-  let early = early + 1
-end
-meas tran qlow_11 max v(Q11) from=0 to=$&before
-if qlow_11 > low
-  let early = early + 1
-end
-meas tran qlow_12 max v(Q12) from=0 to=$&before
-if qlow_12 > low
-  let early = early + 1
-end
-meas tran qlow_13 max v(Q13) from=0 to=$&before
-if qlow_13 > low
-  let early = early + 1
-end
-meas tran qlow_14 max v(Q14) from=0 to=$&before
-if qlow_14 > low
-  let early = early + 1
-end
-meas tran qlow_15 max v(Q15) from=0 to=$&before
-if qlow_15 > low
-  let early = early + 1
-end
-meas tran wl_0 max v(xdut.wl0) from=0 to=13.9n
-if wl_0 > low
-  let early = early + 1
-end
-meas tran wl_1 max v(xdut.wl1) from=0 to=13.9n
-if wl_1 > low
-  let early = early + 1
-end
-meas tran wl_2 max v(xdut.wl2) from=0 to=13.9n
-if wl_2 > low
-  let early = early + 1
-end
-meas tran wl_3 max v(xdut.wl3) from=0 to=13.9n
-if wl_3 > low
-  let early = early + 1
-end
-meas tran wl_4 max v(xdut.wl4) from=0 to=13.9n
-if wl_4 > low
-  let early = early + 1
-end
-meas tran wl_5 max v(xdut.wl5) from=0 to=13.9n
-if wl_5 > low
-  let early = early + 1
-end
-meas tran wl_6 max v(xdut.wl6) from=0 to=13.9n
-if wl_6 > low
-  let early = early + 1
-end
-meas tran wl_7 max v(xdut.wl7) from=0 to=13.9n
-if wl_7 > low
-  let early = early + 1
-end
-meas tran wl_8 max v(xdut.wl8) from=0 to=13.9n
-if wl_8 > low
-  let early = early + 1
-end
-meas tran wl_9 max v(xdut.wl9) from=0 to=13.9n
-if wl_9 > low
-  let early = early + 1
-end
-meas tran wl_10 max v(xdut.wl10) from=0 to=13.9n
-if wl_10 > low
-  let early = early + 1
-end
-meas tran wl_11 max v(xdut.wl11) from=0 to=13.9n
-if wl_11 > low
-  let early = early + 1
-end
-meas tran wl_12 max v(xdut.wl12) from=0 to=13.9n
-if wl_12 > low
-  let early = early + 1
-end
-meas tran wl_13 max v(xdut.wl13) from=0 to=13.9n
-if wl_13 > low
-  let early = early + 1
-end
-meas tran wl_14 max v(xdut.wl14) from=0 to=13.9n
-if wl_14 > low
-  let early = early + 1
-end
-meas tran wl_15 max v(xdut.wl15) from=0 to=13.9n
-if wl_15 > low
-  let early = early + 1
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran wl_$row max v(xdut.wl{$row}) from=0 to=13.9n
+  if wl_$row > low
+    let early = early + 1
+  end
 end
 let late = 0
 print flipped

@@ -222,8 +222,11 @@ passives set against the transistors. Each figure below comes from
 `signoff sim sweeps/crossings.toml BENCH --corner CROSSING -j 1 --samples 0`
 (wake and wake_stopped with `--at temp=` the crossing's temperature, pattern
 with `--at half=0`), on the schematic of commit 4f578ca, with the setup
-bench's leads of 0.6 and 1.1 ns of that commit. The circuit has not changed
-since. The crossings are the corners of sweeps/crossings.toml.
+bench's leads of 0.6 and 1.1 ns of that commit. The crossings are the
+corners of sweeps/crossings.toml. The read path, the output latch and the
+replica have changed since (sections 32 to 34), and of this table only the
+read runs at sf_cold and ss_cold were repeated on the new circuit (section
+32). The rest of the table is not yet re-run.
 
 .. list-table::
    :header-rows: 1
@@ -595,7 +598,9 @@ tt, with the bench's lumped load of the other isolation devices left at
 on the bitlines and on the amplifier nodes, there below 50% (the cause was
 not probed). The amplifier ratio at sf_cold stays at 44.8% in signoff/pending. A
 lower-energy read path, most of all a lighter wordline, is the way to afford
-wider isolation devices, and that belongs with the drawn cell.
+wider isolation devices, and that belongs with the drawn cell. With the
+circuit of section 32, whose isolation devices are 0.84 um wide, the
+amplifier ratio at sf_cold is 50.3%.
 
 31. Sleep bench settling at fs hot
 ==================================
@@ -611,3 +616,247 @@ low and 4.37 nA with CLK high (`signoff sim sweeps/crossings.toml sleep
 --corner fs_high_hot --samples 0 -j 2`, schematic), and at ff it gives the
 same 8.57 and 8.62 nA as before.
 
+
+32. Read energy with the input pins counted
+===========================================
+
+The read bench counted only the supply, so the charge that the bench drivers
+pushed into the macro's input pins was left out. The CLK pin alone carries
+the clock devices of 23 input latches, two NOR gates, two clock inverters
+and 10 fF of wire. With a 0 V source at every input pin and the positive
+part of each pin's current added, the read bench gave 4.150 pJ at tt on
+commit 748aed9 (supply 3.977 pJ, pins 0.173 pJ, of which CLK 0.154 pJ and
+each switching address pin 0.003 pJ), over the 4 pJ limit.
+
+The read bench now also puts the screen read first, so that TM is low
+before the two measured production reads and its edge no longer falls in
+the energy window. On the old bench order that edge cost about 0.02 pJ a
+read through the TM latch and the tap select.
+
+Energy probes split VVDD by block in copies of the read deck, with a 0 V
+source in each block's supply (runs at tt outside CI, schematic). On commit
+748aed9 they gave, in pJ a read: columns 0.94, output latches 0.84, control
+0.74, sense timing 0.48, row drivers 0.42, replica 0.31, predecode 0.18 and
+pins 0.17. The amplifier node that the latch pulls to ground, about 7 fF in
+each of 16 columns, and the 16 Q loads that toggle in every measured read
+(about 0.41 pJ a read) are the largest terms, and neither can be removed.
+The changes below were kept.
+
+- The output latch moved to VDD as a gated NAND latch that the amplifier
+  nodes set directly (section 33). The node buffers, the NOR3 and one
+  inverter stage are gone, which saved 0.22 pJ and 0.11 ns of access.
+- The isolation devices take SAE on their gates, 0.84 um wide. The ISO gate
+  and its 12 fF of wire, and the write hold devices with WR_N, are gone. The
+  wider devices lift the amplifier ratio at sf_cold (section 30).
+- The replica's four driver cells have 0.42/0.5 access devices, the same
+  current as eight 0.42/1.0 devices at a quarter of the gate on RWL, with
+  twelve idle cells so that RBL keeps sixteen access junctions. This saved
+  0.07 pJ and brought RBL's undershoot from -0.29 V to about -0.05 V
+  (section 34).
+- The data latches' clock devices are 0.42 um and the control clock
+  inverter 0.42/0.84 um. The CLK pin fell from 47.5 to 37.2 fF.
+- The address latch outputs, the predecode gates, the WLEN and precharge
+  drivers, the SAE driver and the amplifier tails are smaller. The write
+  chain starts with WRITE, so that it stays still in reads.
+
+Each attempt below was run with the read bench (`signoff sim
+signoff/hokrel.toml read --corner tt --samples 0 -j 1`, and `signoff sim
+sweeps/crossings.toml read --corner sf_cold ...` where the column says so),
+on the schematic. Energies up to the row marked with a star used the old
+bench order, with the TM edge in the window, and add the pin charge from
+the probe. The wire estimates of section 35 apply from the fifth row on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - tt energy pJ
+     - tt split mV, bitline / amplifier
+     - tt ratio %, bitline / amplifier
+     - Kept
+   * - commit 748aed9
+     - 4.150
+     - 332 / 196
+     - 64.7 / 53.5
+     - 
+   * - output latch on VDD
+     - 3.926
+     - 330 / 192
+     - 64.8 / 53.3
+     - yes
+   * - lighter clock, address and WLEN loads, RWL ended by WOFF in its last
+       stage
+     - 3.882
+     - 381 / 233
+     - 63.9 / 54.2
+     - the RWL change no (WOFF's load raised the split, RBL still -0.25 V)
+   * - replica pull-downs released by WOFF, 0.7 um tails, smaller SAE
+       driver and predecode NORs
+     - 3.767
+     - 285 / 152
+     - 60.5 / 45.0
+     - the release no (RBL -0.45 V, section 34)
+   * - the same without the release
+     - 3.718
+     - 277 / 147
+     - 62.3 / 46.4 (missed)
+     - yes
+   * - 0.84 um isolation, quiet write chain, wire estimates of section 35
+     - 3.762
+     - 210 / 151
+     - 57.6 / 49.7 (missed)
+     - yes
+   * - screen trip 0.42/0.8 against 2.2 um, production trip NMOS 0.6 um
+     - 3.748
+     - 201 / 143
+     - 64.9 / 57.7
+     - no
+   * - isolation on SAE, output latch enabled by READ and READY
+     - 3.686
+     - 257 / 141
+     - 68.7 / 61.6
+     - yes
+   * - replica drivers 0.42/0.5 instead
+     - 3.683
+     - 221 / 161
+     - 67.8 / 62.0
+     - yes
+   * - both, trips as before (*)
+     - 3.638
+     - 290 / 165
+     - 65.1 / 58.1
+     - yes
+   * - wordline driver 2.0/4.0 um
+     - 3.622
+     - 343 / 208
+     - 70.5 (missed) / 66.9
+     - no
+   * - both, new bench order (sf_cold 64.4 / 49.8)
+     - 3.608
+     - 291 / 165
+     - 65.8 / 58.8
+     - yes
+   * - precharge driver 1.2/2.4, SAE driver 2.2/2.6, 0.6 um tails,
+       predecode NAND2 0.64, LD NOR 1.5/3.0
+     - 3.567
+     - 303 / 171
+     - 66.3 / 60.1
+     - all but the LD NOR (setup margin at ss fell from 0.150 to 0.073 ns)
+   * - replica predecode copy matched to the predecode
+     - 3.560
+     - 316 / 181
+     - 68.4 / 62.8 (ss 70.3, missed)
+     - yes
+   * - screen trip PMOS 3.6 um (sf_cold 65.8 / 51.8)
+     - 3.566
+     - 320 / 183
+     - 66.0 / 60.2
+     - no
+   * - screen trip PMOS 4.8 um (ff amplifier ratio 49.9, missed)
+     - 3.577
+     - 327 / 189
+     - 62.9 / 56.6
+     - no
+   * - screen trip PMOS 4.2 um (sf_cold 64.6 / 50.3)
+     - 3.571
+     - 324 / 186
+     - 64.2 / 58.2
+     - yes
+
+The kept circuit gives 3.571 pJ at tt, 3.435 pJ from the supply and
+0.136 pJ into the pins. The probes on it gave, in pJ a read: columns 0.91,
+control 0.65, output latches 0.58 (about 0.41 of it the Q loads), row
+drivers 0.43, sense timing 0.40, replica 0.23, predecode 0.17, header and
+array 0.07, and the pins 0.14 (0.12 of it CLK).
+
+With 40% more capacitance on every bitline, amplifier node and the replica
+bitline (wire estimates of 18, 4.8 and 7.5 fF in a copy of the circuit,
+from the node totals of section 35), the read bench gave 3.813 pJ at tt,
+with a screen ratio of 69.1% on the bitlines and 62.6% at the amplifier
+nodes, and 67.8% and 60.2% at sf. Both stay inside the window, but only by
+0.9 points at tt, because the replica's delay grows with the column while
+the gates after the trips do not. The screen ratio stays in signoff/pending
+for that reason.
+
+33. Last read lost on sleep entry
+=================================
+
+The output latch was on VVDD and READY_N reset it, so once a read's cycle
+had ended and the sleep grant set the sleep state, Q fell to 0 before the
+next clock edge. A microcontroller that raised SLEEP from a flip-flop on a
+read's edge sampled 0x0000 instead of the word read.
+
+The output latch is now a pair of gated NAND gates on VDD with hvt pull-ups,
+and Q is driven from it on VDD. Each amplifier node drives one PMOS and one
+NMOS gate at the rail end of its stack, so its load is the same whichever
+value the latch holds. RDEN_N, a NAND of READY and READ in the header,
+enables the set paths, so the latch ignores the amplifier nodes while VVDD
+is off or ramping and during writes, when the isolation devices are on and
+the amplifier nodes follow the written bitlines. Q keeps the last read
+through sleep and wake-up until the next read, and is undefined after
+power-up until the first read. The sleep_read bench reads row 15 with the
+inverse word on Q, raises SLEEP 0, 0.05 or 0.3 ns after that edge, and
+checks Q just before the next edge and again before the first edge allowed
+after a second release, with an ignored edge on the VVDD ramp between.
+
+34. Replica bitline below ground
+================================
+
+The replica bitline fell to ground about 0.2 ns before RWL fell, and RWL's
+fall through the drivers' gate-to-drain capacitance, with the drivers in
+the linear region, then pulled RBL to -0.29 V at tt. Two changes that
+stopped the discharge earlier made it worse or no better (read bench at
+tt, section 32). Ending RWL in its last stage with WOFF left RBL at
+-0.25 V, since RBL still reached ground before RWL fell. Releasing the
+drivers' pull-downs with an inverter of WOFF gave -0.45 V, because the
+falling pull-down gates coupled the driver nodes below ground as well.
+Four drivers of 0.42/0.5 um carry the same current with a quarter of the
+gate, so the coupling is a quarter as large. RBL's minimum is now printed
+by the read bench as rbl_min_mv.
+
+35. Bitcell pitch and wire estimates
+====================================
+
+The long access device sets the cell's height. The estimate below comes
+from the kit's rules for diffusion, poly, contacts and well spacing, and is
+not a drawn cell. Along the bitline, the 2.0 um access gate with a contact
+on each side and the pull-down beside it take about 3.2 um, and across it
+two NMOS strips, two PMOS strips and the well spacing take about 3.6 um, so
+the cell is about 11.5 um2.
+
+The wire estimates follow from that pitch at 0.18 fF/um. The bitline runs
+16 x 3.2 um plus about 10 um to the amplifier (11 fF, was 8 fF for a
+2.8 um pitch), the wordline 16 x 3.6 um (10 fF, was 8 fF), the replica
+wordline past eight replica cells (5 fF), and the amplifier node 10 um to
+its output latch (2 fF). An AC run of one column and the replica at tt
+(schematic, outside CI) gave node totals of 17.6 fF on a bitline, 7.0 fF on
+an amplifier node and 38.3 fF on the replica bitline with its trip gates.
+
+36. Clock low time
+==================
+
+No minimum CLK low time was stated. The input latches open as CLK falls,
+and the latch node and the WEN path through LD must settle before CLK rises
+again. The capture bench, with every input from a kit flip-flop, failed
+with CLK low for 0.82 ns at ss and 0.72 ns at fs and passed at 0.87 ns.
+The setup bench kept 0.009 ns of margin at 1.0 ns at ss and lost bits at
+0.8 ns (sweeps on copies of the capture and setup benches of commit
+70ed7bd, schematic). The stated minimum is 1.5 ns, and both benches hold
+CLK low for exactly 1.5 ns before every edge after the first.
+
+37. Edges between release and t_WS
+==================================
+
+READY rises about 1.7 ns after SLEEP falls at ff, -40 C, and an edge after
+READY is a normal cycle. The wake_early bench puts a CEN-low write edge of
+the inverse word 6 ns after the release at ff, -40 C and reads row 15 at
+t_WS, and the write is executed. Edges before READY are ignored, as the
+wake bench shows, and the README states both.
+
+38. Control variables in testbench measurements
+===============================================
+
+The first capture sweeps failed on vectors named like cell_15_{0}, because
+ngspice expands {$var} inside meas names and node paths but not in let and
+if expressions. Vector names now end in $var, and braces stay only inside
+node paths.

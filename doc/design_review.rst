@@ -326,3 +326,72 @@ the schematic.
        loads as the flip-flop's D-input stage, and sleep_entry judged in
        sleep without a wake-up read.
      - CI wall time and CPU minutes in the design notes
+
+4. Review of the closed schematic
+=================================
+
+The schematic with every row met at the five corners was reviewed against
+the specification and the plan, with a clean-clone run and copies of the
+read deck and pin-sequence decks around the slice. The failing cases below
+are those of the review. The fixes were checked by the runs named in the
+last column, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - SLEEP raised after a read's edge let the sleep grant reset the output
+       latch, so Q fell to 0 before the next edge.
+     - serious
+     - The output latch and Q driver run on VDD and keep the last read
+       through sleep and wake-up. RDEN_N (READY and READ) enables the latch,
+       so it ignores the amplifier nodes while VVDD is off or ramping.
+     - sleep_read bench, SLEEP at 0, +0.05 and +0.3 ns after a read's edge,
+       Q checked before the next edge and after wake-up, every corner
+   * - 31
+     - The read energy left out the charge into the input pins, about
+       0.17 pJ a read, most of it into the 47.5 fF of the CLK pin, so the
+       true figure was 4.15 pJ.
+     - serious (bench)
+     - The read bench adds the positive pin currents through 0 V sources at
+       every input. The read path was reworked (design notes, section 32) to
+       3.571 pJ at tt with the pins, 0.136 pJ of it into the pins, and
+       3.813 pJ with 40% more column capacitance. The README states each
+       input's capacitance.
+     - read bench, read_energy at tt
+   * - 32
+     - No minimum CLK low time was stated, and a short low phase could store
+       the previous data.
+     - moderate
+     - 1.5 ns is stated. Copies of the capture and setup benches failed
+       below about 0.9 and 1.0 ns at ss.
+     - capture and setup benches with CLK low for exactly 1.5 ns, every
+       corner
+   * - 33
+     - An edge after READY and before t_WS is executed, though the README
+       said such edges were ignored.
+     - moderate (document)
+     - The README states that edges before READY are ignored and those
+       after it are executed.
+     - wake_early bench, a write 6 ns after the release at ff, -40 C, read
+       back at t_WS
+   * - 34
+     - The replica bitline fell to -0.28 V every read as RWL's fall coupled
+       into it.
+     - minor
+     - Four replica drivers of 0.42/0.5 um in place of eight of 0.42/1.0 um
+       put a quarter of the gate on RWL. RBL's minimum is about -0.05 V at
+       tt (design notes, section 34).
+     - read bench, rbl_min_mv at every corner
+   * - 35
+     - Half of the access time at ss is spent before the wordline rises.
+     - note
+     - None needed for the specification. The access row is met with
+       1.66 ns to spare at ss.
+     - read_access at every corner

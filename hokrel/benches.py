@@ -303,22 +303,12 @@ def pattern_bench():
 FORBIDDEN_EDGES_NS = [(0.8, 0.6), (RELEASE_NS, 0.6), (RELEASE_NS + 0.8, 0.35), (RELEASE_NS + 1.5, 0.7)]
 
 
-def cell_checks(at_ns, stored):
-    lines = []
-    for r, c, node in simulated_cells():
-        relation = "<" if stored(r, c) else ">"
-        lines += [f"meas tran cell_{r}_{c} find v({node}.q) at={at_ns:g}n",
-                  f"if cell_{r}_{c} {relation} half", "  let flipped = flipped + 1", "end"]
-    return lines
-
-
-def wordline_checks(to_ns, counter="early"):
-    """Control lines that count wordlines above 10% of VDD before a time."""
-    lines = []
-    for row in range(16):
-        lines += [f"meas tran wl_{row} max v(xdut.wl{row}) from=0 to={to_ns:g}n",
-                  f"if wl_{row} > low", f"  let {counter} = {counter} + 1", "end"]
-    return lines
+def wordline_loop(to_ns, counter="early"):
+    """Control loop that counts wordlines above 10% of VDD before a time."""
+    return [f"foreach row {numbers(range(16))}",
+            f"  meas tran wl_$row max v(xdut.wl{{$row}}) from=0 to={to_ns:g}n",
+            f"  if wl_$row > low", f"    let {counter} = {counter} + 1", "  end",
+            "end"]
 
 
 def wake_bench(stopped_clock):
@@ -344,17 +334,21 @@ def wake_bench(stopped_clock):
     ones = [bit for bit in range(16) if word >> bit & 1]
     body = ["let bad = 0", "let flipped = 0", "let early = 0", "let low = 0.1 * vsup",
             *word_loops("qr", word, end_ns - 0.1),
-            *cell_checks(end_ns - 0.1, lambda r, c: checkerboard(r) >> c & 1),
+            *cell_loops(end_ns - 0.1, lambda r, c: checkerboard(r) >> c & 1),
             "meas tran t_release when v(SLEEP)=$&half fall=1",
             f"meas tran t_edge when v(CLK)=$&half rise=1 td={edge - 1:g}n",
             "meas tran t_ready when v(xdut.ready)=$&half rise=1"]
-    body += [f"meas tran t_q{bit} when v(Q{bit})=$&half rise=1 td={edge - 1:g}n" for bit in ones]
-    body += worst_of([f"t_q{bit}" for bit in ones])
-    body += ["let before = t_edge - 0.1e-9"]
-    for bit in range(16):
-        body += [f"meas tran qlow_{bit} max v(Q{bit}) from=0 to=$&before",
-                 f"if qlow_{bit} > low", "  let early = early + 1", "end"]
-    body += wordline_checks(edge - 0.1)
+    body += ["let worst = 0",
+             f"foreach bit {numbers(ones)}",
+             f"  meas tran t_q$bit when v(Q$bit)=$&half rise=1 td={edge - 1:g}n",
+             "  if t_q$bit > worst", "    let worst = t_q$bit", "  end",
+             "end",
+             "let before = t_edge - 0.1e-9",
+             f"foreach bit {numbers(range(16))}",
+             "  meas tran qlow_$bit max v(Q$bit) from=0 to=$&before",
+             "  if qlow_$bit > low", "    let early = early + 1", "  end",
+             "end"]
+    body += wordline_loop(edge - 0.1)
     body += ["let late = 0"]
     for index, (start, high) in enumerate(forbidden):
         # an edge after READY rose would be a real write, not a test of one ignored
@@ -476,18 +470,23 @@ def sleep_entry_bench():
             f"meas tran vvdd_end find v(xdut.vvdd) at={at:g}n",
             f"meas tran t_off when v(xdut.vvdd)=$&low fall=1 td={edge:g}n",
             f"meas tran wordline_v max v(xdut.wl{row}) from={edge - 1:g}n to={end_ns:g}n"]
-    for r, c, node in cells:
-        name = f"{r}_{c}"
-        body += [f"meas tran q_{name} find v({node}.q) at={at:g}n",
-                 f"meas tran qb_{name} find v({node}.qb) at={at:g}n",
-                 f"let held_{name} = q_{name} - qb_{name}",
-                 f"if abs(held_{name}) < solid", "  let unsettled = unsettled + 1", "end"]
-        if r == row:
-            relation = ">" if word >> c & 1 else "<"
-            body += [f"if held_{name} {relation} 0", "  let new_bits = new_bits + 1", "end"]
-        else:
-            relation = "<" if stored_word(r) >> c & 1 else ">"
-            body += [f"if held_{name} {relation} 0", "  let other = other + 1", "end"]
+    # the written row counts new bits, the rest of the critical column bits
+    # off their stored value
+    column = CRITICAL_COLUMN
+    groups = [("column", range(16), lambda c: word >> c & 1, f"xdut.xcol{{$column}}.xc{row}", "new_bits", ">"),
+              ("row", [r for r in range(16) if r != row], lambda r: stored_word(r) >> column & 1,
+               f"xdut.xcol{column}.xc{{$row}}", "other", "<")]
+    for variable, indices, bit, node, counter, when_one in groups:
+        for value in (1, 0):
+            chosen = [index for index in indices if bit(index) == value]
+            relation = when_one if value else {">": "<", "<": ">"}[when_one]
+            body += [f"foreach {variable} {numbers(chosen)}",
+                     f"  meas tran q_{variable}_${variable} find v({node}.q) at={at:g}n",
+                     f"  meas tran qb_{variable}_${variable} find v({node}.qb) at={at:g}n",
+                     f"  let held = q_{variable}_${variable} - qb_{variable}_${variable}",
+                     "  if abs(held) < solid", "    let unsettled = unsettled + 1", "  end",
+                     f"  if held {relation} 0", f"    let {counter} = {counter} + 1", "  end",
+                     "end"]
     # The rule is applied at the set offset. The pins differ from it by the
     # bench drivers' skew, a few ps, which would otherwise let offset 0 pass
     # with the write dropped.

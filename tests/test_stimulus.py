@@ -230,10 +230,11 @@ def test_read_deck_adds_every_pin_charge():
     assert "  let energy_core_pj = -charge * vsup * 1e12 / 2" in deck
     assert "  let energy_pins_pj = pins_charge * vsup * 1e12 / 2" in deck
     assert "  let energy_pj = energy_core_pj + energy_pins_pj" in deck
-    # CLK rises at 36 and 56 ns, each address pin and TM once, at 66.5 ns
+    # CLK rises at 36 and 56 ns and each address pin once, at 46.5 ns; TM is
+    # low through both measured reads, so it gives no capacitance
     assert "  let cap_clk_ff = q_clk / (2 * vsup) * 1e15" in deck
     assert "  let cap_address_ff = q_a0 / (1 * vsup) * 1e15" in deck
-    assert "  let cap_tm_ff = q_tm / (1 * vsup) * 1e15" in deck
+    assert not any(line.startswith("  let cap_tm_ff") for line in deck)
     assert not any(line.startswith("  let cap_data_ff") for line in deck)
     saved = " ".join(line for line in deck if line.startswith(".save"))
     assert all(f"i(VPIN_{pin})" in saved for pin in ["CLK"] + PINS) and "v(xdut.rbl)" in saved

@@ -18,7 +18,8 @@ real-number model, the March C- self-test and the datasheet are not built yet
 ## 1. Block diagram
 
 The macro is built and simulated as shown below. The periphery runs on the
-gated supply VVDD, and the array, the header logic and the clamps on VDD.
+gated supply VVDD, and the array, the header logic, the clamps and the
+output latches on VDD.
 
 ```
                VDD (always on) ----------------------------------------+
@@ -26,7 +27,7 @@ gated supply VVDD, and the array, the header logic and the clamps on VDD.
  SLEEP --> delay --> arbiter <-- cycle request                          |
                        +--> sleep state --> header PFETs --> VVDD       |
                        +--> cycle grant                                 |
-                 VVDD detector, minimum delay --> READY latch           |
+                 VVDD detector, minimum delay --> READY latch, RDEN_N   |
                                                                         |
  CLK --> input latch clocks, cycle request, WLEN set-reset latch        |
  CEN, WEN, TM, A[3:0] --> input latches --> predecode --> row drivers   |
@@ -39,9 +40,9 @@ gated supply VVDD, and the array, the header logic and the clamps on VDD.
                                   screen trip,      precharge, write driver,
                                   production trip   isolated latch amplifier
                                   TM select (reads)        |
-                                  SAE, ISO, DONE --------->+
+                                  SAE, DONE -------------->+
                                                            v
-                                            node buffers, set-reset latch --> Q[15:0]
+                                     output latch on VDD, enabled by RDEN_N --> Q[15:0]
 ```
 
 ## 2. Pins
@@ -56,13 +57,27 @@ The macro's pins are listed in the following table.
 | TM | input | Test mode. High selects the margin-screen sense trip for reads. |
 | A[3:0] | input | Word address. |
 | D[15:0] | input | Write data. |
-| Q[15:0] | output | Read data, held until the next read and unchanged by writes. Low in sleep and after wake-up until the first read. |
+| Q[15:0] | output | Read data, held until the next read, unchanged by writes and kept through sleep and wake-up. Undefined after power-up until the first read. |
 | SLEEP | input | High removes power from the periphery. The array keeps its data. |
 | VDD, VSS | supply | 1.6 to 1.95 V, 1.8 V typical. |
 
-Every input reaches transistor gates only. The CLK pin carries about 45 fF of
-latch clock devices and wire, so it needs a clock buffer (the benches use an
-inverter of 3.4/6.7 um).
+Every input reaches transistor gates only. The table below gives each input's
+capacitance at tt on the schematic, measured as the charge that one rising
+edge draws from the pin's driver. CLK and A come from the read bench (CLK
+over its two measured cycles, A over one address change), the others from a
+copy of the read deck with one rise on each pin while CLK is low and the
+macro idle (outside CI).
+
+| Pin | Capacitance |
+|---|---|
+| CLK | 37.2 fF |
+| A[3:0] | 2.1 fF |
+| D[15:0] | 1.5 fF |
+| CEN, TM | 1.6 fF |
+| WEN | 4.0 fF |
+| SLEEP | 4.5 fF |
+
+The CLK pin needs a clock buffer (the benches use an inverter of 3.4/6.7 um).
 
 ## 3. Pin timing
 
@@ -78,18 +93,44 @@ are not taken.
 | Setup of WEN before CLK rises | 1.2 ns | setup |
 | Hold of every input after CLK rises | 0.11 ns at tt, 0.16 ns at ss, 0.09 ns at ff, 0.13 ns at sf, 0.14 ns at fs | capture (every input from a kit sky130_fd_sc_hd__dfxtp_1 on CLK), rows capture_errors and capture_hold_margin |
 | Clock period and CLK high time | at least 10 ns and 2.5 ns; reads measured at 20 ns | pattern, read |
+| CLK low time before a rising edge | at least 1.5 ns | capture and setup, CLK low for exactly 1.5 ns before every edge |
 | SLEEP high at least t_SLS before CLK rises | t_SLS = 0.4 ns; that edge is ignored | sleep_entry at -0.5 ns |
 | SLEEP rising at or after CLK rises | that edge's cycle completes, then sleep is entered | sleep_entry at 0, +0.05 and +0.3 ns |
+| SLEEP rising at or after a read's CLK edge | Q holds the word read until the next read, through sleep and wake-up | sleep_read at 0, +0.05 and +0.3 ns, Q checked before the next edge and after wake-up |
 | SLEEP rising within t_SLS before CLK rises | the edge is either ignored or completed, never partly written | sleep_entry, the old or the new word and no other bit |
 | SLEEP with CLK stopped high or low | sleep is entered once the macro is idle | sleep at ff with CLK low and with CLK high |
-| CEN high until t_WS after SLEEP falls | t_WS = 12 ns; edges before it are ignored, Q stays low | wake (write edges in deep sleep, at the release and on the VVDD ramp) |
+| CEN high until t_WS after SLEEP falls | t_WS = 12 ns; edges before READY rises are ignored and Q keeps its word | wake (write edges in deep sleep, at the release and on the VVDD ramp) |
+| CEN low between READY and t_WS | READY rises 1.7 ns after SLEEP falls at ff, -40 C and later elsewhere; an edge after READY is executed | wake_early (a write 6 ns after the release at ff, -40 C, read back at t_WS) |
 | CLK held low through sleep | the first edge t_WS after SLEEP falls reads | wake_stopped |
 
 The SLEEP race point lies 0.06 to 0.24 ns before the CLK edge at the pins over
 the corners and both temperature ends (a deck of the header and control, run
 outside CI), which sets t_SLS with at least 0.14 ns of margin.
 
-## 4. Results
+## 4. Bitcell
+
+The 6T cell is sized for a low read current, so that the bitlines fall
+slowly enough for the replica timing to fire the amplifiers at a split of a
+few hundred millivolts. Its devices are listed in the following table.
+
+| Device | W/L (um) | Reason |
+|---|---|---|
+| Access | 0.42/2.00 | about 25 uA of read current at tt, a bitline slope near 1 mV/ps |
+| Pull-down | 0.55/0.15 | beta ratio of 17 against the access device, for read stability |
+| Pull-up | 0.42/1.00 | weak, so that the access device and write driver win a write at sf |
+
+The cell is not drawn yet. An estimate from the kit's rules gives a height
+of about 3.2 um along the bitline, set by the access gate and its contacts,
+and a width of about 3.6 um, set by the two NMOS and two PMOS strips and the
+well spacing, so about 11.5 um2. The wire estimates in spice/hokrel_replica.spice
+and spice/hokrel_row_driver.spice follow from that pitch: 11 fF on each
+bitline (61 um of metal 1 at 0.18 fF/um), 10 fF on a wordline (58 um),
+2 fF on each amplifier node and 12 fF on each column control line. An AC run
+of one column and the replica at tt (schematic, outside CI) gives node
+totals of 17.6 fF on a bitline, 7.0 fF on an amplifier node and 38.3 fF on
+the replica bitline.
+
+## 5. Results
 
 The table below lists every row of the sign-off configuration with its limit
 and the worst figure at each corner. It was written by `hokrel/results.py` from
@@ -141,7 +182,7 @@ and replica wire estimates raised to give 40% more capacitance (as extraction
 may) gave 4.20 pJ and a screen ratio of 68.8% at tt, so both need more margin
 before the column is drawn (doc/design_notes.rst, sections 25, 28 and 30).
 
-## 5. Use
+## 6. Use
 
 The project needs ngspice and `signoff`, the sign-off command that runs every
 bench at every corner and holds each figure to the specification. Only its last
@@ -158,11 +199,11 @@ make check
 ```
 
 `bash .ci/run` runs the same check and first confirms that the committed decks
-match their generator, `hokrel/benches.py`. The `.ci/run` named in section 4
+match their generator, `hokrel/benches.py`. The `.ci/run` named in section 5
 took 22.4 minutes on 8 cores and about 149 CPU-minutes of bench runs, most of
 them in the read and pattern benches (doc/design_notes.rst, section 12).
 
-## 6. Layout of the project
+## 7. Layout of the project
 
 | Folder | Content |
 |---|---|
