@@ -95,16 +95,21 @@ def numbers(values):
     return " ".join(str(value) for value in values)
 
 
+def level_loop(variable, indices, name, node, wrong, at_ns, counter):
+    """Control loop that counts nodes on the wrong side of VDD/2 at a time."""
+    return [f"foreach {variable} {numbers(indices)}",
+            f"  meas tran {name} find v({node}) at={at_ns:g}n",
+            f"  if {name} {wrong} half", f"    let {counter} = {counter} + 1", "  end",
+            "end"]
+
+
 def word_loops(name, word, at_ns, counter="bad"):
     """Control loops that count Q bits differing from word at a time."""
     lines = []
     for value, wrong in ((1, "<"), (0, ">")):
         bits = [bit for bit in range(16) if (word >> bit & 1) == value]
         if bits:
-            lines += [f"foreach bit {numbers(bits)}",
-                      f"  meas tran {name}_$bit find v(Q$bit) at={at_ns:g}n",
-                      f"  if {name}_$bit {wrong} half", f"    let {counter} = {counter} + 1", "  end",
-                      "end"]
+            lines += level_loop("bit", bits, f"{name}_$bit", "Q$bit", wrong, at_ns, counter)
     return lines
 
 
@@ -119,10 +124,7 @@ def cell_loops(at_ns, expected, counter="flipped"):
         for value, wrong in ((1, "<"), (0, ">")):
             chosen = [index for index in indices if expected(*cell(index)) == value]
             if chosen:
-                lines += [f"foreach {variable} {numbers(chosen)}",
-                          f"  meas tran {name} find v({node}) at={at_ns:g}n",
-                          f"  if {name} {wrong} half", f"    let {counter} = {counter} + 1", "  end",
-                          "end"]
+                lines += level_loop(variable, chosen, name, node, wrong, at_ns, counter)
     return lines
 
 
