@@ -12,7 +12,7 @@
 + WLEN PRE_N WE READ WRITE IDLE TMQ GOREQ GRANT_N VVDD VSS
 * clock buffer, small on the pin
 XCK0 CLK   CLKN  VVDD VSS hokrel_inv wn=0.42 wp=0.84
-XCK1 CLKN  CLKI  VVDD VSS hokrel_inv wn=0.84 wp=1.68
+XCK1 CLKN  CLKI  VVDD VSS hokrel_inv wn=0.42 wp=0.84
 * CLK pin wire along the 23 input latches
 CWCK CLK   VSS   10f
 
@@ -47,22 +47,22 @@ XLD0E CLK   LDX   LD    VVDD VSS hokrel_nor2 wn=2.00 wp=4.00
 XLD0I LD    LDN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
 CWLD  LD    VSS 8f
 CWLDN LDN   VSS 8f
-XLD0  D0  CLK LD LDN DQ0  DN0  VVDD VSS hokrel_input_latch wck=0.42
-XLD1  D1  CLK LD LDN DQ1  DN1  VVDD VSS hokrel_input_latch wck=0.42
-XLD2  D2  CLK LD LDN DQ2  DN2  VVDD VSS hokrel_input_latch wck=0.42
-XLD3  D3  CLK LD LDN DQ3  DN3  VVDD VSS hokrel_input_latch wck=0.42
-XLD4  D4  CLK LD LDN DQ4  DN4  VVDD VSS hokrel_input_latch wck=0.42
-XLD5  D5  CLK LD LDN DQ5  DN5  VVDD VSS hokrel_input_latch wck=0.42
-XLD6  D6  CLK LD LDN DQ6  DN6  VVDD VSS hokrel_input_latch wck=0.42
-XLD7  D7  CLK LD LDN DQ7  DN7  VVDD VSS hokrel_input_latch wck=0.42
-XLD8  D8  CLK LD LDN DQ8  DN8  VVDD VSS hokrel_input_latch wck=0.42
-XLD9  D9  CLK LD LDN DQ9  DN9  VVDD VSS hokrel_input_latch wck=0.42
-XLD10 D10 CLK LD LDN DQ10 DN10 VVDD VSS hokrel_input_latch wck=0.42
-XLD11 D11 CLK LD LDN DQ11 DN11 VVDD VSS hokrel_input_latch wck=0.42
-XLD12 D12 CLK LD LDN DQ12 DN12 VVDD VSS hokrel_input_latch wck=0.42
-XLD13 D13 CLK LD LDN DQ13 DN13 VVDD VSS hokrel_input_latch wck=0.42
-XLD14 D14 CLK LD LDN DQ14 DN14 VVDD VSS hokrel_input_latch wck=0.42
-XLD15 D15 CLK LD LDN DQ15 DN15 VVDD VSS hokrel_input_latch wck=0.42
+XLD0  D0  CLK LD LDN DQ0  DN0  VVDD VSS hokrel_input_latch
+XLD1  D1  CLK LD LDN DQ1  DN1  VVDD VSS hokrel_input_latch
+XLD2  D2  CLK LD LDN DQ2  DN2  VVDD VSS hokrel_input_latch
+XLD3  D3  CLK LD LDN DQ3  DN3  VVDD VSS hokrel_input_latch
+XLD4  D4  CLK LD LDN DQ4  DN4  VVDD VSS hokrel_input_latch
+XLD5  D5  CLK LD LDN DQ5  DN5  VVDD VSS hokrel_input_latch
+XLD6  D6  CLK LD LDN DQ6  DN6  VVDD VSS hokrel_input_latch
+XLD7  D7  CLK LD LDN DQ7  DN7  VVDD VSS hokrel_input_latch
+XLD8  D8  CLK LD LDN DQ8  DN8  VVDD VSS hokrel_input_latch
+XLD9  D9  CLK LD LDN DQ9  DN9  VVDD VSS hokrel_input_latch
+XLD10 D10 CLK LD LDN DQ10 DN10 VVDD VSS hokrel_input_latch
+XLD11 D11 CLK LD LDN DQ11 DN11 VVDD VSS hokrel_input_latch
+XLD12 D12 CLK LD LDN DQ12 DN12 VVDD VSS hokrel_input_latch
+XLD13 D13 CLK LD LDN DQ13 DN13 VVDD VSS hokrel_input_latch
+XLD14 D14 CLK LD LDN DQ14 DN14 VVDD VSS hokrel_input_latch
+XLD15 D15 CLK LD LDN DQ15 DN15 VVDD VSS hokrel_input_latch
 
 * one start a cycle
 XAR0 LEN_N  ARMB  ARM   VVDD VSS hokrel_nand2
@@ -79,7 +79,7 @@ XWL1 WLEN_I RST_N READY WLENB_I VVDD VSS hokrel_nand3 wn=0.84 wp=0.84
 * WLEN and precharge drivers, 5 predecode gates and 17 precharges
 XWB0 WLEN_I WLEN_D VVDD VSS hokrel_inv wn=1.00 wp=2.00
 XWB1 WLEN_D WLEN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
-XPB1 WLEN_D PRE_N  VVDD VSS hokrel_inv wn=1.20 wp=2.40
+XPB1 WLEN_D PRE_N  VVDD VSS hokrel_inv wn=1.00 wp=2.00
 CWWLEN WLEN  VSS 5f
 CWPRE  PRE_N VSS 12f
 

@@ -103,9 +103,12 @@ are not taken.
 | CEN low between READY and t_WS | READY rises 1.7 ns after SLEEP falls at ff, -40 C and later elsewhere; an edge after READY is executed | wake_early (a write 6 ns after the release at ff, -40 C, read back at t_WS) |
 | CLK held low through sleep | the first edge t_WS after SLEEP falls reads | wake_stopped |
 
-The SLEEP race point lies 0.06 to 0.24 ns before the CLK edge at the pins over
-the corners and both temperature ends (a deck of the header and control, run
-outside CI), which sets t_SLS with at least 0.14 ns of margin.
+The SLEEP race point lay 0.06 to 0.24 ns before the CLK edge at the pins over
+the corners and both temperature ends (a deck of the header and control of
+commit 748aed9, run outside CI), which set t_SLS with at least 0.14 ns of
+margin. The control's clock inverter has been made smaller since, and that
+deck has not been run again. The sleep_entry cases at -0.5 and 0 ns still
+give the ignored and the completed write at every corner.
 
 ## 4. Bitcell
 
