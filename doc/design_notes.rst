@@ -653,8 +653,10 @@ The changes below were kept.
   twelve idle cells so that RBL keeps sixteen access junctions. This saved
   0.07 pJ and brought RBL's undershoot from -0.29 V to about -0.05 V
   (section 34).
-- The data latches' clock devices are 0.42 um and the control clock
-  inverter 0.42/0.84 um. The CLK pin fell from 47.5 to 37.2 fF.
+- Both clock inverters of the control are 0.42/0.84 um. Smaller clock
+  devices in the data latches took the CLK pin from 47.5 to 37.2 fF, but
+  cost D's setup at sf_cold (section 39), so they are 0.84 um again and the
+  pin is 46.1 fF.
 - The address latch outputs, the predecode gates, the WLEN and precharge
   drivers, the SAE driver and the amplifier tails are smaller. The write
   chain starts with WRITE, so that it stays still in reads.
@@ -762,19 +764,25 @@ the probe. The wire estimates of section 35 apply from the fifth row on.
      - 324 / 186
      - 64.2 / 58.2
      - yes
+   * - data latch clock devices 0.84 um again, CLKI inverter 0.42/0.84,
+       precharge driver 1.0/2.0
+     - 3.588
+     - 323 / 186
+     - 64.2 / 58.0
+     - yes
 
-The kept circuit gives 3.571 pJ at tt, 3.435 pJ from the supply and
-0.136 pJ into the pins. The probes on it gave, in pJ a read: columns 0.91,
-control 0.65, output latches 0.58 (about 0.41 of it the Q loads), row
+The kept circuit gives 3.588 pJ at tt, 3.423 pJ from the supply and
+0.164 pJ into the pins. The probes on it gave, in pJ a read: columns 0.91,
+control 0.64, output latches 0.58 (about 0.41 of it the Q loads), row
 drivers 0.43, sense timing 0.40, replica 0.23, predecode 0.17, header and
-array 0.07, and the pins 0.14 (0.12 of it CLK).
+array 0.07, and the pins 0.16 (0.15 of it CLK).
 
 With 40% more capacitance on every bitline, amplifier node and the replica
-bitline (wire estimates of 18, 4.8 and 7.5 fF in a copy of the circuit,
-from the node totals of section 35), the read bench gave 3.813 pJ at tt,
-with a screen ratio of 69.1% on the bitlines and 62.6% at the amplifier
-nodes, and 67.8% and 60.2% at sf. Both stay inside the window, but only by
-0.9 points at tt, because the replica's delay grows with the column while
+bitline (wire estimates of 18, 4.8 and 7.5 fF in a copy of the kept circuit,
+from the node totals of section 35), the read bench gave 3.830 pJ at tt,
+with a screen ratio of 69.0% on the bitlines and 62.5% at the amplifier
+nodes, and 67.8% and 60.4% at sf. Both stay inside the window, but only by
+1.0 point at tt, because the replica's delay grows with the column while
 the gates after the trips do not. The screen ratio stays in signoff/pending
 for that reason.
 
@@ -860,3 +868,69 @@ The first capture sweeps failed on vectors named like cell_15_{0}, because
 ngspice expands {$var} inside meas names and node paths but not in let and
 if expressions. Vector names now end in $var, and braces stay only inside
 node paths.
+
+39. Crossings of the reworked circuit
+=====================================
+
+`make crossings` was run again on commit 163f49a, with sleep_read added to
+its benches. The ss_cold read, capture and sleep runs were ended by the
+kernel for memory while a clean-clone `.ci/run` shared the machine, and were
+run again alone. Every figure comes from `signoff sim sweeps/crossings.toml
+BENCH --corner CROSSING -j 1 --samples 0`, on the schematic. The table below
+gives the read figures at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - access ns
+     - split mV, bitline / amplifier
+     - ratio %, bitline / amplifier
+   * - ss_cold
+     - 3.005
+     - 435 / 222
+     - 67.3 / 57.5
+   * - ff_low_hot
+     - 1.922
+     - 222 / 135
+     - 59.4 / 50.6
+   * - ff_cold
+     - 1.361
+     - 464 / 222
+     - 64.8 / 60.1
+   * - sf_cold
+     - 2.668
+     - 518 / 197
+     - 64.3 / 49.98 (missed)
+   * - fs_high_hot
+     - 1.664
+     - 249 / 174
+     - 62.9 / 56.2
+   * - ss_low_rc
+     - 2.832
+     - 243 / 161
+     - 66.7 / 60.4
+   * - ff_high_rc
+     - 1.427
+     - 272 / 165
+     - 59.2 / 52.3
+
+At every crossing the pattern bench (half 0), sleep_entry at its four
+offsets, sleep_read at its three offsets, capture, setup, wake and
+wake_stopped gave no error, and the sleep current was 1.5 to 8.1 nA
+(1.6 nA at ss_cold). The hold margin was 0.053 to 0.185 ns and the
+setup margin 0.048 to 0.398 ns. Wake-up took 13.4 to 15.1 ns, and the read
+SNM was 429 to 611 mV.
+
+The first of these runs, with 0.42 um clock devices in the data latches,
+found D's setup at sf_cold 0.865 ns against the stated 0.7 ns (setup margin
+-0.139 ns). The smaller devices slowed the rise of the latch node through
+its three-high pull-up. They are 0.84 um again, and the margin there is
+0.048 ns. The CLK pin is 46.1 fF with them, and the read energy 3.588 pJ.
+The amplifier ratio at sf_cold moved from 50.3% to 49.98% with the same
+change, and stays in signoff/pending. The 200-sample offset run (make
+offset200, amplifier of commit c16d60c, which has not changed since) gave a
+sigma of 8.42 mV, and the locked 50 samples 8.00 mV in the `.ci/run` of
+commit 163f49a, up from 6.97 mV with the 1.0 um tails and 0.42 um
+isolation devices. Both are under the 10 mV limit and above the 7 mV aimed
+at.

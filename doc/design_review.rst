@@ -361,8 +361,8 @@ last column, all on the schematic.
      - serious (bench)
      - The read bench adds the positive pin currents through 0 V sources at
        every input. The read path was reworked (design notes, section 32) to
-       3.571 pJ at tt with the pins, 0.136 pJ of it into the pins, and
-       3.813 pJ with 40% more column capacitance. The README states each
+       3.588 pJ at tt with the pins, 0.164 pJ of it into the pins, and
+       3.830 pJ with 40% more column capacitance. The README states each
        input's capacitance.
      - read bench, read_energy at tt
    * - 32

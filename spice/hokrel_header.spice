@@ -92,6 +92,8 @@ XRL1 RS_N  RDQN  RDQ   VDD VSS hokrel_nand2_aon wn=0.42 wp=0.42
 XRL2 RDQ   RR    RDQN  VDD VSS hokrel_nand2_aon wn=0.42 wp=0.42
 XRD0 RR    RDQ   RDY_N VDD VSS hokrel_nand2_aon
 XRD1 RDY_N READY VDD VSS hokrel_inv_aon wn=0.84 wp=1.68
+* output latch enable, high while READY is low and in writes; READ is on
+* VVDD, so it falls with VVDD in sleep
 XRD2 READY READ RDEN_N VDD VSS hokrel_nand2 wn=0.84 wp=1.68
 CWRDY  READY   VSS 15f
 CWRDYN RDEN_N  VSS 15f

@@ -1,19 +1,20 @@
 * ==============================================================================
 * hokrel_replica.spice - replica column, wordline driver and bitline load
 * ==============================================================================
-* Eight driver cells hold a wired 0 and discharge RBL when RWL rises, at about
-* the current of sixteen real cells. RBL carries the same cells' junctions,
-* precharge, write driver, amplifier input and wire as a real column. RWL
-* carries only the eight driver gates, so the replica starts a little ahead of
+* Four driver cells hold a wired 0 and discharge RBL when RWL rises, at about
+* the current of sixteen real cells. RBL carries sixteen cells' junctions, the
+* precharge, write driver, amplifier input and wire of a real column. RWL
+* carries only the four driver gates, so the replica starts a little ahead of
 * the selected wordline. RWL ends with the real wordlines at WOFF, which is
 * the production trip.
 
-* Wire estimates of every read column and the replica column, the bitline
-* 45 um of metal 1 at 0.18 fF/um and each amplifier node 10 um to its output
-* latch. Once the read column is drawn, its extracted wiring sets both values,
-* so the fifteen load columns and the replica follow the drawn column.
-* wire_replica is RBL on to the trip gates. Totals from a charge run at tt
-* (schematic): bitline 13.9 fF, amplifier node 6.7 fF, RBL 32.4 fF.
+* Wire estimates of every read column and the replica column at 0.18 fF/um,
+* the bitline 61 um of metal 1 for a 3.2 um cell pitch and each amplifier node
+* 10 um to its output latch. Once the read column is drawn, its extracted
+* wiring sets both values, so the fifteen load columns and the replica follow
+* the drawn column. wire_replica is RBL on to the trip gates. Totals from an
+* AC run at tt (schematic): bitline 17.6 fF, amplifier node 7.0 fF, RBL
+* 38.3 fF.
 .param wire_bitline   = 11f
 .param wire_amplifier = 2f
 .param wire_replica   = 2f
@@ -24,8 +25,8 @@ XRPG VVDD VVDD WLEN RPN VVDD VSS hokrel_nand3 wn=0.84 wp=0.64
 XRPI RPN  WOFF RPH  VVDD VSS hokrel_nor2 wn=0.84 wp=1.50
 XRWD VVDD RPH  RWL  VVDD VDD VSS hokrel_row_driver drive=0.12 wire=5f
 
-* driver cells, access L=1.0 for twice a cell's current at a quarter of its
-* gate charge, pull-down gate on VDD as a stored 0
+* driver cells, access L=0.5 for four times a cell's current at a sixteenth
+* of its gate charge, pull-down gate on VDD as a stored 0
 XA0  RBL RWL R0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.111 as=0.111 pd=1.37 ps=1.37
 XD0  R0  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
 XA1  RBL RWL R1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.111 as=0.111 pd=1.37 ps=1.37

@@ -1,19 +1,20 @@
 * ==============================================================================
 * hokrel_sense_amp.spice - isolated-input voltage latch sense amplifier
 * ==============================================================================
-* ST follows BL and SC follows BLB while ISO is low. SAE closes the latch.
-* ISO is also high through a write, with WR_N holding both nodes high, so a
-* write never reaches the output latch.
+* SAE both closes the isolation devices and starts the tail, so ST follows BL
+* and SC follows BLB until the latch fires. In writes SAE stays low and the
+* nodes follow the written bitlines, which the output latch ignores because
+* RDEN_N is high then.
 .subckt hokrel_sense_amp BL BLB SAE ST SC VVDD VSS
-* input isolation
+* input isolation, 0.84 um so that the nodes keep up with the bitlines
 XP0  BL  SAE  ST   VVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XP1  BLB SAE  SC   VVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* latch pair, 0.6 um2 each, 6.97 mV offset sigma on the locked 50 samples at tt
+* latch pair, 0.6 um2 each, 8.0 mV offset sigma on the locked 50 samples at tt
 XN0  ST  SC   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XN1  SC  ST   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * cross-coupled pull-ups
 XP2  ST  SC   VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XP3  SC  ST   VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* tail
+* tail, small as it loads SAE sixteen times
 XN2  TAIL SAE VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends hokrel_sense_amp

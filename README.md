@@ -65,13 +65,14 @@ Every input reaches transistor gates only. The table below gives each input's
 capacitance at tt on the schematic, measured as the charge that one rising
 edge draws from the pin's driver. CLK and A come from the read bench (CLK
 over its two measured cycles, A over one address change), the others from a
-copy of the read deck with one rise on each pin while CLK is low and the
-macro idle (outside CI).
+copy of the read deck of commit 54bbbfb with one rise on each pin while CLK
+is low and the macro idle (outside CI). The devices on those pins have not
+changed since.
 
 | Pin | Capacitance |
 |---|---|
-| CLK | 37.2 fF |
-| A[3:0] | 2.1 fF |
+| CLK | 46.1 fF |
+| A[3:0] | 2.0 fF |
 | D[15:0] | 1.5 fF |
 | CEN, TM | 1.6 fF |
 | WEN | 4.0 fF |
@@ -91,7 +92,7 @@ are not taken.
 |---|---|---|
 | Setup of A, D, CEN and TM before CLK rises | 0.7 ns | setup (inputs change 0.7 ns before the edge), rows setup_errors and setup_margin |
 | Setup of WEN before CLK rises | 1.2 ns | setup |
-| Hold of every input after CLK rises | 0.11 ns at tt, 0.16 ns at ss, 0.09 ns at ff, 0.13 ns at sf, 0.14 ns at fs | capture (every input from a kit sky130_fd_sc_hd__dfxtp_1 on CLK), rows capture_errors and capture_hold_margin |
+| Hold of every input after CLK rises | 0.11 ns at tt, 0.16 ns at ss, 0.09 ns at ff, 0.13 ns at sf, 0.13 ns at fs | capture (every input from a kit sky130_fd_sc_hd__dfxtp_1 on CLK), rows capture_errors and capture_hold_margin |
 | Clock period and CLK high time | at least 10 ns and 2.5 ns; reads measured at 20 ns | pattern, read |
 | CLK low time before a rising edge | at least 1.5 ns | capture and setup, CLK low for exactly 1.5 ns before every edge |
 | SLEEP high at least t_SLS before CLK rises | t_SLS = 0.4 ns; that edge is ignored | sleep_entry at -0.5 ns |
@@ -137,27 +138,26 @@ the replica bitline.
 
 The table below lists every row of the sign-off configuration with its limit
 and the worst figure at each corner. It was written by `hokrel/results.py` from
-the values file of one `.ci/run` on a clean clone of commit 748aed9, whose
-sign-off verdict was OPEN (22 of 29 rows met, the other 7 pending as parts not
-built yet, planted fault caught). The commit that wrote the table changed only
-documents. Every figure comes from the schematic netlists with estimated wire
-loads, since no block is drawn yet. The wake rows run at -40 C and 85 C at
-each corner, and the worse of the two is shown. Rows with no figure belong to
-parts not built yet, which stand on the pending list.
+the values file of one `.ci/run` on a clean clone of commit 163f49a, whose
+sign-off verdict was OPEN (24 of 31 rows met, the other 7 pending as parts not
+built yet, planted fault caught). Every figure comes from the schematic
+netlists with estimated wire loads, since no block is drawn yet. The wake rows
+run at -40 C and 85 C at each corner, and the worse of the two is shown. Rows
+with no figure belong to parts not built yet, which stand on the pending list.
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | schematic |
 | function | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| read_access | at most 4.5 | ns | 1.804 | 2.724 | 1.403 | 2.292 | 2.231 | schematic |
-| bitline_split | at least 100 | mV | 332 | 247.1 | 308.5 | 284.1 | 341.6 | schematic |
-| offset_sigma | at most 10 | mV | 6.968 |  |  |  |  | schematic |
-| screen_ratio | at least 50, at most 70 | % | 64.68 | 66.05 | 66.73 | 62.62 | 63.85 | schematic |
-| wake_up | at most 20 | ns | 13.85 | 14.91 | 13.42 | 14.61 | 14.27 | schematic |
+| read_access | at most 4.5 | ns | 1.852 | 2.831 | 1.428 | 2.352 | 2.286 | schematic |
+| bitline_split | at least 100 | mV | 322.7 | 243 | 272.4 | 272.6 | 339.9 | schematic |
+| offset_sigma | at most 10 | mV | 8.004 |  |  |  |  | schematic |
+| screen_ratio | at least 50, at most 70 | % | 64.21 | 66.69 | 59.24 | 62.42 | 65.67 | schematic |
+| wake_up | at most 20 | ns | 13.89 | 15.05 | 13.45 | 14.73 | 14.33 | schematic |
 | wake_retention | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| sleep_current | at most 1.2 | uA |  |  | 0.008572 |  |  | schematic |
-| read_energy | at most 4 | pJ | 3.977 |  |  |  |  | schematic |
-| read_access_stretch (stretch) | at most 3.5 | ns | 1.804 | 2.724 | 1.403 | 2.292 | 2.231 | schematic |
+| sleep_current | at most 1.2 | uA |  |  | 0.01124 |  |  | schematic |
+| read_energy | at most 4 | pJ | 3.588 |  |  |  |  | schematic |
+| read_access_stretch (stretch) | at most 3.5 | ns | 1.852 | 2.831 | 1.428 | 2.352 | 2.286 | schematic |
 | read_snm_stretch (stretch) | at least 180 | mV |  | 490.7 |  |  |  | schematic |
 | model_access | at most 15 | % |  |  |  |  |  | not measured |
 | bist_bench | at most 0 |  |  |  |  |  |  | not measured |
@@ -166,24 +166,27 @@ parts not built yet, which stand on the pending list.
 | flow_setup | at least 0 | ns |  |  |  |  |  | not measured |
 | flow_hold | at least 0 | ns |  |  |  |  |  | not measured |
 | flow_violations | at most 0 |  |  |  |  |  |  | not measured |
-| wake_stopped_clock | at most 20 | ns | 13.85 | 14.91 | 13.42 | 14.61 | 14.27 | schematic |
+| wake_stopped_clock | at most 20 | ns | 13.89 | 15.05 | 13.45 | 14.73 | 14.33 | schematic |
 | sleep_entry | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| sleep_current_clock_high | at most 1.2 | uA |  |  | 0.008615 |  |  | schematic |
-| sleep_always_on | at most 0.05 | uA |  |  | 0.001329 |  |  | schematic |
+| sleep_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| wake_early_write | at most 0 |  |  |  | 0 |  |  | schematic |
+| sleep_current_clock_high | at most 1.2 | uA |  |  | 0.01128 |  |  | schematic |
+| sleep_always_on | at most 0.05 | uA |  |  | 0.003909 |  |  | schematic |
 | capture_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| capture_hold_margin | at least 0 | ns | 0.07817 | 0.1467 | 0.04708 | 0.09098 | 0.1205 | schematic |
+| capture_hold_margin | at least 0 | ns | 0.07853 | 0.1481 | 0.04815 | 0.08998 | 0.121 | schematic |
 | setup_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| setup_margin | at least 0 | ns | 0.3109 | 0.1506 | 0.3978 | 0.1669 | 0.2889 | schematic |
-| amplifier_split | at least 100 | mV | 196.1 | 160.2 | 183.2 | 150.8 | 227.9 | schematic |
-| amplifier_screen_ratio | at least 50, at most 70 | % | 53.46 | 56.24 | 56.04 | 50.09 | 55.56 | schematic |
-| read_mismatch_split | at least 100 | mV | 322 |  |  |  |  | schematic |
-| read_mismatch_ratio | at least 50, at most 70 | % | 67.17 |  |  |  |  | schematic |
+| setup_margin | at least 0 | ns | 0.3136 | 0.1519 | 0.4037 | 0.1703 | 0.29 | schematic |
+| amplifier_split | at least 100 | mV | 185.5 | 161 | 164.5 | 143.5 | 200.4 | schematic |
+| amplifier_screen_ratio | at least 50, at most 70 | % | 57.96 | 60.4 | 52.71 | 54.65 | 58.6 | schematic |
+| read_mismatch_split | at least 100 | mV | 312.4 |  |  |  |  | schematic |
+| read_mismatch_ratio | at least 50, at most 70 | % | 65.54 |  |  |  |  | schematic |
 
-Rows from wake_stopped_clock on are the project's own. The read energy is
-met with 23 fJ to spare. Copies of the read bench with the column, amplifier
-and replica wire estimates raised to give 40% more capacitance (as extraction
-may) gave 4.20 pJ and a screen ratio of 68.8% at tt, so both need more margin
-before the column is drawn (doc/design_notes.rst, sections 25, 28 and 30).
+Rows from wake_stopped_clock on are the project's own. The read energy counts
+the supply and the charge into every input pin (3.423 and 0.164 pJ at tt).
+Copies of the read bench with 40% more bitline, amplifier and replica
+capacitance, as extraction may add, gave 3.830 pJ and a screen ratio of 69.0%
+at tt and 67.8% at sf (doc/design_notes.rst, section 32). At the crossing of
+sf, 1.6 V and -40 C, outside CI, the amplifier ratio is 49.98% (section 39).
 
 ## 6. Use
 
