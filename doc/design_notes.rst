@@ -213,6 +213,15 @@ for the planted fault. Its bench runs took about 149 CPU-minutes: read 30.8
 10.5 (10), setup 10.2 (5), wake_stopped 9.9 (10), capture 9.8 (5), sleep 5.5
 (3) and snm under 0.1 (1).
 
+The `.ci/run` on a clean clone of commit 2d35553, with the sleep_read and
+wake_early benches added, took 21.6 minutes, 19.3 of them for the sign-off's
+rows and 2.1 for the planted fault. Its bench runs took about 144
+CPU-minutes: read 24.2 (13 runs), pattern 24.1 (10), offset 22.9 (50),
+sleep_read 16.6 (15), sleep_entry 16.0 (20), capture 10.3 (5), setup 9.3
+(5), wake 8.0 (10), wake_stopped 7.2 (10), sleep 4.1 (3), wake_early 0.9 (1)
+and snm under 0.1 (1). The same check on commit 163f49a took 45 minutes,
+because `make crossings` ran beside it.
+
 13. Runs outside CI at the crossings
 ====================================
 

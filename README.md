@@ -205,9 +205,10 @@ make check
 ```
 
 `bash .ci/run` runs the same check and first confirms that the committed decks
-match their generator, `hokrel/benches.py`. The `.ci/run` named in section 5
-took 22.4 minutes on 8 cores and about 149 CPU-minutes of bench runs, most of
-them in the read and pattern benches (doc/design_notes.rst, section 12).
+match their generator, `hokrel/benches.py`. A `.ci/run` on a clean clone of
+commit 2d35553, alone on the machine, took 21.6 minutes on 8 cores and about
+144 CPU-minutes of bench runs (doc/design_notes.rst, section 12). Its table
+is the one in section 5.
 
 ## 7. Layout of the project
 
