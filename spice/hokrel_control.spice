@@ -32,6 +32,7 @@ CWLEN LEN_N VSS 5f
 XLCE CEN CLK LEN LEN_N CENQ ENQ   VVDD VSS hokrel_input_latch
 XLWE WEN CLK LEN LEN_N WENQ WRITE VVDD VSS hokrel_input_latch
 XLTM TM  CLK LEN LEN_N TMQ  TMN   VVDD VSS hokrel_input_latch
+* address outputs at half the default, each feeds two predecode gates
 XLA0 A0  CLK LEN LEN_N A0Q  A0N   VVDD VSS hokrel_input_latch wqp=0.84 wqn=0.42 wbp=0.84 wbn=0.42
 XLA1 A1  CLK LEN LEN_N A1Q  A1N   VVDD VSS hokrel_input_latch wqp=0.84 wqn=0.42 wbp=0.84 wbn=0.42
 XLA2 A2  CLK LEN LEN_N A2Q  A2N   VVDD VSS hokrel_input_latch wqp=0.84 wqn=0.42 wbp=0.84 wbn=0.42
