@@ -4,6 +4,10 @@ Hokrel read column bench
 * ==============================================================================
 .include spice/hokrel_row_driver.spice
 .include spice/hokrel_dout.spice
+* Gates of the bench's own drivers. Listed as cells, they would need a layout
+* of their own before any row could be measured.
+.include spice/hokrel_inv.spice
+.include spice/hokrel_nand2.spice
 * the replica file holds the schematic column's wire estimates
 .include spice/hokrel_replica.spice
 
