@@ -56,3 +56,15 @@ check: test signoff pending
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Layout pictures
+# ------------------------------------------------------------------------------
+# LATCH_BOX is the sense amplifier's latch pair, "X1 Y1 X2 Y2" in the column's um
+COLUMN_GDS ?= build/layout/hokrel_column.gds
+PYTHON_EXE ?= python3
+
+.PHONY: layout-png
+layout-png: $(COLUMN_GDS)
+	@test -n "$(LATCH_BOX)" || { echo 'layout-png needs LATCH_BOX="X1 Y1 X2 Y2" in um' >&2; exit 1; }
+	$(PYTHON_EXE) hokrel/layout_png.py $(COLUMN_GDS) --latch $(LATCH_BOX) --out doc
