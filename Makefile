@@ -9,7 +9,7 @@ RUNS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup benches read offset200 crossings test signoff pending check clean
+.PHONY: setup benches layout read offset200 crossings test signoff pending check clean
 
 # system and Python packages
 setup: $(VENV)/.done
@@ -25,8 +25,18 @@ $(VENV)/.done: requirements.txt
 benches: setup
 	$(PYTHON) -m hokrel.benches
 
+# drawn read column: GDS, .mag and extraction under build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/hokrel_column.gds
+build/layout/hokrel_column.gds: layout/hokrel_column.tcl
+	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hokrel_column.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	grep "magic drc" build/layout/magic.log
+
 # main job, read bench at typical
-read: benches
+read: benches layout
 	$(SIGNOFF) sim signoff/hokrel.toml read --corner tt
 
 # amplifier offset over 200 seeded samples, outside CI
@@ -42,7 +52,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: benches
+signoff: benches layout
 	@mkdir -p build
 	@status=0; for config in $(RUNS); do \
 	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \

@@ -8,8 +8,6 @@ Hokrel read column bench
 * of their own before any row could be measured.
 .include spice/hokrel_inv.spice
 .include spice/hokrel_nand2.spice
-* the replica file holds the schematic column's wire estimates
-.include spice/hokrel_replica.spice
 
 * SAE follows the row select by tws at the sources, 0.84 ns from wordline to
 * SAE at their 50% points at tt. No replica tracks the corner here, so the time

@@ -3,8 +3,6 @@ Hokrel sense amplifier offset
 * offset.sp - sense amplifier input offset by bisection
 * ==============================================================================
 .include spice/hokrel_dout.spice
-.include spice/hokrel_replica.spice
-* the replica file holds the column wire estimates
 
 .param dv=0
 .param prior=0.1
@@ -51,11 +49,6 @@ XL12   BLB BL  0 VDD 0 hokrel_bitcell_load
 XL13   BLB BL  0 VDD 0 hokrel_bitcell_load
 XL14   BLB BL  0 VDD 0 hokrel_bitcell_load
 XL15   BLB BL  0 VDD 0 hokrel_bitcell_load
-
-CWBL   BL  0 {wire_bitline}
-CWBLB  BLB 0 {wire_bitline}
-CWST   ST  0 {wire_amplifier}
-CWSC   SC  0 {wire_amplifier}
 
 * ------------------------------------------------------------------------------
 * Sense enable

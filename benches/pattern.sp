@@ -6,8 +6,6 @@ Hokrel pattern bench
 .include spice/hokrel_dout.spice
 .include spice/hokrel_row_driver.spice
 .include spice/hokrel_predecode.spice
-.include spice/hokrel_column.spice
-.include spice/hokrel_column_load.spice
 .include spice/hokrel_replica.spice
 .include spice/hokrel_sense_timing.spice
 .include spice/hokrel_control.spice
@@ -133,17 +131,17 @@ XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 + v(xdut.xdo6.qb)={vdd*(1-(1-half))} v(xdut.xdo7.qt)={vdd*half} v(xdut.xdo7.qb)={vdd*(1-half)} v(xdut.xdo8.qt)={vdd*(1-half)} v(xdut.xdo8.qb)={vdd*(1-(1-half))} v(xdut.xdo9.qt)={vdd*half}
 + v(xdut.xdo9.qb)={vdd*(1-half)} v(xdut.xdo10.qt)={vdd*(1-half)} v(xdut.xdo10.qb)={vdd*(1-(1-half))} v(xdut.xdo11.qt)={vdd*half} v(xdut.xdo11.qb)={vdd*(1-half)} v(xdut.xdo12.qt)={vdd*(1-half)}
 + v(xdut.xdo12.qb)={vdd*(1-(1-half))} v(xdut.xdo13.qt)={vdd*half} v(xdut.xdo13.qb)={vdd*(1-half)} v(xdut.xdo14.qt)={vdd*(1-half)} v(xdut.xdo14.qb)={vdd*(1-(1-half))} v(xdut.xdo15.qt)={vdd*half}
-+ v(xdut.xdo15.qb)={vdd*(1-half)} v(xdut.xcol15.xc0.q)={vdd*half} v(xdut.xcol15.xc0.qb)={vdd*(1-half)} v(xdut.xcol15.xc1.q)={vdd*(1-half)} v(xdut.xcol15.xc1.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc2.q)={vdd*half}
-+ v(xdut.xcol15.xc2.qb)={vdd*(1-half)} v(xdut.xcol15.xc3.q)={vdd*(1-half)} v(xdut.xcol15.xc3.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc4.q)={vdd*half} v(xdut.xcol15.xc4.qb)={vdd*(1-half)} v(xdut.xcol15.xc5.q)={vdd*(1-half)}
-+ v(xdut.xcol15.xc5.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc6.q)={vdd*half} v(xdut.xcol15.xc6.qb)={vdd*(1-half)} v(xdut.xcol15.xc7.q)={vdd*(1-half)} v(xdut.xcol15.xc7.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc8.q)={vdd*half}
-+ v(xdut.xcol15.xc8.qb)={vdd*(1-half)} v(xdut.xcol15.xc9.q)={vdd*(1-half)} v(xdut.xcol15.xc9.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc10.q)={vdd*half} v(xdut.xcol15.xc10.qb)={vdd*(1-half)} v(xdut.xcol15.xc11.q)={vdd*(1-half)}
-+ v(xdut.xcol15.xc11.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc12.q)={vdd*half} v(xdut.xcol15.xc12.qb)={vdd*(1-half)} v(xdut.xcol15.xc13.q)={vdd*(1-half)} v(xdut.xcol15.xc13.qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc14.q)={vdd*half}
-+ v(xdut.xcol15.xc14.qb)={vdd*(1-half)} v(xdut.xcol15.xc15.q)={vdd*(1-half)} v(xdut.xcol15.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol0.xc15.q)={vdd*half} v(xdut.xcol0.xc15.qb)={vdd*(1-half)} v(xdut.xcol1.xc15.q)={vdd*(1-half)}
-+ v(xdut.xcol1.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol2.xc15.q)={vdd*half} v(xdut.xcol2.xc15.qb)={vdd*(1-half)} v(xdut.xcol3.xc15.q)={vdd*(1-half)} v(xdut.xcol3.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol4.xc15.q)={vdd*half}
-+ v(xdut.xcol4.xc15.qb)={vdd*(1-half)} v(xdut.xcol5.xc15.q)={vdd*(1-half)} v(xdut.xcol5.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol6.xc15.q)={vdd*half} v(xdut.xcol6.xc15.qb)={vdd*(1-half)} v(xdut.xcol7.xc15.q)={vdd*(1-half)}
-+ v(xdut.xcol7.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol8.xc15.q)={vdd*half} v(xdut.xcol8.xc15.qb)={vdd*(1-half)} v(xdut.xcol9.xc15.q)={vdd*(1-half)} v(xdut.xcol9.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol10.xc15.q)={vdd*half}
-+ v(xdut.xcol10.xc15.qb)={vdd*(1-half)} v(xdut.xcol11.xc15.q)={vdd*(1-half)} v(xdut.xcol11.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol12.xc15.q)={vdd*half} v(xdut.xcol12.xc15.qb)={vdd*(1-half)} v(xdut.xcol13.xc15.q)={vdd*(1-half)}
-+ v(xdut.xcol13.xc15.qb)={vdd*(1-(1-half))} v(xdut.xcol14.xc15.q)={vdd*half} v(xdut.xcol14.xc15.qb)={vdd*(1-half)}
++ v(xdut.xdo15.qb)={vdd*(1-half)} v(xdut.xcol15.xc0_q)={vdd*half} v(xdut.xcol15.xc0_qb)={vdd*(1-half)} v(xdut.xcol15.xc1_q)={vdd*(1-half)} v(xdut.xcol15.xc1_qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc2_q)={vdd*half}
++ v(xdut.xcol15.xc2_qb)={vdd*(1-half)} v(xdut.xcol15.xc3_q)={vdd*(1-half)} v(xdut.xcol15.xc3_qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc4_q)={vdd*half} v(xdut.xcol15.xc4_qb)={vdd*(1-half)} v(xdut.xcol15.xc5_q)={vdd*(1-half)}
++ v(xdut.xcol15.xc5_qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc6_q)={vdd*half} v(xdut.xcol15.xc6_qb)={vdd*(1-half)} v(xdut.xcol15.xc7_q)={vdd*(1-half)} v(xdut.xcol15.xc7_qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc8_q)={vdd*half}
++ v(xdut.xcol15.xc8_qb)={vdd*(1-half)} v(xdut.xcol15.xc9_q)={vdd*(1-half)} v(xdut.xcol15.xc9_qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc10_q)={vdd*half} v(xdut.xcol15.xc10_qb)={vdd*(1-half)} v(xdut.xcol15.xc11_q)={vdd*(1-half)}
++ v(xdut.xcol15.xc11_qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc12_q)={vdd*half} v(xdut.xcol15.xc12_qb)={vdd*(1-half)} v(xdut.xcol15.xc13_q)={vdd*(1-half)} v(xdut.xcol15.xc13_qb)={vdd*(1-(1-half))} v(xdut.xcol15.xc14_q)={vdd*half}
++ v(xdut.xcol15.xc14_qb)={vdd*(1-half)} v(xdut.xcol15.xc15_q)={vdd*(1-half)} v(xdut.xcol15.xc15_qb)={vdd*(1-(1-half))} v(xdut.xcol0.xc15_q)={vdd*half} v(xdut.xcol0.xc15_qb)={vdd*(1-half)} v(xdut.xcol1.xc15_q)={vdd*(1-half)}
++ v(xdut.xcol1.xc15_qb)={vdd*(1-(1-half))} v(xdut.xcol2.xc15_q)={vdd*half} v(xdut.xcol2.xc15_qb)={vdd*(1-half)} v(xdut.xcol3.xc15_q)={vdd*(1-half)} v(xdut.xcol3.xc15_qb)={vdd*(1-(1-half))} v(xdut.xcol4.xc15_q)={vdd*half}
++ v(xdut.xcol4.xc15_qb)={vdd*(1-half)} v(xdut.xcol5.xc15_q)={vdd*(1-half)} v(xdut.xcol5.xc15_qb)={vdd*(1-(1-half))} v(xdut.xcol6.xc15_q)={vdd*half} v(xdut.xcol6.xc15_qb)={vdd*(1-half)} v(xdut.xcol7.xc15_q)={vdd*(1-half)}
++ v(xdut.xcol7.xc15_qb)={vdd*(1-(1-half))} v(xdut.xcol8.xc15_q)={vdd*half} v(xdut.xcol8.xc15_qb)={vdd*(1-half)} v(xdut.xcol9.xc15_q)={vdd*(1-half)} v(xdut.xcol9.xc15_qb)={vdd*(1-(1-half))} v(xdut.xcol10.xc15_q)={vdd*half}
++ v(xdut.xcol10.xc15_qb)={vdd*(1-half)} v(xdut.xcol11.xc15_q)={vdd*(1-half)} v(xdut.xcol11.xc15_qb)={vdd*(1-(1-half))} v(xdut.xcol12.xc15_q)={vdd*half} v(xdut.xcol12.xc15_qb)={vdd*(1-half)} v(xdut.xcol13.xc15_q)={vdd*(1-half)}
++ v(xdut.xcol13.xc15_qb)={vdd*(1-(1-half))} v(xdut.xcol14.xc15_q)={vdd*half} v(xdut.xcol14.xc15_qb)={vdd*(1-half)}
 
 .save v(VDD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6)
 .save v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14)

@@ -6,8 +6,6 @@ Hokrel read bench
 .include spice/hokrel_dout.spice
 .include spice/hokrel_row_driver.spice
 .include spice/hokrel_predecode.spice
-.include spice/hokrel_column.spice
-.include spice/hokrel_column_load.spice
 .include spice/hokrel_replica.spice
 .include spice/hokrel_sense_timing.spice
 .include spice/hokrel_control.spice
@@ -156,17 +154,17 @@ VPIN_D15 DRV_D15 D15 0
 + v(xdut.xdo6.qb)={vdd} v(xdut.xdo7.qt)=0 v(xdut.xdo7.qb)={vdd} v(xdut.xdo8.qt)=0 v(xdut.xdo8.qb)={vdd} v(xdut.xdo9.qt)=0
 + v(xdut.xdo9.qb)={vdd} v(xdut.xdo10.qt)=0 v(xdut.xdo10.qb)={vdd} v(xdut.xdo11.qt)=0 v(xdut.xdo11.qb)={vdd} v(xdut.xdo12.qt)=0
 + v(xdut.xdo12.qb)={vdd} v(xdut.xdo13.qt)=0 v(xdut.xdo13.qb)={vdd} v(xdut.xdo14.qt)=0 v(xdut.xdo14.qb)={vdd} v(xdut.xdo15.qt)=0
-+ v(xdut.xdo15.qb)={vdd} v(xdut.xcol15.xc0.q)=0 v(xdut.xcol15.xc0.qb)={vdd} v(xdut.xcol15.xc1.q)=0 v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)=0
-+ v(xdut.xcol15.xc2.qb)={vdd} v(xdut.xcol15.xc3.q)=0 v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)=0 v(xdut.xcol15.xc4.qb)={vdd} v(xdut.xcol15.xc5.q)=0
-+ v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)=0 v(xdut.xcol15.xc6.qb)={vdd} v(xdut.xcol15.xc7.q)=0 v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)=0
-+ v(xdut.xcol15.xc8.qb)={vdd} v(xdut.xcol15.xc9.q)=0 v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)=0 v(xdut.xcol15.xc10.qb)={vdd} v(xdut.xcol15.xc11.q)=0
-+ v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)=0 v(xdut.xcol15.xc12.qb)={vdd} v(xdut.xcol15.xc13.q)=0 v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)=0
-+ v(xdut.xcol15.xc14.qb)={vdd} v(xdut.xcol15.xc15.q)=0 v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)=0 v(xdut.xcol0.xc15.qb)={vdd} v(xdut.xcol1.xc15.q)=0
-+ v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)=0 v(xdut.xcol2.xc15.qb)={vdd} v(xdut.xcol3.xc15.q)=0 v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)=0
-+ v(xdut.xcol4.xc15.qb)={vdd} v(xdut.xcol5.xc15.q)=0 v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)=0 v(xdut.xcol6.xc15.qb)={vdd} v(xdut.xcol7.xc15.q)=0
-+ v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)=0 v(xdut.xcol8.xc15.qb)={vdd} v(xdut.xcol9.xc15.q)=0 v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)=0
-+ v(xdut.xcol10.xc15.qb)={vdd} v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)=0 v(xdut.xcol12.xc15.qb)={vdd} v(xdut.xcol13.xc15.q)=0
-+ v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)=0 v(xdut.xcol14.xc15.qb)={vdd}
++ v(xdut.xdo15.qb)={vdd} v(xdut.xcol15.xc0_q)=0 v(xdut.xcol15.xc0_qb)={vdd} v(xdut.xcol15.xc1_q)=0 v(xdut.xcol15.xc1_qb)={vdd} v(xdut.xcol15.xc2_q)=0
++ v(xdut.xcol15.xc2_qb)={vdd} v(xdut.xcol15.xc3_q)=0 v(xdut.xcol15.xc3_qb)={vdd} v(xdut.xcol15.xc4_q)=0 v(xdut.xcol15.xc4_qb)={vdd} v(xdut.xcol15.xc5_q)=0
++ v(xdut.xcol15.xc5_qb)={vdd} v(xdut.xcol15.xc6_q)=0 v(xdut.xcol15.xc6_qb)={vdd} v(xdut.xcol15.xc7_q)=0 v(xdut.xcol15.xc7_qb)={vdd} v(xdut.xcol15.xc8_q)=0
++ v(xdut.xcol15.xc8_qb)={vdd} v(xdut.xcol15.xc9_q)=0 v(xdut.xcol15.xc9_qb)={vdd} v(xdut.xcol15.xc10_q)=0 v(xdut.xcol15.xc10_qb)={vdd} v(xdut.xcol15.xc11_q)=0
++ v(xdut.xcol15.xc11_qb)={vdd} v(xdut.xcol15.xc12_q)=0 v(xdut.xcol15.xc12_qb)={vdd} v(xdut.xcol15.xc13_q)=0 v(xdut.xcol15.xc13_qb)={vdd} v(xdut.xcol15.xc14_q)=0
++ v(xdut.xcol15.xc14_qb)={vdd} v(xdut.xcol15.xc15_q)=0 v(xdut.xcol15.xc15_qb)={vdd} v(xdut.xcol0.xc15_q)=0 v(xdut.xcol0.xc15_qb)={vdd} v(xdut.xcol1.xc15_q)=0
++ v(xdut.xcol1.xc15_qb)={vdd} v(xdut.xcol2.xc15_q)=0 v(xdut.xcol2.xc15_qb)={vdd} v(xdut.xcol3.xc15_q)=0 v(xdut.xcol3.xc15_qb)={vdd} v(xdut.xcol4.xc15_q)=0
++ v(xdut.xcol4.xc15_qb)={vdd} v(xdut.xcol5.xc15_q)=0 v(xdut.xcol5.xc15_qb)={vdd} v(xdut.xcol6.xc15_q)=0 v(xdut.xcol6.xc15_qb)={vdd} v(xdut.xcol7.xc15_q)=0
++ v(xdut.xcol7.xc15_qb)={vdd} v(xdut.xcol8.xc15_q)=0 v(xdut.xcol8.xc15_qb)={vdd} v(xdut.xcol9.xc15_q)=0 v(xdut.xcol9.xc15_qb)={vdd} v(xdut.xcol10.xc15_q)=0
++ v(xdut.xcol10.xc15_qb)={vdd} v(xdut.xcol11.xc15_q)=0 v(xdut.xcol11.xc15_qb)={vdd} v(xdut.xcol12.xc15_q)=0 v(xdut.xcol12.xc15_qb)={vdd} v(xdut.xcol13.xc15_q)=0
++ v(xdut.xcol13.xc15_qb)={vdd} v(xdut.xcol14.xc15_q)=0 v(xdut.xcol14.xc15_qb)={vdd}
 
 .save v(VDD) v(CLK) v(xdut.sae) v(xdut.rbl) v(xdut.xcol15.bl) v(xdut.xcol15.blb) v(xdut.st15) v(xdut.sc15)
 .save i(VDDS) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6)

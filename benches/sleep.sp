@@ -1,7 +1,6 @@
 * ==============================================================================
 * sleep.sp - whole-macro sleep current in DC
 * ==============================================================================
-.include spice/hokrel_column.spice
 .include spice/hokrel_dout.spice
 .include spice/hokrel_row_driver.spice
 .include spice/hokrel_predecode.spice
@@ -121,262 +120,262 @@ XDUT CLK CEN WEN A0 A1 A2 A3
 * pass fails (sf) the gmin steps leave every cell at its metastable point.
 
 * checkerboard, Q high (a stored 1) where column plus row is even
-.ic v(xdut.xcol0.xc0.q)={vdd}        v(xdut.xcol0.xc0.qb)=0
-.ic v(xdut.xcol0.xc1.q)=0            v(xdut.xcol0.xc1.qb)={vdd}
-.ic v(xdut.xcol0.xc2.q)={vdd}        v(xdut.xcol0.xc2.qb)=0
-.ic v(xdut.xcol0.xc3.q)=0            v(xdut.xcol0.xc3.qb)={vdd}
-.ic v(xdut.xcol0.xc4.q)={vdd}        v(xdut.xcol0.xc4.qb)=0
-.ic v(xdut.xcol0.xc5.q)=0            v(xdut.xcol0.xc5.qb)={vdd}
-.ic v(xdut.xcol0.xc6.q)={vdd}        v(xdut.xcol0.xc6.qb)=0
-.ic v(xdut.xcol0.xc7.q)=0            v(xdut.xcol0.xc7.qb)={vdd}
-.ic v(xdut.xcol0.xc8.q)={vdd}        v(xdut.xcol0.xc8.qb)=0
-.ic v(xdut.xcol0.xc9.q)=0            v(xdut.xcol0.xc9.qb)={vdd}
-.ic v(xdut.xcol0.xc10.q)={vdd}       v(xdut.xcol0.xc10.qb)=0
-.ic v(xdut.xcol0.xc11.q)=0           v(xdut.xcol0.xc11.qb)={vdd}
-.ic v(xdut.xcol0.xc12.q)={vdd}       v(xdut.xcol0.xc12.qb)=0
-.ic v(xdut.xcol0.xc13.q)=0           v(xdut.xcol0.xc13.qb)={vdd}
-.ic v(xdut.xcol0.xc14.q)={vdd}       v(xdut.xcol0.xc14.qb)=0
-.ic v(xdut.xcol0.xc15.q)=0           v(xdut.xcol0.xc15.qb)={vdd}
-.ic v(xdut.xcol1.xc0.q)=0            v(xdut.xcol1.xc0.qb)={vdd}
-.ic v(xdut.xcol1.xc1.q)={vdd}        v(xdut.xcol1.xc1.qb)=0
-.ic v(xdut.xcol1.xc2.q)=0            v(xdut.xcol1.xc2.qb)={vdd}
-.ic v(xdut.xcol1.xc3.q)={vdd}        v(xdut.xcol1.xc3.qb)=0
-.ic v(xdut.xcol1.xc4.q)=0            v(xdut.xcol1.xc4.qb)={vdd}
-.ic v(xdut.xcol1.xc5.q)={vdd}        v(xdut.xcol1.xc5.qb)=0
-.ic v(xdut.xcol1.xc6.q)=0            v(xdut.xcol1.xc6.qb)={vdd}
-.ic v(xdut.xcol1.xc7.q)={vdd}        v(xdut.xcol1.xc7.qb)=0
-.ic v(xdut.xcol1.xc8.q)=0            v(xdut.xcol1.xc8.qb)={vdd}
-.ic v(xdut.xcol1.xc9.q)={vdd}        v(xdut.xcol1.xc9.qb)=0
-.ic v(xdut.xcol1.xc10.q)=0           v(xdut.xcol1.xc10.qb)={vdd}
-.ic v(xdut.xcol1.xc11.q)={vdd}       v(xdut.xcol1.xc11.qb)=0
-.ic v(xdut.xcol1.xc12.q)=0           v(xdut.xcol1.xc12.qb)={vdd}
-.ic v(xdut.xcol1.xc13.q)={vdd}       v(xdut.xcol1.xc13.qb)=0
-.ic v(xdut.xcol1.xc14.q)=0           v(xdut.xcol1.xc14.qb)={vdd}
-.ic v(xdut.xcol1.xc15.q)={vdd}       v(xdut.xcol1.xc15.qb)=0
-.ic v(xdut.xcol2.xc0.q)={vdd}        v(xdut.xcol2.xc0.qb)=0
-.ic v(xdut.xcol2.xc1.q)=0            v(xdut.xcol2.xc1.qb)={vdd}
-.ic v(xdut.xcol2.xc2.q)={vdd}        v(xdut.xcol2.xc2.qb)=0
-.ic v(xdut.xcol2.xc3.q)=0            v(xdut.xcol2.xc3.qb)={vdd}
-.ic v(xdut.xcol2.xc4.q)={vdd}        v(xdut.xcol2.xc4.qb)=0
-.ic v(xdut.xcol2.xc5.q)=0            v(xdut.xcol2.xc5.qb)={vdd}
-.ic v(xdut.xcol2.xc6.q)={vdd}        v(xdut.xcol2.xc6.qb)=0
-.ic v(xdut.xcol2.xc7.q)=0            v(xdut.xcol2.xc7.qb)={vdd}
-.ic v(xdut.xcol2.xc8.q)={vdd}        v(xdut.xcol2.xc8.qb)=0
-.ic v(xdut.xcol2.xc9.q)=0            v(xdut.xcol2.xc9.qb)={vdd}
-.ic v(xdut.xcol2.xc10.q)={vdd}       v(xdut.xcol2.xc10.qb)=0
-.ic v(xdut.xcol2.xc11.q)=0           v(xdut.xcol2.xc11.qb)={vdd}
-.ic v(xdut.xcol2.xc12.q)={vdd}       v(xdut.xcol2.xc12.qb)=0
-.ic v(xdut.xcol2.xc13.q)=0           v(xdut.xcol2.xc13.qb)={vdd}
-.ic v(xdut.xcol2.xc14.q)={vdd}       v(xdut.xcol2.xc14.qb)=0
-.ic v(xdut.xcol2.xc15.q)=0           v(xdut.xcol2.xc15.qb)={vdd}
-.ic v(xdut.xcol3.xc0.q)=0            v(xdut.xcol3.xc0.qb)={vdd}
-.ic v(xdut.xcol3.xc1.q)={vdd}        v(xdut.xcol3.xc1.qb)=0
-.ic v(xdut.xcol3.xc2.q)=0            v(xdut.xcol3.xc2.qb)={vdd}
-.ic v(xdut.xcol3.xc3.q)={vdd}        v(xdut.xcol3.xc3.qb)=0
-.ic v(xdut.xcol3.xc4.q)=0            v(xdut.xcol3.xc4.qb)={vdd}
-.ic v(xdut.xcol3.xc5.q)={vdd}        v(xdut.xcol3.xc5.qb)=0
-.ic v(xdut.xcol3.xc6.q)=0            v(xdut.xcol3.xc6.qb)={vdd}
-.ic v(xdut.xcol3.xc7.q)={vdd}        v(xdut.xcol3.xc7.qb)=0
-.ic v(xdut.xcol3.xc8.q)=0            v(xdut.xcol3.xc8.qb)={vdd}
-.ic v(xdut.xcol3.xc9.q)={vdd}        v(xdut.xcol3.xc9.qb)=0
-.ic v(xdut.xcol3.xc10.q)=0           v(xdut.xcol3.xc10.qb)={vdd}
-.ic v(xdut.xcol3.xc11.q)={vdd}       v(xdut.xcol3.xc11.qb)=0
-.ic v(xdut.xcol3.xc12.q)=0           v(xdut.xcol3.xc12.qb)={vdd}
-.ic v(xdut.xcol3.xc13.q)={vdd}       v(xdut.xcol3.xc13.qb)=0
-.ic v(xdut.xcol3.xc14.q)=0           v(xdut.xcol3.xc14.qb)={vdd}
-.ic v(xdut.xcol3.xc15.q)={vdd}       v(xdut.xcol3.xc15.qb)=0
-.ic v(xdut.xcol4.xc0.q)={vdd}        v(xdut.xcol4.xc0.qb)=0
-.ic v(xdut.xcol4.xc1.q)=0            v(xdut.xcol4.xc1.qb)={vdd}
-.ic v(xdut.xcol4.xc2.q)={vdd}        v(xdut.xcol4.xc2.qb)=0
-.ic v(xdut.xcol4.xc3.q)=0            v(xdut.xcol4.xc3.qb)={vdd}
-.ic v(xdut.xcol4.xc4.q)={vdd}        v(xdut.xcol4.xc4.qb)=0
-.ic v(xdut.xcol4.xc5.q)=0            v(xdut.xcol4.xc5.qb)={vdd}
-.ic v(xdut.xcol4.xc6.q)={vdd}        v(xdut.xcol4.xc6.qb)=0
-.ic v(xdut.xcol4.xc7.q)=0            v(xdut.xcol4.xc7.qb)={vdd}
-.ic v(xdut.xcol4.xc8.q)={vdd}        v(xdut.xcol4.xc8.qb)=0
-.ic v(xdut.xcol4.xc9.q)=0            v(xdut.xcol4.xc9.qb)={vdd}
-.ic v(xdut.xcol4.xc10.q)={vdd}       v(xdut.xcol4.xc10.qb)=0
-.ic v(xdut.xcol4.xc11.q)=0           v(xdut.xcol4.xc11.qb)={vdd}
-.ic v(xdut.xcol4.xc12.q)={vdd}       v(xdut.xcol4.xc12.qb)=0
-.ic v(xdut.xcol4.xc13.q)=0           v(xdut.xcol4.xc13.qb)={vdd}
-.ic v(xdut.xcol4.xc14.q)={vdd}       v(xdut.xcol4.xc14.qb)=0
-.ic v(xdut.xcol4.xc15.q)=0           v(xdut.xcol4.xc15.qb)={vdd}
-.ic v(xdut.xcol5.xc0.q)=0            v(xdut.xcol5.xc0.qb)={vdd}
-.ic v(xdut.xcol5.xc1.q)={vdd}        v(xdut.xcol5.xc1.qb)=0
-.ic v(xdut.xcol5.xc2.q)=0            v(xdut.xcol5.xc2.qb)={vdd}
-.ic v(xdut.xcol5.xc3.q)={vdd}        v(xdut.xcol5.xc3.qb)=0
-.ic v(xdut.xcol5.xc4.q)=0            v(xdut.xcol5.xc4.qb)={vdd}
-.ic v(xdut.xcol5.xc5.q)={vdd}        v(xdut.xcol5.xc5.qb)=0
-.ic v(xdut.xcol5.xc6.q)=0            v(xdut.xcol5.xc6.qb)={vdd}
-.ic v(xdut.xcol5.xc7.q)={vdd}        v(xdut.xcol5.xc7.qb)=0
-.ic v(xdut.xcol5.xc8.q)=0            v(xdut.xcol5.xc8.qb)={vdd}
-.ic v(xdut.xcol5.xc9.q)={vdd}        v(xdut.xcol5.xc9.qb)=0
-.ic v(xdut.xcol5.xc10.q)=0           v(xdut.xcol5.xc10.qb)={vdd}
-.ic v(xdut.xcol5.xc11.q)={vdd}       v(xdut.xcol5.xc11.qb)=0
-.ic v(xdut.xcol5.xc12.q)=0           v(xdut.xcol5.xc12.qb)={vdd}
-.ic v(xdut.xcol5.xc13.q)={vdd}       v(xdut.xcol5.xc13.qb)=0
-.ic v(xdut.xcol5.xc14.q)=0           v(xdut.xcol5.xc14.qb)={vdd}
-.ic v(xdut.xcol5.xc15.q)={vdd}       v(xdut.xcol5.xc15.qb)=0
-.ic v(xdut.xcol6.xc0.q)={vdd}        v(xdut.xcol6.xc0.qb)=0
-.ic v(xdut.xcol6.xc1.q)=0            v(xdut.xcol6.xc1.qb)={vdd}
-.ic v(xdut.xcol6.xc2.q)={vdd}        v(xdut.xcol6.xc2.qb)=0
-.ic v(xdut.xcol6.xc3.q)=0            v(xdut.xcol6.xc3.qb)={vdd}
-.ic v(xdut.xcol6.xc4.q)={vdd}        v(xdut.xcol6.xc4.qb)=0
-.ic v(xdut.xcol6.xc5.q)=0            v(xdut.xcol6.xc5.qb)={vdd}
-.ic v(xdut.xcol6.xc6.q)={vdd}        v(xdut.xcol6.xc6.qb)=0
-.ic v(xdut.xcol6.xc7.q)=0            v(xdut.xcol6.xc7.qb)={vdd}
-.ic v(xdut.xcol6.xc8.q)={vdd}        v(xdut.xcol6.xc8.qb)=0
-.ic v(xdut.xcol6.xc9.q)=0            v(xdut.xcol6.xc9.qb)={vdd}
-.ic v(xdut.xcol6.xc10.q)={vdd}       v(xdut.xcol6.xc10.qb)=0
-.ic v(xdut.xcol6.xc11.q)=0           v(xdut.xcol6.xc11.qb)={vdd}
-.ic v(xdut.xcol6.xc12.q)={vdd}       v(xdut.xcol6.xc12.qb)=0
-.ic v(xdut.xcol6.xc13.q)=0           v(xdut.xcol6.xc13.qb)={vdd}
-.ic v(xdut.xcol6.xc14.q)={vdd}       v(xdut.xcol6.xc14.qb)=0
-.ic v(xdut.xcol6.xc15.q)=0           v(xdut.xcol6.xc15.qb)={vdd}
-.ic v(xdut.xcol7.xc0.q)=0            v(xdut.xcol7.xc0.qb)={vdd}
-.ic v(xdut.xcol7.xc1.q)={vdd}        v(xdut.xcol7.xc1.qb)=0
-.ic v(xdut.xcol7.xc2.q)=0            v(xdut.xcol7.xc2.qb)={vdd}
-.ic v(xdut.xcol7.xc3.q)={vdd}        v(xdut.xcol7.xc3.qb)=0
-.ic v(xdut.xcol7.xc4.q)=0            v(xdut.xcol7.xc4.qb)={vdd}
-.ic v(xdut.xcol7.xc5.q)={vdd}        v(xdut.xcol7.xc5.qb)=0
-.ic v(xdut.xcol7.xc6.q)=0            v(xdut.xcol7.xc6.qb)={vdd}
-.ic v(xdut.xcol7.xc7.q)={vdd}        v(xdut.xcol7.xc7.qb)=0
-.ic v(xdut.xcol7.xc8.q)=0            v(xdut.xcol7.xc8.qb)={vdd}
-.ic v(xdut.xcol7.xc9.q)={vdd}        v(xdut.xcol7.xc9.qb)=0
-.ic v(xdut.xcol7.xc10.q)=0           v(xdut.xcol7.xc10.qb)={vdd}
-.ic v(xdut.xcol7.xc11.q)={vdd}       v(xdut.xcol7.xc11.qb)=0
-.ic v(xdut.xcol7.xc12.q)=0           v(xdut.xcol7.xc12.qb)={vdd}
-.ic v(xdut.xcol7.xc13.q)={vdd}       v(xdut.xcol7.xc13.qb)=0
-.ic v(xdut.xcol7.xc14.q)=0           v(xdut.xcol7.xc14.qb)={vdd}
-.ic v(xdut.xcol7.xc15.q)={vdd}       v(xdut.xcol7.xc15.qb)=0
-.ic v(xdut.xcol8.xc0.q)={vdd}        v(xdut.xcol8.xc0.qb)=0
-.ic v(xdut.xcol8.xc1.q)=0            v(xdut.xcol8.xc1.qb)={vdd}
-.ic v(xdut.xcol8.xc2.q)={vdd}        v(xdut.xcol8.xc2.qb)=0
-.ic v(xdut.xcol8.xc3.q)=0            v(xdut.xcol8.xc3.qb)={vdd}
-.ic v(xdut.xcol8.xc4.q)={vdd}        v(xdut.xcol8.xc4.qb)=0
-.ic v(xdut.xcol8.xc5.q)=0            v(xdut.xcol8.xc5.qb)={vdd}
-.ic v(xdut.xcol8.xc6.q)={vdd}        v(xdut.xcol8.xc6.qb)=0
-.ic v(xdut.xcol8.xc7.q)=0            v(xdut.xcol8.xc7.qb)={vdd}
-.ic v(xdut.xcol8.xc8.q)={vdd}        v(xdut.xcol8.xc8.qb)=0
-.ic v(xdut.xcol8.xc9.q)=0            v(xdut.xcol8.xc9.qb)={vdd}
-.ic v(xdut.xcol8.xc10.q)={vdd}       v(xdut.xcol8.xc10.qb)=0
-.ic v(xdut.xcol8.xc11.q)=0           v(xdut.xcol8.xc11.qb)={vdd}
-.ic v(xdut.xcol8.xc12.q)={vdd}       v(xdut.xcol8.xc12.qb)=0
-.ic v(xdut.xcol8.xc13.q)=0           v(xdut.xcol8.xc13.qb)={vdd}
-.ic v(xdut.xcol8.xc14.q)={vdd}       v(xdut.xcol8.xc14.qb)=0
-.ic v(xdut.xcol8.xc15.q)=0           v(xdut.xcol8.xc15.qb)={vdd}
-.ic v(xdut.xcol9.xc0.q)=0            v(xdut.xcol9.xc0.qb)={vdd}
-.ic v(xdut.xcol9.xc1.q)={vdd}        v(xdut.xcol9.xc1.qb)=0
-.ic v(xdut.xcol9.xc2.q)=0            v(xdut.xcol9.xc2.qb)={vdd}
-.ic v(xdut.xcol9.xc3.q)={vdd}        v(xdut.xcol9.xc3.qb)=0
-.ic v(xdut.xcol9.xc4.q)=0            v(xdut.xcol9.xc4.qb)={vdd}
-.ic v(xdut.xcol9.xc5.q)={vdd}        v(xdut.xcol9.xc5.qb)=0
-.ic v(xdut.xcol9.xc6.q)=0            v(xdut.xcol9.xc6.qb)={vdd}
-.ic v(xdut.xcol9.xc7.q)={vdd}        v(xdut.xcol9.xc7.qb)=0
-.ic v(xdut.xcol9.xc8.q)=0            v(xdut.xcol9.xc8.qb)={vdd}
-.ic v(xdut.xcol9.xc9.q)={vdd}        v(xdut.xcol9.xc9.qb)=0
-.ic v(xdut.xcol9.xc10.q)=0           v(xdut.xcol9.xc10.qb)={vdd}
-.ic v(xdut.xcol9.xc11.q)={vdd}       v(xdut.xcol9.xc11.qb)=0
-.ic v(xdut.xcol9.xc12.q)=0           v(xdut.xcol9.xc12.qb)={vdd}
-.ic v(xdut.xcol9.xc13.q)={vdd}       v(xdut.xcol9.xc13.qb)=0
-.ic v(xdut.xcol9.xc14.q)=0           v(xdut.xcol9.xc14.qb)={vdd}
-.ic v(xdut.xcol9.xc15.q)={vdd}       v(xdut.xcol9.xc15.qb)=0
-.ic v(xdut.xcol10.xc0.q)={vdd}       v(xdut.xcol10.xc0.qb)=0
-.ic v(xdut.xcol10.xc1.q)=0           v(xdut.xcol10.xc1.qb)={vdd}
-.ic v(xdut.xcol10.xc2.q)={vdd}       v(xdut.xcol10.xc2.qb)=0
-.ic v(xdut.xcol10.xc3.q)=0           v(xdut.xcol10.xc3.qb)={vdd}
-.ic v(xdut.xcol10.xc4.q)={vdd}       v(xdut.xcol10.xc4.qb)=0
-.ic v(xdut.xcol10.xc5.q)=0           v(xdut.xcol10.xc5.qb)={vdd}
-.ic v(xdut.xcol10.xc6.q)={vdd}       v(xdut.xcol10.xc6.qb)=0
-.ic v(xdut.xcol10.xc7.q)=0           v(xdut.xcol10.xc7.qb)={vdd}
-.ic v(xdut.xcol10.xc8.q)={vdd}       v(xdut.xcol10.xc8.qb)=0
-.ic v(xdut.xcol10.xc9.q)=0           v(xdut.xcol10.xc9.qb)={vdd}
-.ic v(xdut.xcol10.xc10.q)={vdd}      v(xdut.xcol10.xc10.qb)=0
-.ic v(xdut.xcol10.xc11.q)=0          v(xdut.xcol10.xc11.qb)={vdd}
-.ic v(xdut.xcol10.xc12.q)={vdd}      v(xdut.xcol10.xc12.qb)=0
-.ic v(xdut.xcol10.xc13.q)=0          v(xdut.xcol10.xc13.qb)={vdd}
-.ic v(xdut.xcol10.xc14.q)={vdd}      v(xdut.xcol10.xc14.qb)=0
-.ic v(xdut.xcol10.xc15.q)=0          v(xdut.xcol10.xc15.qb)={vdd}
-.ic v(xdut.xcol11.xc0.q)=0           v(xdut.xcol11.xc0.qb)={vdd}
-.ic v(xdut.xcol11.xc1.q)={vdd}       v(xdut.xcol11.xc1.qb)=0
-.ic v(xdut.xcol11.xc2.q)=0           v(xdut.xcol11.xc2.qb)={vdd}
-.ic v(xdut.xcol11.xc3.q)={vdd}       v(xdut.xcol11.xc3.qb)=0
-.ic v(xdut.xcol11.xc4.q)=0           v(xdut.xcol11.xc4.qb)={vdd}
-.ic v(xdut.xcol11.xc5.q)={vdd}       v(xdut.xcol11.xc5.qb)=0
-.ic v(xdut.xcol11.xc6.q)=0           v(xdut.xcol11.xc6.qb)={vdd}
-.ic v(xdut.xcol11.xc7.q)={vdd}       v(xdut.xcol11.xc7.qb)=0
-.ic v(xdut.xcol11.xc8.q)=0           v(xdut.xcol11.xc8.qb)={vdd}
-.ic v(xdut.xcol11.xc9.q)={vdd}       v(xdut.xcol11.xc9.qb)=0
-.ic v(xdut.xcol11.xc10.q)=0          v(xdut.xcol11.xc10.qb)={vdd}
-.ic v(xdut.xcol11.xc11.q)={vdd}      v(xdut.xcol11.xc11.qb)=0
-.ic v(xdut.xcol11.xc12.q)=0          v(xdut.xcol11.xc12.qb)={vdd}
-.ic v(xdut.xcol11.xc13.q)={vdd}      v(xdut.xcol11.xc13.qb)=0
-.ic v(xdut.xcol11.xc14.q)=0          v(xdut.xcol11.xc14.qb)={vdd}
-.ic v(xdut.xcol11.xc15.q)={vdd}      v(xdut.xcol11.xc15.qb)=0
-.ic v(xdut.xcol12.xc0.q)={vdd}       v(xdut.xcol12.xc0.qb)=0
-.ic v(xdut.xcol12.xc1.q)=0           v(xdut.xcol12.xc1.qb)={vdd}
-.ic v(xdut.xcol12.xc2.q)={vdd}       v(xdut.xcol12.xc2.qb)=0
-.ic v(xdut.xcol12.xc3.q)=0           v(xdut.xcol12.xc3.qb)={vdd}
-.ic v(xdut.xcol12.xc4.q)={vdd}       v(xdut.xcol12.xc4.qb)=0
-.ic v(xdut.xcol12.xc5.q)=0           v(xdut.xcol12.xc5.qb)={vdd}
-.ic v(xdut.xcol12.xc6.q)={vdd}       v(xdut.xcol12.xc6.qb)=0
-.ic v(xdut.xcol12.xc7.q)=0           v(xdut.xcol12.xc7.qb)={vdd}
-.ic v(xdut.xcol12.xc8.q)={vdd}       v(xdut.xcol12.xc8.qb)=0
-.ic v(xdut.xcol12.xc9.q)=0           v(xdut.xcol12.xc9.qb)={vdd}
-.ic v(xdut.xcol12.xc10.q)={vdd}      v(xdut.xcol12.xc10.qb)=0
-.ic v(xdut.xcol12.xc11.q)=0          v(xdut.xcol12.xc11.qb)={vdd}
-.ic v(xdut.xcol12.xc12.q)={vdd}      v(xdut.xcol12.xc12.qb)=0
-.ic v(xdut.xcol12.xc13.q)=0          v(xdut.xcol12.xc13.qb)={vdd}
-.ic v(xdut.xcol12.xc14.q)={vdd}      v(xdut.xcol12.xc14.qb)=0
-.ic v(xdut.xcol12.xc15.q)=0          v(xdut.xcol12.xc15.qb)={vdd}
-.ic v(xdut.xcol13.xc0.q)=0           v(xdut.xcol13.xc0.qb)={vdd}
-.ic v(xdut.xcol13.xc1.q)={vdd}       v(xdut.xcol13.xc1.qb)=0
-.ic v(xdut.xcol13.xc2.q)=0           v(xdut.xcol13.xc2.qb)={vdd}
-.ic v(xdut.xcol13.xc3.q)={vdd}       v(xdut.xcol13.xc3.qb)=0
-.ic v(xdut.xcol13.xc4.q)=0           v(xdut.xcol13.xc4.qb)={vdd}
-.ic v(xdut.xcol13.xc5.q)={vdd}       v(xdut.xcol13.xc5.qb)=0
-.ic v(xdut.xcol13.xc6.q)=0           v(xdut.xcol13.xc6.qb)={vdd}
-.ic v(xdut.xcol13.xc7.q)={vdd}       v(xdut.xcol13.xc7.qb)=0
-.ic v(xdut.xcol13.xc8.q)=0           v(xdut.xcol13.xc8.qb)={vdd}
-.ic v(xdut.xcol13.xc9.q)={vdd}       v(xdut.xcol13.xc9.qb)=0
-.ic v(xdut.xcol13.xc10.q)=0          v(xdut.xcol13.xc10.qb)={vdd}
-.ic v(xdut.xcol13.xc11.q)={vdd}      v(xdut.xcol13.xc11.qb)=0
-.ic v(xdut.xcol13.xc12.q)=0          v(xdut.xcol13.xc12.qb)={vdd}
-.ic v(xdut.xcol13.xc13.q)={vdd}      v(xdut.xcol13.xc13.qb)=0
-.ic v(xdut.xcol13.xc14.q)=0          v(xdut.xcol13.xc14.qb)={vdd}
-.ic v(xdut.xcol13.xc15.q)={vdd}      v(xdut.xcol13.xc15.qb)=0
-.ic v(xdut.xcol14.xc0.q)={vdd}       v(xdut.xcol14.xc0.qb)=0
-.ic v(xdut.xcol14.xc1.q)=0           v(xdut.xcol14.xc1.qb)={vdd}
-.ic v(xdut.xcol14.xc2.q)={vdd}       v(xdut.xcol14.xc2.qb)=0
-.ic v(xdut.xcol14.xc3.q)=0           v(xdut.xcol14.xc3.qb)={vdd}
-.ic v(xdut.xcol14.xc4.q)={vdd}       v(xdut.xcol14.xc4.qb)=0
-.ic v(xdut.xcol14.xc5.q)=0           v(xdut.xcol14.xc5.qb)={vdd}
-.ic v(xdut.xcol14.xc6.q)={vdd}       v(xdut.xcol14.xc6.qb)=0
-.ic v(xdut.xcol14.xc7.q)=0           v(xdut.xcol14.xc7.qb)={vdd}
-.ic v(xdut.xcol14.xc8.q)={vdd}       v(xdut.xcol14.xc8.qb)=0
-.ic v(xdut.xcol14.xc9.q)=0           v(xdut.xcol14.xc9.qb)={vdd}
-.ic v(xdut.xcol14.xc10.q)={vdd}      v(xdut.xcol14.xc10.qb)=0
-.ic v(xdut.xcol14.xc11.q)=0          v(xdut.xcol14.xc11.qb)={vdd}
-.ic v(xdut.xcol14.xc12.q)={vdd}      v(xdut.xcol14.xc12.qb)=0
-.ic v(xdut.xcol14.xc13.q)=0          v(xdut.xcol14.xc13.qb)={vdd}
-.ic v(xdut.xcol14.xc14.q)={vdd}      v(xdut.xcol14.xc14.qb)=0
-.ic v(xdut.xcol14.xc15.q)=0          v(xdut.xcol14.xc15.qb)={vdd}
-.ic v(xdut.xcol15.xc0.q)=0           v(xdut.xcol15.xc0.qb)={vdd}
-.ic v(xdut.xcol15.xc1.q)={vdd}       v(xdut.xcol15.xc1.qb)=0
-.ic v(xdut.xcol15.xc2.q)=0           v(xdut.xcol15.xc2.qb)={vdd}
-.ic v(xdut.xcol15.xc3.q)={vdd}       v(xdut.xcol15.xc3.qb)=0
-.ic v(xdut.xcol15.xc4.q)=0           v(xdut.xcol15.xc4.qb)={vdd}
-.ic v(xdut.xcol15.xc5.q)={vdd}       v(xdut.xcol15.xc5.qb)=0
-.ic v(xdut.xcol15.xc6.q)=0           v(xdut.xcol15.xc6.qb)={vdd}
-.ic v(xdut.xcol15.xc7.q)={vdd}       v(xdut.xcol15.xc7.qb)=0
-.ic v(xdut.xcol15.xc8.q)=0           v(xdut.xcol15.xc8.qb)={vdd}
-.ic v(xdut.xcol15.xc9.q)={vdd}       v(xdut.xcol15.xc9.qb)=0
-.ic v(xdut.xcol15.xc10.q)=0          v(xdut.xcol15.xc10.qb)={vdd}
-.ic v(xdut.xcol15.xc11.q)={vdd}      v(xdut.xcol15.xc11.qb)=0
-.ic v(xdut.xcol15.xc12.q)=0          v(xdut.xcol15.xc12.qb)={vdd}
-.ic v(xdut.xcol15.xc13.q)={vdd}      v(xdut.xcol15.xc13.qb)=0
-.ic v(xdut.xcol15.xc14.q)=0          v(xdut.xcol15.xc14.qb)={vdd}
-.ic v(xdut.xcol15.xc15.q)={vdd}      v(xdut.xcol15.xc15.qb)=0
+.ic v(xdut.xcol0.xc0_q)={vdd}        v(xdut.xcol0.xc0_qb)=0
+.ic v(xdut.xcol0.xc1_q)=0            v(xdut.xcol0.xc1_qb)={vdd}
+.ic v(xdut.xcol0.xc2_q)={vdd}        v(xdut.xcol0.xc2_qb)=0
+.ic v(xdut.xcol0.xc3_q)=0            v(xdut.xcol0.xc3_qb)={vdd}
+.ic v(xdut.xcol0.xc4_q)={vdd}        v(xdut.xcol0.xc4_qb)=0
+.ic v(xdut.xcol0.xc5_q)=0            v(xdut.xcol0.xc5_qb)={vdd}
+.ic v(xdut.xcol0.xc6_q)={vdd}        v(xdut.xcol0.xc6_qb)=0
+.ic v(xdut.xcol0.xc7_q)=0            v(xdut.xcol0.xc7_qb)={vdd}
+.ic v(xdut.xcol0.xc8_q)={vdd}        v(xdut.xcol0.xc8_qb)=0
+.ic v(xdut.xcol0.xc9_q)=0            v(xdut.xcol0.xc9_qb)={vdd}
+.ic v(xdut.xcol0.xc10_q)={vdd}       v(xdut.xcol0.xc10_qb)=0
+.ic v(xdut.xcol0.xc11_q)=0           v(xdut.xcol0.xc11_qb)={vdd}
+.ic v(xdut.xcol0.xc12_q)={vdd}       v(xdut.xcol0.xc12_qb)=0
+.ic v(xdut.xcol0.xc13_q)=0           v(xdut.xcol0.xc13_qb)={vdd}
+.ic v(xdut.xcol0.xc14_q)={vdd}       v(xdut.xcol0.xc14_qb)=0
+.ic v(xdut.xcol0.xc15_q)=0           v(xdut.xcol0.xc15_qb)={vdd}
+.ic v(xdut.xcol1.xc0_q)=0            v(xdut.xcol1.xc0_qb)={vdd}
+.ic v(xdut.xcol1.xc1_q)={vdd}        v(xdut.xcol1.xc1_qb)=0
+.ic v(xdut.xcol1.xc2_q)=0            v(xdut.xcol1.xc2_qb)={vdd}
+.ic v(xdut.xcol1.xc3_q)={vdd}        v(xdut.xcol1.xc3_qb)=0
+.ic v(xdut.xcol1.xc4_q)=0            v(xdut.xcol1.xc4_qb)={vdd}
+.ic v(xdut.xcol1.xc5_q)={vdd}        v(xdut.xcol1.xc5_qb)=0
+.ic v(xdut.xcol1.xc6_q)=0            v(xdut.xcol1.xc6_qb)={vdd}
+.ic v(xdut.xcol1.xc7_q)={vdd}        v(xdut.xcol1.xc7_qb)=0
+.ic v(xdut.xcol1.xc8_q)=0            v(xdut.xcol1.xc8_qb)={vdd}
+.ic v(xdut.xcol1.xc9_q)={vdd}        v(xdut.xcol1.xc9_qb)=0
+.ic v(xdut.xcol1.xc10_q)=0           v(xdut.xcol1.xc10_qb)={vdd}
+.ic v(xdut.xcol1.xc11_q)={vdd}       v(xdut.xcol1.xc11_qb)=0
+.ic v(xdut.xcol1.xc12_q)=0           v(xdut.xcol1.xc12_qb)={vdd}
+.ic v(xdut.xcol1.xc13_q)={vdd}       v(xdut.xcol1.xc13_qb)=0
+.ic v(xdut.xcol1.xc14_q)=0           v(xdut.xcol1.xc14_qb)={vdd}
+.ic v(xdut.xcol1.xc15_q)={vdd}       v(xdut.xcol1.xc15_qb)=0
+.ic v(xdut.xcol2.xc0_q)={vdd}        v(xdut.xcol2.xc0_qb)=0
+.ic v(xdut.xcol2.xc1_q)=0            v(xdut.xcol2.xc1_qb)={vdd}
+.ic v(xdut.xcol2.xc2_q)={vdd}        v(xdut.xcol2.xc2_qb)=0
+.ic v(xdut.xcol2.xc3_q)=0            v(xdut.xcol2.xc3_qb)={vdd}
+.ic v(xdut.xcol2.xc4_q)={vdd}        v(xdut.xcol2.xc4_qb)=0
+.ic v(xdut.xcol2.xc5_q)=0            v(xdut.xcol2.xc5_qb)={vdd}
+.ic v(xdut.xcol2.xc6_q)={vdd}        v(xdut.xcol2.xc6_qb)=0
+.ic v(xdut.xcol2.xc7_q)=0            v(xdut.xcol2.xc7_qb)={vdd}
+.ic v(xdut.xcol2.xc8_q)={vdd}        v(xdut.xcol2.xc8_qb)=0
+.ic v(xdut.xcol2.xc9_q)=0            v(xdut.xcol2.xc9_qb)={vdd}
+.ic v(xdut.xcol2.xc10_q)={vdd}       v(xdut.xcol2.xc10_qb)=0
+.ic v(xdut.xcol2.xc11_q)=0           v(xdut.xcol2.xc11_qb)={vdd}
+.ic v(xdut.xcol2.xc12_q)={vdd}       v(xdut.xcol2.xc12_qb)=0
+.ic v(xdut.xcol2.xc13_q)=0           v(xdut.xcol2.xc13_qb)={vdd}
+.ic v(xdut.xcol2.xc14_q)={vdd}       v(xdut.xcol2.xc14_qb)=0
+.ic v(xdut.xcol2.xc15_q)=0           v(xdut.xcol2.xc15_qb)={vdd}
+.ic v(xdut.xcol3.xc0_q)=0            v(xdut.xcol3.xc0_qb)={vdd}
+.ic v(xdut.xcol3.xc1_q)={vdd}        v(xdut.xcol3.xc1_qb)=0
+.ic v(xdut.xcol3.xc2_q)=0            v(xdut.xcol3.xc2_qb)={vdd}
+.ic v(xdut.xcol3.xc3_q)={vdd}        v(xdut.xcol3.xc3_qb)=0
+.ic v(xdut.xcol3.xc4_q)=0            v(xdut.xcol3.xc4_qb)={vdd}
+.ic v(xdut.xcol3.xc5_q)={vdd}        v(xdut.xcol3.xc5_qb)=0
+.ic v(xdut.xcol3.xc6_q)=0            v(xdut.xcol3.xc6_qb)={vdd}
+.ic v(xdut.xcol3.xc7_q)={vdd}        v(xdut.xcol3.xc7_qb)=0
+.ic v(xdut.xcol3.xc8_q)=0            v(xdut.xcol3.xc8_qb)={vdd}
+.ic v(xdut.xcol3.xc9_q)={vdd}        v(xdut.xcol3.xc9_qb)=0
+.ic v(xdut.xcol3.xc10_q)=0           v(xdut.xcol3.xc10_qb)={vdd}
+.ic v(xdut.xcol3.xc11_q)={vdd}       v(xdut.xcol3.xc11_qb)=0
+.ic v(xdut.xcol3.xc12_q)=0           v(xdut.xcol3.xc12_qb)={vdd}
+.ic v(xdut.xcol3.xc13_q)={vdd}       v(xdut.xcol3.xc13_qb)=0
+.ic v(xdut.xcol3.xc14_q)=0           v(xdut.xcol3.xc14_qb)={vdd}
+.ic v(xdut.xcol3.xc15_q)={vdd}       v(xdut.xcol3.xc15_qb)=0
+.ic v(xdut.xcol4.xc0_q)={vdd}        v(xdut.xcol4.xc0_qb)=0
+.ic v(xdut.xcol4.xc1_q)=0            v(xdut.xcol4.xc1_qb)={vdd}
+.ic v(xdut.xcol4.xc2_q)={vdd}        v(xdut.xcol4.xc2_qb)=0
+.ic v(xdut.xcol4.xc3_q)=0            v(xdut.xcol4.xc3_qb)={vdd}
+.ic v(xdut.xcol4.xc4_q)={vdd}        v(xdut.xcol4.xc4_qb)=0
+.ic v(xdut.xcol4.xc5_q)=0            v(xdut.xcol4.xc5_qb)={vdd}
+.ic v(xdut.xcol4.xc6_q)={vdd}        v(xdut.xcol4.xc6_qb)=0
+.ic v(xdut.xcol4.xc7_q)=0            v(xdut.xcol4.xc7_qb)={vdd}
+.ic v(xdut.xcol4.xc8_q)={vdd}        v(xdut.xcol4.xc8_qb)=0
+.ic v(xdut.xcol4.xc9_q)=0            v(xdut.xcol4.xc9_qb)={vdd}
+.ic v(xdut.xcol4.xc10_q)={vdd}       v(xdut.xcol4.xc10_qb)=0
+.ic v(xdut.xcol4.xc11_q)=0           v(xdut.xcol4.xc11_qb)={vdd}
+.ic v(xdut.xcol4.xc12_q)={vdd}       v(xdut.xcol4.xc12_qb)=0
+.ic v(xdut.xcol4.xc13_q)=0           v(xdut.xcol4.xc13_qb)={vdd}
+.ic v(xdut.xcol4.xc14_q)={vdd}       v(xdut.xcol4.xc14_qb)=0
+.ic v(xdut.xcol4.xc15_q)=0           v(xdut.xcol4.xc15_qb)={vdd}
+.ic v(xdut.xcol5.xc0_q)=0            v(xdut.xcol5.xc0_qb)={vdd}
+.ic v(xdut.xcol5.xc1_q)={vdd}        v(xdut.xcol5.xc1_qb)=0
+.ic v(xdut.xcol5.xc2_q)=0            v(xdut.xcol5.xc2_qb)={vdd}
+.ic v(xdut.xcol5.xc3_q)={vdd}        v(xdut.xcol5.xc3_qb)=0
+.ic v(xdut.xcol5.xc4_q)=0            v(xdut.xcol5.xc4_qb)={vdd}
+.ic v(xdut.xcol5.xc5_q)={vdd}        v(xdut.xcol5.xc5_qb)=0
+.ic v(xdut.xcol5.xc6_q)=0            v(xdut.xcol5.xc6_qb)={vdd}
+.ic v(xdut.xcol5.xc7_q)={vdd}        v(xdut.xcol5.xc7_qb)=0
+.ic v(xdut.xcol5.xc8_q)=0            v(xdut.xcol5.xc8_qb)={vdd}
+.ic v(xdut.xcol5.xc9_q)={vdd}        v(xdut.xcol5.xc9_qb)=0
+.ic v(xdut.xcol5.xc10_q)=0           v(xdut.xcol5.xc10_qb)={vdd}
+.ic v(xdut.xcol5.xc11_q)={vdd}       v(xdut.xcol5.xc11_qb)=0
+.ic v(xdut.xcol5.xc12_q)=0           v(xdut.xcol5.xc12_qb)={vdd}
+.ic v(xdut.xcol5.xc13_q)={vdd}       v(xdut.xcol5.xc13_qb)=0
+.ic v(xdut.xcol5.xc14_q)=0           v(xdut.xcol5.xc14_qb)={vdd}
+.ic v(xdut.xcol5.xc15_q)={vdd}       v(xdut.xcol5.xc15_qb)=0
+.ic v(xdut.xcol6.xc0_q)={vdd}        v(xdut.xcol6.xc0_qb)=0
+.ic v(xdut.xcol6.xc1_q)=0            v(xdut.xcol6.xc1_qb)={vdd}
+.ic v(xdut.xcol6.xc2_q)={vdd}        v(xdut.xcol6.xc2_qb)=0
+.ic v(xdut.xcol6.xc3_q)=0            v(xdut.xcol6.xc3_qb)={vdd}
+.ic v(xdut.xcol6.xc4_q)={vdd}        v(xdut.xcol6.xc4_qb)=0
+.ic v(xdut.xcol6.xc5_q)=0            v(xdut.xcol6.xc5_qb)={vdd}
+.ic v(xdut.xcol6.xc6_q)={vdd}        v(xdut.xcol6.xc6_qb)=0
+.ic v(xdut.xcol6.xc7_q)=0            v(xdut.xcol6.xc7_qb)={vdd}
+.ic v(xdut.xcol6.xc8_q)={vdd}        v(xdut.xcol6.xc8_qb)=0
+.ic v(xdut.xcol6.xc9_q)=0            v(xdut.xcol6.xc9_qb)={vdd}
+.ic v(xdut.xcol6.xc10_q)={vdd}       v(xdut.xcol6.xc10_qb)=0
+.ic v(xdut.xcol6.xc11_q)=0           v(xdut.xcol6.xc11_qb)={vdd}
+.ic v(xdut.xcol6.xc12_q)={vdd}       v(xdut.xcol6.xc12_qb)=0
+.ic v(xdut.xcol6.xc13_q)=0           v(xdut.xcol6.xc13_qb)={vdd}
+.ic v(xdut.xcol6.xc14_q)={vdd}       v(xdut.xcol6.xc14_qb)=0
+.ic v(xdut.xcol6.xc15_q)=0           v(xdut.xcol6.xc15_qb)={vdd}
+.ic v(xdut.xcol7.xc0_q)=0            v(xdut.xcol7.xc0_qb)={vdd}
+.ic v(xdut.xcol7.xc1_q)={vdd}        v(xdut.xcol7.xc1_qb)=0
+.ic v(xdut.xcol7.xc2_q)=0            v(xdut.xcol7.xc2_qb)={vdd}
+.ic v(xdut.xcol7.xc3_q)={vdd}        v(xdut.xcol7.xc3_qb)=0
+.ic v(xdut.xcol7.xc4_q)=0            v(xdut.xcol7.xc4_qb)={vdd}
+.ic v(xdut.xcol7.xc5_q)={vdd}        v(xdut.xcol7.xc5_qb)=0
+.ic v(xdut.xcol7.xc6_q)=0            v(xdut.xcol7.xc6_qb)={vdd}
+.ic v(xdut.xcol7.xc7_q)={vdd}        v(xdut.xcol7.xc7_qb)=0
+.ic v(xdut.xcol7.xc8_q)=0            v(xdut.xcol7.xc8_qb)={vdd}
+.ic v(xdut.xcol7.xc9_q)={vdd}        v(xdut.xcol7.xc9_qb)=0
+.ic v(xdut.xcol7.xc10_q)=0           v(xdut.xcol7.xc10_qb)={vdd}
+.ic v(xdut.xcol7.xc11_q)={vdd}       v(xdut.xcol7.xc11_qb)=0
+.ic v(xdut.xcol7.xc12_q)=0           v(xdut.xcol7.xc12_qb)={vdd}
+.ic v(xdut.xcol7.xc13_q)={vdd}       v(xdut.xcol7.xc13_qb)=0
+.ic v(xdut.xcol7.xc14_q)=0           v(xdut.xcol7.xc14_qb)={vdd}
+.ic v(xdut.xcol7.xc15_q)={vdd}       v(xdut.xcol7.xc15_qb)=0
+.ic v(xdut.xcol8.xc0_q)={vdd}        v(xdut.xcol8.xc0_qb)=0
+.ic v(xdut.xcol8.xc1_q)=0            v(xdut.xcol8.xc1_qb)={vdd}
+.ic v(xdut.xcol8.xc2_q)={vdd}        v(xdut.xcol8.xc2_qb)=0
+.ic v(xdut.xcol8.xc3_q)=0            v(xdut.xcol8.xc3_qb)={vdd}
+.ic v(xdut.xcol8.xc4_q)={vdd}        v(xdut.xcol8.xc4_qb)=0
+.ic v(xdut.xcol8.xc5_q)=0            v(xdut.xcol8.xc5_qb)={vdd}
+.ic v(xdut.xcol8.xc6_q)={vdd}        v(xdut.xcol8.xc6_qb)=0
+.ic v(xdut.xcol8.xc7_q)=0            v(xdut.xcol8.xc7_qb)={vdd}
+.ic v(xdut.xcol8.xc8_q)={vdd}        v(xdut.xcol8.xc8_qb)=0
+.ic v(xdut.xcol8.xc9_q)=0            v(xdut.xcol8.xc9_qb)={vdd}
+.ic v(xdut.xcol8.xc10_q)={vdd}       v(xdut.xcol8.xc10_qb)=0
+.ic v(xdut.xcol8.xc11_q)=0           v(xdut.xcol8.xc11_qb)={vdd}
+.ic v(xdut.xcol8.xc12_q)={vdd}       v(xdut.xcol8.xc12_qb)=0
+.ic v(xdut.xcol8.xc13_q)=0           v(xdut.xcol8.xc13_qb)={vdd}
+.ic v(xdut.xcol8.xc14_q)={vdd}       v(xdut.xcol8.xc14_qb)=0
+.ic v(xdut.xcol8.xc15_q)=0           v(xdut.xcol8.xc15_qb)={vdd}
+.ic v(xdut.xcol9.xc0_q)=0            v(xdut.xcol9.xc0_qb)={vdd}
+.ic v(xdut.xcol9.xc1_q)={vdd}        v(xdut.xcol9.xc1_qb)=0
+.ic v(xdut.xcol9.xc2_q)=0            v(xdut.xcol9.xc2_qb)={vdd}
+.ic v(xdut.xcol9.xc3_q)={vdd}        v(xdut.xcol9.xc3_qb)=0
+.ic v(xdut.xcol9.xc4_q)=0            v(xdut.xcol9.xc4_qb)={vdd}
+.ic v(xdut.xcol9.xc5_q)={vdd}        v(xdut.xcol9.xc5_qb)=0
+.ic v(xdut.xcol9.xc6_q)=0            v(xdut.xcol9.xc6_qb)={vdd}
+.ic v(xdut.xcol9.xc7_q)={vdd}        v(xdut.xcol9.xc7_qb)=0
+.ic v(xdut.xcol9.xc8_q)=0            v(xdut.xcol9.xc8_qb)={vdd}
+.ic v(xdut.xcol9.xc9_q)={vdd}        v(xdut.xcol9.xc9_qb)=0
+.ic v(xdut.xcol9.xc10_q)=0           v(xdut.xcol9.xc10_qb)={vdd}
+.ic v(xdut.xcol9.xc11_q)={vdd}       v(xdut.xcol9.xc11_qb)=0
+.ic v(xdut.xcol9.xc12_q)=0           v(xdut.xcol9.xc12_qb)={vdd}
+.ic v(xdut.xcol9.xc13_q)={vdd}       v(xdut.xcol9.xc13_qb)=0
+.ic v(xdut.xcol9.xc14_q)=0           v(xdut.xcol9.xc14_qb)={vdd}
+.ic v(xdut.xcol9.xc15_q)={vdd}       v(xdut.xcol9.xc15_qb)=0
+.ic v(xdut.xcol10.xc0_q)={vdd}       v(xdut.xcol10.xc0_qb)=0
+.ic v(xdut.xcol10.xc1_q)=0           v(xdut.xcol10.xc1_qb)={vdd}
+.ic v(xdut.xcol10.xc2_q)={vdd}       v(xdut.xcol10.xc2_qb)=0
+.ic v(xdut.xcol10.xc3_q)=0           v(xdut.xcol10.xc3_qb)={vdd}
+.ic v(xdut.xcol10.xc4_q)={vdd}       v(xdut.xcol10.xc4_qb)=0
+.ic v(xdut.xcol10.xc5_q)=0           v(xdut.xcol10.xc5_qb)={vdd}
+.ic v(xdut.xcol10.xc6_q)={vdd}       v(xdut.xcol10.xc6_qb)=0
+.ic v(xdut.xcol10.xc7_q)=0           v(xdut.xcol10.xc7_qb)={vdd}
+.ic v(xdut.xcol10.xc8_q)={vdd}       v(xdut.xcol10.xc8_qb)=0
+.ic v(xdut.xcol10.xc9_q)=0           v(xdut.xcol10.xc9_qb)={vdd}
+.ic v(xdut.xcol10.xc10_q)={vdd}      v(xdut.xcol10.xc10_qb)=0
+.ic v(xdut.xcol10.xc11_q)=0          v(xdut.xcol10.xc11_qb)={vdd}
+.ic v(xdut.xcol10.xc12_q)={vdd}      v(xdut.xcol10.xc12_qb)=0
+.ic v(xdut.xcol10.xc13_q)=0          v(xdut.xcol10.xc13_qb)={vdd}
+.ic v(xdut.xcol10.xc14_q)={vdd}      v(xdut.xcol10.xc14_qb)=0
+.ic v(xdut.xcol10.xc15_q)=0          v(xdut.xcol10.xc15_qb)={vdd}
+.ic v(xdut.xcol11.xc0_q)=0           v(xdut.xcol11.xc0_qb)={vdd}
+.ic v(xdut.xcol11.xc1_q)={vdd}       v(xdut.xcol11.xc1_qb)=0
+.ic v(xdut.xcol11.xc2_q)=0           v(xdut.xcol11.xc2_qb)={vdd}
+.ic v(xdut.xcol11.xc3_q)={vdd}       v(xdut.xcol11.xc3_qb)=0
+.ic v(xdut.xcol11.xc4_q)=0           v(xdut.xcol11.xc4_qb)={vdd}
+.ic v(xdut.xcol11.xc5_q)={vdd}       v(xdut.xcol11.xc5_qb)=0
+.ic v(xdut.xcol11.xc6_q)=0           v(xdut.xcol11.xc6_qb)={vdd}
+.ic v(xdut.xcol11.xc7_q)={vdd}       v(xdut.xcol11.xc7_qb)=0
+.ic v(xdut.xcol11.xc8_q)=0           v(xdut.xcol11.xc8_qb)={vdd}
+.ic v(xdut.xcol11.xc9_q)={vdd}       v(xdut.xcol11.xc9_qb)=0
+.ic v(xdut.xcol11.xc10_q)=0          v(xdut.xcol11.xc10_qb)={vdd}
+.ic v(xdut.xcol11.xc11_q)={vdd}      v(xdut.xcol11.xc11_qb)=0
+.ic v(xdut.xcol11.xc12_q)=0          v(xdut.xcol11.xc12_qb)={vdd}
+.ic v(xdut.xcol11.xc13_q)={vdd}      v(xdut.xcol11.xc13_qb)=0
+.ic v(xdut.xcol11.xc14_q)=0          v(xdut.xcol11.xc14_qb)={vdd}
+.ic v(xdut.xcol11.xc15_q)={vdd}      v(xdut.xcol11.xc15_qb)=0
+.ic v(xdut.xcol12.xc0_q)={vdd}       v(xdut.xcol12.xc0_qb)=0
+.ic v(xdut.xcol12.xc1_q)=0           v(xdut.xcol12.xc1_qb)={vdd}
+.ic v(xdut.xcol12.xc2_q)={vdd}       v(xdut.xcol12.xc2_qb)=0
+.ic v(xdut.xcol12.xc3_q)=0           v(xdut.xcol12.xc3_qb)={vdd}
+.ic v(xdut.xcol12.xc4_q)={vdd}       v(xdut.xcol12.xc4_qb)=0
+.ic v(xdut.xcol12.xc5_q)=0           v(xdut.xcol12.xc5_qb)={vdd}
+.ic v(xdut.xcol12.xc6_q)={vdd}       v(xdut.xcol12.xc6_qb)=0
+.ic v(xdut.xcol12.xc7_q)=0           v(xdut.xcol12.xc7_qb)={vdd}
+.ic v(xdut.xcol12.xc8_q)={vdd}       v(xdut.xcol12.xc8_qb)=0
+.ic v(xdut.xcol12.xc9_q)=0           v(xdut.xcol12.xc9_qb)={vdd}
+.ic v(xdut.xcol12.xc10_q)={vdd}      v(xdut.xcol12.xc10_qb)=0
+.ic v(xdut.xcol12.xc11_q)=0          v(xdut.xcol12.xc11_qb)={vdd}
+.ic v(xdut.xcol12.xc12_q)={vdd}      v(xdut.xcol12.xc12_qb)=0
+.ic v(xdut.xcol12.xc13_q)=0          v(xdut.xcol12.xc13_qb)={vdd}
+.ic v(xdut.xcol12.xc14_q)={vdd}      v(xdut.xcol12.xc14_qb)=0
+.ic v(xdut.xcol12.xc15_q)=0          v(xdut.xcol12.xc15_qb)={vdd}
+.ic v(xdut.xcol13.xc0_q)=0           v(xdut.xcol13.xc0_qb)={vdd}
+.ic v(xdut.xcol13.xc1_q)={vdd}       v(xdut.xcol13.xc1_qb)=0
+.ic v(xdut.xcol13.xc2_q)=0           v(xdut.xcol13.xc2_qb)={vdd}
+.ic v(xdut.xcol13.xc3_q)={vdd}       v(xdut.xcol13.xc3_qb)=0
+.ic v(xdut.xcol13.xc4_q)=0           v(xdut.xcol13.xc4_qb)={vdd}
+.ic v(xdut.xcol13.xc5_q)={vdd}       v(xdut.xcol13.xc5_qb)=0
+.ic v(xdut.xcol13.xc6_q)=0           v(xdut.xcol13.xc6_qb)={vdd}
+.ic v(xdut.xcol13.xc7_q)={vdd}       v(xdut.xcol13.xc7_qb)=0
+.ic v(xdut.xcol13.xc8_q)=0           v(xdut.xcol13.xc8_qb)={vdd}
+.ic v(xdut.xcol13.xc9_q)={vdd}       v(xdut.xcol13.xc9_qb)=0
+.ic v(xdut.xcol13.xc10_q)=0          v(xdut.xcol13.xc10_qb)={vdd}
+.ic v(xdut.xcol13.xc11_q)={vdd}      v(xdut.xcol13.xc11_qb)=0
+.ic v(xdut.xcol13.xc12_q)=0          v(xdut.xcol13.xc12_qb)={vdd}
+.ic v(xdut.xcol13.xc13_q)={vdd}      v(xdut.xcol13.xc13_qb)=0
+.ic v(xdut.xcol13.xc14_q)=0          v(xdut.xcol13.xc14_qb)={vdd}
+.ic v(xdut.xcol13.xc15_q)={vdd}      v(xdut.xcol13.xc15_qb)=0
+.ic v(xdut.xcol14.xc0_q)={vdd}       v(xdut.xcol14.xc0_qb)=0
+.ic v(xdut.xcol14.xc1_q)=0           v(xdut.xcol14.xc1_qb)={vdd}
+.ic v(xdut.xcol14.xc2_q)={vdd}       v(xdut.xcol14.xc2_qb)=0
+.ic v(xdut.xcol14.xc3_q)=0           v(xdut.xcol14.xc3_qb)={vdd}
+.ic v(xdut.xcol14.xc4_q)={vdd}       v(xdut.xcol14.xc4_qb)=0
+.ic v(xdut.xcol14.xc5_q)=0           v(xdut.xcol14.xc5_qb)={vdd}
+.ic v(xdut.xcol14.xc6_q)={vdd}       v(xdut.xcol14.xc6_qb)=0
+.ic v(xdut.xcol14.xc7_q)=0           v(xdut.xcol14.xc7_qb)={vdd}
+.ic v(xdut.xcol14.xc8_q)={vdd}       v(xdut.xcol14.xc8_qb)=0
+.ic v(xdut.xcol14.xc9_q)=0           v(xdut.xcol14.xc9_qb)={vdd}
+.ic v(xdut.xcol14.xc10_q)={vdd}      v(xdut.xcol14.xc10_qb)=0
+.ic v(xdut.xcol14.xc11_q)=0          v(xdut.xcol14.xc11_qb)={vdd}
+.ic v(xdut.xcol14.xc12_q)={vdd}      v(xdut.xcol14.xc12_qb)=0
+.ic v(xdut.xcol14.xc13_q)=0          v(xdut.xcol14.xc13_qb)={vdd}
+.ic v(xdut.xcol14.xc14_q)={vdd}      v(xdut.xcol14.xc14_qb)=0
+.ic v(xdut.xcol14.xc15_q)=0          v(xdut.xcol14.xc15_qb)={vdd}
+.ic v(xdut.xcol15.xc0_q)=0           v(xdut.xcol15.xc0_qb)={vdd}
+.ic v(xdut.xcol15.xc1_q)={vdd}       v(xdut.xcol15.xc1_qb)=0
+.ic v(xdut.xcol15.xc2_q)=0           v(xdut.xcol15.xc2_qb)={vdd}
+.ic v(xdut.xcol15.xc3_q)={vdd}       v(xdut.xcol15.xc3_qb)=0
+.ic v(xdut.xcol15.xc4_q)=0           v(xdut.xcol15.xc4_qb)={vdd}
+.ic v(xdut.xcol15.xc5_q)={vdd}       v(xdut.xcol15.xc5_qb)=0
+.ic v(xdut.xcol15.xc6_q)=0           v(xdut.xcol15.xc6_qb)={vdd}
+.ic v(xdut.xcol15.xc7_q)={vdd}       v(xdut.xcol15.xc7_qb)=0
+.ic v(xdut.xcol15.xc8_q)=0           v(xdut.xcol15.xc8_qb)={vdd}
+.ic v(xdut.xcol15.xc9_q)={vdd}       v(xdut.xcol15.xc9_qb)=0
+.ic v(xdut.xcol15.xc10_q)=0          v(xdut.xcol15.xc10_qb)={vdd}
+.ic v(xdut.xcol15.xc11_q)={vdd}      v(xdut.xcol15.xc11_qb)=0
+.ic v(xdut.xcol15.xc12_q)=0          v(xdut.xcol15.xc12_qb)={vdd}
+.ic v(xdut.xcol15.xc13_q)={vdd}      v(xdut.xcol15.xc13_qb)=0
+.ic v(xdut.xcol15.xc14_q)=0          v(xdut.xcol15.xc14_qb)={vdd}
+.ic v(xdut.xcol15.xc15_q)={vdd}      v(xdut.xcol15.xc15_qb)=0
 
 * header latches, asleep
 .ic v(xdut.xhdr.slq)={vdd}  v(xdut.xhdr.slqb)=0

@@ -6,8 +6,6 @@ Hokrel sleep read bench
 .include spice/hokrel_dout.spice
 .include spice/hokrel_row_driver.spice
 .include spice/hokrel_predecode.spice
-.include spice/hokrel_column.spice
-.include spice/hokrel_column_load.spice
 .include spice/hokrel_replica.spice
 .include spice/hokrel_sense_timing.spice
 .include spice/hokrel_control.spice
@@ -136,17 +134,17 @@ XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
 + v(xdut.xdo6.qb)={vdd} v(xdut.xdo7.qt)={vdd} v(xdut.xdo7.qb)=0 v(xdut.xdo8.qt)=0 v(xdut.xdo8.qb)={vdd} v(xdut.xdo9.qt)={vdd}
 + v(xdut.xdo9.qb)=0 v(xdut.xdo10.qt)=0 v(xdut.xdo10.qb)={vdd} v(xdut.xdo11.qt)={vdd} v(xdut.xdo11.qb)=0 v(xdut.xdo12.qt)=0
 + v(xdut.xdo12.qb)={vdd} v(xdut.xdo13.qt)={vdd} v(xdut.xdo13.qb)=0 v(xdut.xdo14.qt)=0 v(xdut.xdo14.qb)={vdd} v(xdut.xdo15.qt)={vdd}
-+ v(xdut.xdo15.qb)=0 v(xdut.xcol15.xc0.q)={vdd} v(xdut.xcol15.xc0.qb)=0 v(xdut.xcol15.xc1.q)=0 v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)={vdd}
-+ v(xdut.xcol15.xc2.qb)=0 v(xdut.xcol15.xc3.q)=0 v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)={vdd} v(xdut.xcol15.xc4.qb)=0 v(xdut.xcol15.xc5.q)=0
-+ v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)={vdd} v(xdut.xcol15.xc6.qb)=0 v(xdut.xcol15.xc7.q)=0 v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)={vdd}
-+ v(xdut.xcol15.xc8.qb)=0 v(xdut.xcol15.xc9.q)=0 v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)={vdd} v(xdut.xcol15.xc10.qb)=0 v(xdut.xcol15.xc11.q)=0
-+ v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)={vdd} v(xdut.xcol15.xc12.qb)=0 v(xdut.xcol15.xc13.q)=0 v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)={vdd}
-+ v(xdut.xcol15.xc14.qb)=0 v(xdut.xcol15.xc15.q)=0 v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)={vdd} v(xdut.xcol0.xc15.qb)=0 v(xdut.xcol1.xc15.q)=0
-+ v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)={vdd} v(xdut.xcol2.xc15.qb)=0 v(xdut.xcol3.xc15.q)=0 v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)={vdd}
-+ v(xdut.xcol4.xc15.qb)=0 v(xdut.xcol5.xc15.q)=0 v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)={vdd} v(xdut.xcol6.xc15.qb)=0 v(xdut.xcol7.xc15.q)=0
-+ v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)={vdd} v(xdut.xcol8.xc15.qb)=0 v(xdut.xcol9.xc15.q)=0 v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)={vdd}
-+ v(xdut.xcol10.xc15.qb)=0 v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)={vdd} v(xdut.xcol12.xc15.qb)=0 v(xdut.xcol13.xc15.q)=0
-+ v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)={vdd} v(xdut.xcol14.xc15.qb)=0
++ v(xdut.xdo15.qb)=0 v(xdut.xcol15.xc0_q)={vdd} v(xdut.xcol15.xc0_qb)=0 v(xdut.xcol15.xc1_q)=0 v(xdut.xcol15.xc1_qb)={vdd} v(xdut.xcol15.xc2_q)={vdd}
++ v(xdut.xcol15.xc2_qb)=0 v(xdut.xcol15.xc3_q)=0 v(xdut.xcol15.xc3_qb)={vdd} v(xdut.xcol15.xc4_q)={vdd} v(xdut.xcol15.xc4_qb)=0 v(xdut.xcol15.xc5_q)=0
++ v(xdut.xcol15.xc5_qb)={vdd} v(xdut.xcol15.xc6_q)={vdd} v(xdut.xcol15.xc6_qb)=0 v(xdut.xcol15.xc7_q)=0 v(xdut.xcol15.xc7_qb)={vdd} v(xdut.xcol15.xc8_q)={vdd}
++ v(xdut.xcol15.xc8_qb)=0 v(xdut.xcol15.xc9_q)=0 v(xdut.xcol15.xc9_qb)={vdd} v(xdut.xcol15.xc10_q)={vdd} v(xdut.xcol15.xc10_qb)=0 v(xdut.xcol15.xc11_q)=0
++ v(xdut.xcol15.xc11_qb)={vdd} v(xdut.xcol15.xc12_q)={vdd} v(xdut.xcol15.xc12_qb)=0 v(xdut.xcol15.xc13_q)=0 v(xdut.xcol15.xc13_qb)={vdd} v(xdut.xcol15.xc14_q)={vdd}
++ v(xdut.xcol15.xc14_qb)=0 v(xdut.xcol15.xc15_q)=0 v(xdut.xcol15.xc15_qb)={vdd} v(xdut.xcol0.xc15_q)={vdd} v(xdut.xcol0.xc15_qb)=0 v(xdut.xcol1.xc15_q)=0
++ v(xdut.xcol1.xc15_qb)={vdd} v(xdut.xcol2.xc15_q)={vdd} v(xdut.xcol2.xc15_qb)=0 v(xdut.xcol3.xc15_q)=0 v(xdut.xcol3.xc15_qb)={vdd} v(xdut.xcol4.xc15_q)={vdd}
++ v(xdut.xcol4.xc15_qb)=0 v(xdut.xcol5.xc15_q)=0 v(xdut.xcol5.xc15_qb)={vdd} v(xdut.xcol6.xc15_q)={vdd} v(xdut.xcol6.xc15_qb)=0 v(xdut.xcol7.xc15_q)=0
++ v(xdut.xcol7.xc15_qb)={vdd} v(xdut.xcol8.xc15_q)={vdd} v(xdut.xcol8.xc15_qb)=0 v(xdut.xcol9.xc15_q)=0 v(xdut.xcol9.xc15_qb)={vdd} v(xdut.xcol10.xc15_q)={vdd}
++ v(xdut.xcol10.xc15_qb)=0 v(xdut.xcol11.xc15_q)=0 v(xdut.xcol11.xc15_qb)={vdd} v(xdut.xcol12.xc15_q)={vdd} v(xdut.xcol12.xc15_qb)=0 v(xdut.xcol13.xc15_q)=0
++ v(xdut.xcol13.xc15_qb)={vdd} v(xdut.xcol14.xc15_q)={vdd} v(xdut.xcol14.xc15_qb)=0
 
 .save v(VDD) v(CLK) v(SLEEP) v(OFFSET) v(xdut.vvdd) v(Q0) v(Q1) v(Q2)
 .save v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10)

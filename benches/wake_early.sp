@@ -6,8 +6,6 @@ Hokrel early write bench
 .include spice/hokrel_dout.spice
 .include spice/hokrel_row_driver.spice
 .include spice/hokrel_predecode.spice
-.include spice/hokrel_column.spice
-.include spice/hokrel_column_load.spice
 .include spice/hokrel_replica.spice
 .include spice/hokrel_sense_timing.spice
 .include spice/hokrel_control.spice
@@ -131,25 +129,25 @@ XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 + v(xdut.xdo6.qb)={vdd} v(xdut.xdo7.qt)=0 v(xdut.xdo7.qb)={vdd} v(xdut.xdo8.qt)=0 v(xdut.xdo8.qb)={vdd} v(xdut.xdo9.qt)=0
 + v(xdut.xdo9.qb)={vdd} v(xdut.xdo10.qt)=0 v(xdut.xdo10.qb)={vdd} v(xdut.xdo11.qt)=0 v(xdut.xdo11.qb)={vdd} v(xdut.xdo12.qt)=0
 + v(xdut.xdo12.qb)={vdd} v(xdut.xdo13.qt)=0 v(xdut.xdo13.qb)={vdd} v(xdut.xdo14.qt)=0 v(xdut.xdo14.qb)={vdd} v(xdut.xdo15.qt)=0
-+ v(xdut.xdo15.qb)={vdd} v(xdut.xcol15.xc0.q)={vdd} v(xdut.xcol15.xc0.qb)=0 v(xdut.xcol15.xc1.q)=0 v(xdut.xcol15.xc1.qb)={vdd} v(xdut.xcol15.xc2.q)={vdd}
-+ v(xdut.xcol15.xc2.qb)=0 v(xdut.xcol15.xc3.q)=0 v(xdut.xcol15.xc3.qb)={vdd} v(xdut.xcol15.xc4.q)={vdd} v(xdut.xcol15.xc4.qb)=0 v(xdut.xcol15.xc5.q)=0
-+ v(xdut.xcol15.xc5.qb)={vdd} v(xdut.xcol15.xc6.q)={vdd} v(xdut.xcol15.xc6.qb)=0 v(xdut.xcol15.xc7.q)=0 v(xdut.xcol15.xc7.qb)={vdd} v(xdut.xcol15.xc8.q)={vdd}
-+ v(xdut.xcol15.xc8.qb)=0 v(xdut.xcol15.xc9.q)=0 v(xdut.xcol15.xc9.qb)={vdd} v(xdut.xcol15.xc10.q)={vdd} v(xdut.xcol15.xc10.qb)=0 v(xdut.xcol15.xc11.q)=0
-+ v(xdut.xcol15.xc11.qb)={vdd} v(xdut.xcol15.xc12.q)={vdd} v(xdut.xcol15.xc12.qb)=0 v(xdut.xcol15.xc13.q)=0 v(xdut.xcol15.xc13.qb)={vdd} v(xdut.xcol15.xc14.q)={vdd}
-+ v(xdut.xcol15.xc14.qb)=0 v(xdut.xcol15.xc15.q)=0 v(xdut.xcol15.xc15.qb)={vdd} v(xdut.xcol0.xc15.q)={vdd} v(xdut.xcol0.xc15.qb)=0 v(xdut.xcol1.xc15.q)=0
-+ v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)={vdd} v(xdut.xcol2.xc15.qb)=0 v(xdut.xcol3.xc15.q)=0 v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)={vdd}
-+ v(xdut.xcol4.xc15.qb)=0 v(xdut.xcol5.xc15.q)=0 v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)={vdd} v(xdut.xcol6.xc15.qb)=0 v(xdut.xcol7.xc15.q)=0
-+ v(xdut.xcol7.xc15.qb)={vdd} v(xdut.xcol8.xc15.q)={vdd} v(xdut.xcol8.xc15.qb)=0 v(xdut.xcol9.xc15.q)=0 v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)={vdd}
-+ v(xdut.xcol10.xc15.qb)=0 v(xdut.xcol11.xc15.q)=0 v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)={vdd} v(xdut.xcol12.xc15.qb)=0 v(xdut.xcol13.xc15.q)=0
-+ v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)={vdd} v(xdut.xcol14.xc15.qb)=0
++ v(xdut.xdo15.qb)={vdd} v(xdut.xcol15.xc0_q)={vdd} v(xdut.xcol15.xc0_qb)=0 v(xdut.xcol15.xc1_q)=0 v(xdut.xcol15.xc1_qb)={vdd} v(xdut.xcol15.xc2_q)={vdd}
++ v(xdut.xcol15.xc2_qb)=0 v(xdut.xcol15.xc3_q)=0 v(xdut.xcol15.xc3_qb)={vdd} v(xdut.xcol15.xc4_q)={vdd} v(xdut.xcol15.xc4_qb)=0 v(xdut.xcol15.xc5_q)=0
++ v(xdut.xcol15.xc5_qb)={vdd} v(xdut.xcol15.xc6_q)={vdd} v(xdut.xcol15.xc6_qb)=0 v(xdut.xcol15.xc7_q)=0 v(xdut.xcol15.xc7_qb)={vdd} v(xdut.xcol15.xc8_q)={vdd}
++ v(xdut.xcol15.xc8_qb)=0 v(xdut.xcol15.xc9_q)=0 v(xdut.xcol15.xc9_qb)={vdd} v(xdut.xcol15.xc10_q)={vdd} v(xdut.xcol15.xc10_qb)=0 v(xdut.xcol15.xc11_q)=0
++ v(xdut.xcol15.xc11_qb)={vdd} v(xdut.xcol15.xc12_q)={vdd} v(xdut.xcol15.xc12_qb)=0 v(xdut.xcol15.xc13_q)=0 v(xdut.xcol15.xc13_qb)={vdd} v(xdut.xcol15.xc14_q)={vdd}
++ v(xdut.xcol15.xc14_qb)=0 v(xdut.xcol15.xc15_q)=0 v(xdut.xcol15.xc15_qb)={vdd} v(xdut.xcol0.xc15_q)={vdd} v(xdut.xcol0.xc15_qb)=0 v(xdut.xcol1.xc15_q)=0
++ v(xdut.xcol1.xc15_qb)={vdd} v(xdut.xcol2.xc15_q)={vdd} v(xdut.xcol2.xc15_qb)=0 v(xdut.xcol3.xc15_q)=0 v(xdut.xcol3.xc15_qb)={vdd} v(xdut.xcol4.xc15_q)={vdd}
++ v(xdut.xcol4.xc15_qb)=0 v(xdut.xcol5.xc15_q)=0 v(xdut.xcol5.xc15_qb)={vdd} v(xdut.xcol6.xc15_q)={vdd} v(xdut.xcol6.xc15_qb)=0 v(xdut.xcol7.xc15_q)=0
++ v(xdut.xcol7.xc15_qb)={vdd} v(xdut.xcol8.xc15_q)={vdd} v(xdut.xcol8.xc15_qb)=0 v(xdut.xcol9.xc15_q)=0 v(xdut.xcol9.xc15_qb)={vdd} v(xdut.xcol10.xc15_q)={vdd}
++ v(xdut.xcol10.xc15_qb)=0 v(xdut.xcol11.xc15_q)=0 v(xdut.xcol11.xc15_qb)={vdd} v(xdut.xcol12.xc15_q)={vdd} v(xdut.xcol12.xc15_qb)=0 v(xdut.xcol13.xc15_q)=0
++ v(xdut.xcol13.xc15_qb)={vdd} v(xdut.xcol14.xc15_q)={vdd} v(xdut.xcol14.xc15_qb)=0
 
 .save v(VDD) v(SLEEP) v(CLK) v(xdut.ready) v(Q0) v(Q1) v(Q2) v(Q3)
 .save v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
-.save v(Q12) v(Q13) v(Q14) v(Q15) v(xdut.xcol15.xc0.q) v(xdut.xcol15.xc1.q) v(xdut.xcol15.xc2.q) v(xdut.xcol15.xc3.q)
-.save v(xdut.xcol15.xc4.q) v(xdut.xcol15.xc5.q) v(xdut.xcol15.xc6.q) v(xdut.xcol15.xc7.q) v(xdut.xcol15.xc8.q) v(xdut.xcol15.xc9.q) v(xdut.xcol15.xc10.q) v(xdut.xcol15.xc11.q)
-.save v(xdut.xcol15.xc12.q) v(xdut.xcol15.xc13.q) v(xdut.xcol15.xc14.q) v(xdut.xcol15.xc15.q) v(xdut.xcol0.xc15.q) v(xdut.xcol1.xc15.q) v(xdut.xcol2.xc15.q) v(xdut.xcol3.xc15.q)
-.save v(xdut.xcol4.xc15.q) v(xdut.xcol5.xc15.q) v(xdut.xcol6.xc15.q) v(xdut.xcol7.xc15.q) v(xdut.xcol8.xc15.q) v(xdut.xcol9.xc15.q) v(xdut.xcol10.xc15.q) v(xdut.xcol11.xc15.q)
-.save v(xdut.xcol12.xc15.q) v(xdut.xcol13.xc15.q) v(xdut.xcol14.xc15.q)
+.save v(Q12) v(Q13) v(Q14) v(Q15) v(xdut.xcol15.xc0_q) v(xdut.xcol15.xc1_q) v(xdut.xcol15.xc2_q) v(xdut.xcol15.xc3_q)
+.save v(xdut.xcol15.xc4_q) v(xdut.xcol15.xc5_q) v(xdut.xcol15.xc6_q) v(xdut.xcol15.xc7_q) v(xdut.xcol15.xc8_q) v(xdut.xcol15.xc9_q) v(xdut.xcol15.xc10_q) v(xdut.xcol15.xc11_q)
+.save v(xdut.xcol15.xc12_q) v(xdut.xcol15.xc13_q) v(xdut.xcol15.xc14_q) v(xdut.xcol15.xc15_q) v(xdut.xcol0.xc15_q) v(xdut.xcol1.xc15_q) v(xdut.xcol2.xc15_q) v(xdut.xcol3.xc15_q)
+.save v(xdut.xcol4.xc15_q) v(xdut.xcol5.xc15_q) v(xdut.xcol6.xc15_q) v(xdut.xcol7.xc15_q) v(xdut.xcol8.xc15_q) v(xdut.xcol9.xc15_q) v(xdut.xcol10.xc15_q) v(xdut.xcol11.xc15_q)
+.save v(xdut.xcol12.xc15_q) v(xdut.xcol13.xc15_q) v(xdut.xcol14.xc15_q)
 
 .tran 20p 20n
 
@@ -173,25 +171,25 @@ foreach bit 0 2 4 6 8 10 12 14
   end
 end
 foreach row 0 2 4 6 8 10 12 14 15
-  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}.q) at=19.9n
+  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}_q) at=19.9n
   if cell_column_$row < half
     let flipped = flipped + 1
   end
 end
 foreach row 1 3 5 7 9 11 13
-  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}.q) at=19.9n
+  meas tran cell_column_$row find v(xdut.xcol15.xc{$row}_q) at=19.9n
   if cell_column_$row > half
     let flipped = flipped + 1
   end
 end
 foreach column 1 3 5 7 9 11 13
-  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15.q) at=19.9n
+  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15_q) at=19.9n
   if cell_row_$column < half
     let flipped = flipped + 1
   end
 end
 foreach column 0 2 4 6 8 10 12 14
-  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15.q) at=19.9n
+  meas tran cell_row_$column find v(xdut.xcol{$column}.xc15_q) at=19.9n
   if cell_row_$column > half
     let flipped = flipped + 1
   end

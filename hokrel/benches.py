@@ -11,9 +11,8 @@ from .stimulus import (EDGE_NS, PINS, Cycle, launched_stimulus, pin_group, pwl, 
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-LEVELS = ["hokrel_dout", "hokrel_row_driver", "hokrel_predecode", "hokrel_column",
-          "hokrel_column_load", "hokrel_replica", "hokrel_sense_timing", "hokrel_control",
-          "hokrel_header", "hokrel_slice"]
+LEVELS = ["hokrel_dout", "hokrel_row_driver", "hokrel_predecode", "hokrel_replica",
+          "hokrel_sense_timing", "hokrel_control", "hokrel_header", "hokrel_slice"]
 CRITICAL_ROW = 15
 CRITICAL_COLUMN = 15
 T_WS_NS = 12.0
@@ -60,7 +59,7 @@ def deep_sleep(stored, q_level=lambda bit: "0"):
         conditions += [f"v(xdut.xdo{bit}.qt)={q_level(bit)}", f"v(xdut.xdo{bit}.qb)={opposite(q_level(bit))}"]
     for row, column, node in simulated_cells():
         level = stored(row, column)
-        conditions += [f"v({node}.q)={level}", f"v({node}.qb)={opposite(level)}"]
+        conditions += [f"v({node}_q)={level}", f"v({node}_qb)={opposite(level)}"]
     lines = ["* deep sleep start"]
     for start in range(0, len(conditions), 6):
         lines.append((".ic " if start == 0 else "+ ") + " ".join(conditions[start:start + 6]))
@@ -117,8 +116,8 @@ def cell_loops(at_ns, expected, counter="flipped"):
     """Control loops that count simulated cells differing from expected, the
     critical column first, then the rest of the critical row."""
     row, column = CRITICAL_ROW, CRITICAL_COLUMN
-    groups = [("row", range(16), lambda r: (r, column), f"xdut.xcol{column}.xc{{$row}}.q", "cell_column_$row"),
-              ("column", range(column), lambda c: (row, c), f"xdut.xcol{{$column}}.xc{row}.q", "cell_row_$column")]
+    groups = [("row", range(16), lambda r: (r, column), f"xdut.xcol{column}.xc{{$row}}_q", "cell_column_$row"),
+              ("column", range(column), lambda c: (row, c), f"xdut.xcol{{$column}}.xc{row}_q", "cell_row_$column")]
     lines = []
     for variable, indices, cell, node, name in groups:
         for value, wrong in ((1, "<"), (0, ">")):
@@ -331,7 +330,7 @@ def wake_bench(stopped_clock):
     lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(lambda r, c: level_of(checkerboard, r, c))
     lines += saved(["v(VDD)", "v(SLEEP)", "v(CLK)", "v(xdut.ready)", "v(xdut.vvdd)"] + Q_TRACES
-                   + [f"v(xdut.wl{r})" for r in range(16)] + [f"v({node}.q)" for _, _, node in simulated_cells()])
+                   + [f"v(xdut.wl{r})" for r in range(16)] + [f"v({node}_q)" for _, _, node in simulated_cells()])
     lines += [f".tran 20p {end_ns:g}n", ""]
     ones = [bit for bit in range(16) if word >> bit & 1]
     body = ["let bad = 0", "let flipped = 0", "let early = 0", "let low = 0.1 * vsup",
@@ -391,7 +390,7 @@ def wake_early_bench():
     lines += stimulus(cycles, sleep_steps=[(0.0, True), (RELEASE_NS, False)]) + [""]
     lines += deep_sleep(lambda r, c: level_of(checkerboard, r, c))
     lines += saved(["v(VDD)", "v(SLEEP)", "v(CLK)", "v(xdut.ready)"] + Q_TRACES
-                   + [f"v({node}.q)" for _, _, node in simulated_cells()])
+                   + [f"v({node}_q)" for _, _, node in simulated_cells()])
     lines += [f".tran 20p {end_ns:g}n", ""]
     body = ["let bad = 0", "let flipped = 0",
             *word_loops("qr", word, end_ns - 0.1),
@@ -483,8 +482,8 @@ def sleep_entry_bench():
             chosen = [index for index in indices if bit(index) == value]
             relation = when_one if value else {">": "<", "<": ">"}[when_one]
             body += [f"foreach {variable} {numbers(chosen)}",
-                     f"  meas tran q_{variable}_${variable} find v({node}.q) at={at:g}n",
-                     f"  meas tran qb_{variable}_${variable} find v({node}.qb) at={at:g}n",
+                     f"  meas tran q_{variable}_${variable} find v({node}_q) at={at:g}n",
+                     f"  meas tran qb_{variable}_${variable} find v({node}_qb) at={at:g}n",
                      f"  let held = q_{variable}_${variable} - qb_{variable}_${variable}",
                      "  if abs(held) < solid", "    let unsettled = unsettled + 1", "  end",
                      f"  if held {relation} 0", f"    let {counter} = {counter} + 1", "  end",
@@ -665,7 +664,7 @@ def capture_bench(clock_low_ns=CLOCK_LOW_NS):
     lines += launched_stimulus(cycles, [(0.0, True), (RELEASE_NS, False)], clock_low_ns) + [""]
     lines += deep_sleep(capture_stored)
     lines += saved(["v(VDD)", "v(CLK)", "v(xdut.xctl.len)", "v(xdut.xctl.ld)"] + [f"v({pin})" for pin in PINS if pin != "SLEEP"]
-                   + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
+                   + Q_TRACES + [f"v({node}_q)" for _, _, node in simulated_cells()])
     lines += [f".tran 20p {end_ns:g}n", ""]
 
     body = ["let bad = 0", "let flipped = 0"]
@@ -875,7 +874,7 @@ def setup_bench(clock_low_ns=CLOCK_LOW_NS):
                 body.append(f"let need_decode_{tag} = (t_decoded_{tag} - t_in_{tag}) - ({references[reference]} - t_clk{index})")
                 required[group].append(f"need_decode_{tag}")
 
-    lines += saved(sorted(traces) + Q_TRACES + [f"v({node}.q)" for _, _, node in simulated_cells()])
+    lines += saved(sorted(traces) + Q_TRACES + [f"v({node}_q)" for _, _, node in simulated_cells()])
     lines += [f".tran 20p {end_ns:g}n", ""]
 
     body += [f"compose starts values {' '.join(f'{cycle.start_ns:g}e-9' for cycle in cycles)}",

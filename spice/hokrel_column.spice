@@ -23,9 +23,4 @@ XC15 BL BLB WL15 VDD VSS hokrel_bitcell
 XPRE BL BLB PRE_N VVDD hokrel_precharge
 XWD  BL BLB DN WE VVDD VSS hokrel_write_driver
 XSA  BL BLB SAE ST SC VVDD VSS hokrel_sense_amp
-* wire estimates, parameters in hokrel_replica.spice
-CWBL  BL  VSS {wire_bitline}
-CWBLB BLB VSS {wire_bitline}
-CWST  ST  VSS {wire_amplifier}
-CWSC  SC  VSS {wire_amplifier}
 .ends hokrel_column

@@ -1,8 +1,9 @@
 * ==============================================================================
 * hokrel_column_load.spice - column with the critical row's cell only
 * ==============================================================================
-* The other fifteen rows are load cells, so only row 15 stores data here.
-.subckt hokrel_column_load WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN WE SAE ST SC VDD VVDD VSS
+* The other fifteen rows are load cells, so only row 15 stores data here. BL
+* and BLB are ports, so that the replica can use the column as its load.
+.subckt hokrel_column_load BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN WE SAE ST SC VDD VVDD VSS
 * load cells
 XL0  BL BLB WL0  VDD VSS hokrel_bitcell_load
 XL1  BL BLB WL1  VDD VSS hokrel_bitcell_load
@@ -25,9 +26,4 @@ XC15 BL BLB WL15 VDD VSS hokrel_bitcell
 XPRE BL BLB PRE_N VVDD hokrel_precharge
 XWD  BL BLB DN WE VVDD VSS hokrel_write_driver
 XSA  BL BLB SAE ST SC VVDD VSS hokrel_sense_amp
-* wire estimates
-CWBL  BL  VSS {wire_bitline}
-CWBLB BLB VSS {wire_bitline}
-CWST  ST  VSS {wire_amplifier}
-CWSC  SC  VSS {wire_amplifier}
 .ends hokrel_column_load

@@ -82,12 +82,12 @@ XWB0 WLEN_I WLEN_D VVDD VSS hokrel_inv wn=1.00 wp=2.00
 XWB1 WLEN_D WLEN   VVDD VSS hokrel_inv wn=0.84 wp=1.68
 XPB1 WLEN_D PRE_N  VVDD VSS hokrel_inv wn=1.00 wp=2.00
 CWWLEN WLEN  VSS 5f
-CWPRE  PRE_N VSS 12f
+CWPRE  PRE_N VSS 3f
 
 * write enable, 32 driver gates
 XWE0 WLEN   WRITE WE_N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XWE1 WE_N   WE    VVDD VSS hokrel_inv wn=1.50 wp=3.00
-CWWE WE VSS 12f
+CWWE WE VSS 3f
 
 * read select
 XRD0 WRITE  READ  VVDD VSS hokrel_inv wn=0.84 wp=1.68

@@ -8,16 +8,9 @@
 * the selected wordline. RWL ends with the real wordlines at WOFF, which is
 * the production trip.
 
-* Wire estimates of every read column and the replica column at 0.18 fF/um,
-* the bitline 61 um of metal 1 for a 3.2 um cell pitch and each amplifier node
-* 10 um to its output latch. Once the read column is drawn, its extracted
-* wiring sets both values, so the fifteen load columns and the replica follow
-* the drawn column. wire_replica is RBL on to the trip gates. Totals from an
-* AC run at tt (schematic): bitline 17.6 fF, amplifier node 7.0 fF, RBL
-* 38.3 fF.
-.param wire_bitline   = 11f
-.param wire_amplifier = 2f
-.param wire_replica   = 2f
+* RBL on to the trip gates of the sense timing, 11 um of metal 1 outside the
+* drawn column
+.param wire_replica = 2f
 
 .subckt hokrel_replica WLEN WOFF PRE_N RBL VDD VVDD VSS
 * replica wordline path, the predecode gate and a quarter-size row driver
@@ -36,29 +29,12 @@ XD2  R2  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=
 XA3  RBL RWL R3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.111 as=0.111 pd=1.37 ps=1.37
 XD3  R3  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
 
-* idle cells of the replica column
-XL4  RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL5  RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL6  RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL7  RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL8  RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL9  RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL10 RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL11 RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL12 RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL13 RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL14 RBL RBLB VSS VDD VSS hokrel_bitcell_load
-XL15 RBL RBLB VSS VDD VSS hokrel_bitcell_load
-
-* column periphery seen by RBL
-XPRE RBL RBLB PRE_N VVDD hokrel_precharge
-XWD  RBL RBLB VVDD VSS VVDD VSS hokrel_write_driver
-XSA  RBL RBLB VSS RST RSC VVDD VSS hokrel_sense_amp
-XOL  RST ROL  VSS  VSS hokrel_inv
-CWRBL  RBL  VSS {wire_bitline}
-CWRBLB RBLB VSS {wire_bitline}
-CWRST  RST  VSS {wire_amplifier}
-CWRSC  RSC  VSS {wire_amplifier}
-* RBL on to the trip gates of the sense timing
-CWTRIP RBL  VSS {wire_replica}
+* The replica column is a drawn load column with every row idle, so RBL
+* carries the extracted bitline of a real column, its sixteen access
+* junctions, precharge, write driver and amplifier input, and the four
+* driver junctions on top of them.
+XRC  RBL RBLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++    PRE_N VVDD VSS VSS RST RSC VDD VVDD VSS hokrel_column_load
+XOL  RST ROL VVDD VSS hokrel_inv
+CWTRIP RBL VSS {wire_replica}
 .ends hokrel_replica

@@ -36,7 +36,7 @@ XTM4 PRD_N PRD   VVDD VSS hokrel_inv
 XSE0 SCR   TRIP  SS_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE1 PRD   TAP_P SP_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=2.20 wp=2.60
-CWSAE SAE VSS 12f
+CWSAE SAE VSS 3f
 
 * DONE ends writes, SAE or DONE resets WLEN
 XDN0 TAP_W WRITE DONE_N VVDD VSS hokrel_nand2

@@ -36,21 +36,21 @@ XREP WLEN WOFF PRE_N RBL VDD VVDD VSS hokrel_replica
 XTIM RBL TMQ READ WRITE SAE WOFF RST_N TRIP TAP_W VVDD VSS hokrel_sense_timing
 
 * columns
-XCOL0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN0 WE SAE ST0 SC0 VDD VVDD VSS hokrel_column_load
-XCOL1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN1 WE SAE ST1 SC1 VDD VVDD VSS hokrel_column_load
-XCOL2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN2 WE SAE ST2 SC2 VDD VVDD VSS hokrel_column_load
-XCOL3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN3 WE SAE ST3 SC3 VDD VVDD VSS hokrel_column_load
-XCOL4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN4 WE SAE ST4 SC4 VDD VVDD VSS hokrel_column_load
-XCOL5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN5 WE SAE ST5 SC5 VDD VVDD VSS hokrel_column_load
-XCOL6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN6 WE SAE ST6 SC6 VDD VVDD VSS hokrel_column_load
-XCOL7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN7 WE SAE ST7 SC7 VDD VVDD VSS hokrel_column_load
-XCOL8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN8 WE SAE ST8 SC8 VDD VVDD VSS hokrel_column_load
-XCOL9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN9 WE SAE ST9 SC9 VDD VVDD VSS hokrel_column_load
-XCOL10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN10 WE SAE ST10 SC10 VDD VVDD VSS hokrel_column_load
-XCOL11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN11 WE SAE ST11 SC11 VDD VVDD VSS hokrel_column_load
-XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN12 WE SAE ST12 SC12 VDD VVDD VSS hokrel_column_load
-XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN13 WE SAE ST13 SC13 VDD VVDD VSS hokrel_column_load
-XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN14 WE SAE ST14 SC14 VDD VVDD VSS hokrel_column_load
+XCOL0  BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN0 WE SAE ST0 SC0 VDD VVDD VSS hokrel_column_load
+XCOL1  BL1 BLB1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN1 WE SAE ST1 SC1 VDD VVDD VSS hokrel_column_load
+XCOL2  BL2 BLB2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN2 WE SAE ST2 SC2 VDD VVDD VSS hokrel_column_load
+XCOL3  BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN3 WE SAE ST3 SC3 VDD VVDD VSS hokrel_column_load
+XCOL4  BL4 BLB4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN4 WE SAE ST4 SC4 VDD VVDD VSS hokrel_column_load
+XCOL5  BL5 BLB5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN5 WE SAE ST5 SC5 VDD VVDD VSS hokrel_column_load
+XCOL6  BL6 BLB6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN6 WE SAE ST6 SC6 VDD VVDD VSS hokrel_column_load
+XCOL7  BL7 BLB7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN7 WE SAE ST7 SC7 VDD VVDD VSS hokrel_column_load
+XCOL8  BL8 BLB8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN8 WE SAE ST8 SC8 VDD VVDD VSS hokrel_column_load
+XCOL9  BL9 BLB9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN9 WE SAE ST9 SC9 VDD VVDD VSS hokrel_column_load
+XCOL10 BL10 BLB10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN10 WE SAE ST10 SC10 VDD VVDD VSS hokrel_column_load
+XCOL11 BL11 BLB11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN11 WE SAE ST11 SC11 VDD VVDD VSS hokrel_column_load
+XCOL12 BL12 BLB12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN12 WE SAE ST12 SC12 VDD VVDD VSS hokrel_column_load
+XCOL13 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN13 WE SAE ST13 SC13 VDD VVDD VSS hokrel_column_load
+XCOL14 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN14 WE SAE ST14 SC14 VDD VVDD VSS hokrel_column_load
 XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN15 WE SAE ST15 SC15 VDD VVDD VSS hokrel_column
 
 * outputs

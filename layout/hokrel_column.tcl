@@ -1,0 +1,451 @@
+# ==============================================================================
+# hokrel_column.tcl - read column drawn from the kit's device generators
+# ==============================================================================
+# Run by `make layout` in build/layout: magic -dnull -noconsole with the kit's
+# magicrc. Coordinates are in um, on the 5 nm grid.
+
+# ------------------------------------------------------------------------------
+# Shape helpers
+# ------------------------------------------------------------------------------
+proc r {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# a port of the top cell, on a shape drawn in the top cell over the wire below
+proc port {name layer x y} {
+    r $layer [expr {$x-0.08}] [expr {$y-0.08}] [expr {$x+0.08}] [expr {$y+0.08}]
+    lbl $name $layer $x $y
+}
+proc lbl {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+# mcon with li and m1 pads, m1 pad tall (v) or wide (h)
+proc mc {x y {dir v}} {
+    r mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    r locali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    if {$dir eq "v"} {
+        r metal1 [expr {$x-0.115}] [expr {$y-0.185}] [expr {$x+0.115}] [expr {$y+0.185}]
+    } else {
+        r metal1 [expr {$x-0.185}] [expr {$y-0.115}] [expr {$x+0.185}] [expr {$y+0.115}]
+    }
+}
+proc v1 {x y} {
+    r metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    r metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# device with its diffusion centred on x y; gate contact top, bottom or none
+proc dev {name type w l x y gate} {
+    set topc [expr {$gate eq "top"}]
+    set botc [expr {$gate eq "bottom"}]
+    if {$type eq "n"} {
+        set dx [expr {$l/2.0 + 0.29}]
+        set dy [expr {$w/2.0 + ($botc ? 0.44 : 0.13)}]
+    } else {
+        set dx [expr {$l/2.0 + 0.47}]
+        set dy [expr {$w/2.0 + ($botc ? 0.50 : 0.31)}]
+    }
+    box [expr {$x-$dx}]um [expr {$y-$dy}]um [expr {$x-$dx}]um [expr {$y-$dy}]um
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf 1 guard 0 \
+        viasrc 0 viadrn 0 viagate 0 topc $topc botc $botc
+}
+proc ptap {x y} {
+    r psubdiff [expr {$x-0.22}] [expr {$y-0.22}] [expr {$x+0.22}] [expr {$y+0.22}]
+    r psubdiffcont [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    r locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+}
+proc ntap {x y} {
+    r nsubdiff [expr {$x-0.22}] [expr {$y-0.22}] [expr {$x+0.22}] [expr {$y+0.22}]
+    r nsubdiffcont [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    r locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+}
+
+# ------------------------------------------------------------------------------
+# Bitcell, 6.0 x 3.85 um
+# ------------------------------------------------------------------------------
+set cellw 6.0
+set cellh 3.85
+set ya 0.675
+set yb 1.65
+set yc 3.3
+
+# rows shared by the cell and the load cell
+proc cell_frame {} {
+    global ya yb yc cellw
+    # access row
+    dev pg0 n 0.42 2.0 1.5 $ya bottom
+    dev pg1 n 0.42 2.0 4.5 $ya bottom
+    r metal1 0 0.04 $cellw 0.34
+    mc 1.5 0.19 h
+    mc 4.5 0.19 h
+    foreach x {0.355 5.645} {
+        mc $x $ya
+        v1 $x $ya
+    }
+    # substrate tap and VSS rail
+    ptap 1.2 $yb
+    r locali 1.115 [expr {$yb-0.085}] 2.29 [expr {$yb+0.085}]
+    r metal1 1.05 [expr {$yb-0.185}] 3.95 [expr {$yb+0.185}]
+    mc 1.2 $yb
+    v1 3.0 $yb
+    # n-well, its tap and VDD
+    r nwell 0.3 2.4 5.0 3.85
+    ntap 0.72 $yc
+    r locali 0.635 [expr {$yc-0.085}] 1.44 [expr {$yc+0.085}]
+    foreach x {1.355 4.645} {
+        mc $x $yc
+        v1 $x $yc
+    }
+    r metal1 1.195 [expr {$yc-0.16}] 4.805 [expr {$yc+0.16}]
+    # vertical lines
+    r metal2 0.195 0 0.515 $::cellh
+    r metal2 5.485 0 5.805 $::cellh
+    r metal2 2.84 0 3.16 $::cellh
+    r metal2 1.195 0 1.515 $::cellh
+    r metal2 4.485 0 4.805 $::cellh
+}
+
+proc cell_bitcell {} {
+    global ya yb yc
+    load hokrel_bitcell
+    cell_frame
+    # storage nodes
+    r locali 2.56 0.445 2.73 3.53
+    r locali 3.27 0.445 3.44 3.53
+    # pull-down and pull-up rows
+    dev pd0 n 0.55 0.15 2.425 $yb none
+    dev pd1 n 0.55 0.15 3.575 $yb none
+    dev pu0 p 0.42 1.0 2.0 $yc none
+    dev pu1 p 0.42 1.0 4.0 $yc none
+    mc 2.205 $yb
+    mc 3.795 $yb
+    # inverter gates joined through the gap
+    r poly 1.5 2.055 2.5 2.96
+    r poly 3.5 2.055 4.5 2.96
+    # cross-coupling, QB to the left gate and Q to the right gate
+    r polycont 1.765 2.165 1.935 2.335
+    r locali 1.765 2.08 1.935 2.42
+    mc 1.85 2.25 h
+    mc 3.355 2.25 h
+    r metal1 1.735 2.065 3.47 2.435
+    r polycont 4.065 2.675 4.235 2.845
+    r locali 4.065 2.59 4.235 2.93
+    mc 4.15 2.76 h
+    mc 2.645 2.76 h
+    r metal1 2.53 2.575 4.265 2.945
+    # labels
+    lbl BL metal2 0.355 1.0
+    lbl BLB metal2 5.645 1.0
+    lbl WL metal1 0.1 0.19
+    lbl VDD metal2 1.355 2.0
+    lbl VSS metal2 3.0 2.0
+    lbl Q locali 2.645 1.1
+    lbl QB locali 3.355 1.1
+}
+
+proc cell_bitcell_load {} {
+    global ya yb yc
+    load hokrel_bitcell_load
+    cell_frame
+    # BL side tied to VSS, BLB side to VDD
+    r locali 2.56 0.445 2.73 [expr {$yb+0.085}]
+    mc 2.645 $yb
+    r locali 3.27 0.445 3.44 [expr {$yc+0.085}]
+    r locali 3.27 [expr {$yc-0.085}] 4.73 [expr {$yc+0.085}]
+    lbl BL metal2 0.355 1.0
+    lbl BLB metal2 5.645 1.0
+    lbl WL metal1 0.1 0.19
+    lbl VDD metal2 1.355 2.0
+    lbl VSS metal2 3.0 2.0
+}
+
+# ------------------------------------------------------------------------------
+# Column periphery, 6.0 um wide, each cell from its own y = 0
+# ------------------------------------------------------------------------------
+# m2 tracks through the periphery: BL, VVDD, VSS, VVDD, BLB
+proc rails {height {bitlines 1} {supply_top ""}} {
+    if {$supply_top eq ""} { set supply_top $height }
+    if {$bitlines} {
+        r metal2 0.195 0 0.515 $height
+        r metal2 5.485 0 5.805 $height
+    }
+    r metal2 1.195 0 1.515 $supply_top
+    r metal2 2.84 0 3.16 $height
+    r metal2 4.485 0 4.805 $supply_top
+}
+
+proc cell_precharge {} {
+    load hokrel_precharge
+    set y 1.1
+    dev p0 p 0.42 0.15 0.575 $y top
+    dev p2 p 0.42 0.15 3.0 $y top
+    dev p1 p 0.42 0.15 5.425 $y top
+    r nwell 0.03 [expr {$y-1.02}] 5.97 [expr {$y+0.72}]
+    # gates
+    r metal1 0 [expr {$y+0.38}] 6.0 [expr {$y+0.68}]
+    foreach x {0.575 3.0 5.425} { mc $x [expr {$y+0.53}] h }
+    # bitlines to the equalizer
+    r metal1 0.195 [expr {$y-0.16}] 2.865 [expr {$y+0.16}]
+    r metal1 3.135 [expr {$y-0.16}] 5.805 [expr {$y+0.16}]
+    foreach x {0.355 5.645} { mc $x $y; v1 $x $y }
+    mc 2.78 $y
+    mc 3.22 $y
+    # supply rail below, reached by li from the outer devices
+    set yr [expr {$y-0.6}]
+    r locali 0.71 [expr {$yr-0.085}] 0.88 $y
+    r locali 5.12 [expr {$yr-0.085}] 5.29 $y
+    r metal1 0 [expr {$yr-0.15}] 6.0 [expr {$yr+0.15}]
+    foreach x {0.795 5.205 2.0} { mc $x $yr h }
+    ntap 2.0 $yr
+    foreach x {1.355 4.645} { v1 $x $yr }
+    rails 2.0 1 1.7
+    lbl PRE_N metal1 0.1 [expr {$y+0.53}]
+    lbl BL metal2 0.355 1.8
+    lbl BLB metal2 5.645 1.8
+    lbl VVDD metal2 1.355 0.3
+}
+
+proc cell_write_driver {} {
+    load hokrel_write_driver
+    set y1 3.625
+    set y2 2.125
+    set yin 2.1
+    set ym 1.35
+    set yip 0.6
+    # pull-down stacks, BL on the left and BLB on the right
+    dev n1 n 1.0 0.15 0.575 $y1 top
+    dev n2 n 1.0 0.15 0.575 $y2 bottom
+    dev n3 n 1.0 0.15 5.425 $y1 top
+    dev n4 n 1.0 0.15 5.425 $y2 bottom
+    r locali 0.71 $y2 0.88 $y1
+    r locali 5.12 $y2 5.29 $y1
+    foreach x {0.355 5.645} { mc $x $y1; v1 $x $y1 }
+    r metal1 0 [expr {$y1+0.625}] 6.0 [expr {$y1+0.925}]
+    foreach x {0.575 5.425} { mc $x [expr {$y1+0.775}] h }
+    # data inverter, gates joined by poly with the contact to the left
+    dev n0 n 0.42 0.15 2.0 $yin none
+    dev p0 p 0.42 0.15 2.0 $yip none
+    r poly 1.925 [expr {$yip+0.34}] 2.075 [expr {$yin-0.34}]
+    r poly 1.43 [expr {$ym-0.135}] 2.075 [expr {$ym+0.135}]
+    r polycont 1.515 [expr {$ym-0.085}] 1.685 [expr {$ym+0.085}]
+    r locali 1.515 [expr {$ym-0.165}] 1.685 [expr {$ym+0.165}]
+    r locali 2.135 $yip 2.305 $yin
+    r nwell 0.03 0 5.97 1.2
+    # DN to the inverter and the BL-side stack, DT to the BLB-side stack
+    r metal1 0 [expr {$ym-0.15}] 1.8 [expr {$ym+0.15}]
+    mc 0.575 $ym h
+    mc 1.6 $ym h
+    r metal1 2.1 [expr {$ym-0.15}] 5.6 [expr {$ym+0.15}]
+    mc 2.22 $ym h
+    mc 5.425 $ym h
+    # VSS row
+    r metal1 0.24 [expr {$y2-0.15}] 5.76 [expr {$y2+0.15}]
+    foreach x {0.355 5.645 1.78 3.6} { mc $x $y2 }
+    ptap 3.6 $y2
+    v1 3.0 $y2
+    # VVDD
+    mc 1.78 $yip
+    ntap 0.9 $yip
+    r locali 0.815 [expr {$yip-0.085}] 1.865 [expr {$yip+0.085}]
+    r metal1 1.195 [expr {$yip-0.16}] 1.895 [expr {$yip+0.16}]
+    v1 1.355 $yip
+    rails 4.8
+    lbl DN metal1 0.1 $ym
+    lbl WE metal1 0.1 [expr {$y1+0.775}]
+    lbl BL metal2 0.355 4.6
+    lbl BLB metal2 5.645 4.6
+    lbl VVDD metal2 1.355 4.6
+    lbl VSS metal2 3.0 4.6
+}
+
+proc cell_sense_amp {} {
+    load hokrel_sense_amp
+    # rows, from the top
+    set yi 6.46
+    set yu 5.11
+    set yl 2.85
+    set yst 3.50
+    set ysc 2.20
+    set ytl 1.70
+    set yt 1.00
+    set ysae [expr {$yi+0.74}]
+    set ysae2 0.425
+    # input isolation on SAE
+    dev p0 p 0.84 0.15 0.575 $yi top
+    dev p1 p 0.84 0.15 5.425 $yi top
+    r metal1 0 [expr {$ysae-0.13}] 6.0 [expr {$ysae+0.13}]
+    foreach x {0.575 5.425} { mc $x $ysae h }
+    foreach x {0.355 5.645} { mc $x $yi; v1 $x $yi }
+    mc 0.795 $yi
+    mc 5.205 $yi
+    r metal1 0.68 [expr {$yi-0.15}] 2.56 [expr {$yi+0.15}]
+    r metal1 3.44 [expr {$yi-0.15}] 5.32 [expr {$yi+0.15}]
+    v1 2.4 $yi
+    v1 3.6 $yi
+    # cross-coupled pull-ups, point symmetric about the column axis
+    dev p2 p 0.6 0.15 1.575 $yu top
+    dev p3 p 0.6 0.15 4.425 $yu bottom
+    foreach x {1.355 4.645} { mc $x $yu; v1 $x $yu }
+    mc 1.795 $yu
+    mc 4.205 $yu
+    r metal1 1.68 [expr {$yu-0.15}] 2.56 [expr {$yu+0.15}]
+    r metal1 3.44 [expr {$yu-0.15}] 4.32 [expr {$yu+0.15}]
+    v1 2.4 $yu
+    v1 3.6 $yu
+    mc 1.575 [expr {$yu+0.62}] h
+    r metal1 1.39 [expr {$yu+0.47}] 3.76 [expr {$yu+0.77}]
+    v1 3.6 [expr {$yu+0.62}]
+    mc 4.425 [expr {$yu-0.62}] h
+    r metal1 2.24 [expr {$yu-0.77}] 4.61 [expr {$yu-0.47}]
+    v1 2.4 [expr {$yu-0.62}]
+    ntap 0.5 $yu
+    ntap 5.5 $yu
+    r locali 0.415 [expr {$yu-0.085}] 1.44 [expr {$yu+0.085}]
+    r locali 4.56 [expr {$yu-0.085}] 5.585 [expr {$yu+0.085}]
+    r nwell 0.03 4.1 5.97 7.1
+    # latch pair ABBA
+    foreach {name x} {n0a 0.9 n1a 2.3 n1b 3.7 n0b 5.1} {
+        dev $name n 0.75 0.4 $x $yl none
+    }
+    # A gates (SC) down to the SC line, B gates (ST) up to the ST line
+    foreach x {0.9 5.1} {
+        r poly [expr {$x-0.2}] [expr {$ysc-0.165}] [expr {$x+0.2}] [expr {$yl-0.5}]
+        r polycont [expr {$x-0.085}] [expr {$ysc-0.085}] [expr {$x+0.085}] [expr {$ysc+0.085}]
+        r locali [expr {$x-0.085}] [expr {$ysc-0.165}] [expr {$x+0.085}] [expr {$ysc+0.165}]
+        mc $x $ysc h
+    }
+    foreach x {2.3 3.7} {
+        r poly [expr {$x-0.2}] [expr {$yl+0.5}] [expr {$x+0.2}] [expr {$yst+0.165}]
+        r polycont [expr {$x-0.085}] [expr {$yst-0.085}] [expr {$x+0.085}] [expr {$yst+0.085}]
+        r locali [expr {$x-0.085}] [expr {$yst-0.165}] [expr {$x+0.085}] [expr {$yst+0.165}]
+        mc $x $yst h
+    }
+    foreach x {1.245 4.755} {
+        r locali [expr {$x-0.085}] $yl [expr {$x+0.085}] [expr {$yst+0.085}]
+        mc $x $yst h
+    }
+    foreach x {1.955 4.045} {
+        r locali [expr {$x-0.085}] [expr {$ysc-0.085}] [expr {$x+0.085}] $yl
+        mc $x $ysc h
+    }
+    # TAIL lines at the same distance below SC and above ST
+    set ytt [expr {$yst+0.5}]
+    foreach x {0.555 2.645 3.355 5.445} {
+        r locali [expr {$x-0.085}] [expr {$ytl-0.085}] [expr {$x+0.085}] [expr {$ytt+0.085}]
+        mc $x $ytl h
+        mc $x $ytt h
+    }
+    r metal1 0.37 [expr {$ytt-0.15}] 5.63 [expr {$ytt+0.15}]
+    r metal1 0.75 [expr {$yst-0.15}] 5.25 [expr {$yst+0.15}]
+    r metal1 0.75 [expr {$ysc-0.15}] 5.25 [expr {$ysc+0.15}]
+    v1 2.4 $yst
+    v1 3.6 $ysc
+    r locali 0.47 [expr {$ytl-0.085}] 5.53 [expr {$ytl+0.085}]
+    r metal1 0.37 [expr {$ytl-0.15}] 5.63 [expr {$ytl+0.15}]
+    # tail
+    dev n2 n 0.6 0.15 2.0 $yt bottom
+    r locali 1.695 $yt 1.865 [expr {$ytl+0.085}]
+    mc 2.22 $yt
+    r metal1 2.105 [expr {$yt-0.15}] 4.1 [expr {$yt+0.15}]
+    v1 3.0 $yt
+    ptap 4.0 $yt
+    mc 4.0 $yt
+    mc 2.0 $ysae2 h
+    r metal1 0.69 [expr {$ysae2-0.13}] 2.185 [expr {$ysae2+0.13}]
+    # SAE down the left side on one narrow m2 line, clear of VVDD, which
+    # crosses the ST and SC lines alike
+    v1 0.855 $ysae
+    v1 0.855 $ysae2
+    r metal2 0.755 $ysae2 0.955 $ysae
+    # outputs and supplies
+    r metal2 2.24 0 2.56 [expr {$yi+0.16}]
+    r metal2 3.44 0 3.76 [expr {$yi+0.16}]
+    r metal2 0.195 [expr {$yi-0.16}] 0.515 7.1
+    r metal2 5.485 [expr {$yi-0.16}] 5.805 7.1
+    rails 7.1 0
+    lbl ST metal2 2.4 0.1
+    lbl SC metal2 3.6 0.1
+    lbl SAE metal1 0.1 $ysae
+    lbl BL metal2 0.355 7.0
+    lbl BLB metal2 5.645 7.0
+    lbl VVDD metal2 1.355 7.0
+    lbl VSS metal2 3.0 7.0
+}
+
+# ------------------------------------------------------------------------------
+# Columns
+# ------------------------------------------------------------------------------
+proc place {cell name x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    identify $name
+}
+
+proc column {top rowcells} {
+    global cellw cellh
+    load $top
+    set row 0
+    foreach c $rowcells {
+        place $c XC$row 0 [expr {$row*$cellh}]
+        port WL$row metal1 0.1 [expr {$row*$cellh+0.19}]
+        incr row
+    }
+    place hokrel_precharge XPRE 0 -2.0
+    place hokrel_write_driver XWD 0 -6.8
+    place hokrel_sense_amp XSA 0 -13.9
+    set ytop [expr {16*$cellh}]
+    port VDD metal2 1.355 [expr {$ytop-0.2}]
+    port VSS metal2 3.0 [expr {$ytop-0.2}]
+    port VVDD metal2 1.355 -1.0
+    port PRE_N metal1 0.1 -0.37
+    port WE metal1 0.1 -2.4
+    port DN metal1 0.1 -5.45
+    port SAE metal1 0.1 -6.7
+    port ST metal2 2.4 -13.8
+    port SC metal2 3.6 -13.8
+    if {$top eq "hokrel_column_load"} {
+        port BL metal2 0.355 1.0
+        port BLB metal2 5.645 1.0
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Build, check and write
+# ------------------------------------------------------------------------------
+cell_bitcell
+cell_bitcell_load
+cell_precharge
+cell_write_driver
+cell_sense_amp
+column hokrel_column [lrepeat 16 hokrel_bitcell]
+column hokrel_column_load [concat [lrepeat 15 hokrel_bitcell_load] hokrel_bitcell]
+
+set errors 0
+foreach top {hokrel_column hokrel_column_load} {
+    load $top
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "magic drc $top: $count"
+    incr errors $count
+}
+writeall force
+foreach top {hokrel_bitcell hokrel_bitcell_load hokrel_precharge hokrel_write_driver
+             hokrel_sense_amp hokrel_column hokrel_column_load} {
+    load $top
+    gds write $top.gds
+}
+foreach top {hokrel_column hokrel_column_load} {
+    load $top
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o $top.spice
+}
+if {$errors > 0} {
+    puts "magic drc errors: $errors"
+    exit 1
+}
+quit -noprompt
