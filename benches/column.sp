@@ -33,10 +33,10 @@ CQ     Q  0 10f
 * Drivers
 * ------------------------------------------------------------------------------
 * Each active wordline also carries the other fifteen columns' 30 access gates
-* (about 225 fF) and 10 fF of wire, so that its edge is the array's. The idle
-* rows share one driver held off.
-XRD0   R0   VVDD WL0  VVDD VDD 0 hokrel_row_driver wire=235f
-XRD15  R15  VVDD WL15 VVDD VDD 0 hokrel_row_driver wire=235f
+* (about 225 fF) and their extracted wordline wire (15 x 2.35 fF), so that its
+* edge is the array's. The idle rows share one driver held off.
+XRD0   R0   VVDD WL0  VVDD VDD 0 hokrel_row_driver wire=260f
+XRD15  R15  VVDD WL15 VVDD VDD 0 hokrel_row_driver wire=260f
 XRDI   0    0    IDLE VVDD VDD 0 hokrel_row_driver
 
 XDPRE  PRE  PRE_N  VVDD 0 hokrel_inv

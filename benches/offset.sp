@@ -24,8 +24,8 @@ VTAP   TAP_IN 0  PWL(0 {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 5.7n {vdd} 5.75n 
 * Column periphery
 * ------------------------------------------------------------------------------
 * Each bitline has a precharge cell of its own on a split rail, which sets the
-* differential. The equalize device goes to a spare node, so each line keeps
-* the junctions of exactly one column precharge.
+* differential. The cell's other line goes to a spare node, so each line keeps
+* the junction of exactly one column precharge device.
 XPRDRV PRE_IN PRE_N VDD 0 hokrel_inv
 XPREA  BL  SPA PRE_N BLS  hokrel_precharge
 XPREB  BLB SPB PRE_N BLBS hokrel_precharge
@@ -62,7 +62,7 @@ XTPDRV TAP_IN 0   TAP_P VDD 0 hokrel_nor2 wn=1.00 wp=4.00
 XSE1   VDD  TAP_P SP_N VDD 0 hokrel_nand2 wn=1.00 wp=1.00
 XSE2   VDD  SP_N  SAE  VDD 0 hokrel_nand2 wn=2.20 wp=2.60
 XRS0   VDD  SP_N  VDD  RST VDD 0 hokrel_nand3 wn=0.84 wp=0.84
-CWSAE  SAE   0 12f
+CWSAE  SAE   0 54f
 CWWOFF TAP_P 0 5f
 
 * wordline end gates on TAP_P, four high predecode and one replica gate
@@ -73,9 +73,10 @@ XWOL3  0 TAP_P WOL3 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
 XWOL4  0 TAP_P WOL4 VDD 0 hokrel_nor2 wn=0.84 wp=1.50
 
 * gates of the other 15 tails and 30 isolation devices on SAE, each as one
-* device of their total width
+* device of their total width; CWSAE is the other 15 columns' extracted SAE
+* wiring, 3.4 fF each, and 3 fF on to the sense timing
 XTAILS 0   SAE 0   0   sky130_fd_pr__nfet_01v8 w=9.0 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XISOS  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=51.0 ps=51.0
+XISOS  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=18.0 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * ------------------------------------------------------------------------------
 * Amplifier and output latch

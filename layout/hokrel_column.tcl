@@ -76,7 +76,7 @@ proc cell_frame {} {
     # access row
     dev pg0 n 0.42 2.0 1.5 $ya bottom
     dev pg1 n 0.42 2.0 4.5 $ya bottom
-    r metal1 0 0.04 $cellw 0.34
+    r metal1 0 0.075 $cellw 0.305
     mc 1.5 0.19 h
     mc 4.5 0.19 h
     foreach x {0.355 5.645} {
@@ -93,17 +93,15 @@ proc cell_frame {} {
     r nwell 0.3 2.4 5.0 3.85
     ntap 0.72 $yc
     r locali 0.635 [expr {$yc-0.085}] 1.44 [expr {$yc+0.085}]
-    foreach x {1.355 4.645} {
-        mc $x $yc
-        v1 $x $yc
-    }
+    foreach x {1.355 4.645} { mc $x $yc }
+    foreach x {2.0 4.0} { v1 $x $yc }
     r metal1 1.195 [expr {$yc-0.16}] 4.805 [expr {$yc+0.16}]
     # vertical lines
     r metal2 0.195 0 0.515 $::cellh
     r metal2 5.485 0 5.805 $::cellh
     r metal2 2.84 0 3.16 $::cellh
-    r metal2 1.195 0 1.515 $::cellh
-    r metal2 4.485 0 4.805 $::cellh
+    r metal2 1.84 0 2.16 $::cellh
+    r metal2 3.84 0 4.16 $::cellh
 }
 
 proc cell_bitcell {} {
@@ -138,7 +136,7 @@ proc cell_bitcell {} {
     lbl BL metal2 0.355 1.0
     lbl BLB metal2 5.645 1.0
     lbl WL metal1 0.1 0.19
-    lbl VDD metal2 1.355 2.0
+    lbl VDD metal2 2.0 2.0
     lbl VSS metal2 3.0 2.0
     lbl Q locali 2.645 1.1
     lbl QB locali 3.355 1.1
@@ -156,7 +154,7 @@ proc cell_bitcell_load {} {
     lbl BL metal2 0.355 1.0
     lbl BLB metal2 5.645 1.0
     lbl WL metal1 0.1 0.19
-    lbl VDD metal2 1.355 2.0
+    lbl VDD metal2 2.0 2.0
     lbl VSS metal2 3.0 2.0
 }
 
@@ -179,18 +177,12 @@ proc cell_precharge {} {
     load hokrel_precharge
     set y 1.1
     dev p0 p 0.42 0.15 0.575 $y top
-    dev p2 p 0.42 0.15 3.0 $y top
     dev p1 p 0.42 0.15 5.425 $y top
     r nwell 0.03 [expr {$y-1.02}] 5.97 [expr {$y+0.72}]
     # gates
     r metal1 0 [expr {$y+0.38}] 6.0 [expr {$y+0.68}]
-    foreach x {0.575 3.0 5.425} { mc $x [expr {$y+0.53}] h }
-    # bitlines to the equalizer
-    r metal1 0.195 [expr {$y-0.16}] 2.865 [expr {$y+0.16}]
-    r metal1 3.135 [expr {$y-0.16}] 5.805 [expr {$y+0.16}]
+    foreach x {0.575 5.425} { mc $x [expr {$y+0.53}] h }
     foreach x {0.355 5.645} { mc $x $y; v1 $x $y }
-    mc 2.78 $y
-    mc 3.22 $y
     # supply rail below, reached by li from the outer devices
     set yr [expr {$y-0.6}]
     r locali 0.71 [expr {$yr-0.085}] 0.88 $y
@@ -199,10 +191,10 @@ proc cell_precharge {} {
     foreach x {0.795 5.205 2.0} { mc $x $yr h }
     ntap 2.0 $yr
     foreach x {1.355 4.645} { v1 $x $yr }
-    rails 2.0 1 1.7
+    rails 2.3 1 2.0
     lbl PRE_N metal1 0.1 [expr {$y+0.53}]
-    lbl BL metal2 0.355 1.8
-    lbl BLB metal2 5.645 1.8
+    lbl BL metal2 0.355 2.1
+    lbl BLB metal2 5.645 2.1
     lbl VVDD metal2 1.355 0.3
 }
 
@@ -244,6 +236,8 @@ proc cell_write_driver {} {
     foreach x {0.355 5.645 1.78 3.6} { mc $x $y2 }
     ptap 3.6 $y2
     v1 3.0 $y2
+    v1 5.145 $y2
+    r metal2 5.045 0 5.245 $y2
     # VVDD
     mc 1.78 $yip
     ntap 0.9 $yip
@@ -262,20 +256,28 @@ proc cell_write_driver {} {
 proc cell_sense_amp {} {
     load hokrel_sense_amp
     # rows, from the top
-    set yi 6.46
-    set yu 5.11
-    set yl 2.85
-    set yst 3.50
-    set ysc 2.20
-    set ytl 1.70
-    set yt 1.00
-    set ysae [expr {$yi+0.74}]
-    set ysae2 0.425
-    # input isolation on SAE
-    dev p0 p 0.84 0.15 0.575 $yi top
-    dev p1 p 0.84 0.15 5.425 $yi top
-    r metal1 0 [expr {$ysae-0.13}] 6.0 [expr {$ysae+0.13}]
-    foreach x {0.575 5.425} { mc $x $ysae h }
+    set height 9.45
+    set ys   9.30
+    set yi   8.70
+    set ysae 7.96
+    set yt   7.10
+    set ytt  6.00
+    set yst  5.20
+    set yl   4.55
+    set ysc  3.90
+    set ytl  2.60
+    set yu   0.80
+
+    # n-well tap on a VVDD strap above the isolation devices
+    ntap 3.0 $ys
+    r metal1 1.195 [expr {$ys-0.15}] 4.805 [expr {$ys+0.15}]
+    mc 3.0 $ys h
+    foreach x {1.355 4.645} { v1 $x $ys }
+
+    # input isolation, gates down on the SAE line
+    dev p0 p 0.84 0.15 0.575 $yi bottom
+    dev p1 p 0.84 0.15 5.425 $yi bottom
+    r nwell 0.03 [expr {$yi-0.92}] 5.97 $height
     foreach x {0.355 5.645} { mc $x $yi; v1 $x $yi }
     mc 0.795 $yi
     mc 5.205 $yi
@@ -283,32 +285,32 @@ proc cell_sense_amp {} {
     r metal1 3.44 [expr {$yi-0.15}] 5.32 [expr {$yi+0.15}]
     v1 2.4 $yi
     v1 3.6 $yi
-    # cross-coupled pull-ups, point symmetric about the column axis
-    dev p2 p 0.6 0.15 1.575 $yu top
-    dev p3 p 0.6 0.15 4.425 $yu bottom
-    foreach x {1.355 4.645} { mc $x $yu; v1 $x $yu }
-    mc 1.795 $yu
-    mc 4.205 $yu
-    r metal1 1.68 [expr {$yu-0.15}] 2.56 [expr {$yu+0.15}]
-    r metal1 3.44 [expr {$yu-0.15}] 4.32 [expr {$yu+0.15}]
-    v1 2.4 $yu
-    v1 3.6 $yu
-    mc 1.575 [expr {$yu+0.62}] h
-    r metal1 1.39 [expr {$yu+0.47}] 3.76 [expr {$yu+0.77}]
-    v1 3.6 [expr {$yu+0.62}]
-    mc 4.425 [expr {$yu-0.62}] h
-    r metal1 2.24 [expr {$yu-0.77}] 4.61 [expr {$yu-0.47}]
-    v1 2.4 [expr {$yu-0.62}]
-    ntap 0.5 $yu
-    ntap 5.5 $yu
-    r locali 0.415 [expr {$yu-0.085}] 1.44 [expr {$yu+0.085}]
-    r locali 4.56 [expr {$yu-0.085}] 5.585 [expr {$yu+0.085}]
-    r nwell 0.03 4.1 5.97 7.1
-    # latch pair ABBA
+    r metal1 0 [expr {$ysae-0.13}] 6.0 [expr {$ysae+0.13}]
+    foreach x {0.575 5.425} { mc $x $ysae h }
+
+    # tail under the SAE line, its gate reached by a short li riser
+    dev n2 n 0.6 0.15 2.0 $yt top
+    r locali 1.915 [expr {$yt+0.49}] 2.085 $ysae
+    mc 2.0 $ysae h
+    mc 2.22 $yt
+    r metal1 2.105 [expr {$yt-0.15}] 5.305 [expr {$yt+0.15}]
+    ptap 4.0 $yt
+    mc 4.0 $yt
+    v1 5.145 $yt
+    r metal2 5.045 [expr {$yt-0.16}] 5.245 $height
+    r locali 1.695 [expr {$ytt-0.085}] 1.865 $yt
+
+    # latch pair, A B B A in one row, A = XN0 (drain ST), B = XN1 (drain SC).
+    # The order gives both devices the same centroid, on the column axis.
+    # ST and SC are mirror images: one m1 line each, of the same length, one
+    # above and one below the row, and one m2 line each at the same distance
+    # from the axis. The upper TAIL line sits 0.5 um from ST and the lower one
+    # 1.0 um from SC, which gives both nodes the same extracted coupling to
+    # TAIL (0.77 fF); at 1.0 um each, SC had 0.11 fF more and the amplifier a
+    # systematic offset of 3.6 mV.
     foreach {name x} {n0a 0.9 n1a 2.3 n1b 3.7 n0b 5.1} {
         dev $name n 0.75 0.4 $x $yl none
     }
-    # A gates (SC) down to the SC line, B gates (ST) up to the ST line
     foreach x {0.9 5.1} {
         r poly [expr {$x-0.2}] [expr {$ysc-0.165}] [expr {$x+0.2}] [expr {$yl-0.5}]
         r polycont [expr {$x-0.085}] [expr {$ysc-0.085}] [expr {$x+0.085}] [expr {$ysc+0.085}]
@@ -329,48 +331,56 @@ proc cell_sense_amp {} {
         r locali [expr {$x-0.085}] [expr {$ysc-0.085}] [expr {$x+0.085}] $yl
         mc $x $ysc h
     }
-    # TAIL lines at the same distance below SC and above ST
-    set ytt [expr {$yst+0.5}]
     foreach x {0.555 2.645 3.355 5.445} {
         r locali [expr {$x-0.085}] [expr {$ytl-0.085}] [expr {$x+0.085}] [expr {$ytt+0.085}]
         mc $x $ytl h
         mc $x $ytt h
     }
-    r metal1 0.37 [expr {$ytt-0.15}] 5.63 [expr {$ytt+0.15}]
     r metal1 0.75 [expr {$yst-0.15}] 5.25 [expr {$yst+0.15}]
     r metal1 0.75 [expr {$ysc-0.15}] 5.25 [expr {$ysc+0.15}]
     v1 2.4 $yst
     v1 3.6 $ysc
-    r locali 0.47 [expr {$ytl-0.085}] 5.53 [expr {$ytl+0.085}]
-    r metal1 0.37 [expr {$ytl-0.15}] 5.63 [expr {$ytl+0.15}]
-    # tail
-    dev n2 n 0.6 0.15 2.0 $yt bottom
-    r locali 1.695 $yt 1.865 [expr {$ytl+0.085}]
-    mc 2.22 $yt
-    r metal1 2.105 [expr {$yt-0.15}] 4.1 [expr {$yt+0.15}]
-    v1 3.0 $yt
-    ptap 4.0 $yt
-    mc 4.0 $yt
-    mc 2.0 $ysae2 h
-    r metal1 0.69 [expr {$ysae2-0.13}] 2.185 [expr {$ysae2+0.13}]
-    # SAE down the left side on one narrow m2 line, clear of VVDD, which
-    # crosses the ST and SC lines alike
-    v1 0.855 $ysae
-    v1 0.855 $ysae2
-    r metal2 0.755 $ysae2 0.955 $ysae
+    foreach y [list $ytt $ytl] {
+        r locali 0.47 [expr {$y-0.085}] 5.53 [expr {$y+0.085}]
+        r metal1 0.37 [expr {$y-0.15}] 5.63 [expr {$y+0.15}]
+    }
+
+    # cross-coupled pull-ups, point symmetric about the column axis
+    dev p2 p 0.6 0.15 1.575 $yu top
+    dev p3 p 0.6 0.15 4.425 $yu bottom
+    foreach x {1.355 4.645} { mc $x $yu; v1 $x $yu }
+    mc 1.795 $yu
+    mc 4.205 $yu
+    r metal1 1.68 [expr {$yu-0.15}] 2.56 [expr {$yu+0.15}]
+    r metal1 3.44 [expr {$yu-0.15}] 4.32 [expr {$yu+0.15}]
+    v1 2.4 $yu
+    v1 3.6 $yu
+    mc 1.575 [expr {$yu+0.62}] h
+    r metal1 1.39 [expr {$yu+0.47}] 3.76 [expr {$yu+0.77}]
+    v1 3.6 [expr {$yu+0.62}]
+    mc 4.425 [expr {$yu-0.62}] h
+    r metal1 2.24 [expr {$yu-0.77}] 4.61 [expr {$yu-0.47}]
+    v1 2.4 [expr {$yu-0.62}]
+    ntap 0.5 $yu
+    ntap 5.5 $yu
+    r locali 0.415 [expr {$yu-0.085}] 1.44 [expr {$yu+0.085}]
+    r locali 4.56 [expr {$yu-0.085}] 5.585 [expr {$yu+0.085}]
+    r nwell 0.03 [expr {$yu-0.8}] 5.97 [expr {$yu+0.8}]
+
     # outputs and supplies
-    r metal2 2.24 0 2.56 [expr {$yi+0.16}]
-    r metal2 3.44 0 3.76 [expr {$yi+0.16}]
-    r metal2 0.195 [expr {$yi-0.16}] 0.515 7.1
-    r metal2 5.485 [expr {$yi-0.16}] 5.805 7.1
-    rails 7.1 0
+    r metal2 2.3 0 2.5 [expr {$yi+0.16}]
+    r metal2 3.5 0 3.7 [expr {$yi+0.16}]
+    r metal2 0.195 [expr {$yi-0.16}] 0.515 $height
+    r metal2 5.485 [expr {$yi-0.16}] 5.805 $height
+    r metal2 1.195 0 1.515 $height
+    r metal2 4.485 0 4.805 $height
     lbl ST metal2 2.4 0.1
     lbl SC metal2 3.6 0.1
     lbl SAE metal1 0.1 $ysae
-    lbl BL metal2 0.355 7.0
-    lbl BLB metal2 5.645 7.0
-    lbl VVDD metal2 1.355 7.0
-    lbl VSS metal2 3.0 7.0
+    lbl BL metal2 0.355 [expr {$height-0.1}]
+    lbl BLB metal2 5.645 [expr {$height-0.1}]
+    lbl VVDD metal2 1.355 [expr {$height-0.1}]
+    lbl VSS metal2 5.145 [expr {$height-0.1}]
 }
 
 # ------------------------------------------------------------------------------
@@ -391,19 +401,20 @@ proc column {top rowcells} {
         port WL$row metal1 0.1 [expr {$row*$cellh+0.19}]
         incr row
     }
-    place hokrel_precharge XPRE 0 -2.0
-    place hokrel_write_driver XWD 0 -6.8
-    place hokrel_sense_amp XSA 0 -13.9
+    # periphery below row 0, precharge 2.3 um, write driver 4.8 um, amplifier 9.45 um
+    place hokrel_precharge XPRE 0 -2.3
+    place hokrel_write_driver XWD 0 -7.1
+    place hokrel_sense_amp XSA 0 -16.55
     set ytop [expr {16*$cellh}]
-    port VDD metal2 1.355 [expr {$ytop-0.2}]
+    port VDD metal2 2.0 [expr {$ytop-0.2}]
     port VSS metal2 3.0 [expr {$ytop-0.2}]
-    port VVDD metal2 1.355 -1.0
-    port PRE_N metal1 0.1 -0.37
-    port WE metal1 0.1 -2.4
-    port DN metal1 0.1 -5.45
-    port SAE metal1 0.1 -6.7
-    port ST metal2 2.4 -13.8
-    port SC metal2 3.6 -13.8
+    port VVDD metal2 1.355 -1.3
+    port PRE_N metal1 0.1 -0.67
+    port WE metal1 0.1 -2.7
+    port DN metal1 0.1 -5.75
+    port SAE metal1 0.1 -8.59
+    port ST metal2 2.4 -16.45
+    port SC metal2 3.6 -16.45
     if {$top eq "hokrel_column_load"} {
         port BL metal2 0.355 1.0
         port BLB metal2 5.645 1.0

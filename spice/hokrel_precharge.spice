@@ -1,11 +1,10 @@
 * ==============================================================================
-* hokrel_precharge.spice - bitline precharge and equalize on VVDD
+* hokrel_precharge.spice - bitline precharge on VVDD
 * ==============================================================================
 .subckt hokrel_precharge BL BLB PRE_N VVDD
 * minimum width, enough to restore a written 25 fF bitline in a 10 ns
-* cycle at ss in the pattern bench
+* cycle at ss in the pattern bench. No equalizer: each line settles on VVDD
+* through its own device, and the third gate on PRE_N cost energy in every read.
 XP0  BL  PRE_N VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XP1  BLB PRE_N VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* equalize
-XP2  BL  PRE_N BLB  VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.111 as=0.111 pd=1.37 ps=1.37
 .ends hokrel_precharge

@@ -15,14 +15,20 @@ XTP  RBL   WRITE TAP_P VVDD VSS hokrel_nor2 wn=1.00 wp=4.00
 CWWOFF TAP_P VSS 5f
 
 * write chain, four stages from TRIP, each gated by TRIP so that the chain
-* clears two gate delays after RBL is precharged again, and quiet in reads
+* clears two gate delays after RBL is precharged again, and quiet in reads.
+* Four plain inverters before the last stage hold the wordline long enough
+* for the extracted cell to flip at ff, 85 C, without loading TRIP.
 XC1N TRIP  WRITE C1N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC1I C1N  C1    VVDD VSS hokrel_inv wn=0.42 wp=0.84
 XC2N C1    TRIP  C2N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC2I C2N  C2    VVDD VSS hokrel_inv wn=0.42 wp=0.84
 XC3N C2    TRIP  C3N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC3I C3N  C3    VVDD VSS hokrel_inv wn=0.42 wp=0.84
-XC4N C3    TRIP  C4N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
+XCD0 C3    CD0  VVDD VSS hokrel_inv wn=0.42 wp=0.84
+XCD1 CD0   CD1  VVDD VSS hokrel_inv wn=0.42 wp=0.84
+XCD2 CD1   CD2  VVDD VSS hokrel_inv wn=0.42 wp=0.84
+XCD3 CD2   CD3  VVDD VSS hokrel_inv wn=0.42 wp=0.84
+XC4N CD3   TRIP  C4N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC4I C4N  TAP_W VVDD VSS hokrel_inv wn=0.42 wp=0.84
 
 * tap select, settled before the cycle
@@ -35,7 +41,7 @@ XTM4 PRD_N PRD   VVDD VSS hokrel_inv
 * SAE, two gates from TRIP into 16 tails, 32 isolation gates and wire
 XSE0 SCR   TRIP  SS_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
 XSE1 PRD   TAP_P SP_N  VVDD VSS hokrel_nand2 wn=1.00 wp=1.00
-XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=2.20 wp=2.60
+XSE2 SS_N  SP_N  SAE   VVDD VSS hokrel_nand2 wn=1.80 wp=2.10
 CWSAE SAE VSS 3f
 
 * DONE ends writes, SAE or DONE resets WLEN
