@@ -9,7 +9,7 @@ RUNS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup benches layout read offset200 crossings test signoff pending check clean
+.PHONY: setup benches layout layout-png read offset200 crossings test signoff pending check clean
 
 # system and Python packages
 setup: $(VENV)/.done
@@ -70,11 +70,12 @@ clean:
 # ------------------------------------------------------------------------------
 # Layout pictures
 # ------------------------------------------------------------------------------
-# LATCH_BOX is the sense amplifier's latch pair, "X1 Y1 X2 Y2" in the column's um
+# LATCH_BOX is the sense amplifier's latch pair with its TAIL lines, in the
+# column's um
 COLUMN_GDS ?= build/layout/hokrel_column.gds
 PYTHON_EXE ?= python3
+LATCH_BOX  ?= 0 -14.2 6.0 -10.2
 
 .PHONY: layout-png
 layout-png: $(COLUMN_GDS)
-	@test -n "$(LATCH_BOX)" || { echo 'layout-png needs LATCH_BOX="X1 Y1 X2 Y2" in um' >&2; exit 1; }
 	$(PYTHON_EXE) hokrel/layout_png.py $(COLUMN_GDS) --latch $(LATCH_BOX) --out doc

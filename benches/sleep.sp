@@ -426,7 +426,7 @@ let limit = 0.8 * v(vdd)[last]
 let lost = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let held = (1 - 2 * (($c + $r) % 2)) * (v(xdut.xcol{$c}.xc{$r}.q)[last] - v(xdut.xcol{$c}.xc{$r}.qb)[last])
+    let held = (1 - 2 * (($c + $r) % 2)) * (v(xdut.xcol{$c}.xc{$r}_q)[last] - v(xdut.xcol{$c}.xc{$r}_qb)[last])
     if held < limit
       let lost = lost + 1
     end
@@ -464,21 +464,12 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* header PFETs and cell pull-ups
+* header PFETs
 * Device queries return the last time point. A PFET feeds its drain with
-* id - ibd + igidl (channel, junction and GIDL), and a cell draws VDD through its
-* two pull-ups alone.
+* id - ibd + igidl (channel, junction and GIDL).
 let header = 0
 foreach n 0 1 2 3 4 5 6 7
   let header = header + @m.xdut.xhdr.xh{$n}.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xhdr.xh{$n}.msky130_fd_pr__pfet_01v8_hvt[ibd] + @m.xdut.xhdr.xh{$n}.msky130_fd_pr__pfet_01v8_hvt[igidl]
-end
-let array = 0
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    foreach p 0 1
-      let array = array + @m.xdut.xcol{$c}.xc{$r}.xpu{$p}.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xcol{$c}.xc{$r}.xpu{$p}.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xcol{$c}.xc{$r}.xpu{$p}.msky130_fd_pr__pfet_01v8[igidl]
-    end
-  end
 end
 
 * always-on logic
@@ -522,11 +513,11 @@ end
 if lost + wrong eq 0 & drift < 1e-3
   let current_ua = supply * 1e6
   let header_ua = header * 1e6
-  let array_ua = array * 1e6
   let aon_ua = aon * 1e6
+  let rest_ua = current_ua - header_ua - aon_ua
   let vvdd_v = v(xdut.vvdd)[last]
   let pin_ua = pins * 1e6
-  print current_ua header_ua array_ua aon_ua vvdd_v pin_ua
+  print current_ua header_ua aon_ua rest_ua vvdd_v pin_ua
 else
   let drift_pct = drift * 100
   echo "sleep state not held: $&lost cells and $&wrong header nodes off, supply drift $&drift_pct %"

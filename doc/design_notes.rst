@@ -943,3 +943,253 @@ sigma of 8.42 mV, and the locked 50 samples 8.00 mV in the `.ci/run` of
 commit 163f49a, up from 6.97 mV with the 1.0 um tails and 0.42 um
 isolation devices. Both are under the 10 mV limit and above the 7 mV aimed
 at.
+
+
+40. Drawn read column
+=====================
+
+The read column is drawn by layout/hokrel_column.tcl from the kit's device
+generators in Magic, with every wire painted by the script. `make layout`
+writes the GDS, the .mag files and Magic's own extraction under
+build/layout, and signoff extracts the cells again (capacitance only) for
+every bench. The script draws seven cells, each held to its own schematic
+by LVS:
+
+- hokrel_bitcell, 6.0 x 3.85 um. The access devices sit in a row at the
+  cell's foot under the wordline (metal 1), the pull-downs above them and
+  the pull-ups in an n-well at the top. The storage nodes are two vertical
+  li lines, and each inverter's gate poly is joined through the gap between
+  the n and p rows. The cross-coupling crosses over in metal 1. Every cell
+  has its own substrate and well taps.
+- hokrel_bitcell_load, the same frame with the access devices alone, their
+  inner ends tied to VSS and VDD as in the schematic.
+- hokrel_precharge, hokrel_write_driver and hokrel_sense_amp at the
+  column's foot, 2.3, 4.8 and 9.45 um tall.
+- hokrel_column, sixteen cells and the periphery, and hokrel_column_load,
+  fifteen load cells, one cell in row 15 and the same periphery, with BL
+  and BLB as ports.
+
+Bitlines and supplies run in metal 2: BL and BLB at the column's edges,
+VDD at 2.0 and 4.0 um in the array, VSS on the axis, and VVDD at 1.355 and
+4.645 um in the periphery. Wordlines and column controls run across in
+metal 1.
+
+The latch pair is drawn A B B A in one row, each device split in two
+0.75/0.5 um halves, so both devices have their centroid on the column
+axis. ST and SC have one metal 1 line each, of the same length, above and
+below the row, and one metal 2 line each at the same distance from the
+axis.
+
+The slice's fifteen load columns and the replica column take their wiring
+from the same drawing. The replica is a hokrel_column_load with every row
+idle and its four driver devices added on RBL, so RBL carries the
+extracted bitline, sixteen access junctions, the periphery and the
+amplifier input of a drawn column. The wire estimates of the schematic
+column are gone, and the wordline, SAE, PRE_N and WE estimates now cover
+only the run from their drivers to the array's edge (1, 3, 3 and 3 fF).
+
+Failures met while drawing, each with its cause and fix:
+
+- Every port failed LVS as unlabelled. Signoff wants a port's label on a
+  shape drawn in the top cell, so the script paints a small patch of the
+  wire's layer under each label there.
+- The precharge cell's VVDD label sat above the end of its metal 2 line,
+  which stops short of the array's VDD. The label moved onto the line.
+- Magic's rules found a notch of n-well between the generators' wells of
+  the two pull-ups, li short of 0.08 um over the tap contacts, a poly
+  contact with too little poly around it and n-well too close to the
+  latch's diffusion. Each was mended in the script.
+- A second run of the script loaded the .mag files of the first and drew
+  over them. `make layout` now starts from an empty folder.
+- A first planted fault moved one latch drain to the SC line. Its contact
+  landed 0.175 um from the gate contact beside it, under the 0.19 um rule,
+  so the layout failed to build rather than fail LVS. The planted fault is
+  a missing BLB contact in the cell instead.
+
+The extracted wiring, per column, is set against the estimates it replaces
+in the table below (signoff extract of the final drawing).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Schematic estimate
+   * - bitline
+     - 10.0 fF
+     - 11 fF
+   * - amplifier node ST / SC
+     - 4.21 / 4.20 fF (amplifier wiring included)
+     - 2 fF (wire to the output latch only)
+   * - wordline, per column
+     - 2.35 fF (37.6 fF across 16 columns)
+     - 10 fF across the array
+   * - SAE, per column
+     - 1.57 fF (25 fF across 16 columns)
+     - 12 fF across the array
+   * - PRE_N, per column
+     - 1.46 fF (23 fF)
+     - 12 fF across the array
+   * - WE, per column
+     - 1.39 fF (22 fF)
+     - 12 fF across the array
+   * - storage node Q / QB
+     - 1.7 fF each
+     - none
+
+41. Read path on the extracted column
+=====================================
+
+The first read bench on the extracted column gave 2.160 ns, a 372 mV split,
+a screen ratio of 87.7% and 71.9% (bitlines, amplifier) and 4.249 pJ at tt.
+The schematic still held its wire estimates for the wordline, SAE, PRE_N and
+WE across the whole array, so those lines were counted twice, and the
+heavier SAE pushed both taps late. The attempts below were each run with
+the read bench at tt on the extracted column (`signoff sim
+signoff/hokrel.toml read --corner tt -j 1 --samples 0`, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - access ns
+     - split mV
+     - ratio %, bitline / amplifier
+     - energy pJ
+     - Kept
+   * - first extraction
+     - 2.160
+     - 372
+     - 87.7 / 71.9
+     - 4.249
+     -
+   * - in-array wire estimates dropped, SAE down one narrow metal 2 line
+     - 2.031
+     - 351
+     - 68.5 / 63.1
+     - 4.060
+     - yes
+   * - five or six replica drivers
+     - 2.008 / 1.995
+     - 326 / 312
+     - 68.0 / 61.3, 68.0 / 60.0
+     - 4.048 / 4.046
+     - no
+   * - SAE driver 3.0/3.6 um
+     - 1.964
+     - 301
+     - 63.1 / 56.1
+     - 4.094
+     - no
+   * - TAIL lines 1.0 um from ST and SC, VSS off the axis
+     - 2.040
+     - 359
+     - 70.0 / 64.1
+     - 4.062
+     - yes
+   * - no precharge equalizer, 0.6 um isolation, array VDD away from the
+       bitlines
+     - 2.001
+     - 376
+     - 66.4 / 57.0
+     - 3.969
+     - all but the isolation width
+   * - access devices 0.42/1.0 um, eight replica drivers
+     - 1.926
+     - 871
+     - 85.5 / 74.9
+     - 4.057
+     - no
+   * - amplifier redrawn with SAE on one line, 0.84 um isolation
+     - 1.945
+     - 313
+     - 61.5 / 53.7
+     - 3.922
+     - yes
+   * - SAE driver 1.8/2.1 um
+     - 1.989
+     - 353
+     - 64.8 / 59.0
+     - 3.903
+     - yes
+
+The block probes of section 32, run on a copy of the extracted read deck,
+put the extra energy in the columns (0.15 pJ, mostly the amplifier nodes),
+the SAE driver (0.13 pJ) and the row drivers (0.09 pJ). The amplifier now
+takes SAE on one metal 1 line across the column. The tail sits under that
+line with a short li riser to its gate, so the metal 2 line that carried
+SAE down the amplifier is gone, and SAE's wiring fell from 5.2 to 1.6 fF a
+column.
+
+Shorter access devices (0.42/1.0 um) halve the wordline's gate charge, but
+the time from wordline to SAE is set mostly by the gates after the trips,
+so the split grew with the cell current to 870 mV and the bitlines cost
+what the wordline saved. The access devices stay 0.42/2.0 um.
+
+The predecode of section 32's last rows had only one of its four gated
+NAND3 gates at 0.84/0.64 um, though the text said all four. All four are
+matched to the replica's copy now, and every figure above includes them.
+
+42. Writes at ff on the extracted cell
+======================================
+
+The read bench at ff (1.95 V, 85 C) read every bit wrong on the extracted
+column, because the write of cycle 1 had not flipped the cells. The
+wordline was high for 1.0 ns. QB fell to 0.40 V, but Q rose only to
+0.53 V through the long pull-up and the access device before the wordline
+fell, and the cell returned. The storage nodes now carry 1.8 fF of wiring
+each (1.7 fF in the final drawing), and the fast write chain at ff leaves
+the least time. Four plain
+inverters before the last stage of the write chain lengthen the write
+pulse by about 0.4 ns at ff without loading TRIP, since added gated
+stages raised the screen ratio through TRIP's load (61.4% against 64.3%
+at ff with two more gated stages, 67.1% with four). The read bench and
+the pattern bench pass at ff and ss with the change.
+
+43. Amplifier balance in the drawn layout
+=========================================
+
+With both TAIL lines 1.0 um from the amplifier lines, the extraction gave
+SC 0.11 fF more coupling to TAIL than ST, and the offset bench with no
+mismatch gave -5.8 mV, against 0.0 mV on the schematic. A copy of the
+schematic amplifier with 0.113 fF from SC to TAIL gave -2.9 mV, so that
+coupling was the cause: TAIL falls by about 1.2 V as SAE rises and kicks
+SC down more than ST. Moving the lower TAIL line farther from SC did not
+change the coupling, but moving the upper line to 0.5 um from ST matched
+the two at 0.77 fF. The offset with no mismatch is now -0.58 mV, and the
+amplifier nodes' total wiring is 4.16 and 4.15 fF in signoff's extraction
+of the column.
+
+44. Offset of the extracted amplifier
+=====================================
+
+The offset bench on the extracted amplifier, with the latch pair at
+1.5/0.4 um as on the schematic, gave a sigma of 10.33 mV over 200 seeded
+samples at tt (8.97 mV over the first 50, which the locked row uses),
+against 8.42 mV over 200 on the schematic. The heavier amplifier nodes
+(4.2 fF of wiring each, where the schematic had 2 fF) leave the latch pair's
+mismatch more time to act before the nodes part. Two variants were run
+over the same 100 seeds (`signoff sim signoff/hokrel.toml offset --corner
+tt --samples 100 -j 4`, extracted amplifier):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplifier
+     - sigma, 100 samples
+     - read energy at tt
+   * - latch 1.5/0.4 um, pull-ups 0.6/0.15 um
+     - 10.84 mV
+     - 3.896 pJ
+   * - pull-ups 0.6/0.30 um
+     - 10.84 mV
+     - not run
+   * - latch 1.5/0.5 um
+     - 8.55 mV
+     - 3.951 pJ
+
+The latch pair is 1.5/0.5 um now. Its offset with no mismatch is -0.58 mV
+and its nodes' wiring is 4.21 and 4.20 fF after the change. The sigma is
+under the 10 mV limit and above the 7 mV aimed at, and stays on the pending
+list for that reason. A longer latch would cost more of the read energy,
+which is 3.95 pJ against the 4 pJ limit.

@@ -395,3 +395,62 @@ last column, all on the schematic.
      - None needed for the specification. The access row is met with
        1.66 ns to spare at ss.
      - read_access at every corner
+
+5. Findings of the drawn column
+===============================
+
+The runs on the extracted column turned up the failing cases below. Each was
+found by a bench run on the extracted netlists, and the fix was checked by
+the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 36
+     - Once the column was extracted, the wordline, SAE, PRE_N and WE kept
+       their schematic wire estimates across the whole array while the
+       extracted columns carried the same wires again. The read bench at
+       tt gave a screen ratio of 87.7% and 4.249 pJ.
+     - serious (bench)
+     - The row-level estimates now cover only the run from each driver to
+       the array's edge (1, 3, 3 and 3 fF).
+     - read bench at every corner, on the extracted column
+   * - 37
+     - On the extracted column, the write of the read bench's first cycle
+       left every cell unflipped at ff, 1.95 V, 85 C. The 1.0 ns wordline
+       was too short for Q to rise through the long pull-up with 1.7 fF of
+       wiring on each storage node.
+     - critical
+     - Four plain inverters before the last gated stage of the write chain
+       hold the wordline about 0.4 ns longer without loading TRIP (design
+       notes, section 42).
+     - read and pattern benches at ff and ss
+   * - 38
+     - The drawn amplifier had 0.11 fF more coupling from SC to TAIL than
+       from ST, and the offset bench with no mismatch gave -5.8 mV.
+     - moderate
+     - The upper TAIL line was moved to 0.5 um from ST, which matched the
+       couplings at 0.77 fF. The offset with no mismatch is -0.58 mV.
+     - offset bench, 50 seeded samples at tt
+   * - 39
+     - The replica's load column had one real cell in row 15 that no bench
+       initialised, and the DC solution left it with both nodes at 0.68 V,
+       drawing 6.7 uA in sleep at ff.
+     - serious
+     - The replica column is drawn as sixteen load cells
+       (hokrel_column_replica), so it has no storage node.
+     - sleep bench at ff, read bench
+   * - 40
+     - The read energy on the extracted column was 4.06 pJ at tt once the
+       double-counted estimates were gone, over the 4 pJ limit.
+     - serious
+     - The amplifier was redrawn with SAE on one line (1.6 fF a column from
+       5.2 fF), the precharge equalizer removed and the array's VDD lines
+       moved away from the bitlines (design notes, section 41).
+     - read_energy at tt

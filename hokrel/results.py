@@ -16,6 +16,7 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 LIMITS = [Path("signoff/hokrel.limits.toml"), Path("signoff/hokrel.toml")]
+CONFIGURATION = Path("signoff/hokrel.toml")
 
 
 class ResultsError(Exception):
@@ -66,7 +67,25 @@ def read_values(path):
     return table, netlists
 
 
-def table(rows, values, netlists):
+def drawn_cells(path=CONFIGURATION):
+    return [cell["name"] for cell in tomllib.loads(path.read_text()).get("cell", []) if cell.get("layout")]
+
+
+def origin_text(labels, drawn):
+    """signoff calls a run 'schematic' when any cell in it is, so with drawn
+    cells listed such a run has the extracted column and schematic gates."""
+    names = []
+    for label in sorted(labels):
+        if label == "layout":
+            names.append("extracted")
+        elif label == "schematic" and drawn:
+            names.append("extracted column, schematic gates")
+        else:
+            names.append(label)
+    return ", ".join(names) or "not measured"
+
+
+def table(rows, values, netlists, drawn=()):
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
@@ -74,7 +93,7 @@ def table(rows, values, netlists):
         for corner in CORNERS:
             found = values.get(row["name"], {}).get(corner)
             cells.append(f"{worst(found, row):.4g}" if found else "")
-        origin = ", ".join(sorted(netlists.get(row["name"], []))) or "not measured"
+        origin = origin_text(netlists.get(row["name"], []), drawn)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {origin} |")
     return "\n".join(lines)
@@ -87,7 +106,7 @@ def main(argv=None):
         if not path.is_file():
             raise ResultsError(f"{path}: no such file")
         values, netlists = read_values(path)
-        print(table(load_rows(), values, netlists))
+        print(table(load_rows(), values, netlists, drawn_cells()))
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -309,29 +309,29 @@ proc cell_sense_amp {} {
     # TAIL (0.77 fF); at 1.0 um each, SC had 0.11 fF more and the amplifier a
     # systematic offset of 3.6 mV.
     foreach {name x} {n0a 0.9 n1a 2.3 n1b 3.7 n0b 5.1} {
-        dev $name n 0.75 0.4 $x $yl none
+        dev $name n 0.75 0.5 $x $yl none
     }
     foreach x {0.9 5.1} {
-        r poly [expr {$x-0.2}] [expr {$ysc-0.165}] [expr {$x+0.2}] [expr {$yl-0.5}]
+        r poly [expr {$x-0.25}] [expr {$ysc-0.165}] [expr {$x+0.25}] [expr {$yl-0.5}]
         r polycont [expr {$x-0.085}] [expr {$ysc-0.085}] [expr {$x+0.085}] [expr {$ysc+0.085}]
         r locali [expr {$x-0.085}] [expr {$ysc-0.165}] [expr {$x+0.085}] [expr {$ysc+0.165}]
         mc $x $ysc h
     }
     foreach x {2.3 3.7} {
-        r poly [expr {$x-0.2}] [expr {$yl+0.5}] [expr {$x+0.2}] [expr {$yst+0.165}]
+        r poly [expr {$x-0.25}] [expr {$yl+0.5}] [expr {$x+0.25}] [expr {$yst+0.165}]
         r polycont [expr {$x-0.085}] [expr {$yst-0.085}] [expr {$x+0.085}] [expr {$yst+0.085}]
         r locali [expr {$x-0.085}] [expr {$yst-0.165}] [expr {$x+0.085}] [expr {$yst+0.165}]
         mc $x $yst h
     }
-    foreach x {1.245 4.755} {
+    foreach x {1.295 4.705} {
         r locali [expr {$x-0.085}] $yl [expr {$x+0.085}] [expr {$yst+0.085}]
         mc $x $yst h
     }
-    foreach x {1.955 4.045} {
+    foreach x {1.905 4.095} {
         r locali [expr {$x-0.085}] [expr {$ysc-0.085}] [expr {$x+0.085}] $yl
         mc $x $ysc h
     }
-    foreach x {0.555 2.645 3.355 5.445} {
+    foreach x {0.505 2.695 3.305 5.495} {
         r locali [expr {$x-0.085}] [expr {$ytl-0.085}] [expr {$x+0.085}] [expr {$ytt+0.085}]
         mc $x $ytl h
         mc $x $ytt h
@@ -415,7 +415,7 @@ proc column {top rowcells} {
     port SAE metal1 0.1 -8.59
     port ST metal2 2.4 -16.45
     port SC metal2 3.6 -16.45
-    if {$top eq "hokrel_column_load"} {
+    if {$top ne "hokrel_column"} {
         port BL metal2 0.355 1.0
         port BLB metal2 5.645 1.0
     }
@@ -431,9 +431,10 @@ cell_write_driver
 cell_sense_amp
 column hokrel_column [lrepeat 16 hokrel_bitcell]
 column hokrel_column_load [concat [lrepeat 15 hokrel_bitcell_load] hokrel_bitcell]
+column hokrel_column_replica [lrepeat 16 hokrel_bitcell_load]
 
 set errors 0
-foreach top {hokrel_column hokrel_column_load} {
+foreach top {hokrel_column hokrel_column_load hokrel_column_replica} {
     load $top
     select top cell
     drc check
@@ -444,11 +445,11 @@ foreach top {hokrel_column hokrel_column_load} {
 }
 writeall force
 foreach top {hokrel_bitcell hokrel_bitcell_load hokrel_precharge hokrel_write_driver
-             hokrel_sense_amp hokrel_column hokrel_column_load} {
+             hokrel_sense_amp hokrel_column hokrel_column_load hokrel_column_replica} {
     load $top
     gds write $top.gds
 }
-foreach top {hokrel_column hokrel_column_load} {
+foreach top {hokrel_column hokrel_column_load hokrel_column_replica} {
     load $top
     extract all
     ext2spice lvs

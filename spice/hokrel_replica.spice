@@ -29,12 +29,12 @@ XD2  R2  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=
 XA3  RBL RWL R3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.111 as=0.111 pd=1.37 ps=1.37
 XD3  R3  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=1.63 ps=1.63
 
-* The replica column is a drawn load column with every row idle, so RBL
-* carries the extracted bitline of a real column, its sixteen access
+* The replica column is drawn as a read column of sixteen idle load cells,
+* so RBL carries the extracted bitline of a real column, its sixteen access
 * junctions, precharge, write driver and amplifier input, and the four
 * driver junctions on top of them.
 XRC  RBL RBLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+    PRE_N VVDD VSS VSS RST RSC VDD VVDD VSS hokrel_column_load
++    PRE_N VVDD VSS VSS RST RSC VDD VVDD VSS hokrel_column_replica
 XOL  RST ROL VVDD VSS hokrel_inv
 CWTRIP RBL VSS {wire_replica}
 .ends hokrel_replica

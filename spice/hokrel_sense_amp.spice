@@ -9,9 +9,10 @@
 * input isolation, 0.84 um so that the nodes keep up with the bitlines
 XP0  BL  SAE  ST   VVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XP1  BLB SAE  SC   VVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* latch pair, 0.6 um2 each, 8.0 mV offset sigma on the locked 50 samples at tt
-XN0  ST  SC   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XN1  SC  ST   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.40 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* latch pair, 0.75 um2 each, drawn as two halves each; 8.6 mV offset sigma
+* over 100 seeded samples at tt on the extracted amplifier, 10.8 mV at L=0.4
+XN0  ST  SC   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.50 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN1  SC  ST   TAIL VSS  sky130_fd_pr__nfet_01v8 w=1.50 l=0.50 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * cross-coupled pull-ups
 XP2  ST  SC   VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XP3  SC  ST   VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.60 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78

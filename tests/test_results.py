@@ -64,3 +64,10 @@ def test_wrong_header_fails(tmp_path):
     path.write_text("a,b\n1,2\n")
     with pytest.raises(results.ResultsError):
         results.read_values(path)
+
+
+def test_origin_names_the_drawn_column_only_when_cells_are_drawn():
+    assert results.origin_text({"schematic"}, []) == "schematic"
+    assert results.origin_text({"schematic"}, ["hokrel_column"]) == "extracted column, schematic gates"
+    assert results.origin_text({"layout"}, ["hokrel_column"]) == "extracted"
+    assert results.origin_text(set(), ["hokrel_column"]) == "not measured"

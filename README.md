@@ -11,9 +11,11 @@ between SLEEP and the clock makes sure that a cycle is either run to its end or
 not started.
 
 Every block is a hand-written SPICE subcircuit in `spice/`, and every bench is
-a plain ngspice deck in `benches/`. The read column is not drawn yet, and the
-real-number model, the March C- self-test and the datasheet are not built yet
-(see the pending list below).
+a plain ngspice deck in `benches/`. The read column (sixteen cells, precharge,
+write driver and sense amplifier) is drawn in Magic by `layout/hokrel_column.tcl`
+from the kit's device generators, and its extraction replaces the schematic
+column in every bench. The real-number model, the March C- self-test and the
+datasheet are not built yet (see the pending list below).
 
 ## 1. Block diagram
 
@@ -111,7 +113,7 @@ margin. The control's clock inverter has been made smaller since, and that
 deck has not been run again. The sleep_entry cases at -0.5 and 0 ns still
 give the ignored and the completed write at every corner.
 
-## 4. Bitcell
+## 4. Bitcell and drawn column
 
 The 6T cell is sized for a low read current, so that the bitlines fall
 slowly enough for the replica timing to fire the amplifiers at a split of a
@@ -123,16 +125,33 @@ few hundred millivolts. Its devices are listed in the following table.
 | Pull-down | 0.55/0.15 | beta ratio of 17 against the access device, for read stability |
 | Pull-up | 0.42/1.00 | weak, so that the access device and write driver win a write at sf |
 
-The cell is not drawn yet. An estimate from the kit's rules gives a height
-of about 3.2 um along the bitline, set by the access gate and its contacts,
-and a width of about 3.6 um, set by the two NMOS and two PMOS strips and the
-well spacing, so about 11.5 um2. The wire estimates in spice/hokrel_replica.spice
-and spice/hokrel_row_driver.spice follow from that pitch: 11 fF on each
-bitline (61 um of metal 1 at 0.18 fF/um), 10 fF on a wordline (58 um),
-2 fF on each amplifier node and 12 fF on each column control line. An AC run
-of one column and the replica at tt (schematic, outside CI) gives node
-totals of 17.6 fF on a bitline, 7.0 fF on an amplifier node and 38.3 fF on
-the replica bitline.
+The column is drawn with every device from the kit's generators and every
+wire painted by the script, so the cell is larger than a compiled one. Its
+areas are given in the following table (drawn bounding boxes).
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| hokrel_bitcell | 6.0 x 3.85 | 23.1 |
+| hokrel_precharge | 6.0 x 2.3 | 13.8 |
+| hokrel_write_driver | 6.0 x 4.8 | 28.8 |
+| hokrel_sense_amp | 6.0 x 9.45 | 56.7 |
+| hokrel_column (16 cells and periphery) | 6.0 x 78.15 | 468.9 |
+
+The sense amplifier's latch pair (1.5/0.5 um a side) is drawn A B B A in
+one row, each device in two halves, so both have their centroid on the
+column axis. The extracted
+wiring per column is 10.0 fF on each bitline, 4.21 and 4.20 fF on the
+amplifier nodes ST and SC, 2.35 fF on each wordline, 1.57 fF on SAE and
+1.46 fF on PRE_N. The fifteen load columns of the slice and the replica
+column are drawn from the same script, so every bench carries the drawn
+wiring in all sixteen columns and on the replica bitline.
+doc/design_notes.rst, sections 40 to 43, gives the estimates these replace.
+
+`make layout` builds the GDS, .mag and extraction under build/layout, and
+`make layout-png` draws doc/hokrel_column.png and doc/hokrel_latch.png from
+the GDS with KLayout's Python.
+
+![read column](doc/hokrel_column.png) ![latch pair](doc/hokrel_latch.png)
 
 ## 5. Results
 
@@ -190,8 +209,10 @@ sf, 1.6 V and -40 C, outside CI, the amplifier ratio is 49.98% (section 39).
 
 ## 6. Use
 
-The project needs ngspice and `signoff`, the sign-off command that runs every
-bench at every corner and holds each figure to the specification. Only its last
+The project needs ngspice, Magic with the kit's sky130A technology, and
+`signoff`, the sign-off command that runs every bench at every corner,
+checks and extracts the drawn column, and holds each figure to the
+specification. Only its last
 line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the pending list, `signoff/pending`.
 
@@ -215,9 +236,10 @@ is the one in section 5.
 | Folder | Content |
 |---|---|
 | spice/ | one subcircuit a file; the slice (`hokrel_slice`) and the full macro (`hokrel`) |
+| layout/ | the Magic script that draws the read column and its cells |
 | benches/ | ngspice decks; read, pattern, wake, wake_stopped, sleep_entry, capture and setup are generated |
 | hokrel/ | Python: bench generator, waveform reading, pattern post script, results table |
-| signoff/ | configuration, the copy of the locked limits, pending list |
+| signoff/ | configurations of the macro (`hokrel.toml`) and of the drawn column (`hokrel_column.toml`), the copy of the locked limits, pending list |
 | sweeps/ | corners at the range crossings and their script (`make crossings`, outside CI) |
 | tests/ | pytest cases on synthetic inputs; tests/faults/ holds the planted faults |
-| doc/ | design review record and design notes |
+| doc/ | design review record, design notes and the layout pictures |
