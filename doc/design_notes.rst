@@ -1193,3 +1193,52 @@ and its nodes' wiring is 4.21 and 4.20 fF after the change. The sigma is
 under the 10 mV limit and above the 7 mV aimed at, and stays on the pending
 list for that reason. A longer latch would cost more of the read energy,
 which is 3.95 pJ against the 4 pJ limit.
+
+45. Crossings of the drawn column
+=================================
+
+The read bench was run at five crossings on the final drawing
+(`signoff sim sweeps/crossings.toml read --corner CROSSING -j 1 --samples
+0`, extracted column, outside CI). The other benches were not run again at
+the crossings on the drawn column, and section 39 holds their schematic
+figures. The table below gives the read figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - access ns
+     - split mV, bitline / amplifier
+     - ratio %, bitline / amplifier
+   * - ss_cold
+     - 3.283
+     - 468 / 175
+     - 70.4 (missed) / 56.3
+   * - ff_low_hot
+     - 2.092
+     - 241 / 127
+     - 60.4 / 51.0
+   * - ff_cold
+     - 1.476
+     - 501 / 204
+     - 71.2 (missed) / 62.9
+   * - sf_cold
+     - 2.912
+     - 548 / 155
+     - 73.8 (missed) / 50.3
+   * - fs_high_hot
+     - 1.796
+     - 259 / 160
+     - 61.3 / 54.0
+
+At -40 C the bitline ratio is over 70%. Probes on the sf_cold read give
+the same ratio of screen to production time from the wordline (0.78) as at
+tt, but the bitline falls 548 mV by the production SAE against 352 mV at
+tt. The long-channel cells gain more current in the cold than the
+replica's 0.42/0.5 um drivers with their pull-downs in series, so the
+split grows into the part of the discharge where the cell current falls
+off, and the screen split is a larger share of it. A stronger SAE driver
+(2.0/2.35 um) gave 68.4% at sf_cold but 49.5% at the amplifier at ff.
+Drivers with the cells' own length would track, but put four to sixteen
+times the gate on the replica wordline, and the read energy has 0.05 pJ
+left. The case stays in signoff/pending.
