@@ -9,10 +9,11 @@ Hokrel read column bench
 .include spice/hokrel_inv.spice
 .include spice/hokrel_nand2.spice
 
-* SAE follows the row select by tws at the sources, 0.84 ns from wordline to
-* SAE at their 50% points at tt. No replica tracks the corner here, so the time
-* is set for about 130 mV at the amplifier nodes at ss.
-.param tws = 1.1n
+* SAE follows the row select by tws at the sources. No replica tracks the
+* corner here, so tws is set for the slice's own production delay at ss:
+* 0.79 ns from wordline to SAE at their 50% points in the read bench of the
+* drawn column, and the same here at ss.
+.param tws = 1.17n
 
 * ------------------------------------------------------------------------------
 * Column, output latch and Q load

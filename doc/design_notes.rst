@@ -1242,3 +1242,17 @@ off, and the screen split is a larger share of it. A stronger SAE driver
 Drivers with the cells' own length would track, but put four to sixteen
 times the gate on the replica wordline, and the read energy has 0.05 pJ
 left. The case stays in signoff/pending.
+
+46. Column bench timing
+=======================
+
+The column bench fires SAE a fixed time after the row select, since no
+replica tracks the corner there. The time was first set on the schematic
+column for about 130 mV at the amplifier nodes at ss (1.1 ns at the
+sources, 0.74 ns from wordline to SAE). On the drawn column with the
+1.5/0.5 um latch pair it gave 96.9 mV at ss, under the 100 mV of the
+column_amplifier_split row. The read bench of the drawn column puts SAE
+0.79 ns after the wordline at ss (50% points, production read), so the
+column bench now uses that delay (1.17 ns at the sources, 0.794 ns
+measured), and gives 171 mV on the bitlines and 122 mV at the amplifier at
+ss (`signoff sim signoff/hokrel_column.toml column --corner ss`).
