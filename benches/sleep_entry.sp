@@ -146,15 +146,15 @@ XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
 + v(xdut.xcol10.xc15_qb)={vdd} v(xdut.xcol11.xc15_q)={vdd} v(xdut.xcol11.xc15_qb)=0 v(xdut.xcol12.xc15_q)=0 v(xdut.xcol12.xc15_qb)={vdd} v(xdut.xcol13.xc15_q)={vdd}
 + v(xdut.xcol13.xc15_qb)=0 v(xdut.xcol14.xc15_q)=0 v(xdut.xcol14.xc15_qb)={vdd}
 
-.save v(VDD) v(CLK) v(SLEEP) v(OFFSET) v(xdut.vvdd) v(xdut.wl15) v(xdut.xcol15.xc0.q) v(xdut.xcol15.xc0.qb)
-.save v(xdut.xcol15.xc1.q) v(xdut.xcol15.xc1.qb) v(xdut.xcol15.xc2.q) v(xdut.xcol15.xc2.qb) v(xdut.xcol15.xc3.q) v(xdut.xcol15.xc3.qb) v(xdut.xcol15.xc4.q) v(xdut.xcol15.xc4.qb)
-.save v(xdut.xcol15.xc5.q) v(xdut.xcol15.xc5.qb) v(xdut.xcol15.xc6.q) v(xdut.xcol15.xc6.qb) v(xdut.xcol15.xc7.q) v(xdut.xcol15.xc7.qb) v(xdut.xcol15.xc8.q) v(xdut.xcol15.xc8.qb)
-.save v(xdut.xcol15.xc9.q) v(xdut.xcol15.xc9.qb) v(xdut.xcol15.xc10.q) v(xdut.xcol15.xc10.qb) v(xdut.xcol15.xc11.q) v(xdut.xcol15.xc11.qb) v(xdut.xcol15.xc12.q) v(xdut.xcol15.xc12.qb)
-.save v(xdut.xcol15.xc13.q) v(xdut.xcol15.xc13.qb) v(xdut.xcol15.xc14.q) v(xdut.xcol15.xc14.qb) v(xdut.xcol15.xc15.q) v(xdut.xcol15.xc15.qb) v(xdut.xcol0.xc15.q) v(xdut.xcol0.xc15.qb)
-.save v(xdut.xcol1.xc15.q) v(xdut.xcol1.xc15.qb) v(xdut.xcol2.xc15.q) v(xdut.xcol2.xc15.qb) v(xdut.xcol3.xc15.q) v(xdut.xcol3.xc15.qb) v(xdut.xcol4.xc15.q) v(xdut.xcol4.xc15.qb)
-.save v(xdut.xcol5.xc15.q) v(xdut.xcol5.xc15.qb) v(xdut.xcol6.xc15.q) v(xdut.xcol6.xc15.qb) v(xdut.xcol7.xc15.q) v(xdut.xcol7.xc15.qb) v(xdut.xcol8.xc15.q) v(xdut.xcol8.xc15.qb)
-.save v(xdut.xcol9.xc15.q) v(xdut.xcol9.xc15.qb) v(xdut.xcol10.xc15.q) v(xdut.xcol10.xc15.qb) v(xdut.xcol11.xc15.q) v(xdut.xcol11.xc15.qb) v(xdut.xcol12.xc15.q) v(xdut.xcol12.xc15.qb)
-.save v(xdut.xcol13.xc15.q) v(xdut.xcol13.xc15.qb) v(xdut.xcol14.xc15.q) v(xdut.xcol14.xc15.qb)
+.save v(VDD) v(CLK) v(SLEEP) v(OFFSET) v(xdut.vvdd) v(xdut.wl15) v(xdut.xcol15.xc0_q) v(xdut.xcol15.xc0_qb)
+.save v(xdut.xcol15.xc1_q) v(xdut.xcol15.xc1_qb) v(xdut.xcol15.xc2_q) v(xdut.xcol15.xc2_qb) v(xdut.xcol15.xc3_q) v(xdut.xcol15.xc3_qb) v(xdut.xcol15.xc4_q) v(xdut.xcol15.xc4_qb)
+.save v(xdut.xcol15.xc5_q) v(xdut.xcol15.xc5_qb) v(xdut.xcol15.xc6_q) v(xdut.xcol15.xc6_qb) v(xdut.xcol15.xc7_q) v(xdut.xcol15.xc7_qb) v(xdut.xcol15.xc8_q) v(xdut.xcol15.xc8_qb)
+.save v(xdut.xcol15.xc9_q) v(xdut.xcol15.xc9_qb) v(xdut.xcol15.xc10_q) v(xdut.xcol15.xc10_qb) v(xdut.xcol15.xc11_q) v(xdut.xcol15.xc11_qb) v(xdut.xcol15.xc12_q) v(xdut.xcol15.xc12_qb)
+.save v(xdut.xcol15.xc13_q) v(xdut.xcol15.xc13_qb) v(xdut.xcol15.xc14_q) v(xdut.xcol15.xc14_qb) v(xdut.xcol15.xc15_q) v(xdut.xcol15.xc15_qb) v(xdut.xcol0.xc15_q) v(xdut.xcol0.xc15_qb)
+.save v(xdut.xcol1.xc15_q) v(xdut.xcol1.xc15_qb) v(xdut.xcol2.xc15_q) v(xdut.xcol2.xc15_qb) v(xdut.xcol3.xc15_q) v(xdut.xcol3.xc15_qb) v(xdut.xcol4.xc15_q) v(xdut.xcol4.xc15_qb)
+.save v(xdut.xcol5.xc15_q) v(xdut.xcol5.xc15_qb) v(xdut.xcol6.xc15_q) v(xdut.xcol6.xc15_qb) v(xdut.xcol7.xc15_q) v(xdut.xcol7.xc15_qb) v(xdut.xcol8.xc15_q) v(xdut.xcol8.xc15_qb)
+.save v(xdut.xcol9.xc15_q) v(xdut.xcol9.xc15_qb) v(xdut.xcol10.xc15_q) v(xdut.xcol10.xc15_qb) v(xdut.xcol11.xc15_q) v(xdut.xcol11.xc15_qb) v(xdut.xcol12.xc15_q) v(xdut.xcol12.xc15_qb)
+.save v(xdut.xcol13.xc15_q) v(xdut.xcol13.xc15_qb) v(xdut.xcol14.xc15_q) v(xdut.xcol14.xc15_qb)
 
 .tran 20p 24.5n
 

@@ -461,7 +461,7 @@ def sleep_entry_bench():
     lines += deep_sleep(lambda r, c: level_of(stored_word, r, c))
     cells = simulated_cells()
     lines += saved(["v(VDD)", "v(CLK)", "v(SLEEP)", "v(OFFSET)", "v(xdut.vvdd)", f"v(xdut.wl{row})"]
-                   + [f"v({node}.{side})" for _, _, node in cells for side in ("q", "qb")])
+                   + [f"v({node}_{side})" for _, _, node in cells for side in ("q", "qb")])
     lines += [f".tran 20p {end_ns:g}n", ""]
     at = end_ns - 0.1
     body = ["let other = 0", "let unsettled = 0", "let new_bits = 0", "let solid = 0.8 * vsup", "let low = 0.1 * vsup",
