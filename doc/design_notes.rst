@@ -213,6 +213,19 @@ for the planted fault. Its bench runs took about 149 CPU-minutes: read 30.8
 10.5 (10), setup 10.2 (5), wake_stopped 9.9 (10), capture 9.8 (5), sleep 5.5
 (3) and snm under 0.1 (1).
 
+The `.ci/run` on a clean clone of commit 795c2a3, the first with the drawn
+column in every bench, took 21.7 minutes: 19.2 for the macro's rows, 2.2
+for its planted fault, and 15 seconds for the drawn column's configuration
+(KLayout DRC 3.4 s on one thread, LVS 0.7 s, extraction 0.7 s, column bench
+4.9 s at three corners, planted layout fault 2.8 s). Its bench runs took
+about 145 CPU-minutes, read from the file times: pattern 27.1 (10 runs),
+read 25.7 (13), offset 22.7 (50), sleep_entry 16.1 (20), sleep_read 14.9
+(15), setup 9.1 (5), capture 9.1 (5), wake 8.3 (10), wake_stopped 7.8 (10),
+sleep 3.3 (3), wake_early 0.8 (1), snm under 0.1 (1) and column 0.2 (3).
+`make layout` took about 20 seconds. An earlier run of commit 3993ca8 took
+28.9 minutes while other work shared the machine, and failed on the two
+problems that sections 46 and 47 record.
+
 The `.ci/run` on a clean clone of commit 2d35553, with the sleep_read and
 wake_early benches added, took 21.6 minutes, 19.3 of them for the sign-off's
 rows and 2.1 for the planted fault. Its bench runs took about 144
@@ -952,7 +965,7 @@ The read column is drawn by layout/hokrel_column.tcl from the kit's device
 generators in Magic, with every wire painted by the script. `make layout`
 writes the GDS, the .mag files and Magic's own extraction under
 build/layout, and signoff extracts the cells again (capacitance only) for
-every bench. The script draws seven cells, each held to its own schematic
+every bench. The script draws eight cells, each held to its own schematic
 by LVS:
 
 - hokrel_bitcell, 6.0 x 3.85 um. The access devices sit in a row at the
@@ -968,6 +981,8 @@ by LVS:
 - hokrel_column, sixteen cells and the periphery, and hokrel_column_load,
   fifteen load cells, one cell in row 15 and the same periphery, with BL
   and BLB as ports.
+- hokrel_column_replica, sixteen load cells and the same periphery, with BL
+  and BLB as ports (section 41 gives the reason).
 
 Bitlines and supplies run in metal 2: BL and BLB at the column's edges,
 VDD at 2.0 and 4.0 um in the array, VSS on the axis, and VVDD at 1.355 and
@@ -981,8 +996,8 @@ below the row, and one metal 2 line each at the same distance from the
 axis.
 
 The slice's fifteen load columns and the replica column take their wiring
-from the same drawing. The replica is a hokrel_column_load with every row
-idle and its four driver devices added on RBL, so RBL carries the
+from the same drawing. The replica is a hokrel_column_replica with every
+row idle and its four driver devices added on RBL, so RBL carries the
 extracted bitline, sixteen access junctions, the periphery and the
 amplifier input of a drawn column. The wire estimates of the schematic
 column are gone, and the wordline, SAE, PRE_N and WE estimates now cover
@@ -1126,6 +1141,11 @@ the time from wordline to SAE is set mostly by the gates after the trips,
 so the split grew with the cell current to 870 mV and the bitlines cost
 what the wordline saved. The access devices stay 0.42/2.0 um.
 
+The replica was first a hokrel_column_load. Its one real cell, in row 15,
+was set by no bench, and the DC solution left both its nodes at 0.68 V,
+which drew 6.7 uA in the sleep bench at ff. The replica column has load
+cells in every row now, and the sleep current is 11.3 nA at ff again.
+
 The predecode of section 32's last rows had only one of its four gated
 NAND3 gates at 0.84/0.64 um, though the text said all four. All four are
 matched to the replica's copy now, and every figure above includes them.
@@ -1256,3 +1276,15 @@ column_amplifier_split row. The read bench of the drawn column puts SAE
 column bench now uses that delay (1.17 ns at the sources, 0.794 ns
 measured), and gives 171 mV on the bitlines and 122 mV at the amplifier at
 ss (`signoff sim signoff/hokrel_column.toml column --corner ss`).
+
+47. Names of extracted nets in the benches
+==========================================
+
+The extraction flattens each column, so a cell's storage node, xc15.q on
+the schematic, is the net xc15_q inside the extracted column. The bench
+generator and the sleep bench name the flattened nets. One .save list in
+the sleep_entry generator still used the schematic names, and every
+sleep_entry run of the first clean-clone run on the drawn column failed
+with no such vector. The sleep bench's sum of the cells' pull-up currents
+named devices that the extraction renumbers, and it now prints the rest of
+the sleep current after the header and always-on shares (rest_ua) instead.

@@ -35,7 +35,12 @@ proc v1 {x y} {
     r metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
     r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
-# device with its diffusion centred on x y; gate contact top, bottom or none
+# device with its diffusion centred on x y; gate contact top, bottom or none.
+# The generator places a cell by its lower-left corner, so dx and dy are the
+# distances from that corner to the diffusion's centre in the generated cells
+# (poly end cap 0.13, gate contact side 0.44, n-well margin 0.18 and 0.31 or
+# 0.50). A kit whose generator draws otherwise shifts every device, and DRC
+# and LVS then fail.
 proc dev {name type w l x y gate} {
     set topc [expr {$gate eq "top"}]
     set botc [expr {$gate eq "bottom"}]

@@ -86,9 +86,9 @@ The CLK pin needs a clock buffer (the benches use an inverter of 3.4/6.7 um).
 
 The rules below hold at every corner. Each has a bench case that applies it,
 named in the last column, and the figures come from those benches on the
-schematic. Inputs are latched on the rising CLK edge, and latches close on the
-CLK pin itself, so inputs launched by the user's flip-flops on the same edge
-are not taken.
+extracted column with schematic gates. Inputs are latched on the rising CLK
+edge, and latches close on the CLK pin itself, so inputs launched by the
+user's flip-flops on the same edge are not taken.
 
 | Rule | Value | Bench case |
 |---|---|---|
@@ -155,29 +155,35 @@ the GDS with KLayout's Python.
 
 ## 5. Results
 
-The table below lists every row of the sign-off configuration with its limit
-and the worst figure at each corner. It was written by `hokrel/results.py` from
-the values file of one `.ci/run` on a clean clone of commit 163f49a, whose
-sign-off verdict was OPEN (24 of 31 rows met, the other 7 pending as parts not
-built yet, planted fault caught). Every figure comes from the schematic
-netlists with estimated wire loads, since no block is drawn yet. The wake rows
-run at -40 C and 85 C at each corner, and the worse of the two is shown. Rows
-with no figure belong to parts not built yet, which stand on the pending list.
+The table below lists every row of the macro's sign-off configuration with
+its limit and the worst figure at each corner. It was written by
+`hokrel/results.py` from the values file of one `.ci/run` on a clean clone of
+commit 795c2a3, whose verdict for signoff/hokrel.toml was OPEN (24 of 31 rows
+met, the other 7 pending as parts not built yet, planted fault caught). In
+every bench the read column, the fifteen load columns, the replica column,
+the bitcells and the column periphery are the extracted drawing
+(capacitance only), and the gates of the periphery (control, predecode, row
+drivers, sense timing, header and output latches) are schematic with
+estimated wire loads. That is what "extracted column, schematic gates"
+means. The SNM row runs the extracted bitcell alone, which signoff labels
+"configured". The wake rows run at -40 C and 85 C at each corner, and the
+worse of the two is shown. Rows with no figure belong to parts not built
+yet, which stand on the pending list.
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | at most 0 |  | 0 |  |  |  |  | schematic |
-| function | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| read_access | at most 4.5 | ns | 1.852 | 2.831 | 1.428 | 2.352 | 2.286 | schematic |
-| bitline_split | at least 100 | mV | 322.7 | 243 | 272.4 | 272.6 | 339.9 | schematic |
-| offset_sigma | at most 10 | mV | 8.004 |  |  |  |  | schematic |
-| screen_ratio | at least 50, at most 70 | % | 64.21 | 66.69 | 59.24 | 62.42 | 65.67 | schematic |
-| wake_up | at most 20 | ns | 13.89 | 15.05 | 13.45 | 14.73 | 14.33 | schematic |
-| wake_retention | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| sleep_current | at most 1.2 | uA |  |  | 0.01124 |  |  | schematic |
-| read_energy | at most 4 | pJ | 3.588 |  |  |  |  | schematic |
-| read_access_stretch (stretch) | at most 3.5 | ns | 1.852 | 2.831 | 1.428 | 2.352 | 2.286 | schematic |
-| read_snm_stretch (stretch) | at least 180 | mV |  | 490.7 |  |  |  | schematic |
+| function_typical | at most 0 |  | 0 |  |  |  |  | extracted column, schematic gates |
+| function | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
+| read_access | at most 4.5 | ns | 2.013 | 3.079 | 1.541 | 2.565 | 2.502 | extracted column, schematic gates |
+| bitline_split | at least 100 | mV | 349.6 | 260.6 | 292.6 | 302.5 | 358.9 | extracted column, schematic gates |
+| offset_sigma | at most 10 | mV | 7.939 |  |  |  |  | extracted column, schematic gates |
+| screen_ratio | at least 50, at most 70 | % | 64.84 | 64.5 | 61.43 | 63.72 | 66.34 | extracted column, schematic gates |
+| wake_up | at most 20 | ns | 14.05 | 15.33 | 13.56 | 14.97 | 14.53 | extracted column, schematic gates |
+| wake_retention | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
+| sleep_current | at most 1.2 | uA |  |  | 0.01128 |  |  | extracted column, schematic gates |
+| read_energy | at most 4 | pJ | 3.951 |  |  |  |  | extracted column, schematic gates |
+| read_access_stretch (stretch) | at most 3.5 | ns | 2.013 | 3.079 | 1.541 | 2.565 | 2.502 | extracted column, schematic gates |
+| read_snm_stretch (stretch) | at least 180 | mV |  | 490.7 |  |  |  | configured |
 | model_access | at most 15 | % |  |  |  |  |  | not measured |
 | bist_bench | at most 0 |  |  |  |  |  |  | not measured |
 | bist_faults | at most 0 |  |  |  |  |  |  | not measured |
@@ -185,36 +191,50 @@ with no figure belong to parts not built yet, which stand on the pending list.
 | flow_setup | at least 0 | ns |  |  |  |  |  | not measured |
 | flow_hold | at least 0 | ns |  |  |  |  |  | not measured |
 | flow_violations | at most 0 |  |  |  |  |  |  | not measured |
-| wake_stopped_clock | at most 20 | ns | 13.89 | 15.05 | 13.45 | 14.73 | 14.33 | schematic |
-| sleep_entry | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| sleep_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| wake_early_write | at most 0 |  |  |  | 0 |  |  | schematic |
-| sleep_current_clock_high | at most 1.2 | uA |  |  | 0.01128 |  |  | schematic |
-| sleep_always_on | at most 0.05 | uA |  |  | 0.003909 |  |  | schematic |
-| capture_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| capture_hold_margin | at least 0 | ns | 0.07853 | 0.1481 | 0.04815 | 0.08998 | 0.121 | schematic |
-| setup_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| setup_margin | at least 0 | ns | 0.3136 | 0.1519 | 0.4037 | 0.1703 | 0.29 | schematic |
-| amplifier_split | at least 100 | mV | 185.5 | 161 | 164.5 | 143.5 | 200.4 | schematic |
-| amplifier_screen_ratio | at least 50, at most 70 | % | 57.96 | 60.4 | 52.71 | 54.65 | 58.6 | schematic |
-| read_mismatch_split | at least 100 | mV | 312.4 |  |  |  |  | schematic |
-| read_mismatch_ratio | at least 50, at most 70 | % | 65.54 |  |  |  |  | schematic |
+| wake_stopped_clock | at most 20 | ns | 14.05 | 15.32 | 13.56 | 14.97 | 14.53 | extracted column, schematic gates |
+| sleep_entry | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
+| sleep_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
+| wake_early_write | at most 0 |  |  |  | 0 |  |  | extracted column, schematic gates |
+| sleep_current_clock_high | at most 1.2 | uA |  |  | 0.01132 |  |  | extracted column, schematic gates |
+| sleep_always_on | at most 0.05 | uA |  |  | 0.003909 |  |  | extracted column, schematic gates |
+| capture_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
+| capture_hold_margin | at least 0 | ns | 0.07853 | 0.1482 | 0.04815 | 0.08999 | 0.121 | extracted column, schematic gates |
+| setup_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
+| setup_margin | at least 0 | ns | 0.3127 | 0.1506 | 0.4028 | 0.1687 | 0.2888 | extracted column, schematic gates |
+| amplifier_split | at least 100 | mV | 170 | 141.6 | 160.2 | 131.6 | 166.6 | extracted column, schematic gates |
+| amplifier_screen_ratio | at least 50, at most 70 | % | 58.25 | 59.68 | 52.82 | 55.88 | 58.19 | extracted column, schematic gates |
+| read_mismatch_split | at least 100 | mV | 325.1 |  |  |  |  | extracted column, schematic gates |
+| read_mismatch_ratio | at least 50, at most 70 | % | 67.51 |  |  |  |  | extracted column, schematic gates |
 
 Rows from wake_stopped_clock on are the project's own. The read energy counts
-the supply and the charge into every input pin (3.423 and 0.164 pJ at tt).
-Copies of the read bench with 40% more bitline, amplifier and replica
-capacitance, as extraction may add, gave 3.830 pJ and a screen ratio of 69.0%
-at tt and 67.8% at sf (doc/design_notes.rst, section 32). At the crossing of
-sf, 1.6 V and -40 C, outside CI, the amplifier ratio is 49.98% (section 39).
+the supply and the charge into every input pin (3.787 and 0.164 pJ at
+tt). The offset sigma is over the locked 50 seeded samples. Over 100 seeds
+the same amplifier gives 8.55 mV (doc/design_notes.rst, section 44).
+
+The drawn column has its own configuration, signoff/hokrel_column.toml, at
+tt, ss and ff. In the same run it passed the kit's KLayout deck and Magic's
+full rules with no error, matched its schematic in LVS with the load and
+replica columns, and met its column bench rows, which are listed in the
+following table (extracted).
+
+| Row | Limit | Unit | tt | ss | ff | From |
+|---|---|---|---|---|---|---|
+| column_split | at least 100 | mV | 578.2 | 171.3 | 784.9 | extracted |
+| column_amplifier_split | at least 100 | mV | 453.6 | 122.2 | 643.0 | extracted |
+| column_function | at most 0 |  | 0 | 0 | 0 | extracted |
+
+At the crossings of the supply and temperature ranges, outside CI, the
+screen ratio on the bitlines is over 70% at -40 C (73.8% at sf, 1.6 V),
+which stands on the pending list (doc/design_notes.rst, section 45).
 
 ## 6. Use
 
 The project needs ngspice, Magic with the kit's sky130A technology, and
 `signoff`, the sign-off command that runs every bench at every corner,
 checks and extracts the drawn column, and holds each figure to the
-specification. Only its last
-line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
-the pending list, `signoff/pending`.
+specification. Only its last line `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure is on the pending list,
+`signoff/pending`.
 
 On a fresh machine two commands do all the work. The first installs the
 packages and runs the read bench at the typical corner, and the second runs the
@@ -227,9 +247,10 @@ make check
 
 `bash .ci/run` runs the same check and first confirms that the committed decks
 match their generator, `hokrel/benches.py`. A `.ci/run` on a clean clone of
-commit 2d35553, alone on the machine, took 21.6 minutes on 8 cores and about
-144 CPU-minutes of bench runs (doc/design_notes.rst, section 12). Its table
-is the one in section 5.
+commit 795c2a3, alone on the machine, took 21.7 minutes on 8 cores. Its bench
+runs took about 145 CPU-minutes, and the drawn column's DRC, LVS and
+extraction about 5 seconds (doc/design_notes.rst, section 12). Its tables
+are the ones in section 5.
 
 ## 7. Layout of the project
 
