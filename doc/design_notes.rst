@@ -1217,11 +1217,9 @@ which is 3.95 pJ against the 4 pJ limit.
 45. Crossings of the drawn column
 =================================
 
-The read bench was run at five crossings on the final drawing
-(`signoff sim sweeps/crossings.toml read --corner CROSSING -j 1 --samples
-0`, extracted column, outside CI). The other benches were not run again at
-the crossings on the drawn column, and section 39 holds their schematic
-figures. The table below gives the read figures.
+`make crossings` was run on commit 8778e57 with the drawn column in every
+bench (extracted column, schematic gates, outside CI, eight runs at a time).
+The table below gives the read figures.
 
 .. list-table::
    :header-rows: 1
@@ -1262,6 +1260,22 @@ off, and the screen split is a larger share of it. A stronger SAE driver
 Drivers with the cells' own length would track, but put four to sixteen
 times the gate on the replica wordline, and the read energy has 0.05 pJ
 left. The case stays in signoff/pending.
+
+At the two crossings of the passives, ss_low_rc gave 3.081 ns, 261 / 141
+mV and 64.5 / 59.7%, and ff_high_rc 1.540 ns, 293 / 160 mV and 61.4 /
+52.8%. The read energy row, which the specification sets at tt, printed 4.6
+to 5.1 pJ at the 1.95 V crossings.
+
+The pattern bench (half 0), sleep_entry at its four offsets, sleep_read at
+its three offsets, capture, setup, wake and wake_stopped gave no error at
+any crossing. The hold margin was 0.053 to 0.185 ns and the setup margin
+0.047 to 0.397 ns (sf_cold the least). Wake-up took 13.5 to 15.3 ns, and
+the read SNM was 429 to 611 mV. The sleep current was 1.5 to 8.1 nA where
+it was printed. At ff_cold every cell and header node held, but the supply
+current moved 0.12% over the second microsecond, more than the bench's
+0.1% settling test, so the bench printed no current there. The offset
+bench ran its two samples at every crossing (offsets of about -8 and
++12 mV), which checks that it runs and says nothing of the sigma.
 
 46. Column bench timing
 =======================
