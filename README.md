@@ -223,9 +223,11 @@ following table (extracted).
 | column_amplifier_split | at least 100 | mV | 453.6 | 122.2 | 643.0 | extracted |
 | column_function | at most 0 |  | 0 | 0 | 0 | extracted |
 
-At the crossings of the supply and temperature ranges, outside CI, the
-screen ratio on the bitlines is over 70% at -40 C (73.8% at sf, 1.6 V),
-which stands on the pending list (doc/design_notes.rst, section 45).
+At the crossings of the supply and temperature ranges (`make crossings`,
+outside CI), every bench ran without error, but the screen ratio on the
+bitlines is over 70% at -40 C (73.8% at sf, 1.6 V), and at ff, 1.95 V,
+-40 C the sleep bench's current did not settle to its 0.1% test. Both stand
+on the pending list (doc/design_notes.rst, section 45).
 
 ## 6. Use
 
