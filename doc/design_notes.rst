@@ -1176,8 +1176,9 @@ schematic amplifier with 0.113 fF from SC to TAIL gave -2.9 mV, so that
 coupling was the cause: TAIL falls by about 1.2 V as SAE rises and kicks
 SC down more than ST. Moving the lower TAIL line farther from SC did not
 change the coupling, but moving the upper line to 0.5 um from ST matched
-the two at 0.77 fF. The offset with no mismatch is now -0.58 mV, and the
-amplifier nodes' total wiring is 4.16 and 4.15 fF in signoff's extraction
+the two at 0.77 fF. The offset with no mismatch is now -0.58 mV (`signoff sim
+signoff/hokrel.toml offset --corner tt --samples 0`, extracted amplifier),
+and the amplifier nodes' total wiring is 4.16 and 4.15 fF in signoff's extraction
 of the column.
 
 44. Offset of the extracted amplifier
@@ -1209,6 +1210,7 @@ tt --samples 100 -j 4`, extracted amplifier):
      - 3.951 pJ
 
 The latch pair is 1.5/0.5 um now. Its offset with no mismatch is -0.58 mV
+(the same command with --samples 0)
 and its nodes' wiring is 4.21 and 4.20 fF after the change. The sigma is
 under the 10 mV limit and above the 7 mV aimed at, and stays on the pending
 list for that reason. A longer latch would cost more of the read energy,

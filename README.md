@@ -127,7 +127,8 @@ few hundred millivolts. Its devices are listed in the following table.
 
 The column is drawn with every device from the kit's generators and every
 wire painted by the script, so the cell is larger than a compiled one. Its
-areas are given in the following table (drawn bounding boxes).
+areas are given in the following table (drawn bounding boxes of the
+drawing of commit 795c2a3; signoff's hokrel_column.area_um2 is 468.93).
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
@@ -139,10 +140,10 @@ areas are given in the following table (drawn bounding boxes).
 
 The sense amplifier's latch pair (1.5/0.5 um a side) is drawn A B B A in
 one row, each device in two halves, so both have their centroid on the
-column axis. The extracted
-wiring per column is 10.0 fF on each bitline, 4.21 and 4.20 fF on the
-amplifier nodes ST and SC, 2.35 fF on each wordline, 1.57 fF on SAE and
-1.46 fF on PRE_N. The fifteen load columns of the slice and the replica
+column axis. The extracted wiring per column (signoff extract of the
+drawing of commit 795c2a3) is 10.0 fF on each bitline, 4.21 and 4.20 fF on
+the amplifier nodes ST and SC, 2.35 fF on each wordline, 1.57 fF on SAE
+and 1.46 fF on PRE_N. The fifteen load columns of the slice and the replica
 column are drawn from the same script, so every bench carries the drawn
 wiring in all sixteen columns and on the replica bitline.
 doc/design_notes.rst, sections 40 to 43, gives the estimates these replace.
