@@ -2,7 +2,7 @@
 * hokrel_column_load.spice - column with the critical row's cell only
 * ==============================================================================
 * The other fifteen rows are load cells, so only row 15 stores data here. BL
-* and BLB are ports, so that the replica can use the column as its load.
+* and BLB are ports, so that the slice names each load column's bitlines.
 .subckt hokrel_column_load BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DN WE SAE ST SC VDD VVDD VSS
 * load cells
 XL0  BL BLB WL0  VDD VSS hokrel_bitcell_load

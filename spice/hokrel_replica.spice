@@ -2,11 +2,11 @@
 * hokrel_replica.spice - replica column, wordline driver and bitline load
 * ==============================================================================
 * Four driver cells hold a wired 0 and discharge RBL when RWL rises, at about
-* the current of sixteen real cells. RBL carries sixteen cells' junctions, the
-* precharge, write driver, amplifier input and wire of a real column. RWL
-* carries only the four driver gates, so the replica starts a little ahead of
-* the selected wordline. RWL ends with the real wordlines at WOFF, which is
-* the production trip.
+* the current of sixteen real cells. RBL carries a drawn column's sixteen
+* access junctions, precharge, write driver, amplifier input and wire, and the
+* four drivers' junctions. RWL carries only the four driver gates, so the
+* replica starts a little ahead of the selected wordline. RWL ends with the
+* real wordlines at WOFF, which is the production trip.
 
 * RBL on to the trip gates of the sense timing, 11 um of metal 1 outside the
 * drawn column
