@@ -92,7 +92,8 @@ XDO    ST SC 0 Q VDD 0 hokrel_dout
 * rises. Both histories of the output latch are searched, because a latch that
 * loads ST and SC by the data it holds leans every read toward the last one.
 * offset_mv is the mean of the two flip points and history_mv half their
-* difference.
+* difference. Ten steps over the 160 mV window leave 0.16 mV, a fiftieth of
+* the offset sigma.
 .control
 set num_threads=1
 let flip1 = 0
@@ -103,7 +104,7 @@ foreach data 1 0
   let low = -0.08
   let high = 0.08
   let step = 0
-  while step < 14
+  while step < 10
     let middle = (low + high) / 2
     alterparam dv = $&middle
     reset
