@@ -5,11 +5,31 @@
 # magicrc. Coordinates are in um, on the 5 nm grid.
 
 # ------------------------------------------------------------------------------
+# Column pitch
+# ------------------------------------------------------------------------------
+# Every cell is drawn in a 6.0 um frame moved in from the left edge by inset,
+# and a grounded metal 2 shield runs along each side edge. Each bitline then
+# couples to VSS rather than to the next column's bitline, so a column
+# extracted alone carries its full bitline load. Shields of abutted columns
+# merge into one line of twice shieldw.
+set inset   0.2
+set pitch   6.4
+set shieldw 0.14
+
+# ------------------------------------------------------------------------------
 # Shape helpers
 # ------------------------------------------------------------------------------
-proc r {layer x1 y1 x2 y2} {
+proc rabs {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+}
+proc xin {x} { format %.3f [expr {$x + $::inset}] }
+proc r {layer x1 y1 x2 y2} {
+    rabs $layer [xin $x1] $y1 [xin $x2] $y2
+}
+# over the whole pitch, edge to edge
+proc across {layer y1 y2} {
+    rabs $layer 0 $y1 $::pitch $y2
 }
 # a port of the top cell, on a shape drawn in the top cell over the wire below
 proc port {name layer x y} {
@@ -17,6 +37,7 @@ proc port {name layer x y} {
     lbl $name $layer $x $y
 }
 proc lbl {name layer x y} {
+    set x [xin $x]
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
@@ -51,10 +72,33 @@ proc dev {name type w l x y gate} {
         set dx [expr {$l/2.0 + 0.47}]
         set dy [expr {$w/2.0 + ($botc ? 0.50 : 0.31)}]
     }
+    set x [xin $x]
     box [expr {$x-$dx}]um [expr {$y-$dy}]um [expr {$x-$dx}]um [expr {$y-$dy}]um
     magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf 1 guard 0 \
         viasrc 0 viadrn 0 viagate 0 topc $topc botc $botc
 }
+# shields at both side edges, tied to VSS by a via at each y given. The
+# cell's VSS metal 1 at that y must run across the pitch. Each via sits
+# 0.03 um in from the edge, so that the metal 1 encloses it on both sides.
+proc shields {height args} {
+    set right [expr {$::pitch - $::shieldw}]
+    rabs metal2 0 0 $::shieldw $height
+    rabs metal2 $right 0 $::pitch $height
+    foreach y $args {
+        foreach {x1 x2} [list 0 0.32 [expr {$::pitch - 0.32}] $::pitch] {
+            rabs metal1 $x1 [expr {$y-0.13}] $x2 [expr {$y+0.13}]
+            rabs via1 [expr {$x1+0.03}] [expr {$y-0.13}] [expr {$x2-0.03}] [expr {$y+0.13}]
+        }
+        rabs metal2 0 [expr {$y-0.16}] 0.29 [expr {$y+0.16}]
+        rabs metal2 [expr {$::pitch - 0.29}] [expr {$y-0.16}] $::pitch [expr {$y+0.16}]
+    }
+}
+# bitlines, 0.2 um wide so that a shield via passes them at 0.165 um
+proc bitlines {y1 y2} {
+    r metal2 0.255 $y1 0.455 $y2
+    r metal2 5.545 $y1 5.745 $y2
+}
+
 proc ptap {x y} {
     r psubdiff [expr {$x-0.22}] [expr {$y-0.22}] [expr {$x+0.22}] [expr {$y+0.22}]
     r psubdiffcont [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
@@ -67,9 +111,8 @@ proc ntap {x y} {
 }
 
 # ------------------------------------------------------------------------------
-# Bitcell, 6.0 x 3.85 um
+# Bitcell, 6.4 x 3.85 um
 # ------------------------------------------------------------------------------
-set cellw 6.0
 set cellh 3.85
 set ya 0.675
 set yb 1.65
@@ -77,11 +120,11 @@ set yc 3.3
 
 # rows shared by the cell and the load cell
 proc cell_frame {} {
-    global ya yb yc cellw
+    global ya yb yc
     # access row
     dev pg0 n 0.42 2.0 1.5 $ya bottom
     dev pg1 n 0.42 2.0 4.5 $ya bottom
-    r metal1 0 0.075 $cellw 0.305
+    across metal1 0.075 0.305
     mc 1.5 0.19 h
     mc 4.5 0.19 h
     foreach x {0.355 5.645} {
@@ -91,7 +134,10 @@ proc cell_frame {} {
     # substrate tap and VSS rail
     ptap 1.2 $yb
     r locali 1.115 [expr {$yb-0.085}] 2.29 [expr {$yb+0.085}]
-    r metal1 1.05 [expr {$yb-0.185}] 3.95 [expr {$yb+0.185}]
+    across metal1 [expr {$yb-0.185}] [expr {$yb+0.185}]
+    # metal 1 shields down the edges past the bitline contacts
+    rabs metal1 0 0.445 $::shieldw $yb
+    rabs metal1 [expr {$::pitch - $::shieldw}] 0.445 $::pitch $yb
     mc 1.2 $yb
     v1 3.0 $yb
     # n-well, its tap and VDD
@@ -102,8 +148,8 @@ proc cell_frame {} {
     foreach x {2.0 4.0} { v1 $x $yc }
     r metal1 1.195 [expr {$yc-0.16}] 4.805 [expr {$yc+0.16}]
     # vertical lines
-    r metal2 0.195 0 0.515 $::cellh
-    r metal2 5.485 0 5.805 $::cellh
+    bitlines 0 $::cellh
+    shields $::cellh $yb
     r metal2 2.84 0 3.16 $::cellh
     r metal2 1.84 0 2.16 $::cellh
     r metal2 3.84 0 4.16 $::cellh
@@ -164,15 +210,12 @@ proc cell_bitcell_load {} {
 }
 
 # ------------------------------------------------------------------------------
-# Column periphery, 6.0 um wide, each cell from its own y = 0
+# Column periphery, 6.4 um wide, each cell from its own y = 0
 # ------------------------------------------------------------------------------
-# m2 tracks through the periphery: BL, VVDD, VSS, VVDD, BLB
-proc rails {height {bitlines 1} {supply_top ""}} {
+# m2 tracks through the periphery: shield, BL, VVDD, VSS, VVDD, BLB, shield
+proc rails {height {with_bitlines 1} {supply_top ""}} {
     if {$supply_top eq ""} { set supply_top $height }
-    if {$bitlines} {
-        r metal2 0.195 0 0.515 $height
-        r metal2 5.485 0 5.805 $height
-    }
+    if {$with_bitlines} { bitlines 0 $height }
     r metal2 1.195 0 1.515 $supply_top
     r metal2 2.84 0 3.16 $height
     r metal2 4.485 0 4.805 $supply_top
@@ -181,22 +224,33 @@ proc rails {height {bitlines 1} {supply_top ""}} {
 proc cell_precharge {} {
     load hokrel_precharge
     set y 1.1
+    set ys 2.08
     dev p0 p 0.42 0.15 0.575 $y top
     dev p1 p 0.42 0.15 5.425 $y top
-    r nwell 0.03 [expr {$y-1.02}] 5.97 [expr {$y+0.72}]
+    dev p2 p 0.42 0.15 3.0 $y top
+    across nwell [expr {$y-1.02}] [expr {$y+0.72}]
     # gates
-    r metal1 0 [expr {$y+0.38}] 6.0 [expr {$y+0.68}]
-    foreach x {0.575 5.425} { mc $x [expr {$y+0.53}] h }
+    across metal1 [expr {$y+0.38}] [expr {$y+0.68}]
+    foreach x {0.575 3.0 5.425} { mc $x [expr {$y+0.53}] h }
     foreach x {0.355 5.645} { mc $x $y; v1 $x $y }
+    # equalizer, reached from BL and BLB in metal 1 under the supply tracks
+    foreach x {2.78 3.22} { mc $x $y }
+    r metal1 0.355 [expr {$y-0.115}] 2.78 [expr {$y+0.115}]
+    r metal1 3.22 [expr {$y-0.115}] 5.645 [expr {$y+0.115}]
     # supply rail below, reached by li from the outer devices
     set yr [expr {$y-0.6}]
     r locali 0.71 [expr {$yr-0.085}] 0.88 $y
     r locali 5.12 [expr {$yr-0.085}] 5.29 $y
-    r metal1 0 [expr {$yr-0.15}] 6.0 [expr {$yr+0.15}]
+    across metal1 [expr {$yr-0.15}] [expr {$yr+0.15}]
     foreach x {0.795 5.205 2.0} { mc $x $yr h }
     ntap 2.0 $yr
     foreach x {1.355 4.645} { v1 $x $yr }
     rails 2.3 1 2.0
+    # VSS strap from the shields to the VSS track, 0.26 um tall to fit
+    # between PRE_N and the wordline of row 0
+    across metal1 [expr {$ys-0.13}] [expr {$ys+0.13}]
+    r via1 2.87 [expr {$ys-0.13}] 3.13 [expr {$ys+0.13}]
+    shields 2.3 $ys
     lbl PRE_N metal1 0.1 [expr {$y+0.53}]
     lbl BL metal2 0.355 2.1
     lbl BLB metal2 5.645 2.1
@@ -218,7 +272,7 @@ proc cell_write_driver {} {
     r locali 0.71 $y2 0.88 $y1
     r locali 5.12 $y2 5.29 $y1
     foreach x {0.355 5.645} { mc $x $y1; v1 $x $y1 }
-    r metal1 0 [expr {$y1+0.625}] 6.0 [expr {$y1+0.925}]
+    across metal1 [expr {$y1+0.625}] [expr {$y1+0.925}]
     foreach x {0.575 5.425} { mc $x [expr {$y1+0.775}] h }
     # data inverter, gates joined by poly with the contact to the left
     dev n0 n 0.42 0.15 2.0 $yin none
@@ -228,7 +282,7 @@ proc cell_write_driver {} {
     r polycont 1.515 [expr {$ym-0.085}] 1.685 [expr {$ym+0.085}]
     r locali 1.515 [expr {$ym-0.165}] 1.685 [expr {$ym+0.165}]
     r locali 2.135 $yip 2.305 $yin
-    r nwell 0.03 0 5.97 1.2
+    across nwell 0 1.2
     # DN to the inverter and the BL-side stack, DT to the BLB-side stack
     r metal1 0 [expr {$ym-0.15}] 1.8 [expr {$ym+0.15}]
     mc 0.575 $ym h
@@ -237,7 +291,7 @@ proc cell_write_driver {} {
     mc 2.22 $ym h
     mc 5.425 $ym h
     # VSS row
-    r metal1 0.24 [expr {$y2-0.15}] 5.76 [expr {$y2+0.15}]
+    across metal1 [expr {$y2-0.15}] [expr {$y2+0.15}]
     foreach x {0.355 5.645 1.78 3.6} { mc $x $y2 }
     ptap 3.6 $y2
     v1 3.0 $y2
@@ -250,6 +304,7 @@ proc cell_write_driver {} {
     r metal1 1.195 [expr {$yip-0.16}] 1.895 [expr {$yip+0.16}]
     v1 1.355 $yip
     rails 4.8
+    shields 4.8 $y2
     lbl DN metal1 0.1 $ym
     lbl WE metal1 0.1 [expr {$y1+0.775}]
     lbl BL metal2 0.355 4.6
@@ -282,7 +337,7 @@ proc cell_sense_amp {} {
     # input isolation, gates down on the SAE line
     dev p0 p 0.84 0.15 0.575 $yi bottom
     dev p1 p 0.84 0.15 5.425 $yi bottom
-    r nwell 0.03 [expr {$yi-0.92}] 5.97 $height
+    across nwell [expr {$yi-0.92}] $height
     foreach x {0.355 5.645} { mc $x $yi; v1 $x $yi }
     mc 0.795 $yi
     mc 5.205 $yi
@@ -290,7 +345,7 @@ proc cell_sense_amp {} {
     r metal1 3.44 [expr {$yi-0.15}] 5.32 [expr {$yi+0.15}]
     v1 2.4 $yi
     v1 3.6 $yi
-    r metal1 0 [expr {$ysae-0.13}] 6.0 [expr {$ysae+0.13}]
+    across metal1 [expr {$ysae-0.13}] [expr {$ysae+0.13}]
     foreach x {0.575 5.425} { mc $x $ysae h }
 
     # tail under the SAE line, its gate reached by a short li riser
@@ -298,7 +353,7 @@ proc cell_sense_amp {} {
     r locali 1.915 [expr {$yt+0.49}] 2.085 $ysae
     mc 2.0 $ysae h
     mc 2.22 $yt
-    r metal1 2.105 [expr {$yt-0.15}] 5.305 [expr {$yt+0.15}]
+    across metal1 [expr {$yt-0.15}] [expr {$yt+0.15}]
     ptap 4.0 $yt
     mc 4.0 $yt
     v1 5.145 $yt
@@ -370,13 +425,13 @@ proc cell_sense_amp {} {
     ntap 5.5 $yu
     r locali 0.415 [expr {$yu-0.085}] 1.44 [expr {$yu+0.085}]
     r locali 4.56 [expr {$yu-0.085}] 5.585 [expr {$yu+0.085}]
-    r nwell 0.03 [expr {$yu-0.8}] 5.97 [expr {$yu+0.8}]
+    across nwell [expr {$yu-0.8}] [expr {$yu+0.8}]
 
     # outputs and supplies
     r metal2 2.3 0 2.5 [expr {$yi+0.16}]
     r metal2 3.5 0 3.7 [expr {$yi+0.16}]
-    r metal2 0.195 [expr {$yi-0.16}] 0.515 $height
-    r metal2 5.485 [expr {$yi-0.16}] 5.805 $height
+    bitlines [expr {$yi-0.16}] $height
+    shields $height $yt
     r metal2 1.195 0 1.515 $height
     r metal2 4.485 0 4.805 $height
     lbl ST metal2 2.4 0.1
@@ -398,7 +453,7 @@ proc place {cell name x y} {
 }
 
 proc column {top rowcells} {
-    global cellw cellh
+    global cellh
     load $top
     set row 0
     foreach c $rowcells {
