@@ -1484,3 +1484,152 @@ word 0 instead of word 15, so element 4 touched only word 0 and a
 fault-free macro failed at the final up r0. The self-test bench caught it
 on its operation check and on fail at done. Elements 3 and 4 now both
 start at word 15.
+
+58. Column shields and precharge equalizer
+==========================================
+
+Neighbouring columns of the first drawing coupled. A column was 6.0 um wide
+with BL at its left edge and BLB at its right edge in metal 2, so one
+column's BLB ran 0.39 um from the next column's BL over the whole column.
+Two hokrel_column cells of commit 46782b3 abutted and extracted together
+(Magic, capacitance only, outside CI) gave 5.95 fF between those two lines,
+which no bench saw, since every drawn cell is extracted alone. A solid
+word moves facing lines of two columns in opposite directions, so that
+coupling takes split from both. The precharge also lacked the equalizer
+that the specification puts in every column (section 41 had removed it for
+PRE_N charge).
+
+The column pitch is now 6.4 um. Each cell's contents are drawn 0.2 um in
+from its left edge, and a 0.14 um VSS line in metal 2 runs along both side
+edges of every cell, so abutted columns share one 0.28 um shield. The
+bitlines are 0.2 um wide (0.32 um at their vias), 0.315 um from the
+shield. The shields are tied to VSS by a via at each edge in every cell, on
+the following rails:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - VSS rail at the shield vias
+   * - hokrel_bitcell, hokrel_bitcell_load
+     - the cell's VSS rail in metal 1, run across the pitch
+   * - hokrel_precharge
+     - a metal 1 strap, 0.26 um tall, between PRE_N and the wordline of
+       row 0, with a via to the VSS track on the axis
+   * - hokrel_write_driver
+     - the VSS row of the pull-down stacks
+   * - hokrel_sense_amp
+     - the tail's VSS row
+
+The equalizer is a 0.42/0.15 um PFET on the column axis, in the row of the
+two precharge devices, with its gate on the PRE_N line and its source and
+drain reached from BL and BLB by metal 1 lines under the supply tracks.
+
+Failures met, each with its cause and fix:
+
+- Magic's rules flagged every shield via in the precharge cell, the write
+  driver and the amplifier (via.5a). Those rails are 0.26 and 0.30 um tall,
+  so metal 1 did not enclose the via by 0.03 um in either direction at the
+  cell's edge. Each via now sits 0.03 um in from the edge with metal 1 on
+  both sides of it.
+- The first shielded pair, extracted as above, still gave 0.56 fF, 0.028 fF
+  of it in each bitcell. The metal 1 and li pads of the bitline contacts
+  face each other across the edge, under the metal 2 shield. A 0.14 um metal
+  1 stub now runs down each edge from the VSS rail past the contacts, which
+  left 0.0125 fF a cell and 0.31 fF between the two columns (drawing of
+  commit 9077031).
+- Each bitline now couples to the shield what it coupled to its neighbour,
+  and its extracted wiring rose from 10.0 to 15.0 fF (signoff extract,
+  commits 46782b3 and 9077031). The column bench, which fires SAE a fixed
+  time after the row select, fell at ss from 171.3 to 146.4 mV on the
+  bitlines and from 122.2 to 106.7 mV at the amplifier nodes against the
+  100 mV of column_amplifier_split (signoff run of the drawn column's
+  configuration on 9077031, which gave 474.7 / 382.8 mV at tt and
+  646.9 / 542.9 mV at ff). A wider pitch would gain little, since most of
+  that capacitance is fringe that falls slowly with spacing.
+- The read energy at tt rose from 3.951 to 4.089 pJ, over the 4 pJ limit.
+  Two copies separate the causes: commit 9077031 without the equalizer
+  gave 4.041 pJ in the read bench, and commit 46782b3 with the equalizer
+  drawn in its 6.0 um precharge cell gave 4.002 pJ (`signoff sim signoff/hokrel.toml read
+  --corner tt --samples 0`, extracted column, schematic gates, outside CI).
+  The equalizer adds a gate and 0.73 fF of wiring to PRE_N in every column
+  (1.46 to 2.19 fF), and the shields add bitline charge and 0.4 um to every
+  line across the array. Moving the equalizer's metal 1 lines down beside
+  the VVDD rail took only 0.08 fF off PRE_N and was not kept. No change
+  inside the column brings the read energy under 4 pJ with both the shields
+  and the equalizer in place.
+
+The read bench on the drawing of commit 9077031 gave the figures in the
+following table (extracted column, schematic gates, `signoff sim
+signoff/hokrel.toml read --samples 0 -j 1`, outside CI), against the
+clean-clone run of f99ba41.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access ns
+     - split mV, bitline / amplifier
+     - ratio %, bitline / amplifier
+     - energy pJ
+   * - tt, f99ba41
+     - 2.013
+     - 349.6 / 170.0
+     - 64.84 / 58.25
+     - 3.951
+   * - tt, 9077031
+     - 2.053
+     - 304.1 / 163.2
+     - 67.36 / 61.21
+     - 4.089 (missed)
+   * - ss, f99ba41
+     - 3.079
+     - 260.6 / 141.6
+     - 64.5 / 59.68
+     -
+   * - ss, 9077031
+     - 3.147
+     - 231.5 / 136.7
+     - 66.88 / 62.72
+     -
+   * - sf, f99ba41
+     - 2.565
+     - 302.5 / 131.6
+     - 63.72 / 55.88
+     -
+   * - sf, 9077031
+     - 2.615
+     - 260.7 / 127.7
+     - 66.47 / 59.08
+     -
+   * - ff, f99ba41
+     - 1.541
+     - 292.6 / 160.2
+     - 61.43 / 52.82
+     -
+   * - ff, 9077031
+     - 1.572
+     - 258.6 / 152.2
+     - 63.31 / 55.66
+     -
+   * - fs, f99ba41
+     - 2.502
+     - 358.9 / 166.6
+     - 66.34 / 58.19
+     -
+   * - fs, 9077031
+     - 2.552
+     - 312.9 / 161.8
+     - 68.92 / 61.50
+     -
+
+The replica column carries the same heavier bitline, so SAE fires later and
+the split falls by less than the bitline load grew. The bitline screen
+ratio rises by 2 to 3 points at every corner, and at fs it is 68.92%
+against the 70% limit. The pattern bench at
+ff with half 0 read every word back with no error on 9077031, so the
+precharge still restores the bitlines in the cycle. On the same commit the wake bench
+at ss gave 15.39 ns (15.33 ns in the clean-clone run of f99ba41), the sleep
+bench at ff 11.28 nA, the offset bench with no mismatch -0.40 mV at tt, and
+the read SNM of the shielded cell at ss 490.7 mV, each as before within its
+row.

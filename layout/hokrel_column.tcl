@@ -212,7 +212,7 @@ proc cell_bitcell_load {} {
 # ------------------------------------------------------------------------------
 # Column periphery, 6.4 um wide, each cell from its own y = 0
 # ------------------------------------------------------------------------------
-# m2 tracks through the periphery: shield, BL, VVDD, VSS, VVDD, BLB, shield
+# m2 tracks through the periphery, inside the shields: BL, VVDD, VSS, VVDD, BLB
 proc rails {height {with_bitlines 1} {supply_top ""}} {
     if {$supply_top eq ""} { set supply_top $height }
     if {$with_bitlines} { bitlines 0 $height }

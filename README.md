@@ -129,27 +129,50 @@ few hundred millivolts. Its devices are listed in the following table.
 | Pull-up | 0.42/1.00 | weak, so that the access device and write driver win a write at sf |
 
 The column is drawn with every device from the kit's generators and every
-wire painted by the script, so the cell is larger than a compiled one. Its
-areas are given in the following table (drawn bounding boxes of the
-drawing of commit 795c2a3; signoff's hokrel_column.area_um2 is 468.93).
+wire painted by the script, so the cell is larger than a compiled one. The
+column pitch is 6.4 um. A VSS shield in metal 2 runs along both side edges
+of every cell and is tied to VSS by a via at each edge in every cell, so
+each bitline couples to ground instead of to the next column's bitline,
+and a column extracted alone carries its full bitline load. The shields of
+two abutted columns merge into one 0.28 um line. Two hokrel_column cells
+placed at this pitch and extracted together (Magic, capacitance only, run
+outside CI on the drawing of commit 9077031) give 0.31 fF between one
+column's BLB and the next column's BL, where the unshielded 6.0 um column
+gave 5.95 fF. The precharge cell holds an equalizer PFET (0.42/0.15 um)
+between BL and BLB, gated by PRE_N. Cell areas are given in the following
+table (drawn bounding boxes of the drawing of commit 9077031; signoff's
+hokrel_column.area_um2 is 500.19).
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| hokrel_bitcell | 6.0 x 3.85 | 23.1 |
-| hokrel_precharge | 6.0 x 2.3 | 13.8 |
-| hokrel_write_driver | 6.0 x 4.8 | 28.8 |
-| hokrel_sense_amp | 6.0 x 9.45 | 56.7 |
-| hokrel_column (16 cells and periphery) | 6.0 x 78.15 | 468.9 |
+| hokrel_bitcell | 6.4 x 3.85 | 24.6 |
+| hokrel_precharge | 6.4 x 2.3 | 14.7 |
+| hokrel_write_driver | 6.4 x 4.8 | 30.7 |
+| hokrel_sense_amp | 6.4 x 9.45 | 60.5 |
+| hokrel_column (16 cells and periphery) | 6.4 x 78.15 | 500.2 |
 
 The sense amplifier's latch pair (1.5/0.5 um a side) is drawn A B B A in
 one row, each device in two halves, so both have their centroid on the
-column axis. The extracted wiring per column (signoff extract of the
-drawing of commit 795c2a3) is 10.0 fF on each bitline, 4.21 and 4.20 fF on
-the amplifier nodes ST and SC, 2.35 fF on each wordline, 1.57 fF on SAE
-and 1.46 fF on PRE_N. The fifteen load columns of the slice and the replica
+column axis. The extracted wiring per column is listed in the following
+table (signoff extract of the drawing of commit 9077031, against the
+unshielded drawing of commit 46782b3).
+
+| Net | Shielded, 6.4 um | Unshielded, 6.0 um |
+|---|---|---|
+| BL, BLB | 15.0 fF | 10.0 fF |
+| ST, SC | 4.22 fF | 4.21, 4.20 fF |
+| wordline (WL0 next to the precharge strap) | 2.49 fF (2.78 fF) | 2.35 fF |
+| SAE | 1.74 fF | 1.57 fF |
+| PRE_N | 2.19 fF | 1.46 fF |
+| whole column (hokrel_column.wiring_fF) | 154.4 fF | 138.1 fF |
+
+The bitline gains what it used to couple to its neighbour, and PRE_N gains
+the equalizer's contacts and the VSS strap that ties the shields in the
+precharge cell. The fifteen load columns of the slice and the replica
 column are drawn from the same script, so every bench carries the drawn
-wiring in all sixteen columns and on the replica bitline.
-doc/design_notes.rst, sections 40 to 43, gives the estimates these replace.
+wiring in all sixteen columns and on the replica bitline. The Hokrel design
+notes, sections 40 to 43, give the estimates the first drawing replaced,
+and section 58 the shields and the equalizer.
 
 `make layout` builds the GDS, .mag and extraction under build/layout, and
 `make layout-png` draws doc/hokrel_column.png and doc/hokrel_latch.png from
