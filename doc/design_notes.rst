@@ -1626,9 +1626,9 @@ clean-clone run of f99ba41.
 The replica column carries the same heavier bitline, so SAE fires later and
 the split falls by less than the bitline load grew. The bitline screen
 ratio rises by 2 to 3 points at every corner, and at fs it is 68.92%
-against the 70% limit. The pattern bench at
-ff with half 0 read every word back with no error on 9077031, so the
-precharge still restores the bitlines in the cycle. On the same commit the wake bench
+against the 70% limit. The pattern bench with
+half 0 read every word back with no error at ff and at ss on 9077031, so
+the precharge still restores the heavier bitlines in the cycle. On the same commit the wake bench
 at ss gave 15.39 ns (15.33 ns in the clean-clone run of f99ba41), the sleep
 bench at ff 11.28 nA, the offset bench with no mismatch -0.40 mV at tt, and
 the read SNM of the shielded cell at ss 490.7 mV, each as before within its
