@@ -25,7 +25,8 @@ VTAP   TAP_IN 0  PWL(0 {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 5.7n {vdd} 5.75n 
 * ------------------------------------------------------------------------------
 * Each bitline has a precharge cell of its own on a split rail, which sets the
 * differential. The cell's other line goes to a spare node, so each line keeps
-* the junction of exactly one column precharge device.
+* the junctions of one precharge device and one side of the equalizer, as in
+* the column, and the equalizer never shorts the differential.
 XPRDRV PRE_IN PRE_N VDD 0 hokrel_inv
 XPREA  BL  SPA PRE_N BLS  hokrel_precharge
 XPREB  BLB SPB PRE_N BLBS hokrel_precharge
