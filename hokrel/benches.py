@@ -962,7 +962,7 @@ def awake(stored, q_level):
                              "v(xdut.xctl.wlenb_i)={vdd}"], stored, q_level)
 
 
-def model_deck(title, purpose, path):
+def model_deck(title, purpose, path, cycles=MODEL_CYCLES):
     """Row 15 holds ones over an all-zero column and Q starts at zero. The
     macro starts awake and idle, which saves the wake-up ramp, the costliest
     part of a slice run, and reads row 15 in production and in screen mode."""
@@ -971,7 +971,7 @@ def model_deck(title, purpose, path):
     if path:
         lines = [line.replace("hokrel_slice", "model_path") for line in lines if "hokrel_slice.spice" not in line]
         lines += path
-    lines += stimulus(MODEL_CYCLES) + [""]
+    lines += stimulus(cycles) + [""]
     conditions = awake(ones, lambda bit: "0")
     if path:
         # the cut load columns hold their cell as a subcircuit of its own
@@ -1064,6 +1064,62 @@ def model_read_bench():
     return lines + condition_control(body)
 
 
+# ------------------------------------------------------------------------------
+# read path bench, for the mismatch samples
+# ------------------------------------------------------------------------------
+# The cut slice of the model bench, started awake with row 15 solid: a screen
+# and a production read of the solid word, a write of the checkerboard, then
+# its screen and production reads. Column 15 reads a 1 in the solid word and
+# a 0 in the checkerboard, so both bitlines of the critical column are judged.
+READ_PATH_CHECKER = 0x5555
+READ_PATH_CYCLES = [Cycle(6, 10, address=CRITICAL_ROW, tm=True),
+                    Cycle(16, 10, address=CRITICAL_ROW),
+                    Cycle(26, 10, write=True, address=CRITICAL_ROW, data=READ_PATH_CHECKER, tm=True),
+                    Cycle(36, 10, address=CRITICAL_ROW, tm=True),
+                    Cycle(46, 10, address=CRITICAL_ROW)]
+READ_PATH_READS = {"solid": (0xFFFF, 0, 1), "checker": (READ_PATH_CHECKER, 3, 4)}
+
+
+def read_path_bench():
+    column = f"xdut.xcol{CRITICAL_COLUMN}"
+    end_ns = READ_PATH_CYCLES[-1].start_ns + 5
+    lines = model_deck("Hokrel read path bench", "splits and screen ratios of both patterns on the cut slice",
+                       path_subcircuit(), READ_PATH_CYCLES)
+    lines += saved(["v(VDD)", "v(CLK)", "v(xdut.ready)", "v(xdut.wlen)", "v(xdut.sae)", f"v({column}.bl)",
+                    f"v({column}.blb)", f"v(xdut.st{CRITICAL_COLUMN})", f"v(xdut.sc{CRITICAL_COLUMN})"] + Q_TRACES)
+    lines += [f".tran 20p {end_ns:g}n", ""]
+    body = idle_check() + ["let bad = 0"]
+    pairs = {"": (f"{column}.bl", f"{column}.blb"),
+             "_sa": (f"xdut.st{CRITICAL_COLUMN}", f"xdut.sc{CRITICAL_COLUMN}")}
+    for pattern, (word, screen, production) in READ_PATH_READS.items():
+        sign = 1 if word >> CRITICAL_COLUMN & 1 else -1
+        for role, index in (("screen", screen), ("production", production)):
+            cycle = READ_PATH_CYCLES[index]
+            body += word_loops(f"q_{role}_{pattern}", word, min(cycle.start_ns + cycle.period_ns - 0.5, end_ns - 0.1))
+            for suffix, (true, complement) in pairs.items():
+                name = f"{role}{suffix}_{pattern}"
+                body += [f"meas tran true_{name} find v({true}) when v(xdut.sae)=$&half rise=1 td={cycle.start_ns:g}n",
+                         f"meas tran complement_{name} find v({complement}) "
+                         f"when v(xdut.sae)=$&half rise=1 td={cycle.start_ns:g}n",
+                         f"let split_{name} = {sign} * (true_{name} - complement_{name}) * 1000"]
+        for suffix in pairs:
+            body += [f"let split{suffix}_{pattern}_mv = split_production{suffix}_{pattern}",
+                     f"let ratio{suffix}_{pattern}_pct = 100 * split_screen{suffix}_{pattern} "
+                     f"/ split_production{suffix}_{pattern}"]
+
+    # the worse pattern: the smaller split, the ratio farther from 60%
+    for suffix in pairs:
+        body += least_of([f"split{suffix}_{pattern}_mv" for pattern in READ_PATH_READS], f"split{suffix}_mv")
+        body += [f"let ratio{suffix}_pct = ratio{suffix}_solid_pct",
+                 f"if abs(ratio{suffix}_checker_pct - 60) > abs(ratio{suffix}_solid_pct - 60)",
+                 f"  let ratio{suffix}_pct = ratio{suffix}_checker_pct", "end"]
+    figures = [f"{kind}{suffix}{pattern}_{unit}" for pattern in ("", "_solid", "_checker") for suffix in pairs
+               for kind, unit in (("split", "mv"), ("ratio", "pct"))]
+    body += ["if bad = 0", *[f"  print {figure}" for figure in figures],
+             "else", "  echo read data wrong in $&bad bits", "end"]
+    return lines + control(body)
+
+
 def main():
     BENCHES.mkdir(exist_ok=True)
     (BENCHES / "read.sp").write_text("\n".join(read_bench()) + "\n")
@@ -1079,6 +1135,7 @@ def main():
     (BENCHES / "setup.sp").write_text("\n".join(setup_bench()) + "\n")
     (BENCHES / "model_path.sp").write_text("\n".join(model_path_bench()) + "\n")
     (BENCHES / "model_read.sp").write_text("\n".join(model_read_bench()) + "\n")
+    (BENCHES / "read_path.sp").write_text("\n".join(read_path_bench()) + "\n")
 
 
 if __name__ == "__main__":
