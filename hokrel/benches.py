@@ -962,7 +962,7 @@ def awake(stored, q_level):
                              "v(xdut.xctl.wlenb_i)={vdd}"], stored, q_level)
 
 
-def model_deck(title, purpose, path):
+def model_deck(title, purpose, path, cycles=MODEL_CYCLES, clock_high_ns=None, initial=None):
     """Row 15 holds ones over an all-zero column and Q starts at zero. The
     macro starts awake and idle, which saves the wake-up ramp, the costliest
     part of a slice run, and reads row 15 in production and in screen mode."""
@@ -971,14 +971,16 @@ def model_deck(title, purpose, path):
     if path:
         lines = [line.replace("hokrel_slice", "model_path") for line in lines if "hokrel_slice.spice" not in line]
         lines += path
-    lines += stimulus(MODEL_CYCLES) + [""]
+    lines += stimulus(cycles, initial, clock_high_ns) + [""]
     conditions = awake(ones, lambda bit: "0")
-    if path:
-        # the cut load columns hold their cell as a subcircuit of its own
-        cut = re.compile(rf"(xdut\.xcol(\d+)\.xc{CRITICAL_ROW})_(qb?)\b")
-        conditions = [cut.sub(lambda match: match.group(0) if int(match.group(2)) == CRITICAL_COLUMN
-                              else f"{match.group(1)}.{match.group(3)}", line) for line in conditions]
-    return lines + conditions
+    return lines + (path_conditions(conditions) if path else conditions)
+
+
+def path_conditions(conditions):
+    """The cut load columns hold their cell as a subcircuit of its own."""
+    cut = re.compile(rf"(xdut\.xcol(\d+)\.xc{CRITICAL_ROW})_(qb?)\b")
+    return [cut.sub(lambda match: match.group(0) if int(match.group(2)) == CRITICAL_COLUMN
+                    else f"{match.group(1)}.{match.group(3)}", line) for line in conditions]
 
 
 def idle_check():
@@ -1064,6 +1066,141 @@ def model_read_bench():
     return lines + condition_control(body)
 
 
+
+# ------------------------------------------------------------------------------
+# write benches
+# ------------------------------------------------------------------------------
+# The macro writes zeros over the ones of row 15 through its own control,
+# replica, sense timing, predecode and row driver (write_pulse.sp), and its
+# wordline pulse is held against the shortest pulse that flips the extracted
+# cell (write_flip.sp). That pulse is searched on a bench WLEN pulse through
+# the control's WLEN, PRE_N and WE gates, a predecode gate and a row driver
+# onto the extracted column and the row-15 cells of fifteen cut load columns.
+# hokrel/write.py runs the two decks as the bench `write`.
+WRITE_EDGE_NS = 1.0
+WRITE_END_NS = 7.0
+FLIP_START_NS = 0.3
+FLIP_SETTLE_NS = 2.5
+FLIP_WIDTHS_NS = (0.2, 3.4)
+FLIP_STEPS = 9
+
+
+def write_flip_bench():
+    row = CRITICAL_ROW
+    low, high = FLIP_WIDTHS_NS
+    rise, fall = FLIP_START_NS, FLIP_START_NS + EDGE_NS
+    lines = head("Hokrel write flip search", "shortest wordline pulse that flips the extracted cell, by bisection")
+    lines = [line for line in lines[:lines.index("* macro")]
+             if not line.startswith(".include") or "hokrel_row_driver" in line]
+    lines += [f".param width={low:g}", "",
+              "* WLEN pulse of width ns and a 0 on D, from bench drivers",
+              f"VS_WLEN S_WLEN 0 PWL(0 {{vdd}} {rise:g}n {{vdd}} {fall:g}n 0 "
+              f"{{({fall:g}+width)*1e-9}} 0 {{({fall + EDGE_NS:g}+width)*1e-9}} {{vdd}})",
+              "XB_WLEN S_WLEN WLEN_I VB 0 hokrel_inv wn=0.84 wp=1.68",
+              "VS_D S_D 0 {vdd}",
+              "XB_D S_D D VB 0 hokrel_inv wn=0.84 wp=1.68",
+              "",
+              "* the control's WLEN, PRE_N and WE gates and the data latch outputs",
+              "XWB0 WLEN_I WLEN_D VDD 0 hokrel_inv wn=1.00 wp=2.00",
+              "XWB1 WLEN_D WLEN   VDD 0 hokrel_inv wn=0.84 wp=1.68",
+              "XPB1 WLEN_D PRE_N  VDD 0 hokrel_inv wn=1.00 wp=2.00",
+              "XWE0 WLEN   VDD WE_N VDD 0 hokrel_nand2 wn=0.42 wp=0.42",
+              "XWE1 WE_N   WE     VDD 0 hokrel_inv wn=1.50 wp=3.00",
+              "XDN  D DN  VDD 0 hokrel_inv wn=0.84 wp=1.68",
+              "XDNL D DNL VDD 0 hokrel_inv wn=0.84 wp=1.68",
+              "CWWLEN WLEN  0 5f",
+              "CWPRE  PRE_N 0 3f",
+              "CWWE   WE    0 3f",
+              "",
+              "* the selected high predecode gate, with the other four gates on WLEN",
+              "XH0 VDD VDD WLEN NH VDD 0 hokrel_nand3 wn=0.84 wp=0.64",
+              *[f"XH{gate} 0 VDD WLEN NX{gate} VDD 0 hokrel_nand3 wn=0.84 wp=0.64" for gate in range(1, 5)],
+              "XIH NH 0 PH VDD 0 hokrel_nor2 wn=0.84 wp=1.50",
+              "CWPH PH 0 5f",
+              "",
+              "* row driver, with the other three final gates of its group on PH",
+              "VPL PL 0 {vdd}",
+              "XRD PL PH WL VDD VDD 0 hokrel_row_driver",
+              *[f"XG{gate} 0 PH NY{gate} VDD 0 hokrel_nand2 wn=1.20 wp=1.00" for gate in range(1, 4)],
+              "",
+              "* the extracted column, and the row-15 cells of the other fifteen",
+              f"XCOL {' '.join('WL' if r == row else '0' for r in range(16))} PRE_N DN WE 0 ST SC VDD VDD 0 "
+              "hokrel_column"]
+    lines += [f"XL{load} WL PRE_N DNL WE 0 ST{load} SC{load} VDD VDD 0 model_column" for load in range(15)]
+    lines += [""] + path_subcircuit()[:path_subcircuit().index(".ends model_column") + 1] + [""]
+    conditions = [f"v(xcol.xc{r}_{side})={level if r == row else opposite(level)}"
+                  for r in range(16) for side, level in (("q", "{vdd}"), ("qb", "0"))]
+    conditions += [f"v(xl{load}.xc{row}.{side})={level}" for load in range(15)
+                   for side, level in (("q", "{vdd}"), ("qb", "0"))]
+    lines += ["* ones in row 15, zeros in the rest of the column"]
+    for start in range(0, len(conditions), 6):
+        lines.append((".ic " if start == 0 else "+ ") + " ".join(conditions[start:start + 6]))
+    lines += [""] + saved(["v(WL)", f"v(xcol.xc{row}_q)", f"v(xcol.xc{row}_qb)", "v(xcol.bl)"])
+
+    # The ends first, then the bisection. The pulse is set by alter, which
+    # keeps the expanded deck and the run's mismatch. A flip is a cell held
+    # the other way at the end of the run, with PRE_N back on the bitlines.
+    judge = FLIP_START_NS + 2 * EDGE_NS + FLIP_SETTLE_NS
+    body = [".control", "set num_threads=1",
+            "* vectors of the constant plot, which every run sees",
+            f"let low = {low:g}", f"let high = {high:g}", "let width = 0", "let step = -2",
+            "let vsup = @vbench[dc]", "let half = vsup / 2", "let flip_ns = 0", "let ends = 0", "let bitline_v = 0",
+            f"while step < {FLIP_STEPS}",
+            "  let width = (low + high) / 2",
+            "  if step = -2", "    let width = low", "  end",
+            "  if step = -1", "    let width = high", "  end",
+            f"  let lower = ({fall:g} + width) * 1e-9",
+            f"  let upper = ({fall + EDGE_NS:g} + width) * 1e-9",
+            f"  alter @vs_wlen[pwl] = [ 0 $&vsup {rise:g}e-9 $&vsup {fall:g}e-9 0 $&lower 0 $&upper $&vsup ]",
+            f"  let stop = ({judge:g} + width) * 1e-9",
+            "  tran 20p $&stop",
+            "  let last = length(time) - 1",
+            f"  let held = v(xcol.xc{row}_qb)[last] - v(xcol.xc{row}_q)[last]",
+            "  meas tran wordline_rise when v(WL)=$&half rise=1",
+            "  meas tran wordline_fall when v(WL)=$&half fall=1",
+            "  echo search $&width ns: wordline $&wordline_rise to $&wordline_fall s, held $&held V",
+            "  if held > half",
+            "    let high = width",
+            "    let flip_ns = (wordline_fall - wordline_rise) * 1e9",
+            "    let bitline_v = v(xcol.bl)[last]",
+            "    if step = -1", "      let ends = ends + 1", "    end",
+            "  else",
+            "    let low = width",
+            "    if step = -2", "      let ends = ends + 1", "    end",
+            "  end",
+            "  destroy",
+            "  let step = step + 1",
+            "end",
+            "print ends", "print flip_ns", "print bitline_v",
+            "quit", ".endc", ".end"]
+    return lines + body
+
+
+def write_pulse_bench():
+    """The slice's read path, awake and idle, with every input at its write
+    level from the start and one CLK edge."""
+    row, column = CRITICAL_ROW, CRITICAL_COLUMN
+    cycle = Cycle(WRITE_EDGE_NS, 2 * WRITE_EDGE_NS, write=True, address=row, data=0x0000)
+    ones = lambda r, c: "{vdd}" if r == row else "0"
+    lines = head("Hokrel write pulse", "wordline pulse of the macro's write of the critical cell")
+    lines = [line.replace("hokrel_slice", "model_path") for line in lines if "hokrel_slice.spice" not in line]
+    lines += path_subcircuit() + stimulus([cycle], cycle.levels(), clock_high_ns=2.5) + [""]
+    lines += path_conditions(awake(ones, lambda bit: "0"))
+    cell = f"xdut.xcol{column}.xc{row}"
+    lines += saved(["v(VDD)", "v(xdut.ready)", "v(xdut.wlen)", f"v(xdut.wl{row})", f"v({cell}_q)", f"v({cell}_qb)"])
+    lines += [f".tran 20p {WRITE_END_NS:g}n", ""]
+    at = f"at={WRITE_END_NS - 0.1:g}n"
+    body = idle_check() + [
+        f"meas tran wordline_rise when v(xdut.wl{row})=$&half rise=1",
+        f"meas tran wordline_fall when v(xdut.wl{row})=$&half fall=1",
+        f"meas tran cell_q find v({cell}_q) {at}",
+        f"meas tran cell_qb find v({cell}_qb) {at}",
+        "let pulse_ns = (wordline_fall - wordline_rise) * 1e9",
+        "let written = 0",
+        "if cell_qb - cell_q > half", "  let written = 1", "end",
+        "print pulse_ns", "print written", "print cell_q", "print cell_qb"]
+    return lines + control(body)
+
 def main():
     BENCHES.mkdir(exist_ok=True)
     (BENCHES / "read.sp").write_text("\n".join(read_bench()) + "\n")
@@ -1079,6 +1216,8 @@ def main():
     (BENCHES / "setup.sp").write_text("\n".join(setup_bench()) + "\n")
     (BENCHES / "model_path.sp").write_text("\n".join(model_path_bench()) + "\n")
     (BENCHES / "model_read.sp").write_text("\n".join(model_read_bench()) + "\n")
+    (BENCHES / "write_pulse.sp").write_text("\n".join(write_pulse_bench()) + "\n")
+    (BENCHES / "write_flip.sp").write_text("\n".join(write_flip_bench()) + "\n")
 
 
 if __name__ == "__main__":
