@@ -114,10 +114,10 @@ while step < 9
   tran 20p $&stop
   let last = length(time) - 1
   let held = v(xcol.xc15_qb)[last] - v(xcol.xc15_q)[last]
-  meas tran wordline_rise when v(WL)=$&half rise=1
-  meas tran wordline_fall when v(WL)=$&half fall=1
-  echo search $&width ns: wordline $&wordline_rise to $&wordline_fall s, held $&held V
+  echo search $&width ns: held $&held V
   if held > half
+    meas tran wordline_rise when v(WL)=$&half rise=1
+    meas tran wordline_fall when v(WL)=$&half fall=1
     let high = width
     let flip_ns = (wordline_fall - wordline_rise) * 1e9
     let bitline_v = v(xcol.bl)[last]
