@@ -17,17 +17,20 @@ CWWOFF TAP_P VSS 5f
 * write chain, four stages from TRIP, each gated by TRIP so that the chain
 * clears two gate delays after RBL is precharged again, and quiet in reads.
 * Four plain inverters before the last stage hold the wordline long enough
-* for the extracted cell to flip at ff, 85 C, without loading TRIP.
+* for the extracted cell to flip, without loading TRIP. Their 0.6 um channels
+* give about 0.2 ns a stage at ff, 85 C, where the margin is least. Like the
+* cell's long access and pull-up devices they slow with heat, so the pulse
+* grows where the flip does.
 XC1N TRIP  WRITE C1N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC1I C1N  C1    VVDD VSS hokrel_inv wn=0.42 wp=0.84
 XC2N C1    TRIP  C2N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC2I C2N  C2    VVDD VSS hokrel_inv wn=0.42 wp=0.84
 XC3N C2    TRIP  C3N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC3I C3N  C3    VVDD VSS hokrel_inv wn=0.42 wp=0.84
-XCD0 C3    CD0  VVDD VSS hokrel_inv wn=0.42 wp=0.84
-XCD1 CD0   CD1  VVDD VSS hokrel_inv wn=0.42 wp=0.84
-XCD2 CD1   CD2  VVDD VSS hokrel_inv wn=0.42 wp=0.84
-XCD3 CD2   CD3  VVDD VSS hokrel_inv wn=0.42 wp=0.84
+XCD0 C3    CD0  VVDD VSS hokrel_inv wn=0.42 wp=0.84 lgn=0.60 lgp=0.60
+XCD1 CD0   CD1  VVDD VSS hokrel_inv wn=0.42 wp=0.84 lgn=0.60 lgp=0.60
+XCD2 CD1   CD2  VVDD VSS hokrel_inv wn=0.42 wp=0.84 lgn=0.60 lgp=0.60
+XCD3 CD2   CD3  VVDD VSS hokrel_inv wn=0.42 wp=0.84 lgn=0.60 lgp=0.60
 XC4N CD3   TRIP  C4N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC4I C4N  TAP_W VVDD VSS hokrel_inv wn=0.42 wp=0.84
 
