@@ -7,6 +7,7 @@ The two circuits run as two ngspice processes. The slice's expansion takes
 longer than the whole search, and alterparam with reset would expand both
 again at every step of it."""
 
+import math
 import os
 import re
 import subprocess
@@ -52,9 +53,12 @@ def printed(text, name):
     if not values:
         raise BenchError(f"{name} not printed")
     try:
-        return float(values[-1])
+        value = float(values[-1])
     except ValueError:
         raise BenchError(f"{name} printed as {values[-1]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} printed as {values[-1]!r}")
+    return value
 
 
 def verdict(pulse_log, flip_log):

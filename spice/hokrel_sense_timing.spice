@@ -18,9 +18,8 @@ CWWOFF TAP_P VSS 5f
 * clears two gate delays after RBL is precharged again, and quiet in reads.
 * Four plain inverters before the last stage hold the wordline long enough
 * for the extracted cell to flip, without loading TRIP. Their 0.6 um channels
-* give about 0.2 ns a stage at ff, 85 C, where the margin is least. Like the
-* cell's long access and pull-up devices they slow with heat, so the pulse
-* grows where the flip does.
+* give about 0.16 ns a stage at ff, 85 C, where the margin is least, so four
+* stages do the work of about twenty short ones.
 XC1N TRIP  WRITE C1N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42
 XC1I C1N  C1    VVDD VSS hokrel_inv wn=0.42 wp=0.84
 XC2N C1    TRIP  C2N  VVDD VSS hokrel_nand2 wn=0.42 wp=0.42

@@ -15,7 +15,7 @@ passives="ss_low_rc:85 ff_high_rc:85"
 jobs=()
 for entry in $crossings; do
   corner=${entry%%:*} temp=${entry##*:}
-  for bench in read sleep_entry sleep_read sleep capture setup snm; do
+  for bench in read sleep_entry sleep_read sleep capture setup snm write; do
     jobs+=("$bench $corner --samples 0")
   done
   jobs+=("offset $corner --samples 2" "pattern $corner --samples 0 --at half=0")
