@@ -156,7 +156,7 @@ XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
 .save v(xdut.xcol9.xc15_q) v(xdut.xcol9.xc15_qb) v(xdut.xcol10.xc15_q) v(xdut.xcol10.xc15_qb) v(xdut.xcol11.xc15_q) v(xdut.xcol11.xc15_qb) v(xdut.xcol12.xc15_q) v(xdut.xcol12.xc15_qb)
 .save v(xdut.xcol13.xc15_q) v(xdut.xcol13.xc15_qb) v(xdut.xcol14.xc15_q) v(xdut.xcol14.xc15_qb)
 
-.tran 20p 24.5n
+.tran 20p 26n
 
 .control
 set num_threads=1
@@ -171,12 +171,12 @@ let low = 0.1 * vsup
 meas tran t_clk when v(CLK)=$&half rise=1 td=11n
 meas tran t_sleep when v(SLEEP)=$&half rise=1
 meas tran offset_set find v(OFFSET) at=1n
-meas tran vvdd_end find v(xdut.vvdd) at=24.4n
+meas tran vvdd_end find v(xdut.vvdd) at=25.9n
 meas tran t_off when v(xdut.vvdd)=$&low fall=1 td=14n
-meas tran wordline_v max v(xdut.wl15) from=13n to=24.5n
+meas tran wordline_v max v(xdut.wl15) from=13n to=26n
 foreach column 0 2 4 6 8 10 12 14
-  meas tran q_column_$column find v(xdut.xcol{$column}.xc15_q) at=24.4n
-  meas tran qb_column_$column find v(xdut.xcol{$column}.xc15_qb) at=24.4n
+  meas tran q_column_$column find v(xdut.xcol{$column}.xc15_q) at=25.9n
+  meas tran qb_column_$column find v(xdut.xcol{$column}.xc15_qb) at=25.9n
   let held = q_column_$column - qb_column_$column
   if abs(held) < solid
     let unsettled = unsettled + 1
@@ -186,8 +186,8 @@ foreach column 0 2 4 6 8 10 12 14
   end
 end
 foreach column 1 3 5 7 9 11 13 15
-  meas tran q_column_$column find v(xdut.xcol{$column}.xc15_q) at=24.4n
-  meas tran qb_column_$column find v(xdut.xcol{$column}.xc15_qb) at=24.4n
+  meas tran q_column_$column find v(xdut.xcol{$column}.xc15_q) at=25.9n
+  meas tran qb_column_$column find v(xdut.xcol{$column}.xc15_qb) at=25.9n
   let held = q_column_$column - qb_column_$column
   if abs(held) < solid
     let unsettled = unsettled + 1
@@ -197,8 +197,8 @@ foreach column 1 3 5 7 9 11 13 15
   end
 end
 foreach row 0 2 4 6 8 10 12 14
-  meas tran q_row_$row find v(xdut.xcol15.xc{$row}_q) at=24.4n
-  meas tran qb_row_$row find v(xdut.xcol15.xc{$row}_qb) at=24.4n
+  meas tran q_row_$row find v(xdut.xcol15.xc{$row}_q) at=25.9n
+  meas tran qb_row_$row find v(xdut.xcol15.xc{$row}_qb) at=25.9n
   let held = q_row_$row - qb_row_$row
   if abs(held) < solid
     let unsettled = unsettled + 1
@@ -208,8 +208,8 @@ foreach row 0 2 4 6 8 10 12 14
   end
 end
 foreach row 1 3 5 7 9 11 13
-  meas tran q_row_$row find v(xdut.xcol15.xc{$row}_q) at=24.4n
-  meas tran qb_row_$row find v(xdut.xcol15.xc{$row}_qb) at=24.4n
+  meas tran q_row_$row find v(xdut.xcol15.xc{$row}_q) at=25.9n
+  meas tran qb_row_$row find v(xdut.xcol15.xc{$row}_qb) at=25.9n
   let held = q_row_$row - qb_row_$row
   if abs(held) < solid
     let unsettled = unsettled + 1

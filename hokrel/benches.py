@@ -433,10 +433,11 @@ def wake_early_bench():
 # SLEEP timing to the rising CLK edge, at the pins. SLEEP high at least
 # SLEEP_SETUP_NS before the edge cancels its cycle, SLEEP rising no earlier
 # than SLEEP_HOLD_NS after the edge lets it complete, and in between either
-# may happen, but never part of a write.
+# may happen, but never part of a write. After a write edge at ss, VVDD falls
+# below 10% of VDD about 10.4 ns later, so the run lasts 12 ns from the edge.
 SLEEP_SETUP_NS = 0.4
 SLEEP_HOLD_NS = 0.0
-SLEEP_ENTRY_NS = 10.5
+SLEEP_ENTRY_NS = 12.0
 EARLIEST_OFFSET_NS = -2.0
 
 
