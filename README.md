@@ -376,11 +376,11 @@ the run of f99ba41.
 |---|---|
 | spice/ | one subcircuit a file; the slice (`hokrel_slice`) and the full macro (`hokrel`) |
 | layout/ | the Magic script that draws the read column and its cells |
-| benches/ | ngspice decks (read, pattern, wake, wake_stopped, sleep_entry, capture, setup and the two model decks are generated) and the Icarus testbenches of the model and the self-test |
+| benches/ | ngspice decks (read, pattern, wake, wake_stopped, sleep_entry, capture, setup, the two model decks and the two write decks are generated) and the Icarus testbenches of the model and the self-test |
 | model/ | the real-number model and its fitted parameters (`make model-fit`) |
 | rtl/ | the March C- self-test controller |
 | flow/ | the OpenROAD flow of the controller: configuration, constraints, script |
-| hokrel/ | Python: bench generator, model bench and fit, self-test bench runner, waveform reading, pattern post script, results table, datasheet curves |
+| hokrel/ | Python: bench generator, model bench and fit, write bench, self-test bench runner, waveform reading, pattern post script, results table, datasheet curves |
 | signoff/ | configurations of the macro (`hokrel.toml`) and of the drawn column (`hokrel_column.toml`), the copy of the locked limits, pending list |
 | sweeps/ | corners at the range crossings and their script (`make crossings`, outside CI) |
 | tests/ | pytest cases on synthetic inputs and the model's pin rules; tests/cases/ holds their inputs, tests/faults/ the planted faults |
