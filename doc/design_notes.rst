@@ -1595,6 +1595,52 @@ access and pull-up devices lose the most current. At ff the flip takes
 0.991 ns at 85 C against 0.608 ns at -40 C, while the macro's pulse changes
 far less with temperature, so the margin is least at the hot fast corners.
 
+With mismatch on every device, eight seeded samples at ff (`signoff sim
+signoff/hokrel.toml write --corner ff --samples 8 -j 1`, commit 03c980d,
+whose circuit is that of fc5a207) gave the figures in the following table.
+The pulse moves by 0.009 ns sigma and the flip by 0.040 ns, so the cell sets
+the spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - pulse ns
+     - flip ns
+     - margin %
+   * - 1
+     - 1.584
+     - 1.015
+     - 56.0
+   * - 2
+     - 1.582
+     - 0.986
+     - 60.4
+   * - 3
+     - 1.557
+     - 0.986
+     - 57.9
+   * - 4
+     - 1.579
+     - 1.003
+     - 57.4
+   * - 5
+     - 1.569
+     - 1.068
+     - 46.9
+   * - 6
+     - 1.576
+     - 0.944
+     - 67.0
+   * - 7
+     - 1.579
+     - 0.962
+     - 64.2
+   * - 8
+     - 1.584
+     - 0.957
+     - 65.5
+
 59. Write margin: a short pulse at ff
 =====================================
 
@@ -1656,8 +1702,10 @@ The sleep entry bench at ss gave no figure, because VVDD was 0.181 V at the
 end of its run, 10.5 ns after the write edge, against the 0.16 V that it
 takes as sleep. The write had completed and the header was off. VVDD now
 falls below 10% of VDD 10.38 ns after the edge, so the bench runs 12 ns past
-the edge, and at ss with SLEEP 0.3 ns after the edge it gives 0 errors
-(commit af8c9fc).
+the edge. At ss it gives 0 errors with SLEEP at -0.5, 0, 0.05 and 0.3 ns
+from the edge (commit af8c9fc). The read bench at tt, run on the same
+commit, gave the figures of f99ba41 (2.013 ns, 349.6 mV, 64.83%, 3.951 pJ),
+since the chain does not switch in reads.
 
 60. Write margin: bench cost
 ============================
