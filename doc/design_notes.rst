@@ -1705,7 +1705,10 @@ falls below 10% of VDD 10.38 ns after the edge, so the bench runs 12 ns past
 the edge. At ss it gives 0 errors with SLEEP at -0.5, 0, 0.05 and 0.3 ns
 from the edge (commit af8c9fc). The read bench at tt, run on the same
 commit, gave the figures of f99ba41 (2.013 ns, 349.6 mV, 64.83%, 3.951 pJ),
-since the chain does not switch in reads.
+since the chain does not switch in reads. On the same commit the pattern
+bench at sf (half 0) and the sleep entry bench at sf (offset 0.3) gave 0
+errors, the setup bench at sf 0 errors and a margin of 0.1687 ns (as in
+f99ba41), and the early write bench at ff, -40 C, 0 errors.
 
 60. Write margin: bench cost
 ============================
