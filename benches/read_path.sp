@@ -141,53 +141,53 @@ XDO15 ST15 SC15 RDEN_N Q15 VDD VSS hokrel_dout
 .ends model_path
 
 * pin drivers
-VS_CLK S_CLK 0 PWL(0 {vdd} 6.0000n {vdd} 6.1000n 0 11.0000n 0 11.1000n {vdd} 16.0000n {vdd} 16.1000n 0 21.0000n 0 21.1000n {vdd} 26.0000n {vdd} 26.1000n 0 31.0000n 0 31.1000n {vdd} 36.0000n {vdd} 36.1000n 0 41.0000n 0 41.1000n {vdd} 46.0000n {vdd} 46.1000n 0 51.0000n 0 51.1000n {vdd})
+VS_CLK S_CLK 0 PWL(0 {vdd} 6.0000n {vdd} 6.1000n 0 11.0000n 0 11.1000n {vdd} 16.0000n {vdd} 16.1000n 0 21.0000n 0 21.1000n {vdd} 26.0000n {vdd} 26.1000n 0 31.0000n 0 31.1000n {vdd} 36.0000n {vdd} 36.1000n 0 41.0000n 0 41.1000n {vdd} 46.0000n {vdd} 46.1000n 0 51.0000n 0 51.1000n {vdd} 56.0000n {vdd} 56.1000n 0 61.0000n 0 61.1000n {vdd})
 XB_CLK S_CLK CLK VB 0 hokrel_inv wn=3.36 wp=6.72
 VS_CEN S_CEN 0 PWL(0 0 1.0000n 0 1.1000n {vdd})
 XB_CEN S_CEN CEN VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_WEN S_WEN 0 PWL(0 0 21.5000n 0 21.6000n {vdd} 31.5000n {vdd} 31.6000n 0)
+VS_WEN S_WEN 0 PWL(0 0 31.5000n 0 31.6000n {vdd} 41.5000n {vdd} 41.6000n 0)
 XB_WEN S_WEN WEN VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_TM S_TM 0 PWL(0 {vdd} 1.0000n {vdd} 1.1000n 0 11.5000n 0 11.6000n {vdd} 21.5000n {vdd} 21.6000n 0 41.5000n 0 41.6000n {vdd})
+VS_TM S_TM 0 PWL(0 {vdd} 11.5000n {vdd} 11.6000n 0 21.5000n 0 21.6000n {vdd} 31.5000n {vdd} 31.6000n 0 51.5000n 0 51.6000n {vdd})
 XB_TM S_TM TM VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_SLEEP S_SLEEP 0 PWL(0 {vdd})
 XB_SLEEP S_SLEEP SLEEP VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A0 S_A0 0 PWL(0 {vdd} 1.0000n {vdd} 1.1000n 0)
+VS_A0 S_A0 0 PWL(0 {vdd} 11.5000n {vdd} 11.6000n 0)
 XB_A0 S_A0 A0 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A1 S_A1 0 PWL(0 {vdd} 1.0000n {vdd} 1.1000n 0)
+VS_A1 S_A1 0 PWL(0 {vdd} 11.5000n {vdd} 11.6000n 0)
 XB_A1 S_A1 A1 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A2 S_A2 0 PWL(0 {vdd} 1.0000n {vdd} 1.1000n 0)
+VS_A2 S_A2 0 PWL(0 {vdd} 11.5000n {vdd} 11.6000n 0)
 XB_A2 S_A2 A2 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_A3 S_A3 0 PWL(0 {vdd} 1.0000n {vdd} 1.1000n 0)
+VS_A3 S_A3 0 PWL(0 {vdd} 11.5000n {vdd} 11.6000n 0)
 XB_A3 S_A3 A3 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D0 S_D0 0 PWL(0 {vdd} 21.5000n {vdd} 21.6000n 0 31.5000n 0 31.6000n {vdd})
+VS_D0 S_D0 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
 XB_D0 S_D0 D0 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D1 S_D1 0 PWL(0 {vdd})
 XB_D1 S_D1 D1 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D2 S_D2 0 PWL(0 {vdd} 21.5000n {vdd} 21.6000n 0 31.5000n 0 31.6000n {vdd})
+VS_D2 S_D2 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
 XB_D2 S_D2 D2 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D3 S_D3 0 PWL(0 {vdd})
 XB_D3 S_D3 D3 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D4 S_D4 0 PWL(0 {vdd} 21.5000n {vdd} 21.6000n 0 31.5000n 0 31.6000n {vdd})
+VS_D4 S_D4 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
 XB_D4 S_D4 D4 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D5 S_D5 0 PWL(0 {vdd})
 XB_D5 S_D5 D5 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D6 S_D6 0 PWL(0 {vdd} 21.5000n {vdd} 21.6000n 0 31.5000n 0 31.6000n {vdd})
+VS_D6 S_D6 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
 XB_D6 S_D6 D6 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D7 S_D7 0 PWL(0 {vdd})
 XB_D7 S_D7 D7 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D8 S_D8 0 PWL(0 {vdd} 21.5000n {vdd} 21.6000n 0 31.5000n 0 31.6000n {vdd})
+VS_D8 S_D8 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
 XB_D8 S_D8 D8 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D9 S_D9 0 PWL(0 {vdd})
 XB_D9 S_D9 D9 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D10 S_D10 0 PWL(0 {vdd} 21.5000n {vdd} 21.6000n 0 31.5000n 0 31.6000n {vdd})
+VS_D10 S_D10 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
 XB_D10 S_D10 D10 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D11 S_D11 0 PWL(0 {vdd})
 XB_D11 S_D11 D11 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D12 S_D12 0 PWL(0 {vdd} 21.5000n {vdd} 21.6000n 0 31.5000n 0 31.6000n {vdd})
+VS_D12 S_D12 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
 XB_D12 S_D12 D12 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D13 S_D13 0 PWL(0 {vdd})
 XB_D13 S_D13 D13 VB 0 hokrel_inv wn=0.84 wp=1.68
-VS_D14 S_D14 0 PWL(0 {vdd} 21.5000n {vdd} 21.6000n 0 31.5000n 0 31.6000n {vdd})
+VS_D14 S_D14 0 PWL(0 {vdd} 31.5000n {vdd} 31.6000n 0 41.5000n 0 41.6000n {vdd})
 XB_D14 S_D14 D14 VB 0 hokrel_inv wn=0.84 wp=1.68
 VS_D15 S_D15 0 PWL(0 {vdd})
 XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
@@ -216,7 +216,7 @@ XB_D15 S_D15 D15 VB 0 hokrel_inv wn=0.84 wp=1.68
 .save v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14)
 .save v(Q15)
 
-.tran 20p 51n
+.tran 20p 61n
 
 .control
 set num_threads=1
@@ -231,68 +231,68 @@ if ready_start < half or wlen_start > half
 end
 let bad = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran q_screen_solid_$bit find v(Q$bit) at=15.5n
+  meas tran q_screen_solid_$bit find v(Q$bit) at=25.5n
   if q_screen_solid_$bit < half
     let bad = bad + 1
   end
 end
-meas tran true_screen_solid find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=6n
-meas tran complement_screen_solid find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=6n
+meas tran true_screen_solid find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=16n
+meas tran complement_screen_solid find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=16n
 let split_screen_solid = 1 * (true_screen_solid - complement_screen_solid) * 1000
-meas tran true_screen_sa_solid find v(xdut.st15) when v(xdut.sae)=$&half rise=1 td=6n
-meas tran complement_screen_sa_solid find v(xdut.sc15) when v(xdut.sae)=$&half rise=1 td=6n
+meas tran true_screen_sa_solid find v(xdut.st15) when v(xdut.sae)=$&half rise=1 td=16n
+meas tran complement_screen_sa_solid find v(xdut.sc15) when v(xdut.sae)=$&half rise=1 td=16n
 let split_screen_sa_solid = 1 * (true_screen_sa_solid - complement_screen_sa_solid) * 1000
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran q_production_solid_$bit find v(Q$bit) at=25.5n
+  meas tran q_production_solid_$bit find v(Q$bit) at=35.5n
   if q_production_solid_$bit < half
     let bad = bad + 1
   end
 end
-meas tran true_production_solid find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=16n
-meas tran complement_production_solid find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=16n
+meas tran true_production_solid find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=26n
+meas tran complement_production_solid find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=26n
 let split_production_solid = 1 * (true_production_solid - complement_production_solid) * 1000
-meas tran true_production_sa_solid find v(xdut.st15) when v(xdut.sae)=$&half rise=1 td=16n
-meas tran complement_production_sa_solid find v(xdut.sc15) when v(xdut.sae)=$&half rise=1 td=16n
+meas tran true_production_sa_solid find v(xdut.st15) when v(xdut.sae)=$&half rise=1 td=26n
+meas tran complement_production_sa_solid find v(xdut.sc15) when v(xdut.sae)=$&half rise=1 td=26n
 let split_production_sa_solid = 1 * (true_production_sa_solid - complement_production_sa_solid) * 1000
 let split_solid_mv = split_production_solid
 let ratio_solid_pct = 100 * split_screen_solid / split_production_solid
 let split_sa_solid_mv = split_production_sa_solid
 let ratio_sa_solid_pct = 100 * split_screen_sa_solid / split_production_sa_solid
 foreach bit 0 2 4 6 8 10 12 14
-  meas tran q_screen_checker_$bit find v(Q$bit) at=45.5n
+  meas tran q_screen_checker_$bit find v(Q$bit) at=55.5n
   if q_screen_checker_$bit < half
     let bad = bad + 1
   end
 end
 foreach bit 1 3 5 7 9 11 13 15
-  meas tran q_screen_checker_$bit find v(Q$bit) at=45.5n
+  meas tran q_screen_checker_$bit find v(Q$bit) at=55.5n
   if q_screen_checker_$bit > half
     let bad = bad + 1
   end
 end
-meas tran true_screen_checker find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=36n
-meas tran complement_screen_checker find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=36n
+meas tran true_screen_checker find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=46n
+meas tran complement_screen_checker find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=46n
 let split_screen_checker = -1 * (true_screen_checker - complement_screen_checker) * 1000
-meas tran true_screen_sa_checker find v(xdut.st15) when v(xdut.sae)=$&half rise=1 td=36n
-meas tran complement_screen_sa_checker find v(xdut.sc15) when v(xdut.sae)=$&half rise=1 td=36n
+meas tran true_screen_sa_checker find v(xdut.st15) when v(xdut.sae)=$&half rise=1 td=46n
+meas tran complement_screen_sa_checker find v(xdut.sc15) when v(xdut.sae)=$&half rise=1 td=46n
 let split_screen_sa_checker = -1 * (true_screen_sa_checker - complement_screen_sa_checker) * 1000
 foreach bit 0 2 4 6 8 10 12 14
-  meas tran q_production_checker_$bit find v(Q$bit) at=50.9n
+  meas tran q_production_checker_$bit find v(Q$bit) at=60.9n
   if q_production_checker_$bit < half
     let bad = bad + 1
   end
 end
 foreach bit 1 3 5 7 9 11 13 15
-  meas tran q_production_checker_$bit find v(Q$bit) at=50.9n
+  meas tran q_production_checker_$bit find v(Q$bit) at=60.9n
   if q_production_checker_$bit > half
     let bad = bad + 1
   end
 end
-meas tran true_production_checker find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=46n
-meas tran complement_production_checker find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=46n
+meas tran true_production_checker find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=56n
+meas tran complement_production_checker find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=56n
 let split_production_checker = -1 * (true_production_checker - complement_production_checker) * 1000
-meas tran true_production_sa_checker find v(xdut.st15) when v(xdut.sae)=$&half rise=1 td=46n
-meas tran complement_production_sa_checker find v(xdut.sc15) when v(xdut.sae)=$&half rise=1 td=46n
+meas tran true_production_sa_checker find v(xdut.st15) when v(xdut.sae)=$&half rise=1 td=56n
+meas tran complement_production_sa_checker find v(xdut.sc15) when v(xdut.sae)=$&half rise=1 td=56n
 let split_production_sa_checker = -1 * (true_production_sa_checker - complement_production_sa_checker) * 1000
 let split_checker_mv = split_production_checker
 let ratio_checker_pct = 100 * split_screen_checker / split_production_checker

@@ -1075,12 +1075,13 @@ def model_read_bench():
 # its screen and production reads. Column 15 reads a 1 in the solid word and
 # a 0 in the checkerboard, so both bitlines of the critical column are judged.
 READ_PATH_CHECKER = 0x5555
-READ_PATH_CYCLES = [Cycle(6, 10, address=CRITICAL_ROW, tm=True),
-                    Cycle(16, 10, address=CRITICAL_ROW),
-                    Cycle(26, 10, write=True, address=CRITICAL_ROW, data=READ_PATH_CHECKER, tm=True),
-                    Cycle(36, 10, address=CRITICAL_ROW, tm=True),
-                    Cycle(46, 10, address=CRITICAL_ROW)]
-READ_PATH_READS = {"solid": (0xFFFF, 0, 1), "checker": (READ_PATH_CHECKER, 3, 4)}
+READ_PATH_CYCLES = [Cycle(6, 10, address=0),
+                    Cycle(16, 10, address=CRITICAL_ROW, tm=True),
+                    Cycle(26, 10, address=CRITICAL_ROW),
+                    Cycle(36, 10, write=True, address=CRITICAL_ROW, data=READ_PATH_CHECKER, tm=True),
+                    Cycle(46, 10, address=CRITICAL_ROW, tm=True),
+                    Cycle(56, 10, address=CRITICAL_ROW)]
+READ_PATH_READS = {"solid": (0xFFFF, 1, 2), "checker": (READ_PATH_CHECKER, 4, 5)}
 
 
 def read_path_bench():
