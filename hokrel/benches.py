@@ -154,102 +154,217 @@ def least_of(names, result):
 PROBED_PINS = ["CLK"] + PINS
 CAPACITANCE_NAMES = {"CLK": "clk", "A": "address", "D": "data", "CEN": "cen", "WEN": "wen", "TM": "tm",
                      "SLEEP": "sleep"}
+READ_PATTERNS = ["solid", "checker"]
+SOLID_WORD = 0xFFFF
+CHECKER_WORD, CHECKER_INVERSE = 0x5555, 0xAAAA
+# worst of the two patterns: the screen ratio farthest from this
+RATIO_CENTRE_PCT = 60
+
+
+def read_schedule():
+    """(cycle, pattern, role) of every read bench cycle. A role is screen,
+    measured or production (a measured read of the screen read's word), None
+    for writes and fillers, or lead-out for the last edge, which only moves
+    the address inside the last measured read, as any next read would.
+
+    Row 15 starts with the checkerboard word and Q with its inverse, so the
+    first read toggles every Q bit with eight rising and eight falling and is
+    measured alone. Only row 15 has real cells in every column, so the solid
+    word is written there after the checkerboard screen read, and the solid
+    reads then alternate with row 0, which reads 0 in every column. Every
+    measured read is followed by a read, so no write's WEN or TM edge falls in
+    a measured cycle. D is low except around the write, which loads the CLK
+    pin most through the data latches' input stacks."""
+    row, other = CRITICAL_ROW, 0
+    return [(Cycle(16, 20, address=row), "checker", "production"),
+            (Cycle(36, 10, address=row), None, None),
+            (Cycle(46, 10, address=row, tm=True), "checker", "screen"),
+            (Cycle(56, 10, write=True, address=row, data=SOLID_WORD, tm=True), None, None),
+            (Cycle(66, 10, address=row, tm=True), "solid", "screen"),
+            (Cycle(76, 20, address=other), "solid", "measured"),
+            (Cycle(96, 20, address=row), "solid", "production"),
+            (Cycle(116, 10, address=other), None, "lead-out")]
+
+
+def read_words(schedule, stored=CHECKER_WORD, q_start=CHECKER_INVERSE):
+    """The word on Q after every cycle of the schedule. Row 15 holds stored at
+    the start and row 0 reads 0; Q starts at q_start and changes only on
+    reads."""
+    words, row_word, q_word = [], {CRITICAL_ROW: stored}, q_start
+    for cycle, _, _ in schedule:
+        if cycle.write:
+            if cycle.address != CRITICAL_ROW:
+                raise ValueError(f"write to row {cycle.address}, which has no real cells in the load columns")
+            row_word[CRITICAL_ROW] = cycle.data
+        elif cycle.enable:
+            q_word = row_word.get(cycle.address, 0)
+        words.append(q_word)
+    return words
+
+
+def measured_reads(schedule, pattern):
+    """The measured cycles of a pattern. Each toggles every Q bit, and the
+    cycle after it is a read with the same TM."""
+    words = read_words(schedule)
+    reads = []
+    for index, (cycle, name, role) in enumerate(schedule):
+        if name == pattern and role in ("measured", "production"):
+            previous = words[index - 1] if index else CHECKER_INVERSE
+            if words[index] ^ previous != 0xFFFF:
+                raise ValueError(f"the {pattern} read at {cycle.start_ns} ns does not toggle every Q bit")
+            following = schedule[index + 1][0] if index + 1 < len(schedule) else None
+            if following is not None and (following.write or following.tm != cycle.tm):
+                raise ValueError(f"the cycle after the {pattern} read at {cycle.start_ns} ns changes WEN or TM")
+            reads.append(cycle)
+    return reads
+
+
+def split_lines(pattern, role, cycle, word):
+    """Splits of the critical column at SAE half, signed by the bit read."""
+    column = f"xdut.xcol{CRITICAL_COLUMN}"
+    pairs = {"": (f"{column}.bl", f"{column}.blb"),
+             "_sa": (f"xdut.st{CRITICAL_COLUMN}", f"xdut.sc{CRITICAL_COLUMN}")}
+    lines = []
+    for suffix, (high, low) in pairs.items():
+        if not word >> CRITICAL_COLUMN & 1:
+            high, low = low, high
+        for end, node in (("high", high), ("low", low)):
+            lines.append(f"meas tran {end}{suffix}_{role}_{pattern} find v({node}) "
+                         f"when v(xdut.sae)=$&half rise=1 td={cycle.start_ns:g}n")
+        name = f"{suffix}_{role}_{pattern}"
+        lines.append(f"let split{name} = high{name} - low{name}")
+    return lines
 
 
 def read_bench():
-    """Reads alternate between row 15 and row 0, so the address latches, both
-    predecode groups and two row gates switch in every measured read, and every
-    Q bit toggles. Row 0 reads 0 in every column (load cells in columns 0 to 14,
-    a stored 0 in column 15). The screen read comes first, so that TM is back
-    low before the two measured production reads."""
-    row, other = CRITICAL_ROW, 0
-    ones, zeros = 0xFFFF, 0x0000
-    cycles = [Cycle(16, 10, write=True, address=row, data=ones, tm=True),
-              Cycle(26, 10, address=row, tm=True),
-              Cycle(36, 20, address=other),
-              Cycle(56, 20, address=row),
-              Cycle(76, 10, address=other)]
-    screen, production = cycles[1], cycles[3]
-    measured = cycles[2], cycles[3]
-    end_ns = cycles[4].start_ns + 5.5
+    """Solid and checkerboard words, each with a screen read and a production
+    read of the same word in row 15. The locked figures take the worse
+    pattern, the screen ratios the one farther from RATIO_CENTRE_PCT."""
+    schedule = read_schedule()
+    cycles = [cycle for cycle, _, _ in schedule]
+    words = read_words(schedule)
+    if schedule[-1][2] != "lead-out":
+        raise ValueError("the read schedule ends without its lead-out edge")
+    end_ns = cycles[-1].start_ns + 0.2
+    measured = {pattern: measured_reads(schedule, pattern) for pattern in READ_PATTERNS}
     column = f"xdut.xcol{CRITICAL_COLUMN}"
     sleep_steps = [(0.0, True), (RELEASE_NS, False)]
-    lines = head("Hokrel read bench", "access, bitline and amplifier split, screen ratio and energy")
+    lines = head("Hokrel read bench", "access, splits, screen ratios and energy on solid and checkerboard words")
     lines += stimulus(cycles, sleep_steps=sleep_steps, probes=True) + [""]
-    lines += deep_sleep(lambda r, c: "0")
+    lines += deep_sleep(lambda r, c: level_of(lambda row: CHECKER_WORD if row == CRITICAL_ROW else 0, r, c),
+                        lambda bit: "{vdd}" if CHECKER_INVERSE >> bit & 1 else "0")
     waves = ["v(CLK)", f"v(xdut.wl{CRITICAL_ROW})", "v(xdut.sae)", "v(xdut.rbl)", f"v({column}.bl)", f"v({column}.blb)",
              f"v(xdut.st{CRITICAL_COLUMN})", f"v(xdut.sc{CRITICAL_COLUMN})", f"v(Q{CRITICAL_COLUMN})"]
     lines += saved(["v(VDD)", "i(VDDS)"] + [wave for wave in waves if wave != f"v(Q{CRITICAL_COLUMN})"]
                    + Q_TRACES + [f"i(VPIN_{pin})" for pin in PROBED_PINS])
     lines += [f".tran 20p {end_ns:g}n", ""]
 
-    # waveforms of the critical column for the datasheet's read cycle plot
+    # waveforms of the critical column, the datasheet's read cycle plot
     body = ["wrdata read_waves.txt " + " ".join(waves)]
 
-    # data held to the next edge, the last read to the end
-    body += ["let bad = 0"]
-    for name, word, at_ns in [("qa", ones, cycles[2].start_ns - 0.5), ("qb", zeros, cycles[3].start_ns - 0.5),
-                              ("qc", ones, cycles[4].start_ns - 0.5), ("qd", zeros, end_ns - 0.1)]:
-        body += word_loops(name, word, at_ns)
+    # each word held to the next edge, the last to the end
+    checks = [cycle.start_ns - 0.5 for cycle in cycles[1:]]
+    body += [f"compose check_at values {numbers(f'{at_ns:g}e-9' for at_ns in checks)}",
+             f"compose check_even values {numbers(word & 1 for word in words[:len(checks)])}",
+             f"compose check_odd values {numbers(word >> 1 & 1 for word in words[:len(checks)])}",
+             "let bad = 0",
+             f"foreach check {numbers(range(len(checks)))}",
+             "  let at = check_at[$check]"]
+    for parity, bits in (("even", range(0, 16, 2)), ("odd", range(1, 16, 2))):
+        body += [f"  foreach bit {numbers(bits)}",
+                 "    meas tran q{$check}_$bit find v(Q$bit) at=$&at",
+                 f"    let bad = bad + abs((q{{$check}}_$bit gt half) - check_{parity}[$check])",
+                 "  end"]
+    body += ["end"]
 
-    # access over the falling read of row 0 and the rising read of row 15
-    body.append("let worst = 0")
-    for index, cycle in enumerate(measured, start=1):
-        body += [f"meas tran t_clk{index} when v(CLK)=$&half rise=1 td={cycle.start_ns - 1:g}n",
-                 f"foreach bit {numbers(range(16))}",
-                 f"  meas tran t_q{index}_$bit when v(Q$bit)=$&half cross=1 td={cycle.start_ns:g}n",
-                 f"  let delay = t_q{index}_$bit - t_clk{index}",
-                 "  if delay > worst", "    let worst = delay", "  end",
+    # each measured read: access of the slowest Q bit, then the supply charge
+    # and the charge that the bench drivers push into the input pins over the
+    # read's own cycle; a pin's return current flows to ground through its
+    # driver, so only the positive part is drawn from VB
+    pins = " ".join(pin.lower() for pin in PROBED_PINS)
+    body += [f"foreach pin {pins}", "  let into_$pin = (i(vpin_$pin) + abs(i(vpin_$pin))) / 2", "end",
+             "let rbl_min = vsup"]
+    for pattern in READ_PATTERNS:
+        starts = [cycle.start_ns for cycle in measured[pattern]]
+        periods = {cycle.period_ns for cycle in measured[pattern]}
+        if len(periods) != 1:
+            raise ValueError(f"the {pattern} reads have periods of {sorted(periods)} ns")
+        body += [f"let access_{pattern} = 0", f"let charge_{pattern} = 0", f"let pins_{pattern} = 0",
+                 f"foreach read {numbers(f'{start:g}' for start in starts)}",
+                 "  let start = $read * 1e-9",
+                 "  let clock_from = start - 1e-9",
+                 f"  let stop = start + {periods.pop():g}e-9",
+                 f"  meas tran clk_{pattern}{{$read}} when v(CLK)=$&half rise=1 td=$&clock_from",
+                 f"  foreach bit {numbers(range(16))}",
+                 f"    meas tran q_{pattern}{{$read}}_$bit when v(Q$bit)=$&half cross=1 td=$&start",
+                 f"    let delay = q_{pattern}{{$read}}_$bit - clk_{pattern}{{$read}}",
+                 f"    if delay > access_{pattern}", f"      let access_{pattern} = delay", "    end",
+                 "  end",
+                 f"  meas tran supply_{pattern}{{$read}} integ i(VDDS) from=$&start to=$&stop",
+                 f"  let charge_{pattern} = charge_{pattern} - supply_{pattern}{{$read}}",
+                 f"  foreach pin {pins}",
+                 f"    meas tran pin_{pattern}{{$read}}_$pin integ into_$pin from=$&start to=$&stop",
+                 f"    let pins_{pattern} = pins_{pattern} + pin_{pattern}{{$read}}_$pin",
+                 "  end",
+                 f"  meas tran rbl_{pattern}{{$read}} min v(xdut.rbl) from=$&start to=$&stop",
+                 f"  let rbl_read = rbl_{pattern}{{$read}}",
+                 "  if rbl_read < rbl_min", "    let rbl_min = rbl_read", "  end",
                  "end"]
 
-    # split on the bitlines and at the amplifier nodes, sampled at SAE half
-    nodes = {"bl": f"{column}.bl", "blb": f"{column}.blb",
-             "st": f"xdut.st{CRITICAL_COLUMN}", "sc": f"xdut.sc{CRITICAL_COLUMN}"}
-    for label, cycle in [("prod", production), ("screen", screen)]:
-        for name, node in nodes.items():
-            body.append(f"meas tran {name}_{label} find v({node}) "
-                        f"when v(xdut.sae)=$&half rise=1 td={cycle.start_ns:g}n")
+    # splits of the screen read and the production read of each pattern
+    for pattern in READ_PATTERNS:
+        for index, (cycle, name, role) in enumerate(schedule):
+            if name == pattern and role in ("screen", "production"):
+                body += split_lines(pattern, role, cycle, words[index])
 
-    # Energy over the two measured reads, the supply plus the charge that the
-    # bench drivers push into the input pins. A pin's return current flows to
-    # ground through its driver, so only the positive part is drawn from VB.
-    window = f"from={measured[0].start_ns:g}n to={measured[1].start_ns + measured[1].period_ns:g}n"
-    body += [f"meas tran charge integ i(VDDS) {window}",
-             "let pins_charge = 0",
-             f"foreach pin {' '.join(pin.lower() for pin in PROBED_PINS)}",
-             "  let into = (i(vpin_$pin) + abs(i(vpin_$pin))) / 2",
-             f"  meas tran q_$pin integ into {window}",
-             "  let pins_charge = pins_charge + q_$pin",
-             "end",
-             f"meas tran rbl_min min v(xdut.rbl) {window}"]
-
-    # Pin capacitance from the rising edges of the two measured reads (36 to
-    # 76 ns): CLK at 36 and 56 ns and the address pins once, at 46.5 ns.
+    # Pin capacitance from the rising edges in the solid pattern's measured
+    # reads, where CLK rises twice and each address pin once.
     capacitances = []
     for group, name in CAPACITANCE_NAMES.items():
         for pin in (pin for pin in PROBED_PINS if pin_group(pin) == group):
-            rises = rising_edges(stimulus_steps(cycles, pin, sleep_steps=sleep_steps),
-                                 measured[0].start_ns, measured[1].start_ns + measured[1].period_ns)
+            steps = stimulus_steps(cycles, pin, sleep_steps=sleep_steps)
+            rises = sum(rising_edges(steps, cycle.start_ns, cycle.start_ns + cycle.period_ns)
+                        for cycle in measured["solid"])
             if rises:
-                capacitances += [f"  let cap_{name}_ff = q_{pin.lower()} / ({rises} * vsup) * 1e15",
+                charge = " + ".join(f"pin_solid{cycle.start_ns:g}_{pin.lower()}" for cycle in measured["solid"])
+                capacitances += [f"  let cap_{name}_ff = ({charge}) / ({rises} * vsup) * 1e15",
                                  f"  print cap_{name}_ff"]
                 break
 
-    body += ["if bad = 0",
-             "  let access_ns = worst * 1e9",
-             "  let split_mv = (bl_prod - blb_prod) * 1000",
-             "  let ratio_pct = 100 * (bl_screen - blb_screen) / (bl_prod - blb_prod)",
-             "  let split_sa_mv = (st_prod - sc_prod) * 1000",
-             "  let ratio_sa_pct = 100 * (st_screen - sc_screen) / (st_prod - sc_prod)",
-             "  let energy_core_pj = -charge * vsup * 1e12 / 2",
-             "  let energy_pins_pj = pins_charge * vsup * 1e12 / 2",
-             "  let energy_pj = energy_core_pj + energy_pins_pj",
-             "  let rbl_min_mv = rbl_min * 1000",
-             "  print access_ns", "  print split_mv", "  print ratio_pct",
-             "  print split_sa_mv", "  print ratio_sa_pct",
-             "  print energy_pj", "  print energy_core_pj", "  print energy_pins_pj",
-             *capacitances,
-             "  print rbl_min_mv",
+    # figures of each pattern, then the worse of the two
+    figures = []
+    for pattern in READ_PATTERNS:
+        reads = len(measured[pattern])
+        figures += [f"  let access_{pattern}_ns = access_{pattern} * 1e9",
+                    f"  let split_{pattern}_mv = split_production_{pattern} * 1000",
+                    f"  let ratio_{pattern}_pct = 100 * split_screen_{pattern} / split_production_{pattern}",
+                    f"  let split_sa_{pattern}_mv = split_sa_production_{pattern} * 1000",
+                    f"  let ratio_sa_{pattern}_pct = 100 * split_sa_screen_{pattern} / split_sa_production_{pattern}",
+                    f"  let energy_core_{pattern}_pj = charge_{pattern} * vsup * 1e12 / {reads}",
+                    f"  let energy_pins_{pattern}_pj = pins_{pattern} * vsup * 1e12 / {reads}",
+                    f"  let energy_{pattern}_pj = energy_core_{pattern}_pj + energy_pins_{pattern}_pj"]
+    first, second = READ_PATTERNS
+    choices = [("access_ns", "access_{}_ns", f"access_{second}_ns > access_{first}_ns"),
+               ("split_mv", "split_{}_mv", f"split_{second}_mv < split_{first}_mv"),
+               ("split_sa_mv", "split_sa_{}_mv", f"split_sa_{second}_mv < split_sa_{first}_mv"),
+               ("ratio_pct", "ratio_{}_pct", f"abs(ratio_{second}_pct - {RATIO_CENTRE_PCT}) > "
+                                             f"abs(ratio_{first}_pct - {RATIO_CENTRE_PCT})"),
+               ("ratio_sa_pct", "ratio_sa_{}_pct", f"abs(ratio_sa_{second}_pct - {RATIO_CENTRE_PCT}) > "
+                                                   f"abs(ratio_sa_{first}_pct - {RATIO_CENTRE_PCT})"),
+               ("energy_pj", "energy_{}_pj", f"energy_{second}_pj > energy_{first}_pj")]
+    for result, name, worse in choices:
+        figures += [f"  let {result} = {name.format(first)}", f"  if {worse}",
+                    f"    let {result} = {name.format(second)}", "  end"]
+    figures += [f"  let energy_core_pj = energy_core_{first}_pj", f"  let energy_pins_pj = energy_pins_{first}_pj",
+                f"  if energy_{second}_pj > energy_{first}_pj",
+                f"    let energy_core_pj = energy_core_{second}_pj", f"    let energy_pins_pj = energy_pins_{second}_pj",
+                "  end",
+                "  let rbl_min_mv = rbl_min * 1000"]
+    prints = [result for result, _, _ in choices] + ["energy_core_pj", "energy_pins_pj"]
+    for pattern in READ_PATTERNS:
+        prints += [f"access_{pattern}_ns", f"split_{pattern}_mv", f"ratio_{pattern}_pct", f"split_sa_{pattern}_mv",
+                   f"ratio_sa_{pattern}_pct", f"energy_{pattern}_pj"]
+    body += ["if bad = 0", *figures, *[f"  print {name}" for name in prints], *capacitances, "  print rbl_min_mv",
              "else",
              "  echo read data wrong in $&bad bits",
              "end"]

@@ -24,7 +24,7 @@ SIZE = (6.4, 4.0)
 DPI = 90
 
 # the read bench's rising production read of row 15
-READ_WINDOW_NS = (55.8, 60.5)
+READ_WINDOW_NS = (95.8, 100.5)
 
 
 class CurveError(Exception):

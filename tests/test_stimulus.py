@@ -222,22 +222,73 @@ def test_read_deck_adds_every_pin_charge():
     deck = benches.read_bench()
     probes = [line.split()[0] for line in deck if line.startswith("VPIN_")]
     assert probes == [f"VPIN_{pin}" for pin in ["CLK"] + PINS]
-    loop = deck.index("foreach pin " + " ".join(pin.lower() for pin in ["CLK"] + PINS))
-    assert deck[loop + 1:loop + 4] == ["  let into = (i(vpin_$pin) + abs(i(vpin_$pin))) / 2",
-                                       "  meas tran q_$pin integ into from=36n to=76n",
-                                       "  let pins_charge = pins_charge + q_$pin"]
-    assert "meas tran charge integ i(VDDS) from=36n to=76n" in deck
-    assert "  let energy_core_pj = -charge * vsup * 1e12 / 2" in deck
-    assert "  let energy_pins_pj = pins_charge * vsup * 1e12 / 2" in deck
-    assert "  let energy_pj = energy_core_pj + energy_pins_pj" in deck
-    # CLK rises at 36 and 56 ns and each address pin once, at 46.5 ns; TM is
-    # low through both measured reads, so it gives no capacitance
-    assert "  let cap_clk_ff = q_clk / (2 * vsup) * 1e15" in deck
-    assert "  let cap_address_ff = q_a0 / (1 * vsup) * 1e15" in deck
+    pins = " ".join(pin.lower() for pin in ["CLK"] + PINS)
+    loop = deck.index(f"foreach pin {pins}")
+    assert deck[loop + 1] == "  let into_$pin = (i(vpin_$pin) + abs(i(vpin_$pin))) / 2"
+    for pattern, starts, reads in (("solid", "76 96", 2), ("checker", "16", 1)):
+        loop = deck.index(f"  foreach pin {pins}", deck.index(f"foreach read {starts}"))
+        assert deck[loop + 1:loop + 3] == [f"    meas tran pin_{pattern}{{$read}}_$pin integ into_$pin "
+                                           "from=$&start to=$&stop",
+                                           f"    let pins_{pattern} = pins_{pattern} + pin_{pattern}{{$read}}_$pin"]
+        assert f"  meas tran supply_{pattern}{{$read}} integ i(VDDS) from=$&start to=$&stop" in deck
+        assert f"  let energy_core_{pattern}_pj = charge_{pattern} * vsup * 1e12 / {reads}" in deck
+    loop = deck.index("foreach read 76 96")
+    assert deck[loop + 1:loop + 4] == ["  let start = $read * 1e-9", "  let clock_from = start - 1e-9",
+                                       "  let stop = start + 20e-9"]
+    # CLK rises twice and each address pin once in the solid reads; TM is low
+    # through every measured read, so it gives no capacitance
+    assert "  let cap_clk_ff = (pin_solid76_clk + pin_solid96_clk) / (2 * vsup) * 1e15" in deck
+    assert "  let cap_address_ff = (pin_solid76_a0 + pin_solid96_a0) / (1 * vsup) * 1e15" in deck
     assert not any(line.startswith("  let cap_tm_ff") for line in deck)
     assert not any(line.startswith("  let cap_data_ff") for line in deck)
     saved = " ".join(line for line in deck if line.startswith(".save"))
     assert all(f"i(VPIN_{pin})" in saved for pin in ["CLK"] + PINS) and "v(xdut.rbl)" in saved
+
+
+def test_read_words_follow_reads_only():
+    schedule = benches.read_schedule()
+    words = benches.read_words(schedule)
+    assert words == [0x5555, 0x5555, 0x5555, 0x5555, 0xFFFF, 0x0000, 0xFFFF, 0x0000]
+    assert benches.read_words(schedule[:1], stored=0x1234) == [0x1234]
+    assert benches.read_words(schedule[3:4], q_start=0x00F0) == [0x00F0]
+    with pytest.raises(ValueError):
+        benches.read_words([(Cycle(16, 10, write=True, address=3, data=1), None, None)])
+
+
+def test_measured_reads_toggle_every_bit_and_keep_wen_still():
+    schedule = benches.read_schedule()
+    assert [cycle.start_ns for cycle in benches.measured_reads(schedule, "solid")] == [76, 96]
+    assert [cycle.start_ns for cycle in benches.measured_reads(schedule, "checker")] == [16]
+    # a measured read followed by a write, one followed by a TM edge, and one
+    # that repeats the last word
+    followed = schedule[:1] + [(Cycle(36, 10, write=True, address=15, data=0xFFFF), None, None)]
+    with pytest.raises(ValueError):
+        benches.measured_reads(followed, "checker")
+    with pytest.raises(ValueError):
+        benches.measured_reads(schedule[:1] + schedule[2:3], "checker")
+    repeated = schedule[:2] + [(Cycle(46, 20, address=15), "checker", "measured")]
+    with pytest.raises(ValueError):
+        benches.measured_reads(repeated, "checker")
+
+
+def test_read_deck_screen_and_production_of_the_same_word():
+    deck = benches.read_bench()
+    # solid reads a 1 in column 15, so BL is the high line; the checkerboard word
+    # reads a 0 there, so BLB is
+    assert ("meas tran high_screen_solid find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 td=66n"
+            in deck)
+    assert ("meas tran high_production_checker find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 td=16n"
+            in deck)
+    assert "meas tran low_sa_screen_checker find v(xdut.st15) when v(xdut.sae)=$&half rise=1 td=46n" in deck
+    assert "  let ratio_checker_pct = 100 * split_screen_checker / split_production_checker" in deck
+    worse = deck.index("  let ratio_pct = ratio_solid_pct")
+    assert deck[worse + 1] == "  if abs(ratio_checker_pct - 60) > abs(ratio_solid_pct - 60)"
+    assert deck[deck.index("  let split_mv = split_solid_mv") + 1] == "  if split_checker_mv < split_solid_mv"
+    assert deck[deck.index("  let energy_pj = energy_solid_pj") + 1] == "  if energy_checker_pj > energy_solid_pj"
+    assert "compose check_at values 35.5e-9 45.5e-9 55.5e-9 65.5e-9 75.5e-9 95.5e-9 115.5e-9" in deck
+    assert "compose check_even values 1 1 1 1 1 0 1" in deck
+    assert "compose check_odd values 0 0 0 0 1 0 1" in deck
+    assert ".tran 20p 116.2n" in deck
 
 
 def test_capture_start_state_is_the_inverse_of_the_writes():
