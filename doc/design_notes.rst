@@ -1484,3 +1484,405 @@ word 0 instead of word 15, so element 4 touched only word 0 and a
 fault-free macro failed at the final up r0. The self-test bench caught it
 on its operation check and on fail at done. Elements 3 and 4 now both
 start at word 15.
+
+58. Read bench on solid and checkerboard words
+==============================================
+
+A bitline of one column runs 0.39 um from the opposite bitline of the next
+(5.95 fF), so the data of the neighbours moves the split. Checkerboard
+words make the facing lines move together, and solid words, which March C-
+writes as its first background, make them move apart. The read bench read
+only solid words. It now reads both patterns, and each has a screen read
+and a production read of the same word in row 15. The schedule is given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge ns
+     - Period ns
+     - Cycle
+     - Q after it
+     - Role
+   * - 16
+     - 20
+     - read row 15
+     - 0x5555
+     - checkerboard, measured production read
+   * - 36
+     - 10
+     - read row 15
+     - 0x5555
+     - filler, TM rises
+   * - 46
+     - 10
+     - read row 15, TM high
+     - 0x5555
+     - checkerboard screen read
+   * - 56
+     - 10
+     - write 0xFFFF to row 15
+     - 0x5555
+     -
+   * - 66
+     - 10
+     - read row 15, TM high
+     - 0xFFFF
+     - solid screen read
+   * - 76
+     - 20
+     - read row 0
+     - 0x0000
+     - solid, measured
+   * - 96
+     - 20
+     - read row 15
+     - 0xFFFF
+     - solid, measured production read
+   * - 116
+     -
+     - edge only, row 0
+     -
+     - moves the address inside the last measured read
+
+Row 15 starts with 0x5555 and the output latches with 0xAAAA, so the first
+read toggles every Q bit, eight rising and eight falling, and is the
+checkerboard's only measured read. The solid reads alternate with row 0 as
+before, so two reads give every Q bit one rise and one fall. Each measured
+read's energy is the supply charge plus the charge into the input pins over
+its own 20 ns cycle, and each pattern's energy is the mean over its measured
+reads. The checkerboard word reads a 0 in column 15, so its splits are taken
+from BLB and SC as the high lines. The bench prints each pattern's figures
+(access_solid_ns, split_checker_mv, ratio_sa_solid_pct, energy_checker_pj
+and so on), and the locked figures take the worse pattern: the smaller
+splits, the larger energy and access time, and the screen ratios farther
+from 60%.
+
+Every measured read is followed by a read with the same TM. A write after a
+measured read would put the next cycle's WEN edge, the WEN latch, READ,
+RDEN_N into sixteen output latches and the data latches' loading into the
+read's cycle. D is low in every read, because the CLK pin loads more then.
+With D held high in the reads, an earlier version of the bench gave
+37.4 fF on the CLK pin and 3.923 pJ for the solid reads at tt, against
+46.1 fF and 3.951 pJ with D low, since the data latches' clock devices see
+a different charge through their input stacks.
+
+The solid reads of the new bench give the figures of the old bench at every
+corner within 0.1 mV, 0.03 points and 0.0002 pJ. The following table
+compares the old bench (commit 46782b3) with the new one (commit 6a1be1b),
+each run with `signoff sim signoff/hokrel.toml read --corner CORNER
+--samples 0 -j 1` (extracted column, schematic gates, outside CI). Each
+figure of the new bench is given as solid / checkerboard, and the worse
+one is the locked figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access ns
+     - split mV
+     - ratio %
+     - amplifier split mV
+     - amplifier ratio %
+     - energy pJ
+   * - tt, old
+     - 2.013
+     - 349.6
+     - 64.84
+     - 170.0
+     - 58.25
+     - 3.951
+   * - tt, new
+     - 2.013 / 2.011
+     - 349.6 / 347.0
+     - 64.85 / 65.20
+     - 170.0 / 167.8
+     - 58.26 / 58.85
+     - 3.951 / 3.754
+   * - ss, old
+     - 3.079
+     - 260.6
+     - 64.50
+     - 141.6
+     - 59.68
+     - 3.104
+   * - ss, new
+     - 3.079 / 3.079
+     - 260.6 / 258.8
+     - 64.49 / 64.73
+     - 141.6 / 139.8
+     - 59.66 / 59.84
+     - 3.104 / 2.970
+   * - ff, old
+     - 1.541
+     - 292.6
+     - 61.43
+     - 160.2
+     - 52.82
+     - 5.140
+   * - ff, new
+     - 1.541 / 1.540
+     - 292.6 / 291.3
+     - 61.46 / 61.64
+     - 160.2 / 160.0
+     - 52.82 / 52.73
+     - 5.140 / 4.890
+   * - sf, old
+     - 2.565
+     - 302.5
+     - 63.72
+     - 131.6
+     - 55.88
+     - 3.093
+   * - sf, new
+     - 2.565 / 2.562
+     - 302.5 / 300.7
+     - 63.74 / 63.87
+     - 131.6 / 130.3
+     - 55.88 / 56.02
+     - 3.093 / 2.947
+   * - fs, old
+     - 2.502
+     - 358.9
+     - 66.34
+     - 166.6
+     - 58.19
+     - 3.053
+   * - fs, new
+     - 2.502 / 2.499
+     - 358.8 / 356.1
+     - 66.35 / 66.54
+     - 166.5 / 164.3
+     - 58.26 / 58.26
+     - 3.053 / 2.888
+
+Each column is extracted alone, so the slice carries no coupling between
+neighbouring bitlines yet, and the patterns differ only by the bit read in
+column 15 and by the neighbours' data. The checkerboard gives splits 1.3 to
+2.8 mV smaller and screen ratios up to 0.35 points higher, and the solid
+reads take 0.13 to 0.25 pJ more, since they change the address. The
+shield lines between columns will bring each neighbour's effect into the
+extraction as ground capacitance.
+
+The first version of the bench wrote the checkerboard words between four
+measured reads and ran 166 ns, which took 307 s of CPU at tt while other
+runs shared the machine, against 130 s for the old bench in the same
+conditions. A print step of 50 ps instead of 20 ps halved the time but moved
+the access by 42 ps, the pin energy by 0.073 pJ and the screen ratio by
+1.8 points, so the step stays at 20 ps. The schedule above runs 116 ns and
+took 172 s at tt in the same conditions, 1.32 times the old bench, which is
+about 2.2 minutes on an idle core. The datasheet's read curve now takes the
+solid production read at 96 ns.
+
+59. Read energy by block and the attempts to reduce it
+======================================================
+
+The read energy at tt is 3.951 pJ against the 4 pJ of the specification,
+and the precharge equalizer, the shield lines between columns and the
+drawn periphery's wiring will each add to it. The breakdown below comes
+from copies of the read deck with a 0 V source in each block's VVDD and VDD
+branch inside the slice (ngspice at tt outside CI, extracted column,
+schematic gates). The old deck is that of commit 46782b3, over its two
+measured reads, and the new one that of commit 6a1be1b, over each pattern's
+measured reads. The header's own share is its VDD current less what the
+blocks draw from VVDD. Figures are in pJ a read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - old deck
+     - new deck, solid
+     - new deck, checkerboard
+   * - columns (precharge, amplifiers, write drivers)
+     - 1.106
+     - 1.106
+     - 1.098
+   * - control
+     - 0.641
+     - 0.641
+     - 0.549
+   * - output latches with their Q loads
+     - 0.577
+     - 0.576
+     - 0.576
+   * - row drivers
+     - 0.512
+     - 0.512
+     - 0.507
+   * - sense timing
+     - 0.457
+     - 0.457
+     - 0.458
+   * - replica
+     - 0.258
+     - 0.258
+     - 0.259
+   * - predecode
+     - 0.165
+     - 0.165
+     - 0.086
+   * - header logic
+     - 0.072
+     - 0.071
+     - 0.073
+   * - input pins
+     - 0.164
+     - 0.164
+     - 0.149
+   * - total
+     - 3.951
+     - 3.951
+     - 3.754
+
+A second copy of the old deck split the control, the sense timing, the
+replica and the predecode by gate group. Its largest shares, in pJ a read,
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Energy
+     - Load that sets it
+   * - SAE driver
+     - 0.271
+     - 32 isolation gates, 16 tails and the SAE wire of the drawn columns
+   * - precharge driver
+     - 0.142
+     - 34 precharge gates and the PRE_N wire of the drawn columns
+   * - replica bitline precharge
+     - 0.127
+     - RBL falls to -36 mV in every read, with the trip gates on it
+   * - address latches
+     - 0.108
+     - four address bits change in every solid read
+   * - latch enable LEN, LEN_N
+     - 0.105
+     - seven pin latches and 10 fF of wire
+   * - predecode high and low pairs
+     - 0.093 and 0.072
+     - row gates and predecode wire
+   * - WLEN drivers
+     - 0.086
+     - four predecode gates, the replica's gate and wire
+   * - production trip
+     - 0.085
+     - WOFF into four predecode gates, the replica and SAE gates
+   * - cycle start (ARM, GO)
+     - 0.073
+     -
+   * - replica wordline driver
+     - 0.068
+     - four driver gates, clamp and wire
+   * - WLEN latch
+     - 0.061
+     -
+   * - end of cycle (IDLE)
+     - 0.047
+     -
+
+The columns, the Q loads (about 0.41 pJ), the SAE and PRE_N drivers with
+the loads of the drawn columns and the row drivers with the wordline's 32
+access gates account for about 2.4 pJ, which no change to the periphery can
+reach. Bringing the worse pattern to 3.45 pJ on today's column would take
+0.50 pJ from the remaining 1.5 pJ (the pins included), a third of it. The attempts below were
+each run with the read bench of commit 6a1be1b (`signoff sim
+signoff/hokrel.toml BENCH --corner CORNER --samples 0 -j 1`, extracted
+column, schematic gates, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Runs and figures
+     - Kept
+   * - data latches clocked by LDN instead of the CLK pin, so that their
+       0.84 um clock devices switch only ahead of writes, LDN inverter
+       1.26/2.52 um
+     - capture at ff: LDN at 90% 0.227 ns after CLK, against a clock to Q
+       of 0.140 ns, hold margin -0.088 ns (the row wants at least 0)
+     - no
+   * - the same with an LDN inverter of 2.0/5.0 um
+     - capture at ff: LDN 0.155 ns, hold margin -0.016 ns
+     - no
+   * - replica amplifier node loaded by the gates of an output latch's
+       input pair, drains on the rails, in place of an inverter whose
+       output switched in every read
+     - read at tt: 3.926 pJ (solid) and 3.728 pJ (checkerboard), splits
+       348.7 / 346.1 mV, ratios 64.83 / 65.18%, amplifier 169.4 / 167.2 mV
+       and 58.23 / 58.83%, access 2.012 ns
+     - yes
+
+The kept change gives the read figures below at the five corners, each as
+solid / checkerboard, and every row is met. The pattern bench at ss (half
+0) gave no error, and the sleep bench at ff 11.28 nA with CLK low, 11.32 nA
+with CLK high and 3.91 nA always on, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access ns
+     - split mV
+     - ratio %
+     - amplifier split mV
+     - amplifier ratio %
+     - energy pJ
+   * - tt
+     - 2.012 / 2.010
+     - 348.7 / 346.1
+     - 64.83 / 65.18
+     - 169.4 / 167.2
+     - 58.23 / 58.83
+     - 3.926 / 3.728
+   * - ss
+     - 3.078 / 3.078
+     - 259.9 / 258.1
+     - 64.45 / 64.68
+     - 141.1 / 139.3
+     - 59.54 / 59.77
+     - 3.091 / 2.958
+   * - ff
+     - 1.540 / 1.539
+     - 291.6 / 290.2
+     - 61.42 / 61.61
+     - 159.5 / 159.2
+     - 52.72 / 52.64
+     - 5.076 / 4.825
+   * - sf
+     - 2.564 / 2.561
+     - 301.8 / 300.1
+     - 63.69 / 63.83
+     - 131.2 / 129.9
+     - 55.80 / 55.94
+     - 3.076 / 2.930
+   * - fs
+     - 2.501 / 2.498
+     - 358.1 / 355.3
+     - 66.31 / 66.50
+     - 166.1 / 163.8
+     - 58.19 / 58.20
+     - 3.049 / 2.884
+
+The data latches close on the CLK pin because the user's flip-flops change
+D one clock to Q after the same edge. Any gate between the pin and the
+latches' clock devices delays the close past that launch at ff, so the
+16 clock devices stay on the pin. They are about 20 fF of its 46.1 fF
+(section 32 halved them for 10 fF).
+
+The other candidates were not run, for the reasons below.
+
+- The wordline already ends at SAE. At tt the production read's wordline
+  falls through VDD/2 0.04 ns after SAE rises, and the bitline moves about
+  70 mV after SAE, which is worth about 0.03 pJ over sixteen columns.
+- The SAE load (32 isolation PFETs of 0.84 um, 16 tails and wire) belongs to
+  the drawn amplifier.
+- The replica bitline falls from 0.9 V to 0.2 V in 0.14 ns, so RWL would
+  have to end within about 0.1 ns of the production trip to save more than
+  a few hundredths of a pJ, and an earlier RWL end moves both taps.
+- The output latches' own share is about 0.17 pJ for sixteen latches, which
+  is close to the charge of their own nodes and the Q driver's gates.
+
+The bitline screen ratio at the three -40 C crossings was not attempted,
+since the read energy did not come under 3.6 pJ.

@@ -35,6 +35,9 @@ XD3  R3  VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.146 as=0.146 pd=
 * driver junctions on top of them.
 XRC  RBL RBLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 +    PRE_N VVDD VSS VSS RST RSC VDD VVDD VSS hokrel_column_replica
-XOL  RST ROL VVDD VSS hokrel_inv
+* output latch gates on the replica's amplifier node, as on a read column's;
+* their drains sit on the rails, so nothing switches behind them
+XOLP VVDD RST VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOLN VSS  RST VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 CWTRIP RBL VSS {wire_replica}
 .ends hokrel_replica
