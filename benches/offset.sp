@@ -25,7 +25,8 @@ VTAP   TAP_IN 0  PWL(0 {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 5.7n {vdd} 5.75n 
 * ------------------------------------------------------------------------------
 * Each bitline has a precharge cell of its own on a split rail, which sets the
 * differential. The cell's other line goes to a spare node, so each line keeps
-* the junction of exactly one column precharge device.
+* the junctions of one precharge device and one side of the equalizer, as in
+* the column, and the equalizer never shorts the differential.
 XPRDRV PRE_IN PRE_N VDD 0 hokrel_inv
 XPREA  BL  SPA PRE_N BLS  hokrel_precharge
 XPREB  BLB SPB PRE_N BLBS hokrel_precharge
@@ -92,7 +93,8 @@ XDO    ST SC 0 Q VDD 0 hokrel_dout
 * rises. Both histories of the output latch are searched, because a latch that
 * loads ST and SC by the data it holds leans every read toward the last one.
 * offset_mv is the mean of the two flip points and history_mv half their
-* difference.
+* difference. Ten steps over the 160 mV window leave 0.16 mV, a fiftieth of
+* the offset sigma.
 .control
 set num_threads=1
 let flip1 = 0
@@ -103,7 +105,7 @@ foreach data 1 0
   let low = -0.08
   let high = 0.08
   let step = 0
-  while step < 14
+  while step < 10
     let middle = (low + high) / 2
     alterparam dv = $&middle
     reset

@@ -1485,7 +1485,395 @@ fault-free macro failed at the final up r0. The self-test bench caught it
 on its operation check and on fail at done. Elements 3 and 4 now both
 start at word 15.
 
-58. Read bench on solid and checkerboard words
+58. Column shields and precharge equalizer
+==========================================
+
+Neighbouring columns of the first drawing coupled. A column was 6.0 um wide
+with BL at its left edge and BLB at its right edge in metal 2, so one
+column's BLB ran 0.39 um from the next column's BL over the whole column.
+Two hokrel_column cells of commit 46782b3 abutted and extracted together
+(Magic, capacitance only, outside CI) gave 5.95 fF between those two lines,
+which no bench saw, since every drawn cell is extracted alone. A solid
+word moves facing lines of two columns in opposite directions, so that
+coupling takes split from both. The precharge also lacked the equalizer
+that the specification puts in every column (section 41 had removed it for
+PRE_N charge).
+
+The column pitch is now 6.4 um. Each cell's contents are drawn 0.2 um in
+from its left edge, and a 0.14 um VSS line in metal 2 runs along both side
+edges of every cell, so abutted columns share one 0.28 um shield. The
+bitlines are 0.2 um wide (0.32 um at their vias), 0.315 um from the
+shield. The shields are tied to VSS by a via at each edge in every cell, on
+the following rails:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - VSS rail at the shield vias
+   * - hokrel_bitcell, hokrel_bitcell_load
+     - the cell's VSS rail in metal 1, run across the pitch
+   * - hokrel_precharge
+     - a metal 1 strap, 0.26 um tall, between PRE_N and the wordline of
+       row 0, with a via to the VSS track on the axis
+   * - hokrel_write_driver
+     - the VSS row of the pull-down stacks
+   * - hokrel_sense_amp
+     - the tail's VSS row
+
+The equalizer is a 0.42/0.15 um PFET on the column axis, in the row of the
+two precharge devices, with its gate on the PRE_N line and its source and
+drain reached from BL and BLB by metal 1 lines under the supply tracks.
+
+Failures met, each with its cause and fix:
+
+- Magic's rules flagged every shield via in the precharge cell, the write
+  driver and the amplifier (via.5a). Those rails are 0.26 and 0.30 um tall,
+  so metal 1 did not enclose the via by 0.03 um in either direction at the
+  cell's edge. Each via now sits 0.03 um in from the edge with metal 1 on
+  both sides of it.
+- The first shielded pair, extracted as above, still gave 0.56 fF, 0.028 fF
+  of it in each bitcell. The metal 1 and li pads of the bitline contacts
+  face each other across the edge, under the metal 2 shield. A 0.14 um metal
+  1 stub now runs down each edge from the VSS rail past the contacts, which
+  left 0.0125 fF a cell and 0.31 fF between the two columns (drawing of
+  commit 9077031).
+- Each bitline now couples to the shield what it coupled to its neighbour,
+  and its extracted wiring rose from 10.0 to 15.0 fF (signoff extract,
+  commits 46782b3 and 9077031). The column bench, which fires SAE a fixed
+  time after the row select, fell at ss from 171.3 to 146.4 mV on the
+  bitlines and from 122.2 to 106.7 mV at the amplifier nodes against the
+  100 mV of column_amplifier_split (signoff run of the drawn column's
+  configuration on 9077031, which gave 474.7 / 382.8 mV at tt and
+  646.9 / 542.9 mV at ff). A wider pitch would gain little, since most of
+  that capacitance is fringe that falls slowly with spacing.
+- The read energy at tt rose from 3.951 to 4.089 pJ, over the 4 pJ limit.
+  Two copies separate the causes: commit 9077031 without the equalizer
+  gave 4.041 pJ in the read bench, and commit 46782b3 with the equalizer
+  drawn in its 6.0 um precharge cell gave 4.002 pJ (`signoff sim signoff/hokrel.toml read
+  --corner tt --samples 0`, extracted column, schematic gates, outside CI).
+  The equalizer adds a gate and 0.73 fF of wiring to PRE_N in every column
+  (1.46 to 2.19 fF), and the shields add bitline charge and 0.4 um to every
+  line across the array. Moving the equalizer's metal 1 lines down beside
+  the VVDD rail took only 0.08 fF off PRE_N and was not kept. No change
+  inside the column brings the read energy under 4 pJ with both the shields
+  and the equalizer in place.
+
+The read bench on the drawing of commit 9077031 gave the figures in the
+following table (extracted column, schematic gates, `signoff sim
+signoff/hokrel.toml read --samples 0 -j 1`, outside CI), against the
+clean-clone run of f99ba41.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access ns
+     - split mV, bitline / amplifier
+     - ratio %, bitline / amplifier
+     - energy pJ
+   * - tt, f99ba41
+     - 2.013
+     - 349.6 / 170.0
+     - 64.84 / 58.25
+     - 3.951
+   * - tt, 9077031
+     - 2.053
+     - 304.1 / 163.2
+     - 67.36 / 61.21
+     - 4.089 (missed)
+   * - ss, f99ba41
+     - 3.079
+     - 260.6 / 141.6
+     - 64.5 / 59.68
+     -
+   * - ss, 9077031
+     - 3.147
+     - 231.5 / 136.7
+     - 66.88 / 62.72
+     -
+   * - sf, f99ba41
+     - 2.565
+     - 302.5 / 131.6
+     - 63.72 / 55.88
+     -
+   * - sf, 9077031
+     - 2.615
+     - 260.7 / 127.7
+     - 66.47 / 59.08
+     -
+   * - ff, f99ba41
+     - 1.541
+     - 292.6 / 160.2
+     - 61.43 / 52.82
+     -
+   * - ff, 9077031
+     - 1.572
+     - 258.6 / 152.2
+     - 63.31 / 55.66
+     -
+   * - fs, f99ba41
+     - 2.502
+     - 358.9 / 166.6
+     - 66.34 / 58.19
+     -
+   * - fs, 9077031
+     - 2.552
+     - 312.9 / 161.8
+     - 68.92 / 61.50
+     -
+
+The replica column carries the same heavier bitline, so SAE fires later and
+the split falls by less than the bitline load grew. The bitline screen
+ratio rises by 2 to 3 points at every corner, and at fs it is 68.92%
+against the 70% limit. The pattern bench with
+half 0 read every word back with no error at ff and at ss on 9077031, so
+the precharge still restores the heavier bitlines in the cycle. On the same commit the wake bench
+at ss gave 15.39 ns (15.33 ns in the clean-clone run of f99ba41), the sleep
+bench at ff 11.28 nA, the offset bench with no mismatch -0.40 mV at tt, and
+the read SNM of the shielded cell at ss 490.7 mV, each as before within its
+row.
+
+59. Write margin: bench and figures
+===================================
+
+A write ends when the write chain of the sense timing raises TAP_W, which
+gives DONE and resets the WLEN latch. The chain starts at the screen trip
+TRIP on the replica bitline, so the wordline pulse of a write follows the
+replica and the logic gates, while the time the cell needs to flip follows
+its long access and pull-up devices. The bench `write` (hokrel/write.py)
+holds the two against each other at every corner. It runs two decks, both
+generated by hokrel/benches.py.
+
+- benches/write_pulse.sp: the read path slice of the model bench (each load
+  column cut to its row-15 cell and periphery, the critical and replica
+  columns whole), started awake and idle, writes zeros over the ones of
+  row 15. pulse_ns is the time WL15 stays above VDD/2, and the run is void
+  unless cell 15 of column 15 holds the new value 5.9 ns after the edge.
+- benches/write_flip.sp: a bench WLEN pulse drives the control's WLEN,
+  PRE_N and WE gates, a predecode gate and a row driver, with their loads,
+  onto the extracted column and the row-15 cells of fifteen cut load
+  columns. The data latch outputs write a 0 over the stored 1. The pulse is
+  set by `alter` in a control loop, first at 0.2 and 3.4 ns, then bisected
+  in nine steps. A flip is counted when the cell holds the new value by more
+  than VDD/2 2.5 ns after WLEN has fallen, when the precharge is back on the
+  bitlines. flip_ns is the time above VDD/2 of the shortest wordline that
+  flipped, measured as in the macro.
+
+margin_pct is 100 x (pulse_ns / flip_ns - 1). No figure is printed, and the
+reason is, when the macro's write leaves the cell unflipped or the two ends
+of the search are not a non-flip and a flip. The row write_margin holds it
+to at least 30% at every corner, and write_margin_mismatch at ff over eight
+seeded samples.
+
+The figures before and after the change of section 60 are listed in the
+following table (`signoff sim`, extracted column with schematic gates,
+outside CI). The before runs are of the circuit of commit 46782b3, with the
+bench of commit f211df6 at tt, ff, ff_cold and ff_low_hot and of commit
+29445ac elsewhere (the two differ only in when the wordline times are
+measured). The after runs are of commit fc5a207. The crossings are those of
+sweeps/crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - flip ns
+     - pulse ns, before
+     - margin %, before
+     - pulse ns, after
+     - margin %, after
+   * - tt
+     - 0.928
+     - 1.362
+     - 46.8
+     - 1.989
+     - 114.4
+   * - ss
+     - 1.525
+     - 2.117
+     - 38.8
+     - 3.082
+     - 102.1
+   * - ff
+     - 0.991
+     - 1.068
+     - 7.8
+     - 1.576
+     - 59.1
+   * - sf
+     - 1.156
+     - 1.646
+     - 42.4
+     - 2.529
+     - 118.8
+   * - fs
+     - 0.980
+     - 1.668
+     - 70.2
+     - 2.433
+     - 148.2
+   * - ss_cold
+     - 1.055
+     - 2.101
+     - 99.1
+     - 3.034
+     - 187.5
+   * - ff_cold
+     - 0.608
+     - 0.996
+     - 63.8
+     - 1.420
+     - 133.8
+   * - sf_cold
+     - 0.843
+     - 1.743
+     - 106.8
+     - 2.647
+     - 214.0
+   * - ff_low_hot
+     - 1.111
+     - 1.377
+     - 23.9
+     - 2.118
+     - 90.6
+
+The flip time does not depend on the write chain, and it came out the same
+in both runs at every corner. It is longest in the heat, where the long
+access and pull-up devices lose the most current. At ff the flip takes
+0.991 ns at 85 C against 0.608 ns at -40 C, while the macro's pulse changes
+far less with temperature, so the margin is least at the hot fast corners.
+
+With mismatch on every device, eight seeded samples at ff (`signoff sim
+signoff/hokrel.toml write --corner ff --samples 8 -j 1`, commit 03c980d,
+whose circuit is that of fc5a207) gave the figures in the following table.
+The pulse moves by 0.009 ns sigma and the flip by 0.040 ns, so the cell sets
+the spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - pulse ns
+     - flip ns
+     - margin %
+   * - 1
+     - 1.584
+     - 1.015
+     - 56.0
+   * - 2
+     - 1.582
+     - 0.986
+     - 60.4
+   * - 3
+     - 1.557
+     - 0.986
+     - 57.9
+   * - 4
+     - 1.579
+     - 1.003
+     - 57.4
+   * - 5
+     - 1.569
+     - 1.068
+     - 46.9
+   * - 6
+     - 1.576
+     - 0.944
+     - 67.0
+   * - 7
+     - 1.579
+     - 0.962
+     - 64.2
+   * - 8
+     - 1.584
+     - 0.957
+     - 65.5
+
+60. Write margin: a short pulse at ff
+=====================================
+
+The first runs of the write bench gave a margin of 7.8% at ff (1.95 V,
+85 C) and 23.9% at ff_low_hot, against the 30% of the row. The pulse
+(1.068 ns) was little longer than the flip (0.991 ns), because the twelve
+short gates of the write chain take only 276 ps from TRIP to TAP_W at ff,
+in a deck of the sense timing alone with RBL driven by a bench inverter
+(outside CI). With the four plain inverters at 0.5 um channel length the
+same deck gave 653 ps, at 0.6 um 808 ps and at 1.0 um 1615 ps. The four
+inverters are now 0.42/0.60 and 0.84/0.60 um, which keeps TRIP's load and
+the chain's gated stages as they were. The least margin is now 59.1% at ff,
+and every corner and crossing of section 59 is over 90% except ff. The
+chain stays quiet in reads, since WRITE holds its first gate.
+
+The longer write ends a write cycle later, by 0.5 ns at ff and 1.0 ns at
+ss. The benches whose writes are timed were run again on commit fc5a207
+(`signoff sim`, extracted column with schematic gates). Their figures and
+those of the clean-clone run of commit f99ba41 are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - f99ba41
+     - fc5a207
+   * - pattern, ss, half 0
+     - function errors
+     - 0
+     - 0
+   * - pattern, ff, half 0
+     - function errors
+     - 0
+     - 0
+   * - capture, ss
+     - errors, hold margin ns
+     - 0, 0.1482
+     - 0, 0.1482
+   * - setup, ss
+     - errors, setup margin ns
+     - 0, 0.1506
+     - 0, 0.1506
+   * - sleep_entry, ss, offset 0.3
+     - errors
+     - 0
+     - no figure
+   * - read, ff
+     - access ns, split mV, ratio %
+     - 1.541, 292.6, 61.43
+     - 1.541, 292.6, 61.46
+   * - read, ff
+     - amplifier split mV, amplifier ratio %
+     - 160.2, 52.82
+     - 160.2, 52.87
+
+The sleep entry bench at ss gave no figure, because VVDD was 0.181 V at the
+end of its run, 10.5 ns after the write edge, against the 0.16 V that it
+takes as sleep. The write had completed and the header was off. VVDD now
+falls below 10% of VDD 10.38 ns after the edge, so the bench runs 12 ns past
+the edge. At ss it gives 0 errors with SLEEP at -0.5, 0, 0.05 and 0.3 ns
+from the edge (commit af8c9fc). The read bench at tt, run on the same
+commit, gave the figures of f99ba41 (2.013 ns, 349.6 mV, 64.83%, 3.951 pJ),
+since the chain does not switch in reads. On the same commit the pattern
+bench at sf (half 0) and the sleep entry bench at sf (offset 0.3) gave 0
+errors, the setup bench at sf 0 errors and a margin of 0.1687 ns (as in
+f99ba41), and the early write bench at ff, -40 C, 0 errors.
+
+61. Write margin: bench cost
+============================
+
+The bench first ran both circuits in one deck and set the search's pulse
+with `alterparam` and `reset`. Every reset expands the deck again, and the
+slice's expansion alone takes about 22 s at tt (ngspice's rusage on a copy
+of the deck). With the pulse set by `alter` instead, a run at tt still took
+5.2 minutes, since every time point of the search evaluated the idle slice
+as well. ngspice's `.if` could have chosen one circuit for each run, but
+with it in the deck the kit's capacitor and resistor parameters were left
+undefined. The two circuits are therefore two decks of one command bench.
+On commit fc5a207 a run took 40.6 s of CPU time at tt and 36.1 s at ff,
+with the slice's deck about 24 s and 20 s of it and the search about 13 s.
+
+62. Read bench on solid and checkerboard words
 ==============================================
 
 A bitline of one column runs 0.39 um from the opposite bitline of the next
@@ -1674,7 +2062,7 @@ took 172 s at tt in the same conditions, 1.32 times the old bench, which is
 about 2.2 minutes on an idle core. The datasheet's read curve now takes the
 solid production read at 96 ns.
 
-59. Read energy by block and the attempts to reduce it
+63. Read energy by block and the attempts to reduce it
 ======================================================
 
 The read energy at tt is 3.951 pJ against the 4 pJ of the specification,
