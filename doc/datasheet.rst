@@ -346,7 +346,9 @@ following table.
      - 180 min, stretch
      - 490.7
 
-The read energy splits into 3.787 pJ from VDD and 0.164 pJ into the input
+The read bench reads solid words (0x0000 and 0xFFFF) and checkerboard
+words (0x5555 and 0xAAAA), and every read figure is the worse of the two
+patterns. The read energy splits into 3.787 pJ from VDD and 0.164 pJ into the input
 pins. The supply's peak current while the header charges VVDD on wake-up
 is 10.3 mA at ss, -40 C, 19.1 to 21.0 mA at tt and 24.5 mA at ff, 85 C
 (wake_stopped bench, same run). Over 100 seeded samples, run outside CI, the offset sigma is 8.55 mV

@@ -2205,7 +2205,8 @@ column, schematic gates, outside CI).
 The kept change gives the read figures below at the five corners, each as
 solid / checkerboard, and every row is met. The pattern bench at ss (half
 0) gave no error, and the sleep bench at ff 11.28 nA with CLK low, 11.32 nA
-with CLK high and 3.91 nA always on, as before.
+with CLK high and 3.91 nA always on, as before. The wake bench at ss,
+-40 C gave 15.32 ns and no flipped bit.
 
 .. list-table::
    :header-rows: 1
@@ -2274,3 +2275,44 @@ The other candidates were not run, for the reasons below.
 
 The bitline screen ratio at the three -40 C crossings was not attempted,
 since the read energy did not come under 3.6 pJ.
+
+With the shield lines and the precharge equalizer of section 58 merged
+(commit 07ebd48, `make layout`, the same runs), the read bench gave the
+figures below, each as solid / checkerboard. The read energy at tt is
+4.066 pJ, over the 4 pJ limit, against 4.089 pJ for the same drawing
+without the replica change. The other rows are met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access ns
+     - split mV
+     - ratio %
+     - amplifier split mV
+     - amplifier ratio %
+     - energy pJ
+   * - tt
+     - 2.052 / 2.051
+     - 303.4 / 302.3
+     - 67.26 / 67.41
+     - 162.7 / 161.4
+     - 61.04 / 61.28
+     - 4.066 (missed) / 3.855
+   * - ss
+     - 3.142 / 3.143
+     - 231.0 / 230.2
+     - 66.73 / 66.82
+     - 136.3 / 135.2
+     - 62.34 / 62.49
+     - 3.199 / 3.054
+   * - sf
+     - 2.614 / 2.612
+     - 260.2 / 259.5
+     - 66.42 / 66.43
+     - 127.3 / 126.6
+     - 58.94 / 58.89
+     - 3.183 / 3.027
+
+On the shielded drawing the splits of the two patterns differ by 0.7 to
+1.1 mV, and the solid reads still take the larger energy.
