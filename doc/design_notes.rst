@@ -2316,3 +2316,6 @@ without the replica change. The other rows are met.
 
 On the shielded drawing the splits of the two patterns differ by 0.7 to
 1.1 mV, and the solid reads still take the larger energy.
+On the merged drawing the old bench's deck took 142.5 s of CPU at tt and
+this one 179.6 s, each beside one other run of the read path bench, which
+is 1.26 times as long.
