@@ -27,8 +27,10 @@ XNB0 QB  QT      BD  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0
 XNB1 BD  ST      VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
 XNB2 BD  RDEN_N VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
 
-* Q driver, a flip-flop input and 13 fF of wire and pin, hvt pull-up for sleep
-XDP  Q   QB      VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Q driver, a flip-flop input and 13 fF of wire and pin, hvt pull-up for
+* sleep; 0.64 um costs about 50 ps of access at ss and takes gate charge off
+* QB in every read
+XDP  Q   QB      VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 XDN  Q   QB      VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire estimate to the pin

@@ -9,12 +9,14 @@
 * Q and QN are both driven, so the storage node S sees one gate and turns in
 * the setup time; behind the three-high pull-up it could not carry the
 * predecode or WRITE loads.
-.subckt hokrel_input_latch D CK EN EN_N Q QN VP VN wck=0.84 wqp=1.26 wqn=0.64 wbp=1.68 wbn=0.84
+.subckt hokrel_input_latch D CK EN EN_N Q QN VP VN wck=0.42 wqp=1.26 wqn=0.64 wbp=1.68 wbn=0.84
 * input stage, CK next to S so no stack charge reaches it after the cut
-* D and CK wide, as pins drive them and the stack is three high
+* D wide, as the pin drives it and the stack is three high. CK is minimum
+* width, since it switches on the CLK pin in every cycle and only has to cut
+* the pull-up, which it does at the same pin voltage whatever its width.
 XP0  X0  D    VP  VP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.96 ps=2.26
 XP1  X2  EN_N X0  VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=1.12 ps=1.12
-XP5  S   CK   X2  VP sky130_fd_pr__pfet_01v8 w={wck} l=0.15 ad={0.29*wck} as=0.122 pd={2*wck+0.58} ps=1.96
+XP5  S   CK   X2  VP sky130_fd_pr__pfet_01v8 w={wck} l=0.15 ad={0.29*wck} as={0.145*wck} pd={2*wck+0.58} ps={2*wck+0.28}
 XN1  S   EN   X1  VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=1.12
 XN0  X1  D    VN  VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=1.12 ps=1.42
 

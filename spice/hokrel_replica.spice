@@ -13,10 +13,12 @@
 .param wire_replica = 2f
 
 .subckt hokrel_replica WLEN WOFF PRE_N RBL VDD VVDD VSS
-* replica wordline path, the predecode gate and a quarter-size row driver
+* replica wordline path, the predecode gate and a small row driver. Drive
+* 0.15 rather than 0.12 starts the replica about 30 ps earlier at tt, which
+* holds the screen ratio near 65% with the shielded columns' heavier lines.
 XRPG VVDD VVDD WLEN RPN VVDD VSS hokrel_nand3 wn=0.84 wp=0.64
 XRPI RPN  WOFF RPH  VVDD VSS hokrel_nor2 wn=0.84 wp=1.50
-XRWD VVDD RPH  RWL  VVDD VDD VSS hokrel_row_driver drive=0.12 wire=5f
+XRWD VVDD RPH  RWL  VVDD VDD VSS hokrel_row_driver drive=0.15 wire=5f
 
 * driver cells, access L=0.5 for four times a cell's current at a sixteenth
 * of its gate charge, pull-down gate on VDD as a stored 0
@@ -39,5 +41,8 @@ XRC  RBL RBLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 * their drains sit on the rails, so nothing switches behind them
 XOLP VVDD RST VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XOLN VSS  RST VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* own precharge, 2.0 um, so that RBL climbs back through the trip gates'
+* switching range about five times faster than through the column's device
+XRPP RBL  PRE_N VVDD VVDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWTRIP RBL VSS {wire_replica}
 .ends hokrel_replica
