@@ -2319,3 +2319,116 @@ On the shielded drawing the splits of the two patterns differ by 0.7 to
 On the merged drawing the old bench's deck took 142.5 s of CPU at tt and
 this one 179.6 s, each beside one other run of the read path bench, which
 is 1.26 times as long.
+
+64. Read energy and screen ratio with the shielded columns
+==========================================================
+
+The shields and the equalizer of section 58 took the read energy at tt to
+4.089 pJ, over the specification's 4 pJ, and the bitline screen ratio to
+67.3% at tt and 68.9% at fs, so that mismatch samples of the read path
+reached 71.9% at tt. Every attempt below ran the read bench at tt
+(`signoff sim signoff/hokrel.toml read --corner tt --samples 0 -j 1`,
+extracted column, schematic gates, outside CI) on copies of commit bfe5d31
+(single-pattern read bench) or, for the last two rows, of the merged
+two-pattern bench. Figures are energy, bitline split, bitline ratio,
+amplifier split and amplifier ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt figures
+     - Kept
+   * - replica wordline driver at drive 0.20 and 0.30 (from 0.12)
+     - 4.049 and 4.039 pJ, 244 and 221 mV, 60.9 and 57.6%, 122 and
+       107 mV, 48.9 and 42.8% (amplifier ratio under 50%)
+     - no
+   * - replica wordline driver at drive 0.14 and 0.16
+     - 4.073 and 4.062 pJ, 280 and 265 mV, 65.0 and 63.4%, 147 and
+       137 mV, 56.9 and 53.9%
+     - 0.15 kept
+   * - wordline driver pull-down 5.0 um, and 6.0 um with a 1.6 um final
+       gate pull-up
+     - 4.091 and 4.067 pJ, ratio 65.1 and 60.9%, amplifier ratio 59.3 and
+       52.1%
+     - no
+   * - final row gate 0.84/0.64 um
+     - 4.091 pJ, the slower WN edge spends in the driver what the
+       predecode lines save
+     - no
+   * - data latches' clock devices 0.42 um
+     - 0.029 pJ less
+     - yes
+   * - replica precharge device 2.0 um on RBL
+     - 0.005 pJ less
+     - yes
+   * - every pin latch's clock device 0.42 um
+     - 0.020 pJ less, setup margin at ss 0.090 ns (0.151 before, TM the
+       worst pin)
+     - yes
+   * - LD gate pull-up 2.5 um (from 4.0)
+     - no energy change, setup margin at ss 0.033 ns
+     - no
+   * - Q pull-up 0.64 um (from 0.84), two-pattern bench
+     - 3.986 pJ with drive 0.15 (3.995 without), access 2.059 ns
+     - yes
+
+The kept set gives the figures below (two-pattern read bench on the merged
+design, worse pattern). The amplifier split at sf and the amplifier ratio at
+sf and ff are the figures closest to their rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access ns
+     - split mV
+     - ratio %
+     - amplifier split mV
+     - amplifier ratio %
+     - energy pJ
+   * - tt
+     - 2.059
+     - 275.6
+     - 64.75
+     - 143.0
+     - 56.26
+     - 3.986
+   * - ss
+     - 3.165
+     - 213.4
+     - 64.28
+     - 121.9
+     - 58.27
+     - 3.171
+   * - ff
+     - 1.574
+     - 246.0
+     - 62.12
+     - 143.2
+     - 52.96
+     - 5.129
+   * - sf
+     - 2.636
+     - 234.1
+     - 63.27
+     - 109.9
+     - 52.75
+     - 3.124
+   * - fs
+     - 2.551
+     - 286.5
+     - 66.44
+     - 143.0
+     - 56.69
+     - 3.119
+
+The screen ratio and the amplifier ratio move together with the replica's
+start, 6 to 8 points apart, because the amplifier nodes lag the bitlines
+behind the isolation devices by about the same voltage in both reads. The
+50 to 70% window is therefore shared by the two, and the replica start that
+centres the bitline ratio leaves the amplifier ratio about 3 points above
+its floor at sf and ff. The 3.6 pJ wanted is out of reach with this cell
+and amplifier. About 2.4 pJ sits in the columns, the wordline's access
+gates, the SAE and PRE_N loads of the drawn columns and the bench's Q
+loads (section 63), so it stays on the pending list with its best figure.

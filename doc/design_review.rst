@@ -454,3 +454,63 @@ the runs named in the last column.
        5.2 fF), the precharge equalizer removed and the array's VDD lines
        moved away from the bitlines (design notes, section 41).
      - read_energy at tt
+
+6. Findings of the review of the drawn column, model and self-test
+==================================================================
+
+A review of the drawn column, the model and the self-test ran its own
+decks on the drawn column and found the cases below. The fixes were
+checked by the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 41
+     - Column j's BLB ran 0.39 um from column j+1's BL over the whole
+       column (5.95 fF), which no bench carried because each column was
+       extracted alone. Solid words lost about 20% of the amplifier split.
+     - moderate
+     - A VSS shield in metal 2 at both side edges of every cell, pitch
+       6.4 um. Two columns extracted together now couple 0.31 fF. The read
+       bench reads solid words and the checkerboard and judges the worse
+       (design notes, sections 58 and 62).
+     - read bench, both patterns at every corner; read path bench on
+       mismatch samples
+   * - 42
+     - The write pulse at ff, 85 C was barely longer than the drawn cell
+       needs to flip, and no bench printed a write margin.
+     - moderate
+     - Write bench with a bisection of the shortest flipping pulse. The
+       four plain inverters of the write chain have 0.6 um channels, which
+       gives 59% of margin at ff (design notes, sections 59 to 61).
+     - write_margin at every corner, write_margin_mismatch on 8 samples
+       at ff
+   * - 43
+     - The precharge-equalize circuit named by the specification was gone.
+     - moderate
+     - Equalizer PFET 0.42/0.15 um between BL and BLB, drawn in the
+       precharge cell (design notes, section 58).
+     - LVS of the three columns; read_energy at tt
+   * - 44
+     - The read energy had 1.2% of margin against 4 pJ, and every next step
+       costs energy.
+     - serious
+     - The shields and the equalizer took it to 4.089 pJ. The replica's
+       amplifier node load, minimum-width clock devices in the pin latches,
+       a replica precharge device and an earlier replica wordline bring it
+       back under 4 pJ. The 3.6 pJ wanted is not reached and stays on the
+       pending list with its attempts (design notes, sections 63 and 64).
+     - read_energy at tt
+   * - 45
+     - CI ran 49 minutes on one machine of the kind, past its aim.
+     - moderate
+     - The offset search has ten steps, the mismatch rows and the planted
+       production-tap fault run on the cut-slice read path bench, and the
+       write bench runs its two decks apart (README, section 8).
+     - CI wall time in the README
