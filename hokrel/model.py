@@ -54,12 +54,12 @@ def render(deck, conditions, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
-def ngspice(name, deck, conditions, folder, environment):
-    """Runs a deck at its conditions; returns each condition's log section."""
+def run_deck(name, text, folder):
+    """Writes a rendered deck into folder, runs it, and returns its log. A
+    non-zero exit or any error line in the log fails."""
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     path = folder / f"{name}.sp"
-    path.write_text(render(ROOT / "benches" / deck, conditions, environment["SIGNOFF_HEADER"],
-                           environment["SIGNOFF_NETLIST"]))
+    path.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -67,6 +67,13 @@ def ngspice(name, deck, conditions, folder, environment):
     errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         raise BenchError(f"{path.name} failed (exit {result.returncode}): " + "; ".join(errors[:3]))
+    return text
+
+
+def ngspice(name, deck, conditions, folder, environment):
+    """Runs a deck at its conditions; returns each condition's log section."""
+    text = run_deck(name, render(ROOT / "benches" / deck, conditions, environment["SIGNOFF_HEADER"],
+                                 environment["SIGNOFF_NETLIST"]), folder)
     sections = re.split(r"^run at (\S+) V (\S+) C$", text, flags=re.MULTILINE)
     found = {(float(vdd), float(temp)): section for vdd, temp, section in zip(sections[1::3], sections[2::3], sections[3::3])}
     missing = [condition for condition in conditions if condition not in found]

@@ -14,14 +14,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .model import SPICEINIT
+from .model import BenchError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {"pulse": "write_pulse.sp", "flip": "write_flip.sp"}
-
-
-class BenchError(Exception):
-    pass
 
 
 def render(deck, header, netlist):
@@ -33,18 +29,8 @@ def render(deck, header, netlist):
 
 def ngspice(name, folder, environment):
     """Runs one deck and returns its log."""
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    path = folder / f"{name}.sp"
-    path.write_text(render(ROOT / "benches" / DECKS[name], environment["SIGNOFF_HEADER"],
-                           environment["SIGNOFF_NETLIST"]))
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{path.name} failed (exit {result.returncode}): " + "; ".join(errors[:3]))
-    return text
+    return run_deck(name, render(ROOT / "benches" / DECKS[name], environment["SIGNOFF_HEADER"],
+                                 environment["SIGNOFF_NETLIST"]), folder)
 
 
 def printed(text, name):
