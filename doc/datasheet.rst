@@ -90,9 +90,9 @@ The pins of the macro are listed in the following table.
      - 1.6 to 1.95 V.
 
 Every input reaches transistor gates only. The input capacitances at tt on
-the schematic, before the column was drawn, are 46.1 fF on CLK, 2.0 fF on A,
-1.5 fF on D, 1.6 fF on CEN and TM, 4.0 fF on WEN and 4.5 fF on SLEEP (the
-read bench and a copy of the read deck of commit 54bbbfb, README section 2).
+the schematic are 32.4 fF on CLK and 2.1 fF on A (read bench, run of commit
+8ea922a), and 1.5 fF on D, 1.6 fF on CEN and TM, 4.0 fF on WEN and 4.5 fF
+on SLEEP (a copy of the read deck of commit 54bbbfb, README section 2).
 CLK needs a clock buffer.
 
 3. Operating conditions
@@ -235,7 +235,7 @@ edge at t_WS reads the stored word.
 =============================
 
 The figures below come from one `.ci/run` on a clean clone of commit
-f99ba41 (signoff/hokrel.toml, `make check`). Every one was simulated on the
+8ea922a (signoff/hokrel.toml, `make check`). Every one was simulated on the
 extracted read column, load columns and replica column with the periphery
 gates as schematics with estimated wire loads, at the corner's own supply and
 temperature. The wake-up is the worse of -40 C and 85 C at each corner. The
@@ -255,60 +255,67 @@ limits.
      - fs
    * - Read access (ns)
      - 4.5 max
-     - 2.013
-     - 3.079
-     - 1.541
-     - 2.565
-     - 2.502
+     - 2.059
+     - 3.165
+     - 1.574
+     - 2.636
+     - 2.551
    * - Bitline split at SAE (mV)
      - 100 min
-     - 349.6
-     - 260.6
-     - 292.6
-     - 302.5
-     - 358.9
+     - 275.6
+     - 213.4
+     - 246.0
+     - 234.1
+     - 286.5
    * - Split at the amplifier nodes (mV)
      - 100 min
-     - 170.0
-     - 141.6
-     - 160.2
-     - 131.6
-     - 166.6
+     - 143.0
+     - 121.9
+     - 143.2
+     - 109.9
+     - 143.0
    * - Screen ratio, bitlines (%)
      - 50 to 70
-     - 64.84
-     - 64.50
-     - 61.43
-     - 63.72
-     - 66.34
+     - 64.75
+     - 64.28
+     - 62.12
+     - 63.27
+     - 66.44
    * - Screen ratio, amplifier nodes (%)
      - 50 to 70
-     - 58.25
-     - 59.68
-     - 52.82
-     - 55.88
-     - 58.19
+     - 56.26
+     - 58.27
+     - 52.96
+     - 52.75
+     - 56.69
    * - Wake-up, SLEEP falling to the first read (ns)
      - 20 max
-     - 14.05
-     - 15.33
-     - 13.56
-     - 14.97
-     - 14.53
+     - 14.09
+     - 15.40
+     - 13.59
+     - 15.02
+     - 14.58
    * - Input hold margin (ns)
      - 0 min
-     - 0.079
+     - 0.081
      - 0.148
-     - 0.048
-     - 0.090
-     - 0.121
+     - 0.052
+     - 0.093
+     - 0.122
    * - Input setup margin (ns)
      - 0 min
-     - 0.313
-     - 0.151
-     - 0.403
-     - 0.169
-     - 0.289
+     - 0.277
+     - 0.090
+     - 0.381
+     - 0.104
+     - 0.257
+   * - Write margin, pulse over the shortest flipping pulse (%)
+     - 30 min
+     - 111.3
+     - 99.7
+     - 57.6
+     - 115.8
+     - 144.7
 
 The figures that the specification sets at one corner are listed in the
 following table.
@@ -324,23 +331,23 @@ following table.
    * - Sleep current, CLK low (uA)
      - ff
      - 1.2 max
-     - 0.0113
+     - 0.0109
    * - Sleep current, CLK high (uA)
      - ff
      - 1.2 max
-     - 0.0113
+     - 0.0110
    * - Always-on share of the sleep current (uA)
      - ff
      - 0.05 max
-     - 0.0039
+     - 0.0036
    * - Read energy per 16-bit read at 50 MHz, supply and input pins (pJ)
      - tt
      - 4.0 max
-     - 3.951
+     - 3.986
    * - Sense amplifier offset, sigma of 50 seeded samples (mV)
      - tt
      - 10 max
-     - 7.94
+     - 8.01
    * - Read static noise margin of the cell (mV)
      - ss
      - 180 min, stretch
@@ -348,15 +355,18 @@ following table.
 
 The read bench reads solid words (0x0000 and 0xFFFF) and checkerboard
 words (0x5555 and 0xAAAA), and every read figure is the worse of the two
-patterns. The read energy splits into 3.787 pJ from VDD and 0.164 pJ into the input
-pins. The supply's peak current while the header charges VVDD on wake-up
-is 10.3 mA at ss, -40 C, 19.1 to 21.0 mA at tt and 24.5 mA at ff, 85 C
-(wake_stopped bench, same run). Over 100 seeded samples, run outside CI, the offset sigma is 8.55 mV
-(design notes, section 44). At the crossings of
-the supply and temperature ranges, run outside CI (`make crossings`), the
-screen ratio on the bitlines exceeds 70% at -40 C (73.8% at sf, 1.6 V), and
-the amplifier ratio there stays between 50.3 and 62.9%. This case is
-listed as open in signoff/pending.
+patterns. The solid words are the worse pattern for the energy, since the
+address changes in every solid read (3.986 against 3.785 pJ at tt). The
+read energy splits into 3.866 pJ from VDD and 0.120 pJ into the input
+pins. The write margin at ff, the least, is a 1.581 ns write pulse against
+1.003 ns for the shortest pulse that flips the extracted cell, and 52.1%
+on the worst of 8 seeded mismatch samples. The supply's peak current while
+the header charges VVDD on wake-up is 10.3 mA at sf, -40 C, 19.1 to 21.0 mA
+at tt and 24.5 mA at ff, 85 C (wake_stopped bench, same run). At the crossings of the supply and temperature ranges, run
+outside CI on commit d2e80f1, the screen ratio on the bitlines exceeds 70%
+at -40 C (72.9% at sf, 1.6 V and 72.7% at ff, 1.95 V), and the amplifier
+ratio at sf, 1.6 V, -40 C is 42.3%, under 50%. This case is listed as open
+in signoff/pending.
 
 6. Test mode and margin screen
 ==============================
@@ -477,8 +487,12 @@ The read column, which holds sixteen cells, precharge, write driver and
 sense amplifier, is drawn in Magic from the kit's device generators
 (layout/hokrel_column.tcl) and extracted into every bench. The drawn cells
 are listed in the following table (bounding boxes of the drawing built by
-`make layout` since commit 795c2a3; signoff's hokrel_column.area_um2 is
-468.93 in the run of f99ba41).
+`make layout` since commit 9077031; signoff's hokrel_column.area_um2 is
+500.19 in the run of 8ea922a). The column pitch is 6.4 um. A VSS shield in
+metal 2 runs along both side edges of every cell, so each bitline couples
+to ground rather than to the next column's bitline (0.31 fF between two
+columns extracted together outside CI, against 5.95 fF without the
+shields). The precharge cell holds the equalizer between BL and BLB.
 
 .. list-table::
    :header-rows: 1
@@ -488,24 +502,24 @@ are listed in the following table (bounding boxes of the drawing built by
      - Size (um)
      - Area (um2)
    * - hokrel_bitcell
-     - 6.0 x 3.85
-     - 23.1
+     - 6.4 x 3.85
+     - 24.6
    * - hokrel_precharge
-     - 6.0 x 2.3
-     - 13.8
+     - 6.4 x 2.3
+     - 14.7
    * - hokrel_write_driver
-     - 6.0 x 4.8
-     - 28.8
+     - 6.4 x 4.8
+     - 30.7
    * - hokrel_sense_amp
-     - 6.0 x 9.45
-     - 56.7
+     - 6.4 x 9.45
+     - 60.5
    * - hokrel_column
-     - 6.0 x 78.15
-     - 468.9
+     - 6.4 x 78.15
+     - 500.2
 
 The column passes the kit's KLayout rules and Magic's full rules with no
 error and matches its schematic in LVS (signoff/hokrel_column.toml, run of
-commit f99ba41). The
+commit 8ea922a). The
 periphery gates, the header and the replica drivers are schematic only.
 
 .. image:: hokrel_column.png
@@ -557,7 +571,7 @@ columns cut to its row-15 cell, precharge, write driver and amplifier,
 which load the wordline, PRE_N, WE and SAE as before. They run at 1.6, 1.8
 and 1.95 V at the corner's temperature and at the corner's supply at the
 other end of the temperature range. The fit misses its own delays and
-currents by at most 1.3% and its splits by at most 6%. The model is then
+currents by at most 1.8% and its splits by at most 5%. The model is then
 run in Icarus and compared with transistor reads of the whole slice at the
 corner's supply and at 1.7 V, a supply that the fit does not use. The
 results are listed in the following table (same run as section 5).
@@ -575,69 +589,69 @@ results are listed in the following table (same run as section 5).
    * - tt
      - 25
      - 1.80
-     - 2.030
-     - 2.036
-     - 0.31
+     - 2.080
+     - 2.086
+     - 0.29
    * - tt
      - 25
      - 1.70
-     - 2.266
-     - 2.270
-     - 0.18
+     - 2.324
+     - 2.327
+     - 0.12
    * - ss
      - 85
      - 1.60
-     - 3.120
-     - 3.123
-     - 0.09
+     - 3.211
+     - 3.214
+     - 0.11
    * - ss
      - 85
      - 1.70
-     - 2.759
-     - 2.761
-     - 0.08
+     - 2.835
+     - 2.842
+     - 0.26
    * - ff
      - 85
      - 1.95
-     - 1.551
-     - 1.555
-     - 0.27
+     - 1.586
+     - 1.591
+     - 0.29
    * - ff
      - 85
      - 1.70
-     - 1.902
-     - 1.908
-     - 0.32
+     - 1.944
+     - 1.952
+     - 0.43
    * - sf
      - 85
      - 1.60
-     - 2.590
-     - 2.595
-     - 0.18
+     - 2.666
+     - 2.673
+     - 0.27
    * - sf
      - 85
      - 1.70
-     - 2.302
-     - 2.307
-     - 0.24
+     - 2.366
+     - 2.375
+     - 0.37
    * - fs
      - -40
      - 1.60
-     - 2.526
-     - 2.529
-     - 0.13
+     - 2.579
+     - 2.584
+     - 0.19
    * - fs
      - -40
      - 1.70
-     - 2.188
-     - 2.190
-     - 0.09
+     - 2.237
+     - 2.241
+     - 0.17
 
 The slice reads here start awake and read row 15 once, so they differ by
 up to 0.05 ns from the read bench of section 5, which takes the worse of
 two reads after a wake-up. The model's bitline split at each corner's own
-supply is 368, 264, 320, 302 and 362 mV (tt, ss, ff, sf, fs) with screen
-ratios of 61.8 to 64.9%. The curve below (doc/access_supply.png, `make
+supply is 293, 218, 267, 236 and 294 mV (tt, ss, ff, sf, fs) with screen
+ratios of 61.7 to 65.2%. The curve below (doc/access_supply.png, `make
 curves`) draws the model's access time over the supply range at each
 corner, with the transistor reads as circles.
 

@@ -67,17 +67,18 @@ The macro's pins are listed in the following table.
 | VDD, VSS | supply | 1.6 to 1.95 V, 1.8 V typical. |
 
 Every input reaches transistor gates only. The table below gives each input's
-capacitance at tt on the schematic, measured as the charge that one rising
-edge draws from the pin's driver. CLK and A come from the read bench (CLK
-over its two measured cycles, A over one address change), the others from a
-copy of the read deck of commit 54bbbfb with one rise on each pin while CLK
-is low and the macro idle (outside CI). The devices on those pins have not
-changed since.
+capacitance at tt, measured as the charge that one rising edge draws from
+the pin's driver. CLK and A come from the read bench in the clean-clone run
+of commit 8ea922a (CLK over the two measured solid reads, A over one address
+change, extracted column with schematic gates). The others come from a copy
+of the read deck of commit 54bbbfb with one rise on each pin while CLK is
+low and the macro idle (outside CI, schematic), and the devices on those
+pins have not changed since.
 
 | Pin | Capacitance |
 |---|---|
-| CLK | 46.1 fF |
-| A[3:0] | 2.0 fF |
+| CLK | 32.4 fF |
+| A[3:0] | 2.1 fF |
 | D[15:0] | 1.5 fF |
 | CEN, TM | 1.6 fF |
 | WEN | 4.0 fF |
@@ -249,73 +250,79 @@ fast.
 The table below lists every row of the macro's sign-off configuration with
 its limit and the worst figure at each corner. It was written by
 `hokrel/results.py` from the values file of one `.ci/run` on a clean clone of
-commit f99ba41, whose verdict was SIGNOFF PASS for signoff/hokrel.toml (35 of
-35 rows met, three planted faults caught) and for signoff/hokrel_column.toml.
+commit 8ea922a, whose verdict was SIGNOFF PASS for signoff/hokrel.toml (37 of
+37 rows met, three planted faults caught) and for signoff/hokrel_column.toml.
 In every transistor bench the read column, the fifteen load columns, the
 replica column, the bitcells and the column periphery are the extracted
-drawing (capacitance only), and the gates of the periphery (control,
-predecode, row drivers, sense timing, header and output latches) are
-schematic with estimated wire loads. That is what "extracted column,
-schematic gates" means. The SNM row runs the extracted bitcell alone, which
-signoff labels "configured". The wake rows run at -40 C and 85 C at each
-corner, and the worse of the two is shown.
+drawing (capacitance only, shielded columns at a 6.4 um pitch), and the
+gates of the periphery (control, predecode, row drivers, sense timing,
+header and output latches) are schematic with estimated wire loads. That is
+what "extracted column, schematic gates" means. The SNM row runs the
+extracted bitcell alone, which signoff labels "configured". The wake rows
+run at -40 C and 85 C at each corner, and the worse of the two is shown.
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | From |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | extracted column, schematic gates |
 | function | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
-| read_access | at most 4.5 | ns | 2.013 | 3.079 | 1.541 | 2.565 | 2.502 | extracted column, schematic gates |
-| bitline_split | at least 100 | mV | 349.6 | 260.6 | 292.6 | 302.5 | 358.9 | extracted column, schematic gates |
-| offset_sigma | at most 10 | mV | 7.939 |  |  |  |  | extracted column, schematic gates |
-| screen_ratio | at least 50, at most 70 | % | 64.84 | 64.5 | 61.43 | 63.72 | 66.34 | extracted column, schematic gates |
-| wake_up | at most 20 | ns | 14.05 | 15.33 | 13.56 | 14.97 | 14.53 | extracted column, schematic gates |
+| read_access | at most 4.5 | ns | 2.059 | 3.165 | 1.574 | 2.636 | 2.551 | extracted column, schematic gates |
+| bitline_split | at least 100 | mV | 275.6 | 213.4 | 246 | 234.1 | 286.5 | extracted column, schematic gates |
+| offset_sigma | at most 10 | mV | 8.006 |  |  |  |  | extracted column, schematic gates |
+| screen_ratio | at least 50, at most 70 | % | 64.75 | 64.28 | 62.12 | 63.27 | 66.44 | extracted column, schematic gates |
+| wake_up | at most 20 | ns | 14.09 | 15.4 | 13.59 | 15.02 | 14.58 | extracted column, schematic gates |
 | wake_retention | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
-| sleep_current | at most 1.2 | uA |  |  | 0.01128 |  |  | extracted column, schematic gates |
-| read_energy | at most 4 | pJ | 3.951 |  |  |  |  | extracted column, schematic gates |
-| read_access_stretch (stretch) | at most 3.5 | ns | 2.013 | 3.079 | 1.541 | 2.565 | 2.502 | extracted column, schematic gates |
+| sleep_current | at most 1.2 | uA |  |  | 0.01093 |  |  | extracted column, schematic gates |
+| read_energy | at most 4 | pJ | 3.986 |  |  |  |  | extracted column, schematic gates |
+| read_access_stretch (stretch) | at most 3.5 | ns | 2.059 | 3.165 | 1.574 | 2.636 | 2.551 | extracted column, schematic gates |
 | read_snm_stretch (stretch) | at least 180 | mV |  | 490.7 |  |  |  | configured |
-| model_access | at most 15 | % | 0.314 | 0.085 | 0.319 | 0.236 | 0.126 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
+| model_access | at most 15 | % | 0.291 | 0.261 | 0.426 | 0.37 | 0.191 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
 | bist_bench | at most 0 |  | 0 |  |  |  |  | model in Icarus |
 | bist_faults | at most 0 |  | 0 |  |  |  |  | model in Icarus |
 | bist_reset | at most 0 |  | 0 |  |  |  |  | model in Icarus |
 | flow_setup | at least 0 | ns | 2.457 |  |  |  |  | routed self-test logic |
 | flow_hold | at least 0 | ns | 0.1885 |  |  |  |  | routed self-test logic |
 | flow_violations | at most 0 |  | 0 |  |  |  |  | routed self-test logic |
-| model_fit_delays | at most 5 | % | 0.645 | 0.435 | 1.308 | 0.534 | 1.319 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
-| model_fit_splits | at most 8 | % | 5.161 | 5.549 | 3.928 | 5.876 | 3.882 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
-| model_split | at least 100 | mV | 367.9 | 263.5 | 320.3 | 301.9 | 362.3 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
-| model_screen_ratio | at least 50, at most 70 | % | 64.94 | 61.78 | 62.16 | 62.33 | 64.78 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
-| wake_stopped_clock | at most 20 | ns | 14.05 | 15.32 | 13.56 | 14.97 | 14.53 | extracted column, schematic gates |
+| model_fit_delays | at most 5 | % | 0.446 | 0.17 | 1.782 | 0.182 | 1.169 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
+| model_fit_splits | at most 8 | % | 4.402 | 4.963 | 3.528 | 4.886 | 3.363 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
+| model_split | at least 100 | mV | 293 | 218.4 | 267.1 | 236.4 | 293.6 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
+| model_screen_ratio | at least 50, at most 70 | % | 64.97 | 61.74 | 61.76 | 62.49 | 65.15 | model fitted to block runs, against slice reads (extracted column, schematic gates) |
+| wake_stopped_clock | at most 20 | ns | 14.09 | 15.4 | 13.59 | 15.02 | 14.58 | extracted column, schematic gates |
 | sleep_entry | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
 | sleep_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
 | wake_early_write | at most 0 |  |  |  | 0 |  |  | extracted column, schematic gates |
-| sleep_current_clock_high | at most 1.2 | uA |  |  | 0.01132 |  |  | extracted column, schematic gates |
-| sleep_always_on | at most 0.05 | uA |  |  | 0.003909 |  |  | extracted column, schematic gates |
+| sleep_current_clock_high | at most 1.2 | uA |  |  | 0.01098 |  |  | extracted column, schematic gates |
+| sleep_always_on | at most 0.05 | uA |  |  | 0.003562 |  |  | extracted column, schematic gates |
 | capture_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
-| capture_hold_margin | at least 0 | ns | 0.07853 | 0.1482 | 0.04815 | 0.08999 | 0.121 | extracted column, schematic gates |
+| capture_hold_margin | at least 0 | ns | 0.08134 | 0.1482 | 0.05186 | 0.09307 | 0.1215 | extracted column, schematic gates |
 | setup_errors | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted column, schematic gates |
-| setup_margin | at least 0 | ns | 0.3127 | 0.1506 | 0.4028 | 0.1687 | 0.2888 | extracted column, schematic gates |
-| amplifier_split | at least 100 | mV | 170 | 141.6 | 160.2 | 131.6 | 166.6 | extracted column, schematic gates |
-| amplifier_screen_ratio | at least 50, at most 70 | % | 58.25 | 59.68 | 52.82 | 55.88 | 58.19 | extracted column, schematic gates |
-| read_mismatch_split | at least 100 | mV | 325.1 |  |  |  |  | extracted column, schematic gates |
-| read_mismatch_ratio | at least 50, at most 70 | % | 67.51 |  |  |  |  | extracted column, schematic gates |
+| setup_margin | at least 0 | ns | 0.2766 | 0.08982 | 0.3809 | 0.1043 | 0.2574 | extracted column, schematic gates |
+| amplifier_split | at least 100 | mV | 143 | 121.9 | 143.2 | 109.9 | 143 | extracted column, schematic gates |
+| amplifier_screen_ratio | at least 50, at most 70 | % | 56.26 | 58.27 | 52.96 | 52.75 | 56.69 | extracted column, schematic gates |
+| read_mismatch_split | at least 100 | mV | 276.8 |  |  |  |  | extracted column, schematic gates |
+| read_mismatch_ratio | at least 50, at most 70 | % | 68.97 |  |  |  |  | extracted column, schematic gates |
+| write_margin | at least 30 | % | 111.3 | 99.67 | 57.56 | 115.8 | 144.7 | extracted column, schematic gates |
+| write_margin_mismatch | at least 30 | % |  |  | 52.13 |  |  | extracted column, schematic gates |
 
-Rows from model_fit_delays on are the project's own. The read energy counts
-the supply and the charge into every input pin (3.787 and 0.164 pJ at tt).
-The offset sigma is over the locked 50 seeded samples. Over 100 seeds the
-same amplifier gives 8.55 mV (doc/design_notes.rst, section 44). The header's
-in-rush peak on wake-up is 10.3 to 24.5 mA (wake_stopped bench, ss at -40 C
-to ff at 85 C). The commit after f99ba41 changed only the model's rule for a
-short CLK high time, its pin-rule cases and the documents, and its own
-clean-clone run is named in section 8.
+Rows from model_fit_delays on are the project's own. The read bench reads
+solid words (0xFFFF in row 15 against row 0, which reads 0x0000) and the
+checkerboard (0x5555 and 0xAAAA in row 15), and every read figure above is
+the worse of the two patterns. The solid words are the worse pattern for
+the energy at every corner (3.986 against 3.785 pJ at tt, because the
+address changes in every solid read), and the two patterns' splits and
+ratios differ by under 1.5 mV and 0.5 points. The read energy counts the
+supply and the charge into every input pin (3.866 and 0.120 pJ at tt). The
+write margin is the macro's write pulse over the shortest pulse that flips
+the extracted cell, both measured as the wordline's time above VDD/2 (at ff
+1.581 ns against 1.003 ns). The offset sigma is over the locked 50 seeded
+samples. The header's in-rush peak on wake-up is given in the datasheet.
 
 The planted faults, each a patch in tests/faults/ applied to a copy, are
 listed in the following table with the check that caught them in that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| production_tap_on_trip | production SAE gate wired to the screen trip | screen_ratio |
-| screen_trip_pfet_narrow | screen trip PFET at 0.42 um for 4.20 um | model_screen_ratio (107 to 117%) |
+| production_tap_on_trip | production SAE gate wired to the screen trip | read_mismatch_ratio (95.2 to 99.6% on all 8 samples) |
+| screen_trip_pfet_narrow | screen trip PFET at 0.42 um for 4.20 um | model_screen_ratio (106.7 to 115.9%) |
 | march_order_swapped | March element 3 writes before it reads | bist_faults (20 escapes) |
 | bitline_contact_missing | BLB contact of the cell left out of the drawing | LVS of hokrel_column |
 
@@ -327,16 +334,19 @@ following table (extracted).
 
 | Row | Limit | Unit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
-| column_split | at least 100 | mV | 578.2 | 171.3 | 784.9 | extracted |
-| column_amplifier_split | at least 100 | mV | 453.6 | 122.2 | 643.0 | extracted |
+| column_split | at least 100 | mV | 474.7 | 146.4 | 646.9 | extracted |
+| column_amplifier_split | at least 100 | mV | 382.8 | 106.7 | 542.9 | extracted |
 | column_function | at most 0 |  | 0 | 0 | 0 | extracted |
 
-At the crossings of the supply and temperature ranges (`make crossings`,
-outside CI), every bench ran without error, but the screen ratio on the
-bitlines is over 70% at -40 C (73.8% at sf, 1.6 V), and the offset sigma
-over 100 seeds is above the plan's 7 mV aim. Both stand on the pending list
-with three recorded attempts each (doc/design_notes.rst, sections 45, 53 and
-55). At ff, 1.95 V, -40 C the sleep bench now gives 2.52 nA (section 54).
+At the crossings of the supply and temperature ranges, run outside CI with
+`signoff sim sweeps/crossings.toml read` on commit d2e80f1, the bitline
+screen ratio is 72.9% at sf, 1.6 V, -40 C and 72.7% at ff, 1.95 V, -40 C,
+over 70%, and the amplifier screen ratio is 42.3% at sf, 1.6 V, -40 C,
+under 50%. The write bench at the four crossings gives at least 90.6% of
+margin (commit fc5a207, doc/design_notes.rst, section 59). The cold
+screen ratio, the offset aim of 7 mV and the read energy aim of 3.6 pJ
+stand on the pending list with their recorded attempts (doc/design_notes.rst,
+sections 44, 45, 53, 55, 63 and 64).
 
 ## 8. Use
 
@@ -359,39 +369,44 @@ make check
 
 `bash .ci/run` runs the same check and first confirms that the committed decks
 match their generator, `hokrel/benches.py`. A `.ci/run` on a clean clone of
-commit f99ba41 took 27.2 minutes on 8 cores and 163 CPU-minutes. The macro's
-rows took 19.6 minutes (1174 s), its three planted faults 7.3 minutes
-(436 s), and the drawn column's configuration about 12 s. The bench runs
-took the CPU minutes in the following table (from the run folders' file
-times, so each includes waiting for the machine's other runs).
+commit 8ea922a took 34.2 minutes on 8 cores and about 194 CPU-minutes of
+bench runs, over the 25 minutes aimed at. The macro's rows took 24.8
+minutes (1485 s), its three planted faults 8.9 minutes (534 s), and the
+drawn column's configuration about 13 s. The bench runs took the CPU
+minutes in the following table (from the run folders' file times, so each
+includes waiting for the machine's other runs).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| offset | 50 | 22.4 |
-| read | 13 | 22.1 |
-| pattern | 10 | 19.6 |
-| sleep_read | 15 | 15.4 |
-| model | 5 | 14.5 |
-| sleep_entry | 20 | 14.4 |
-| capture | 5 | 9.1 |
-| setup | 5 | 8.5 |
-| wake_stopped | 10 | 7.7 |
-| wake | 10 | 6.5 |
-| sleep | 3 | 3.3 |
-| flow | 1 | 2.0 |
-| bist | 1 | 1.2 |
-| wake_early | 1 | 0.9 |
+| pattern | 10 | 29.8 |
+| sleep_entry | 20 | 21.1 |
+| sleep_read | 15 | 18.5 |
+| offset | 50 | 18.2 |
+| model | 5 | 16.7 |
+| read | 5 | 16.0 |
+| setup | 5 | 12.3 |
+| read_path | 8 | 12.3 |
+| capture | 5 | 11.4 |
+| wake | 10 | 10.1 |
+| wake_stopped | 10 | 9.4 |
+| write | 13 | 8.6 |
+| sleep | 3 | 5.0 |
+| flow | 1 | 2.1 |
+| bist | 1 | 1.4 |
+| wake_early | 1 | 1.0 |
 | snm | 1 | under 0.1 |
 
-A clean-clone `.ci/run` of commit 7e55633, which changed only the model's
-CLK high-time rule and its pin-rule cases, also ended in SIGNOFF PASS on both
-configurations with the same values file, in 26.5 minutes and 162
-CPU-minutes (macro rows 1121 s, faults 446 s).
+The mismatch rows of the read and the planted production-tap fault run on
+the read path bench, the cut slice of the model bench, rather than on the
+whole read bench, and the offset search takes ten steps instead of
+fourteen. About 22 s of every slice run goes to expanding the netlist
+before the transient starts, so the 20 sleep_entry and 15 sleep_read runs,
+each one case of SLEEP timing, are the next place to save time.
 
 `make model-fit` and `make curves` rewrite model/hokrel_fit.svh and the
 datasheet's curves (doc/access_supply.png, doc/read_ss.png,
 doc/wake_ss.png) from the last `make check`. The committed ones come from
-the run of f99ba41.
+the clean-clone run of 8ea922a.
 
 ## 9. Layout of the project
 
