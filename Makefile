@@ -92,7 +92,7 @@ clean:
 # column's um
 COLUMN_GDS ?= build/layout/hokrel_column.gds
 PYTHON_EXE ?= python3
-LATCH_BOX  ?= 0 -14.2 6.0 -10.2
+LATCH_BOX  ?= 0 -14.2 6.4 -10.2
 
 .PHONY: layout-png
 layout-png: $(COLUMN_GDS)

@@ -225,7 +225,9 @@ The rules that follow from the arbiter are listed in the following table.
      - CEN must stay high until t_WS = 12 ns after SLEEP falls. The first
        edge at t_WS reads or writes normally.
 
-The wake-up ramp at ss is drawn below (doc/wake_ss.png, `make curves`).
+The wake-up ramp at ss is drawn below (doc/wake_ss.png, `make curves`, from
+the wake_stopped bench of the clean-clone run of commit 8ea922a, extracted
+column with schematic gates).
 SLEEP falls at 2 ns, VVDD rises through the header, READY follows, and the
 edge at t_WS reads the stored word.
 
@@ -382,7 +384,8 @@ writes always end at the production tap, so a March test can run entirely
 with TM high.
 
 A read cycle at ss with TM low is drawn below (doc/read_ss.png, `make
-curves`). The replica bitline (RBL) trips SAE, which latches the split
+curves`, the solid production read of the read bench in the clean-clone
+run of commit 8ea922a, extracted column with schematic gates). The replica bitline (RBL) trips SAE, which latches the split
 between ST and SC and ends the wordline.
 
 .. image:: read_ss.png
@@ -521,6 +524,8 @@ The column passes the kit's KLayout rules and Magic's full rules with no
 error and matches its schematic in LVS (signoff/hokrel_column.toml, run of
 commit 8ea922a). The
 periphery gates, the header and the replica drivers are schematic only.
+The picture below is drawn by `make layout-png` from the GDS of commit
+86e3965.
 
 .. image:: hokrel_column.png
 
@@ -652,7 +657,7 @@ up to 0.05 ns from the read bench of section 5, which takes the worse of
 two reads after a wake-up. The model's bitline split at each corner's own
 supply is 293, 218, 267, 236 and 294 mV (tt, ss, ff, sf, fs) with screen
 ratios of 61.7 to 65.2%. The curve below (doc/access_supply.png, `make
-curves`) draws the model's access time over the supply range at each
+curves`, same run) draws the model's access time over the supply range at each
 corner, with the transistor reads as circles.
 
 .. image:: access_supply.png
