@@ -2432,3 +2432,10 @@ its floor at sf and ff. The 3.6 pJ wanted is out of reach with this cell
 and amplifier. About 2.4 pJ sits in the columns, the wordline's access
 gates, the SAE and PRE_N loads of the drawn columns and the bench's Q
 loads (section 63), so it stays on the pending list with its best figure.
+
+The read path bench first read row 15 straight after its awake start, and
+its screen ratio came out 2 points above the whole slice's (69.3 against
+67.3% at tt, commit e67b2ba), because that first read after the start is
+not like a read that follows another cycle. A read of row 0 now comes first,
+which gave 67.1% for the solid word, within 0.2 points of the read bench
+(commit bfe5d31).
